@@ -1,0 +1,460 @@
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .. import kits
+from ..cells import cell_spec, side_states, subcircuit_ports, timing_sense
+from ..spice.runner import SEED, DeckJob, SimulationError, run_jobs, template
+from . import grid
+
+MAX_STEP = 10e-12            # s
+STEP_FRACTION = 50           # steps per input ramp
+START = 20e-12               # s, first input edge
+SETTLE_SLEWS = 6             # output slews allowed for settling after a ramp
+SETTLE_FLOOR = 50e-12        # s
+SETTLED_FRACTION = 0.01      # of the supply, at the end of each half
+CAPACITANCE_SLEW = 100e-12   # s, table index of the pin-capacitance ramp
+MAX_CAP_ITERATIONS = 12
+MAX_CAP_TOLERANCE = 0.002    # of default_max_transition
+KEYS = ("d1", "s1", "d2", "s2", "v1", "v2", "q1", "q2")
+
+
+@dataclass
+class Conditions:
+    """What a deck needs from the kit: corner, header thresholds and netlist."""
+    kit: kits.Kit
+    corner: kits.Corner
+    header: object
+    netlist: Path
+    run_dir: Path
+    step_factor: float = 1.0
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def ramp(self, slew, edge):
+        """Full 0-100% time of a straight ramp whose lower-to-upper time is slew times the derate."""
+        h = self.header
+        if edge == "rise":
+            span = h.slew_upper_threshold_pct_rise - h.slew_lower_threshold_pct_rise
+        else:
+            span = h.slew_upper_threshold_pct_fall - h.slew_lower_threshold_pct_fall
+        return slew * h.slew_derate_from_library / (span / 100)
+
+
+@dataclass
+class ArcState:
+    pin: str
+    state: dict
+    sense: str          # of this state: positive_unate or negative_unate
+
+    @property
+    def label(self):
+        side = "".join(f"_{name}{value}" for name, value in sorted(self.state.items()))
+        return f"{self.pin}{side}"
+
+
+@dataclass
+class Arc:
+    """One timing group: a related pin and its four tables, each the slowest over side states."""
+    pin: str
+    sense: str
+    index_1: list
+    index_2: list
+    tables: dict = field(default_factory=dict)      # cell_rise ... -> 2-D list in s
+    states: dict = field(default_factory=dict)      # same keys -> 2-D list of state labels
+    worst_centre: dict = field(default_factory=dict)  # error, where, table, in s and percent
+    rounds: int = 0
+
+
+@dataclass
+class CellResult:
+    twin: str
+    name: str
+    spec: object
+    max_capacitance: float
+    arcs: list
+    rise_capacitance: dict
+    fall_capacitance: dict
+    capacitance_states: dict
+    transients: int = 0
+    transient_seconds: float = 0.0
+    missed: list = field(default_factory=list)   # centres that still miss after the last round
+
+
+def _number(value):
+    return f"{value:.6e}"
+
+
+def _vector(values):
+    # compose makes a scalar of one value, which ngspice then refuses to index
+    padded = list(values) + [values[-1]] if len(values) == 1 else values
+    return " ".join(_number(value) for value in padded)
+
+
+def settle_time(ramp_fit, load):
+    slope, intercept = ramp_fit
+    return max(SETTLE_FLOOR, SETTLE_SLEWS * (intercept + slope * load))
+
+
+def point_timing(conditions, slew, load, ramp_fit):
+    rise = conditions.ramp(slew, "rise")
+    fall = conditions.ramp(slew, "fall")
+    settle = settle_time(ramp_fit, load)
+    step = min(rise / STEP_FRACTION, fall / STEP_FRACTION, MAX_STEP) * conditions.step_factor
+    width = settle
+    stop = START + rise + width + fall + settle
+    return rise, fall, width, stop, step
+
+
+def measures(conditions, arc_state, output):
+    """ngspice measure lines for the input's rising then falling edge."""
+    h = conditions.header
+    vdd = conditions.vdd
+    pin = arc_state.pin.lower()
+    out = output.lower()
+    first = "rise" if arc_state.sense == "positive_unate" else "fall"
+    second = "fall" if first == "rise" else "rise"
+
+    def delay(name, in_edge, out_edge):
+        vin = vdd * getattr(h, f"input_threshold_pct_{in_edge}") / 100
+        vout = vdd * getattr(h, f"output_threshold_pct_{out_edge}") / 100
+        return f"meas tran {name} trig v({pin}) val={vin:.6g} {in_edge}=1 targ v({out}) val={vout:.6g} {out_edge}=1"
+
+    def slew(name, out_edge):
+        lower = vdd * getattr(h, f"slew_lower_threshold_pct_{out_edge}") / 100
+        upper = vdd * getattr(h, f"slew_upper_threshold_pct_{out_edge}") / 100
+        start, end = (lower, upper) if out_edge == "rise" else (upper, lower)
+        return f"meas tran {name} trig v({out}) val={start:.6g} {out_edge}=1 targ v({out}) val={end:.6g} {out_edge}=1"
+
+    lines = [
+        delay("d1", "rise", first),
+        slew("s1", first),
+        delay("d2", "fall", second),
+        slew("s2", second),
+        f"meas tran v1 find v({out}) at=$&second",
+        f"meas tran v2 find v({out}) at=$&last",
+        f"meas tran q1 integ i(vstim) from={START:.6e} to=$&rampend",
+        f"meas tran q2 integ i(vstim) from=$&second to=$&fallend",
+    ]
+    return "\n".join("  " + line for line in lines)
+
+
+def build_deck(conditions, spec, arc_state, points, title):
+    """Deck text for a list of (slew, load, ramp_fit) points of one arc and side state."""
+    ramps, falls, loads, widths, stops, steps = [], [], [], [], [], []
+    for slew, load, ramp_fit in points:
+        rise, fall, width, stop, step = point_timing(conditions, slew, load, ramp_fit)
+        ramps.append(rise)
+        falls.append(fall)
+        loads.append(load)
+        widths.append(width)
+        stops.append(stop)
+        steps.append(step)
+    params, includes = kits.model_section(conditions.corner.name)
+    sides = [f"vside_{name.lower()} {name.lower()} 0 {conditions.vdd if value else 0}"
+             for name, value in sorted(arc_state.state.items())]
+    ports = " ".join(port.lower() for port in subcircuit_ports(spec))
+    text = template("transient.sp").format(
+        title=title,
+        switches=" ".join(params),
+        includes="\n".join(f'.include "{path}"' for path in includes),
+        netlist=conditions.netlist,
+        temperature=conditions.corner.temperature,
+        seed=SEED,
+        vdd=conditions.vdd,
+        side_sources="\n".join(sides) if sides else "* none",
+        pin=arc_state.pin.lower(),
+        low=0,
+        high=conditions.vdd,
+        edge=_number(START),
+        ports=ports,
+        cell=conditions.kit.cell_name(spec.twin),
+        output=spec.output.lower(),
+        ramps=_vector(ramps),
+        falls=_vector(falls),
+        loads=_vector(loads),
+        widths=_vector(widths),
+        stops=_vector(stops),
+        steps=_vector(steps),
+        indices=" ".join(str(i) for i in range(len(points))),
+        measures=measures(conditions, arc_state, spec.output),
+        report=" ".join(f"{key}=$&{key}" for key in KEYS),
+    )
+    return text
+
+
+def _job(conditions, spec, arc_state, points, stage):
+    name = conditions.kit.cell_name(spec.twin)
+    folder = conditions.run_dir / conditions.corner.name / name / f"{arc_state.label}_{stage}"
+    context = f"{name} arc {arc_state.pin}->{spec.output} state {arc_state.label} corner {conditions.corner.name}"
+    labels = [f"slew {slew * 1e12:.4g} ps load {load * 1e15:.4g} fF" for slew, load, _ in points]
+    return DeckJob(folder=folder, text=build_deck(conditions, spec, arc_state, points, context),
+                   keys=KEYS, points=labels, context=context)
+
+
+def convert(conditions, arc_state, values, load, label):
+    """Table figures of one point in SI, after the settle check."""
+    vdd = conditions.vdd
+    derate = conditions.header.slew_derate_from_library
+    first = "rise" if arc_state.sense == "positive_unate" else "fall"
+    second = "fall" if first == "rise" else "rise"
+    rails = {"rise": vdd, "fall": 0.0}
+    for key, edge in (("v1", first), ("v2", second)):
+        if abs(values[key] - rails[edge]) > SETTLED_FRACTION * vdd:
+            raise SimulationError(f"{label}: output at {values[key]:.4g} V has not settled at the end of "
+                                  f"the {'first' if key == 'v1' else 'second'} half")
+    return {
+        f"cell_{first}": values["d1"],
+        f"{first}_transition": values["s1"] / derate,
+        f"cell_{second}": values["d2"],
+        f"{second}_transition": values["s2"] / derate,
+        "rise_capacitance": -values["q1"] / vdd,
+        "fall_capacitance": values["q2"] / vdd,
+    }
+
+
+TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+class PointCache:
+    def __init__(self):
+        self.values = {}
+        self.transients = 0
+        self.seconds = 0.0
+
+    @staticmethod
+    def key(arc_state, slew, load):
+        return (arc_state.label, f"{slew:.9e}", f"{load:.9e}")
+
+    def simulate(self, conditions, spec, requests, stage):
+        """Simulate every (arc_state, slew, load) not yet known, one deck per arc state."""
+        by_state = {}
+        for arc_state, slew, load, ramp_fit in requests:
+            key = self.key(arc_state, slew, load)
+            if key in self.values:
+                continue
+            entry = by_state.setdefault(arc_state.label, (arc_state, {}))
+            entry[1][key] = (slew, load, ramp_fit)
+        jobs, owners = [], []
+        for arc_state, wanted in by_state.values():
+            items = list(wanted.items())
+            for start in range(0, len(items), 64):
+                chunk = items[start:start + 64]
+                jobs.append(_job(conditions, spec, arc_state, [point for _, point in chunk],
+                                 f"{stage}_{start // 64}"))
+                owners.append((arc_state, chunk))
+        run_jobs(jobs, label=f"{spec.twin} {stage}")
+        for job, (arc_state, chunk) in zip(jobs, owners):
+            self.transients += job.transients
+            self.seconds += job.seconds
+            for (key, (slew, load, _)), values, label in zip(chunk, job.results, job.points):
+                self.values[key] = convert(conditions, arc_state, values, load, f"{job.context} {label}")
+
+    def get(self, arc_state, slew, load):
+        return self.values[self.key(arc_state, slew, load)]
+
+
+def fit_line(loads, slews):
+    """Least-squares slope and intercept of output slew against load."""
+    slope, intercept = np.polyfit(np.asarray(loads), np.asarray(slews), 1)
+    return float(max(slope, 0.0)), float(max(intercept, 0.0))
+
+
+def measure_max_capacitance(conditions, spec, arc_states, cache):
+    """Load at which the output slew reaches default_max_transition with the largest input slew."""
+    limit = conditions.header.default_max_transition_s
+    slew = limit
+    derate = conditions.header.slew_derate_from_library
+    # a generous window for the search: settle allowance of several limit slews
+    search_fit = (0.0, 2 * limit * derate)
+    history = {state.label: [] for state in arc_states}
+    loads = {state.label: 20e-15 for state in arc_states}
+    found = {}
+    for iteration in range(MAX_CAP_ITERATIONS):
+        requests = [(state, slew, loads[state.label], _window_fit(history[state.label], search_fit))
+                    for state in arc_states if state.label not in found]
+        if not requests:
+            break
+        cache.simulate(conditions, spec, requests, f"maxcap{iteration}")
+        for state, _, load, _ in requests:
+            values = cache.get(state, slew, load)
+            transition = max(values["rise_transition"], values["fall_transition"])
+            history[state.label].append((load, transition))
+            if abs(transition - limit) <= MAX_CAP_TOLERANCE * limit:
+                found[state.label] = load
+                continue
+            loads[state.label] = _next_load(history[state.label], limit)
+    missing = [state.label for state in arc_states if state.label not in found]
+    if missing:
+        raise SimulationError(f"{conditions.kit.cell_name(spec.twin)} corner {conditions.corner.name}: "
+                              f"max_capacitance search did not close in {MAX_CAP_ITERATIONS} steps "
+                              f"for {', '.join(missing)}")
+    fits = {}
+    for state in arc_states:
+        points = history[state.label]
+        # output slew in 20-80% seconds against load, for the settle windows of the tables
+        fits[state.label] = fit_line([load for load, _ in points], [value * derate for _, value in points]) \
+            if len(points) >= 2 else (0.0, points[0][1] * derate)
+    return min(found.values()), fits
+
+
+def _window_fit(history, fallback):
+    if len(history) >= 1:
+        largest = max(value for _, value in history)
+        return (0.0, max(fallback[1], 2 * largest))
+    return fallback
+
+
+def _next_load(history, limit):
+    """Secant on load, held within a factor of 4 of the last load."""
+    load, value = history[-1]
+    if len(history) == 1:
+        estimate = load * limit / value
+    else:
+        previous_load, previous_value = history[-2]
+        if value == previous_value:
+            estimate = load * limit / value
+        else:
+            estimate = load + (limit - value) * (load - previous_load) / (value - previous_value)
+    return float(min(max(estimate, load / 4), load * 4))
+
+
+def arc_states_of(spec):
+    states = []
+    for pin in spec.inputs:
+        for state, sense in side_states(spec, pin):
+            states.append(ArcState(pin, state, sense))
+    return states
+
+
+def _fill(arc, pin_states, cache):
+    """Tables of one arc from the cache, each entry the slowest of the pin's side states."""
+    for table in TABLES:
+        values, owners = [], []
+        for slew in arc.index_1:
+            row, row_owner = [], []
+            for load in arc.index_2:
+                candidates = [cache.get(state, slew, load)[table] for state in pin_states]
+                value, position = grid.slowest(candidates)
+                row.append(value)
+                row_owner.append(pin_states[position].label)
+            values.append(row)
+            owners.append(row_owner)
+        arc.tables[table] = values
+        arc.states[table] = owners
+
+
+def _grid_requests(arc, pin_states, fits):
+    return [(state, slew, load, fits[state.label])
+            for state in pin_states for slew in arc.index_1 for load in arc.index_2]
+
+
+def _centre_requests(arc, pin_states, fits):
+    return [(state, slew, load, fits[state.label])
+            for state in pin_states for slew, load, _, _ in grid.centres(arc.index_1, arc.index_2)]
+
+
+def _centre_check(arc, pin_states, cache):
+    """Misses of the bilinear table at every cell centre, and the worst error seen."""
+    missed = set()
+    worst = {"ratio": 0.0}
+    for slew, load, i, j in grid.centres(arc.index_1, arc.index_2):
+        for table in TABLES:
+            simulated, _ = grid.slowest([cache.get(state, slew, load)[table] for state in pin_states])
+            interpolated = grid.bilinear(arc.index_1, arc.index_2, arc.tables[table], slew, load)
+            error = interpolated - simulated
+            # error as a share of the bound, so that percent and picoseconds rank together
+            ratio = abs(error) / max(grid.CENTRE_PERCENT / 100 * abs(simulated), grid.CENTRE_SECONDS)
+            if ratio > worst["ratio"]:
+                worst = {"ratio": ratio, "error_s": error,
+                         "error_pct": 100 * error / simulated if simulated else math.inf,
+                         "table": table, "slew_s": slew, "load_f": load}
+            if grid.centre_miss(interpolated, simulated) is not None:
+                missed.add((i, j))
+    return missed, worst
+
+
+def characterise_cell(conditions, twin):
+    spec = cell_spec(twin)
+    name = conditions.kit.cell_name(twin)
+    states = arc_states_of(spec)
+    by_pin = {pin: [state for state in states if state.pin == pin] for pin in spec.inputs}
+    cache = PointCache()
+
+    # MAX CAPACITANCE
+    max_capacitance, fits = measure_max_capacitance(conditions, spec, states, cache)
+
+    # INITIAL GRID
+    slews = grid.log_axis(grid.FIRST_SLEW, conditions.header.default_max_transition_s)
+    loads = grid.log_axis(grid.FIRST_LOAD, max_capacitance)
+    arcs = [Arc(pin, timing_sense(spec, pin), list(slews), list(loads)) for pin in spec.inputs]
+    capacitance_load = loads[1]
+    requests = [request for arc in arcs for request in _grid_requests(arc, by_pin[arc.pin], fits)]
+    requests += [(state, CAPACITANCE_SLEW, capacitance_load, fits[state.label]) for state in states]
+    cache.simulate(conditions, spec, requests, "grid")
+
+    # CENTRE REFINEMENT
+    pending = list(arcs)
+    missed_cells = {}
+    for round_number in range(grid.REFINE_ROUNDS + 1):
+        for arc in pending:
+            _fill(arc, by_pin[arc.pin], cache)
+        requests = [request for arc in pending for request in _centre_requests(arc, by_pin[arc.pin], fits)]
+        cache.simulate(conditions, spec, requests, f"centre{round_number}")
+        still = []
+        for arc in pending:
+            missed, worst = _centre_check(arc, by_pin[arc.pin], cache)
+            arc.worst_centre = worst
+            arc.rounds = round_number
+            if missed:
+                missed_cells[arc.pin] = (missed, worst)
+                still.append(arc)
+            else:
+                missed_cells.pop(arc.pin, None)
+        if not still or round_number == grid.REFINE_ROUNDS:
+            break
+        for arc in still:
+            arc.index_1, arc.index_2 = grid.insert_through(arc.index_1, arc.index_2, missed_cells[arc.pin][0])
+        requests = [request for arc in still for request in _grid_requests(arc, by_pin[arc.pin], fits)]
+        cache.simulate(conditions, spec, requests, f"grid{round_number + 1}")
+        pending = still
+
+    # PIN CAPACITANCE
+    rise, fall, owners = {}, {}, {}
+    for pin in spec.inputs:
+        points = [cache.get(state, CAPACITANCE_SLEW, capacitance_load) for state in by_pin[pin]]
+        rise[pin], rise_position = grid.slowest([point["rise_capacitance"] for point in points])
+        fall[pin], fall_position = grid.slowest([point["fall_capacitance"] for point in points])
+        owners[pin] = {"rise": by_pin[pin][rise_position].label, "fall": by_pin[pin][fall_position].label}
+
+    result = CellResult(twin=twin, name=name, spec=spec, max_capacitance=max_capacitance, arcs=arcs,
+                        rise_capacitance=rise, fall_capacitance=fall, capacitance_states=owners,
+                        transients=cache.transients, transient_seconds=cache.seconds,
+                        missed=[{"pin": pin, "cells": len(cells), **worst}
+                                for pin, (cells, worst) in missed_cells.items()])
+    _write_states(conditions, result, capacitance_load)
+    return result
+
+
+def _write_states(conditions, result, capacitance_load):
+    """The side state behind every table entry, for the path replay."""
+    folder = conditions.run_dir / conditions.corner.name / result.name
+    folder.mkdir(parents=True, exist_ok=True)
+    record = {
+        "cell": result.name,
+        "corner": conditions.corner.name,
+        "max_capacitance_f": result.max_capacitance,
+        "capacitance_slew_s": CAPACITANCE_SLEW,
+        "capacitance_load_f": capacitance_load,
+        "capacitance_states": result.capacitance_states,
+        "arcs": [{"pin": arc.pin, "sense": arc.sense, "index_1_s": arc.index_1, "index_2_f": arc.index_2,
+                  "states": arc.states, "rounds": arc.rounds, "worst_centre": arc.worst_centre}
+                 for arc in result.arcs],
+        "missed": result.missed,
+    }
+    (folder / "states.json").write_text(json.dumps(record, indent=1))

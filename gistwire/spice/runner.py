@@ -1,0 +1,141 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+DECKS = Path(__file__).parent / "decks"
+SEED = 1
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+ERROR_PATTERN = re.compile(r"\berror\b|failed|aborted|timestep too small|singular matrix|no convergence", re.IGNORECASE)
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class DeckJob:
+    folder: Path          # run folder of this deck, under build/run/
+    text: str
+    keys: tuple           # figures that every point must print
+    points: list          # one description per point, for messages
+    context: str          # cell, arc and corner, for messages
+    transients: int = 0
+    seconds: float = 0.0
+    results: list = field(default_factory=list)
+
+
+def template(name):
+    return (DECKS / name).read_text()
+
+
+def worker_count():
+    value = os.environ.get("GISTWIRE_JOBS")
+    if value:
+        if not value.isdigit() or int(value) < 1:
+            raise SimulationError(f"GISTWIRE_JOBS={value!r} is not a positive count")
+        return int(value)
+    return os.cpu_count() or 1
+
+
+def ngspice_binary():
+    path = shutil.which("ngspice")
+    if path is None:
+        raise SimulationError("ngspice is not on PATH")
+    return path
+
+
+def parse_log(job, log):
+    """Figures per point from the GW lines of an ngspice log; any error line or gap fails."""
+    results = [None] * len(job.points)
+    current = None
+    for line_number, line in enumerate(log.splitlines(), 1):
+        if line.startswith("GW start "):
+            current = int(line.split("p=")[1])
+            continue
+        if line.startswith("GW point "):
+            fields = dict(item.split("=", 1) for item in line.split()[2:] if "=" in item)
+            index = int(fields.pop("p"))
+            values = {}
+            for key in job.keys:
+                text = fields.get(key, "")
+                try:
+                    value = float(text)
+                except ValueError:
+                    raise SimulationError(
+                        f"{job.context} point {job.points[index]}: measure {key} did not trigger "
+                        f"(printed {text!r}) in {job.folder / 'deck.log'}") from None
+                if not math.isfinite(value):
+                    raise SimulationError(f"{job.context} point {job.points[index]}: {key} = {text}")
+                values[key] = value
+            results[index] = values
+            current = None
+            continue
+        if ERROR_PATTERN.search(line):
+            where = f"point {job.points[current]}" if current is not None else "before the first point"
+            raise SimulationError(f"{job.context} {where}: ngspice line {line_number}: {line.strip()} "
+                                  f"in {job.folder / 'deck.log'}")
+    missing = [job.points[i] for i, value in enumerate(results) if value is None]
+    if missing:
+        raise SimulationError(f"{job.context}: no result for point {missing[0]} "
+                              f"({len(missing)} missing) in {job.folder / 'deck.log'}")
+    return results
+
+
+def run_job(job):
+    job.folder.mkdir(parents=True, exist_ok=True)
+    (job.folder / ".spiceinit").write_text(SPICEINIT)
+    deck = job.folder / "deck.sp"
+    deck.write_text(job.text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    wall = time.monotonic()
+    log = job.folder / "deck.log"
+    log.unlink(missing_ok=True)
+    # -o keeps the echo lines and the error lines in order, so that an error names its point
+    completed = subprocess.run([ngspice_binary(), "-b", deck.name, "-o", log.name], cwd=job.folder,
+                               env=environment, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    job.seconds = time.monotonic() - wall
+    if completed.returncode != 0 or not log.is_file():
+        raise SimulationError(f"{job.context}: ngspice exited with {completed.returncode}; "
+                              f"see {log}: {completed.stdout.strip()[-300:]}")
+    job.results = parse_log(job, log.read_text() + "\n" + completed.stdout)
+    job.transients = len(job.points)
+    return job
+
+
+def run_jobs(jobs, label="decks", workers=None):
+    """Run independent decks on a pool, one ngspice thread each; the first failure stops the build."""
+    if not jobs:
+        return []
+    workers = workers or worker_count()
+    done = 0
+    lock = threading.Lock()
+    total_points = sum(len(job.points) for job in jobs)
+    started = time.monotonic()
+
+    def tracked(job):
+        nonlocal done
+        run_job(job)
+        with lock:
+            done += 1
+            if sys.stderr.isatty() or done == len(jobs) or done % max(1, len(jobs) // 10) == 0:
+                print(f"  {label}: {done}/{len(jobs)} decks, {total_points} transients, "
+                      f"{time.monotonic() - started:.0f} s", file=sys.stderr, flush=True)
+        return job
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(tracked, job) for job in jobs]
+        for future in futures:
+            error = future.exception()
+            if error is not None:
+                for other in futures:
+                    other.cancel()
+                raise error
+    return jobs

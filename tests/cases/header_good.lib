@@ -1,0 +1,50 @@
+library ("gistwire_test__tt_025C_1v80") {
+    /* units */
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1uA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "ff");
+    default_max_transition : 2.5000000000;
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+        tree_type : "balanced_tree";
+    }
+    lu_table_template ("del_1_2_2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    normalized_driver_waveform ("driver_waveform_template") {
+        index_1("0.0100000000, 1.5000000000");
+        index_2("0.0000000000, 1.0000000000");
+        values("0.0000000000, 0.0166666670", \
+            "0.0000000000, 2.5000000000");
+    }
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VPB", 1.8000000000);
+    voltage_map("VNB", 0.0000000000);
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    nom_process : 1.0000000000;
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 45.000000000;
+    output_threshold_pct_rise : 55.000000000;
+    slew_derate_from_library : 0.7500000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 10.000000000;
+    slew_upper_threshold_pct_fall :  80.00000000;
+    slew_upper_threshold_pct_rise : \
+        90.00000000;
+
+    cell ("gistwire_test__inv_1") {
+        area : 3.7536;
+    }
+}
