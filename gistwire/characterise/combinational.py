@@ -11,7 +11,8 @@ from ..spice.runner import SEED, DeckJob, SimulationError, run_jobs, template
 from . import grid
 
 MAX_STEP = 10e-12            # s
-STEP_FRACTION = 50           # steps per input ramp
+STEP_FRACTION = 50           # steps per input ramp or expected output edge
+OUTPUT_SLEW_FLOOR = 2.5e-12  # s, least expected output edge
 START = 20e-12               # s, first input edge
 SETTLE_SLEWS = 6             # output slews allowed for settling after a ramp
 SETTLE_FLOOR = 50e-12        # s
@@ -19,6 +20,7 @@ SETTLED_FRACTION = 0.01      # of the supply, at the end of each half
 CAPACITANCE_SLEW = 100e-12   # s, table index of the pin-capacitance ramp
 MAX_CAP_ITERATIONS = 12
 MAX_CAP_TOLERANCE = 0.002    # of default_max_transition
+DECK_POINTS = 64             # transients per deck, against a 0.3 s model load
 KEYS = ("d1", "s1", "d2", "s2", "v1", "v2", "q1", "q2")
 
 
@@ -83,6 +85,7 @@ class CellResult:
     capacitance_states: dict
     transients: int = 0
     transient_seconds: float = 0.0
+    analysis_seconds: float = 0.0
     missed: list = field(default_factory=list)   # centres that still miss after the last round
 
 
@@ -96,16 +99,42 @@ def _vector(values):
     return " ".join(_number(value) for value in padded)
 
 
-def settle_time(ramp_fit, load):
-    slope, intercept = ramp_fit
-    return max(SETTLE_FLOOR, SETTLE_SLEWS * (intercept + slope * load))
+@dataclass(frozen=True)
+class SettleModel:
+    """Output 20-80% time against load at the smallest and the largest input slew.
+
+    It sets how long each half of a transient lasts. The settle check on every
+    point catches a window that was too short, so the model only has to be generous.
+    """
+    fast_slew: float
+    slow_slew: float
+    fast: tuple         # (slope s/F, intercept s)
+    slow: tuple
+
+    def output_slew(self, slew, load):
+        share = min(max((slew - self.fast_slew) / (self.slow_slew - self.fast_slew), 0.0), 1.0)
+        fast = self.fast[1] + self.fast[0] * load
+        slow = self.slow[1] + self.slow[0] * load
+        return max(fast + share * (slow - fast), 0.0)
+
+    def settle(self, slew, load):
+        return SETTLE_FLOOR + SETTLE_SLEWS * self.output_slew(slew, load)
 
 
-def point_timing(conditions, slew, load, ramp_fit):
+def flat_model(output_slew):
+    return SettleModel(0.0, 1.0, (0.0, output_slew), (0.0, output_slew))
+
+
+def point_timing(conditions, slew, load, model):
     rise = conditions.ramp(slew, "rise")
     fall = conditions.ramp(slew, "fall")
-    settle = settle_time(ramp_fit, load)
-    step = min(rise / STEP_FRACTION, fall / STEP_FRACTION, MAX_STEP) * conditions.step_factor
+    settle = model.settle(slew, load)
+    # A slow ramp into a strong cell gives an output edge far faster than the ramp, and a
+    # 10 ps step put up to 3 ps of error on a 22 ps slew of hdll buf_8, so the step follows
+    # the faster of the two edges.
+    output = max(model.output_slew(slew, load), OUTPUT_SLEW_FLOOR)
+    step = min(rise / STEP_FRACTION, fall / STEP_FRACTION, output / STEP_FRACTION, MAX_STEP)
+    step *= conditions.step_factor
     width = settle
     stop = START + rise + width + fall + settle
     return rise, fall, width, stop, step
@@ -145,10 +174,10 @@ def measures(conditions, arc_state, output):
 
 
 def build_deck(conditions, spec, arc_state, points, title):
-    """Deck text for a list of (slew, load, ramp_fit) points of one arc and side state."""
+    """Deck text for a list of (slew, load, settle model) points of one arc and side state."""
     ramps, falls, loads, widths, stops, steps = [], [], [], [], [], []
-    for slew, load, ramp_fit in points:
-        rise, fall, width, stop, step = point_timing(conditions, slew, load, ramp_fit)
+    for slew, load, model in points:
+        rise, fall, width, stop, step = point_timing(conditions, slew, load, model)
         ramps.append(rise)
         falls.append(fall)
         loads.append(load)
@@ -226,6 +255,7 @@ class PointCache:
         self.values = {}
         self.transients = 0
         self.seconds = 0.0
+        self.analysis_seconds = 0.0
 
     @staticmethod
     def key(arc_state, slew, load):
@@ -234,24 +264,25 @@ class PointCache:
     def simulate(self, conditions, spec, requests, stage):
         """Simulate every (arc_state, slew, load) not yet known, one deck per arc state."""
         by_state = {}
-        for arc_state, slew, load, ramp_fit in requests:
+        for arc_state, slew, load, model in requests:
             key = self.key(arc_state, slew, load)
             if key in self.values:
                 continue
             entry = by_state.setdefault(arc_state.label, (arc_state, {}))
-            entry[1][key] = (slew, load, ramp_fit)
+            entry[1][key] = (slew, load, model)
         jobs, owners = [], []
         for arc_state, wanted in by_state.values():
             items = list(wanted.items())
-            for start in range(0, len(items), 64):
-                chunk = items[start:start + 64]
+            for start in range(0, len(items), DECK_POINTS):
+                chunk = items[start:start + DECK_POINTS]
                 jobs.append(_job(conditions, spec, arc_state, [point for _, point in chunk],
-                                 f"{stage}_{start // 64}"))
+                                 f"{stage}_{start // DECK_POINTS}"))
                 owners.append((arc_state, chunk))
         run_jobs(jobs, label=f"{spec.twin} {stage}")
         for job, (arc_state, chunk) in zip(jobs, owners):
             self.transients += job.transients
             self.seconds += job.seconds
+            self.analysis_seconds += job.transient_seconds
             for (key, (slew, load, _)), values, label in zip(chunk, job.results, job.points):
                 self.values[key] = convert(conditions, arc_state, values, load, f"{job.context} {label}")
 
@@ -261,22 +292,26 @@ class PointCache:
 
 def fit_line(loads, slews):
     """Least-squares slope and intercept of output slew against load."""
+    if len(loads) == 1:
+        return slews[0] / loads[0], 0.0
     slope, intercept = np.polyfit(np.asarray(loads), np.asarray(slews), 1)
     return float(max(slope, 0.0)), float(max(intercept, 0.0))
 
 
 def measure_max_capacitance(conditions, spec, arc_states, cache):
-    """Load at which the output slew reaches default_max_transition with the largest input slew."""
+    """Load at which the output slew reaches default_max_transition with the largest input slew.
+
+    Also returns a settle model per arc state, from the search points and two more
+    transients at the smallest input slew.
+    """
     limit = conditions.header.default_max_transition_s
-    slew = limit
     derate = conditions.header.slew_derate_from_library
-    # a generous window for the search: settle allowance of several limit slews
-    search_fit = (0.0, 2 * limit * derate)
+    slew = limit
     history = {state.label: [] for state in arc_states}
     loads = {state.label: 20e-15 for state in arc_states}
     found = {}
     for iteration in range(MAX_CAP_ITERATIONS):
-        requests = [(state, slew, loads[state.label], _window_fit(history[state.label], search_fit))
+        requests = [(state, slew, loads[state.label], _search_model(history[state.label], limit * derate))
                     for state in arc_states if state.label not in found]
         if not requests:
             break
@@ -294,20 +329,29 @@ def measure_max_capacitance(conditions, spec, arc_states, cache):
         raise SimulationError(f"{conditions.kit.cell_name(spec.twin)} corner {conditions.corner.name}: "
                               f"max_capacitance search did not close in {MAX_CAP_ITERATIONS} steps "
                               f"for {', '.join(missing)}")
-    fits = {}
+    max_capacitance = min(found.values())
+
+    # settle model
+    slow = {label: fit_line([load for load, _ in points], [value * derate for _, value in points])
+            for label, points in history.items()}
+    fast_loads = (grid.FIRST_LOAD, max_capacitance)
+    requests = [(state, grid.FIRST_SLEW, load, SettleModel(grid.FIRST_SLEW, limit, slow[state.label],
+                                                           slow[state.label]))
+                for state in arc_states for load in fast_loads]
+    cache.simulate(conditions, spec, requests, "fast")
+    models = {}
     for state in arc_states:
-        points = history[state.label]
-        # output slew in 20-80% seconds against load, for the settle windows of the tables
-        fits[state.label] = fit_line([load for load, _ in points], [value * derate for _, value in points]) \
-            if len(points) >= 2 else (0.0, points[0][1] * derate)
-    return min(found.values()), fits
+        fast = [max(cache.get(state, grid.FIRST_SLEW, load)[table] for table in ("rise_transition",
+                                                                                 "fall_transition")) * derate
+                for load in fast_loads]
+        models[state.label] = SettleModel(grid.FIRST_SLEW, limit, fit_line(fast_loads, fast), slow[state.label])
+    return max_capacitance, models
 
 
-def _window_fit(history, fallback):
-    if len(history) >= 1:
-        largest = max(value for _, value in history)
-        return (0.0, max(fallback[1], 2 * largest))
-    return fallback
+def _search_model(history, output_slew):
+    """A generous flat window while the search still runs: twice the slowest output seen."""
+    largest = max([value for _, value in history], default=output_slew)
+    return flat_model(2 * max(largest, output_slew))
 
 
 def _next_load(history, limit):
@@ -379,6 +423,38 @@ def _centre_check(arc, pin_states, cache):
     return missed, worst
 
 
+def refine(arcs, by_pin, cache, simulate, models):
+    """Insert index points through every cell centre that bilinear lookup misses, for a bounded count of rounds.
+
+    Returns the arcs that still miss, by pin, with the missed cells and the worst error.
+    """
+    pending = list(arcs)
+    missed_cells = {}
+    for round_number in range(grid.REFINE_ROUNDS + 1):
+        for arc in pending:
+            _fill(arc, by_pin[arc.pin], cache)
+        requests = [request for arc in pending for request in _centre_requests(arc, by_pin[arc.pin], models)]
+        simulate(requests, f"centre{round_number}")
+        still = []
+        for arc in pending:
+            missed, worst = _centre_check(arc, by_pin[arc.pin], cache)
+            arc.worst_centre = worst
+            arc.rounds = round_number
+            if missed:
+                missed_cells[arc.pin] = (missed, worst)
+                still.append(arc)
+            else:
+                missed_cells.pop(arc.pin, None)
+        if not still or round_number == grid.REFINE_ROUNDS:
+            break
+        for arc in still:
+            arc.index_1, arc.index_2 = grid.insert_through(arc.index_1, arc.index_2, missed_cells[arc.pin][0])
+        requests = [request for arc in still for request in _grid_requests(arc, by_pin[arc.pin], models)]
+        simulate(requests, f"grid{round_number + 1}")
+        pending = still
+    return missed_cells
+
+
 def characterise_cell(conditions, twin):
     spec = cell_spec(twin)
     name = conditions.kit.cell_name(twin)
@@ -399,30 +475,8 @@ def characterise_cell(conditions, twin):
     cache.simulate(conditions, spec, requests, "grid")
 
     # CENTRE REFINEMENT
-    pending = list(arcs)
-    missed_cells = {}
-    for round_number in range(grid.REFINE_ROUNDS + 1):
-        for arc in pending:
-            _fill(arc, by_pin[arc.pin], cache)
-        requests = [request for arc in pending for request in _centre_requests(arc, by_pin[arc.pin], fits)]
-        cache.simulate(conditions, spec, requests, f"centre{round_number}")
-        still = []
-        for arc in pending:
-            missed, worst = _centre_check(arc, by_pin[arc.pin], cache)
-            arc.worst_centre = worst
-            arc.rounds = round_number
-            if missed:
-                missed_cells[arc.pin] = (missed, worst)
-                still.append(arc)
-            else:
-                missed_cells.pop(arc.pin, None)
-        if not still or round_number == grid.REFINE_ROUNDS:
-            break
-        for arc in still:
-            arc.index_1, arc.index_2 = grid.insert_through(arc.index_1, arc.index_2, missed_cells[arc.pin][0])
-        requests = [request for arc in still for request in _grid_requests(arc, by_pin[arc.pin], fits)]
-        cache.simulate(conditions, spec, requests, f"grid{round_number + 1}")
-        pending = still
+    missed_cells = refine(arcs, by_pin, cache, lambda requests, stage: cache.simulate(conditions, spec, requests, stage),
+                          fits)
 
     # PIN CAPACITANCE
     rise, fall, owners = {}, {}, {}
@@ -435,6 +489,7 @@ def characterise_cell(conditions, twin):
     result = CellResult(twin=twin, name=name, spec=spec, max_capacitance=max_capacitance, arcs=arcs,
                         rise_capacitance=rise, fall_capacitance=fall, capacitance_states=owners,
                         transients=cache.transients, transient_seconds=cache.seconds,
+                        analysis_seconds=cache.analysis_seconds,
                         missed=[{"pin": pin, "cells": len(cells), **worst}
                                 for pin, (cells, worst) in missed_cells.items()])
     _write_states(conditions, result, capacitance_load)

@@ -29,7 +29,21 @@ class DeckJob:
     context: str          # cell, arc and corner, for messages
     transients: int = 0
     seconds: float = 0.0
+    transient_seconds: float = 0.0   # ngspice's own transient analysis time
     results: list = field(default_factory=list)
+
+
+_slots = None
+_slots_lock = threading.Lock()
+
+
+def slots():
+    """One ngspice process per core across every pool of the build."""
+    global _slots
+    with _slots_lock:
+        if _slots is None:
+            _slots = threading.BoundedSemaphore(worker_count())
+    return _slots
 
 
 def template(name):
@@ -105,7 +119,12 @@ def run_job(job):
     if completed.returncode != 0 or not log.is_file():
         raise SimulationError(f"{job.context}: ngspice exited with {completed.returncode}; "
                               f"see {log}: {completed.stdout.strip()[-300:]}")
-    job.results = parse_log(job, log.read_text() + "\n" + completed.stdout)
+    text = log.read_text()
+    job.results = parse_log(job, text + "\n" + completed.stdout)
+    analysis = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
+    if not analysis:
+        raise SimulationError(f"{job.context}: no transient analysis time in {log}")
+    job.transient_seconds = float(analysis[-1])
     job.transients = len(job.points)
     return job
 
@@ -122,7 +141,8 @@ def run_jobs(jobs, label="decks", workers=None):
 
     def tracked(job):
         nonlocal done
-        run_job(job)
+        with slots():
+            run_job(job)
         with lock:
             done += 1
             if sys.stderr.isatty() or done == len(jobs) or done % max(1, len(jobs) // 10) == 0:

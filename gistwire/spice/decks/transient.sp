@@ -47,6 +47,7 @@ foreach p {indices}
   echo "GW point p=$p {report}"
   destroy all
 end
+rusage trantime
 quit
 .endc
 .end

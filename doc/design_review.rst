@@ -1,0 +1,231 @@
+Design review findings
+======================
+
+The design review of the first plan found the fifteen faults R1 to R15 below.
+Each row gives the failing case, its severity, the fix we took and the test or
+run that covers it. Where that test belongs to a part that is not built yet,
+the row names the entry of ``signoff/pending`` that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ABC maps nothing to a library of the six twin cells alone. ``abc
+       -liberty`` stops with status 6 because no cell has exactly two inputs.
+     - high
+     - Every library we write also carries ``nand2_1`` (``BUILT_CELLS`` in
+       ``gistwire/kits.py``).
+     - The Yosys mapping of ``pathcheck.v`` with each written Liberty, which
+       fails on any ``$_`` cell, is not built yet. It stands in
+       ``gistwire:file_reading`` and ``gistwire:path_check``.
+   * - R2
+     - ``write_path_spice`` stops with error 1605 on the cell netlists,
+       because sky130 device lines carry parameters after the model name. It
+       stops with error 1606 when the Liberty has no ``pg_pin`` for VNB.
+     - high
+     - The writer emits ``voltage_map`` and ``pg_pin`` groups for VPWR, VGND,
+       VPB and VNB on every cell (``gistwire/liberty/writer.py``).
+       ``write_path_spice`` will read port-only subcircuits while the replay
+       deck includes the full netlist.
+     - Signoff's Liberty check reads the written files. The port-only
+       subcircuits and a ``write_path_spice`` run on one hd and one hdll path
+       wait in ``gistwire:path_check``.
+   * - R3
+     - A wire-load resistance check against the layer mix within 1% fails on
+       a clean build. An 8-bit mac on hdll gives 2.52 ohm/um from SPEF
+       against 0.89 ohm/um from the layer mix, because vias and pin stubs
+       carry most of a short net's resistance.
+     - high
+     - ``resistance`` stays SPEF resistance over route length. The check
+       becomes a round trip of the written value in header units against the
+       fit within 0.1%, plus one net by hand, and the held-out error is
+       reported per fanout class.
+     - A clean build must pass and the ohms-for-kilo-ohms patch must fail by a
+       factor of 1000. Pending as ``gistwire:wire_load_resistance``.
+   * - R4
+     - Magic ``extresist`` writes no resistor when only one end of a wire is a
+       port and the far end has no label, and Magic 8.3.629 crashes (rc 139)
+       with ports at both ends. Label boxes also shorten the measured length
+       (5% on 10 um of met5).
+     - high
+     - A port at one end and a plain point label at the other. The fitted
+       length is the distance between the labels, and a ``.res.ext`` without
+       a ``resist`` line stops the build.
+     - The 100 um met1 wire at 0.14 um width within 1% of sheet resistance
+       times squares, and a case with no ``resist`` line, which must fail.
+       Pending as ``gistwire:layer_rc``.
+   * - R5
+     - A corner-linking check keyed on warnings 2 and 3 passes a broken pair.
+       OpenSTA 3.1 reports a missing port as warning 1110, a missing timing
+       group as warning 1111 (64 lines when one twin's arcs carry ``when``)
+       and a missing cell as error 1112.
+     - high
+     - The check fails on any warning or error line and on a non-zero exit.
+     - Twin pairs with a renamed pin, an extra ``when`` and a missing cell,
+       each of which must fail. Pending as ``gistwire:corner_linking``.
+   * - R6
+     - OpenSTA never picks a wire-load group by area, because
+       ``selectWireload`` is compiled out. Without ``set_wire_load_model`` the
+       wire capacitance is 0 even when the library names a default group and
+       a selection.
+     - high
+     - We select by area ourselves. A Python function and a Tcl procedure
+       shipped beside each library compute the design area and name the
+       group. Every wire-load ``report_dcalc`` must show a wire capacitance
+       above zero.
+     - Blocks of area 60 and 600 in ``tests/cases`` give zero with no group
+       named and the intended value with it. Pending as
+       ``gistwire:wire_load_selection``.
+   * - R7
+     - A 1 ps bisection cannot resolve constraints near zero. The kit's
+       ``dfrtp_1`` at ff_100C_1v95 has setups of 2.2 ps and a hold of -0.8 ps,
+       whose 30% margins (0.66 and 0.24 ps) fall inside the final bracket.
+     - medium
+     - The bisection stops when the bracket is below both 1 ps and 5% of its
+       larger end, after at most 24 steps. A point that cannot be resolved is
+       left out and listed.
+     - Bisection on synthetic thresholds of 2.0 and -0.8 ps, and ``signoff run
+       --only arcs`` on ``dfrtp_1`` at ff. Pending as
+       ``gistwire:constraint_check`` until ``dfrtp_1`` comes with the next
+       cells.
+   * - R8
+     - Metal resistance is not scaled to the corner temperature. Magic has no
+       temperature model, while the kit's met1 has tc1 3.179e-3 and tc2
+       3.094e-7 about 30 C, a factor of 1.224 at 100 C and 0.779 at -40 C.
+     - medium
+     - Each layer and via is scaled by the kit's coefficients at the corner
+       temperature, and the factor is printed.
+     - met1 at ff_100C_1v95 against ``sky130_fd_pr__res_generic_m1``
+       simulated at 100 C, within 1%. Pending as ``gistwire:layer_rc_corners``
+       and ``gistwire:corner_resistance``.
+   * - R9
+     - Counting fanout as sink pins disagrees with OpenSTA, which also counts
+       a top-level output port as a load. In a 16-bit ``crc_alu``, 30 of 148
+       fanout-2 nets become fanout 3.
+     - medium
+     - Fanout is counted as OpenSTA counts it.
+     - A case net with two pins and a port must be fanout 3 in the statistics
+       and in OpenSTA. Pending as ``gistwire:net_statistics``.
+   * - R10
+     - CI does not finish in 60 minutes on 2 cores. Models loaded by ``.lib``
+       take 9 to 10 s per deck (0.5 s when included directly), and at a 10 ps
+       step a transient takes 0.14 s (``inv_2``) to 1.10 s (``dfrtp_1``).
+     - high
+     - The decks include the model files of the corner's section of
+       ``libs.tech/combined`` directly (``model_section`` in
+       ``gistwire/kits.py``) and fix the maximum step. CI rebuilds ``inv_2``
+       and ``a21oi_2`` at tt for both twins into ``build/lib/sample``, which
+       signoff's ``[[rebuilt]]`` check compares with ``lib/sample``.
+     - ``.ci/run`` prints the time of every stage. A 2-core run took
+       MEASURED-CI-TIME.
+   * - R11
+     - The pin-capacitance check fails on a clean build. A resistor-driven,
+       delay-matched capacitor differs from charge over swing by 9 to 26%
+       (-8.9% and -15.2% on ``inv_2`` at 100 ps), so any tolerance that passes
+       hides a swap of 8% or less.
+     - high
+     - A separately written deck measures the same charge through a 0 V
+       source in series with the pin, within 1%, at an input slew of 100 ps.
+       The swap is planted on ``inv_2`` A, where rise and fall differ by 6.6%.
+     - The clean build must pass and the swap patch must fail this item.
+       Pending as ``gistwire:pin_capacitance_check`` and
+       ``gistwire:fault:swap_rise_fall_capacitance``.
+   * - R12
+     - Edge midpoints on three rows do not bound the error at signoff's point
+       between grid points. On ``inv_2`` with 8-point grids, 12 of 49 cell
+       centres miss 5% or 2 ps, the worst by -14.1% (slew 1082 ps, load
+       5.64 fF), while the edges pass.
+     - medium
+     - The centre of every grid cell is simulated, and points are inserted
+       where bilinear lookup misses by more than 3% or 1 ps, for at most 4
+       rounds (``refine`` in ``gistwire/characterise/combinational.py``, and
+       ``gistwire/characterise/grid.py``).
+     - ``tests/test_refine.py`` checks that a centre that misses while its
+       edges pass gains a point, and that a table still missing after the
+       last round is reported. The refinement figures are in
+       ``reports/characterisation.md``. The first round missed MEASURED-R12.
+   * - R13
+     - The 10% path bound leaves no room for side-state pessimism. ``a21oi_2``
+       B1 rise spreads 35% over its three side states, and a flop followed by
+       two ``a21oi_2`` stages is 10.6% slower in the table than in a replay
+       with A1=A2=0.
+     - medium
+     - Each table entry takes the slowest side state, and the state behind
+       every entry is written to the run folder as ``states.json``. The replay
+       will set each stage's side inputs from it.
+     - ``test_side_state_pick_takes_the_slower_in_both_orders`` in
+       ``tests/test_refine.py``. The replay through ``a21oi_2`` B1 with each
+       of the three side states is pending as ``gistwire:path_check``.
+   * - R14
+     - The deck from ``write_path_spice`` ties ``RESET_B`` of the launching
+       ``dfrtp_1`` to 0 V, so Q stays at 5 nV through three clock edges and
+       the clock-to-output measure fails. Every path of ``pathcheck.v`` starts
+       at a ``dfrtp_1``.
+     - high
+     - The replay drives every clear and preset pin to its inactive level,
+       taken from the Liberty ``clear`` and ``preset`` expressions.
+     - A ``dfrtp_1`` to ``inv_2`` to ``dfrtp_1`` chain in both twins against
+       a hand-written transient of the same cells. Pending as
+       ``gistwire:path_check``.
+   * - R15
+     - The deck's own ``.tran 1e-13`` takes 6 min 43 s for a three-stage path,
+       where a 1 ps step gives the same 194 ps in 22 s. Twenty paths would not
+       fit the budget.
+     - medium
+     - The replay sets a 1 ps step and fails when a measure finds no edge.
+     - The same chain at both steps must agree within 0.5%, and a deck with
+       the flop held in reset must fail. Pending as ``gistwire:path_check``.
+
+Second review
+-------------
+
+A second review read the architecture plan again and simulated nothing. Its
+cases S1 to S3 are held by reasoning, and each rule stands in a pending row
+until its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 14 36
+
+   * - #
+     - Case
+     - Status
+     - Where it stands
+   * - S1
+     - No routed net is compared with extraction. An rc file with twice the
+       real capacitance per um doubles the training and held-out SPEF alike,
+       so every wire load ships at twice its value while every check passes.
+     - Held by reasoning. Part not built.
+     - The training and held-out blocks must be detail-routed and extracted
+       with Magic, and their SPEF and held-out wire-load medians must agree
+       with that extraction within 25%. Pending as
+       ``gistwire:routed_net_extraction``.
+   * - S2
+     - The 110% clock-to-output pass rule is wrong for removal. Releasing
+       RESET_B after the clock leaves Q at 0, which is correct but fails the
+       rule, so the search finds the recovery boundary with its safe side
+       reversed. Recovery and min_pulse_width also lack a second comparison.
+     - Held by reasoning. ``dfrtp_1`` not built.
+     - For removal a point passes only when Q stays at its reset value
+       throughout. The separate-transient check extends to recovery, removal
+       and min_pulse_width on both sides of each limit. Pending as
+       ``gistwire:constraint_check``.
+   * - S3
+     - The ss and ff libraries would get wire loads fitted to nominal RC,
+       because the net statistics use only the nominal rc file.
+     - Held by reasoning. Part not built.
+     - ``estimate_parasitics`` is repeated on the same routes with each
+       corner's rc file, and each corner is fitted, gated and path-checked
+       with its own SPEF. Pending as ``gistwire:corner_wire_loads``.
+   * - S4
+     - The CI budget assumed a 10 ps step, while the transient step is one
+       fiftieth of the input ramp (0.17 ps at a 5 ps slew).
+     - Step built (``STEP_FRACTION`` in
+       ``gistwire/characterise/combinational.py``). Timed by ``.ci/run``.
+     - MEASURED-S4

@@ -1,0 +1,55 @@
+from pathlib import Path
+
+import pytest
+
+from gistwire.spice.runner import DeckJob, SimulationError, parse_log
+
+
+def job(points=2):
+    return DeckJob(folder=Path("run"), text="", keys=("d1", "s1"), points=[f"point {i}" for i in range(points)],
+                   context="sky130_fd_sc_hd__inv_2 arc A->Y corner tt_025C_1v80")
+
+
+GOOD = """GW start p=0
+GW point p=0 d1=1.5E-11 s1=2.0E-11
+GW start p=1
+GW point p=1 d1=-2.5E-12 s1=3.1E-11
+"""
+
+
+def test_a_clean_log_gives_every_point():
+    results = parse_log(job(), GOOD)
+    assert results == [{"d1": 1.5e-11, "s1": 2.0e-11}, {"d1": -2.5e-12, "s1": 3.1e-11}]
+
+
+def test_a_measure_that_did_not_trigger_names_its_point():
+    log = GOOD.replace("d1=-2.5E-12", "d1=")
+    with pytest.raises(SimulationError, match=r"inv_2 arc A->Y corner tt_025C_1v80 point point 1: measure d1"):
+        parse_log(job(), log)
+
+
+def test_an_error_line_names_the_point_it_came_in():
+    log = GOOD.replace("GW start p=1\n", "GW start p=1\nError: measure  d1  trig(TARG) : out of interval\n")
+    with pytest.raises(SimulationError, match="point point 1: ngspice line 4"):
+        parse_log(job(), log)
+
+
+def test_a_timestep_failure_stops_the_parse():
+    log = GOOD.replace("GW start p=1\n", "GW start p=1\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    with pytest.raises(SimulationError, match="Timestep too small"):
+        parse_log(job(), log)
+
+
+def test_a_missing_point_fails():
+    with pytest.raises(SimulationError, match="no result for point point 2"):
+        parse_log(job(3), GOOD)
+
+
+def test_a_garbled_number_fails():
+    with pytest.raises(SimulationError, match="s1"):
+        parse_log(job(), GOOD.replace("s1=3.1E-11", "s1=3.1E-1x"))
+
+
+def test_a_value_that_is_not_finite_fails():
+    with pytest.raises(SimulationError, match="nan"):
+        parse_log(job(), GOOD.replace("s1=3.1E-11", "s1=nan"))

@@ -1,0 +1,69 @@
+# gistwire
+
+gistwire builds reference timing models for the open sky130 standard-cell libraries sky130_fd_sc_hd and sky130_fd_sc_hdll. Each cell is characterised in ngspice from the kit's own transistor netlist, and one Liberty file is written per library and corner, `lib/gistwire_<library>__<corner>.lib`. Every number in those files comes from our own simulations. Only the header (units, thresholds, slew derate, operating conditions and `voltage_map`) is read from the kit Liberty of the same library and corner.
+
+Interconnect models (layer RC fitted to Magic, wire loads fitted to routed nets) and the path check follow in later steps. What is not built yet is listed in `signoff/pending`.
+
+## Set-up
+
+```
+make lib      # characterise both twins at tt_025C_1v80 and write lib/ and lib/sample/
+make check    # unit and ngspice tests, the CI sample rebuild, and both signoff runs
+```
+
+Before the first run, install the Python package and its test dependency with `python3 -m pip install -e ".[test]"`. `make lib` uses every core (set `GISTWIRE_JOBS` to use fewer), and takes about MAKELIB-TIME on 8 cores. `make check` takes about CHECK-TIME on 2 cores.
+
+## Tools
+
+| Tool | Used for |
+| --- | --- |
+| ngspice 45 | every transient of the characterisation and of the tests |
+| `signoff` | the project's sign-off: `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` |
+| OpenSTA (`sta`) and Yosys | read by `signoff` to judge the written Liberty |
+| Python 3.11 with numpy and pytest | the package and its tests |
+| GNU make | the two set-up commands |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part, cell, corner and planted fault not built yet. No release is cut while that list holds a row.
+
+Both Python packages are served by PyPI here, so none was replaced. The kits are read where they are installed: `$PDK_ROOT` must point at the folder holding `sky130A` and `sky130_fd_sc_hdll`, and `$FLOW_HOME` at the OpenROAD flow scripts, whose sky130hd platform holds the hd cell LEF.
+
+## Kits and cells
+
+| Twin key | sky130_fd_sc_hd | sky130_fd_sc_hdll |
+| --- | --- | --- |
+| inv_2 | sky130_fd_sc_hd__inv_2 | sky130_fd_sc_hdll__inv_2 |
+| nand3_1 | sky130_fd_sc_hd__nand3_1 | sky130_fd_sc_hdll__nand3_1 |
+| a21oi_2 | sky130_fd_sc_hd__a21oi_2 | sky130_fd_sc_hdll__a21oi_2 |
+| mux2_1 | sky130_fd_sc_hd__mux2_1 | sky130_fd_sc_hdll__mux2_1 |
+| buf_8 | sky130_fd_sc_hd__buf_8 | sky130_fd_sc_hdll__buf_8 |
+| dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | sky130_fd_sc_hdll__dfrtp_1 |
+| nand2_1 | sky130_fd_sc_hd__nand2_1 | sky130_fd_sc_hdll__nand2_1 |
+
+Every name exists in both libraries, so no twin is swapped. `nand2_1` is carried because ABC cannot map to a library without a two-input gate. `inv_2`, `buf_8`, `nand2_1`, `nand3_1` and `a21oi_2` are built at tt_025C_1v80. `mux2_1`, `dfrtp_1` and the ss_n40C_1v44 and ff_100C_1v95 corners are pending. The commands take a library as its twin key (`hd`), its library name (`sky130_fd_sc_hd`) or signoff's kit name (`sky130hd`). Any other name stops the command with the list of known names.
+
+The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only CDL, which `python3 -m gistwire netlist` converts into `build/netlist/sky130_fd_sc_hdll.spice`. Each `M` device becomes an `X` instance of the `sky130_fd_pr__` model of the same name, keeping `m`, `w`, `l`, `sa`, `sb` and `sd`. The same file is simulated by our decks and by `signoff` (the `netlist` key of `signoff/hdll.toml`).
+
+## Characterisation
+
+Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` takes 9 to 10 s per deck against 0.3 s. Each deck holds one cell, arc and side state, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
+
+- The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the ramp and never above 10 ps.
+- Tables start from 8 log-spaced points per axis. Slew runs from 5 ps to the corner's `default_max_transition`, and load from 0.5 fF to the cell's `max_capacitance`. That is the load at which the output slew reaches `default_max_transition` with the largest input slew, found by a secant search.
+- Each table entry is the slowest of the side states that sensitise the arc. The state behind every entry is written to `states.json` in the cell's run folder.
+- The centre of every grid cell is simulated. Where bilinear lookup misses it by more than 3% or 1 ps, index points are inserted through that centre, for at most 4 rounds. A cell whose centres still miss is left out of the library and listed.
+- `rise_capacitance` and `fall_capacitance` are the charge drawn from the input source during its ramp, over the swing, at a 100 ps slew with the second load index. `capacitance` is their mean.
+- A failed run (a measure that did not trigger, an ngspice error line, an output that did not settle within 1% of its rail) stops the build with the cell, arc, corner and point named, and no Liberty file is written.
+
+The CI sample (`inv_2` and `a21oi_2` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. Figures and times of the last full build are in `reports/characterisation.md`.
+
+## Repository
+
+| Path | Contents |
+| --- | --- |
+| `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer |
+| `lib/`, `lib/sample/` | written Liberty, first line naming its generator |
+| `signoff/` | configurations, locked limits and `pending` |
+| `tests/` | tests, with `cases/` for inputs we write and `faults/` for planted bugs |
+| `doc/` | design notes and `design_review.rst` |
+| `reports/` | short reports |
+| `build/` | everything else a run writes, never committed |
