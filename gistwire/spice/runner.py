@@ -56,7 +56,8 @@ def worker_count():
         if not value.isdigit() or int(value) < 1:
             raise SimulationError(f"GISTWIRE_JOBS={value!r} is not a positive count")
         return int(value)
-    return os.cpu_count() or 1
+    # the cores this process may run on, which taskset or a batch slot can narrow
+    return len(os.sched_getaffinity(0))
 
 
 def ngspice_binary():
