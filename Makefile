@@ -4,7 +4,7 @@ export PYTHONPATH := $(CURDIR)
 # print each stage's wall time, keeping its exit status
 TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$((SECONDS - start)) s (exit $$status)"; exit $$status' timed
 
-.PHONY: lib sample netlist test signoff check
+.PHONY: lib sample netlist test signoff check report
 
 lib:
 	@$(TIMED) lib $(PYTHON) -m gistwire lib
@@ -26,3 +26,7 @@ signoff: netlist
 	test $$hd -eq 0 -a $$hdll -eq 0
 
 check: test sample signoff
+
+# after make lib and make signoff: the figures of reports/characterisation.md
+report:
+	$(PYTHON) -m gistwire report

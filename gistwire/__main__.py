@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import kits
 from .build import build, netlist_for
+from .report import write_report
 from .cells import FunctionError
 from .liberty.header import HeaderError
 from .spice.netlist import NetlistError
@@ -26,10 +27,16 @@ def main(argv=None):
     lib.add_argument("--out", default="lib")
     lib.add_argument("--sample-out", default="lib/sample")
     sample.add_argument("--out", default="build/lib/sample")
+    report = commands.add_parser("report", help="write reports/characterisation.md from the last build")
+    report.add_argument("--build", default="build")
+    report.add_argument("--out", default="reports/characterisation.md")
     arguments = parser.parse_args(argv)
 
     try:
-        if arguments.command == "netlist":
+        if arguments.command == "report":
+            build_dir = Path(arguments.build)
+            write_report(build_dir / "characterisation.json", build_dir / "signoff", arguments.out)
+        elif arguments.command == "netlist":
             for library in arguments.library:
                 print(netlist_for(kits.find_kit(library), Path(arguments.build)))
         elif arguments.command == "lib":
@@ -37,8 +44,9 @@ def main(argv=None):
                   arguments.sample_out, arguments.build)
         else:
             build(arguments.library, arguments.corner, list(kits.SAMPLE_CELLS), None,
-                  arguments.out, arguments.build)
-    except (kits.KitError, HeaderError, NetlistError, SimulationError, FunctionError) as error:
+                  arguments.out, arguments.build, Path(arguments.out) / "characterisation.json")
+    except (kits.KitError, HeaderError, NetlistError, SimulationError, FunctionError, OSError, ValueError,
+            KeyError) as error:
         print(f"gistwire: {error}", file=sys.stderr)
         return 1
     return 0

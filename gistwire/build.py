@@ -1,4 +1,5 @@
 import json
+import subprocess
 import resource
 import sys
 import threading
@@ -41,6 +42,12 @@ def _cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def _source_commit():
+    completed = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                               cwd=Path(__file__).parent)
+    return completed.stdout.strip() if completed.returncode == 0 else "outside git"
+
+
 def netlist_for(kit, build_dir):
     return deck_netlist(kit, [kit.cell_name(twin) for twin in kits.BUILT_CELLS], Path(build_dir))
 
@@ -71,12 +78,12 @@ def summary(kit, corner, results):
         "analysis_s": round(result.analysis_seconds, 3),
         "max_capacitance_f": result.max_capacitance,
         "arcs": [{"pin": arc.pin, "rounds": arc.rounds, "size": [len(arc.index_1), len(arc.index_2)],
-                  "worst_centre": arc.worst_centre} for arc in result.arcs],
+                  "first_round": arc.first_round, "worst_centre": arc.worst_centre} for arc in result.arcs],
         "missed": result.missed,
     } for result in results]
 
 
-def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir):
+def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record_path=None):
     """Characterise every library and corner in parallel and write the Liberty files."""
     build_dir = Path(build_dir)
     jobs = [(kits.find_kit(library), kits.find_corner(corner)) for library in libraries for corner in corner_names]
@@ -96,10 +103,14 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir):
             sample = [result for result in results if result.twin in kits.SAMPLE_CELLS]
             left_out += write(kit, corner, header, sample, Path(sample_dir) / name)
         records += summary(kit, corner, results)
-    record = {"wall_s": round(time.monotonic() - started, 1), "cpu_s": round(cpu, 1),
+    record = {"date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "source": _source_commit(),
+              "command": " ".join(["python3 -m gistwire"] + sys.argv[1:]) if sys.argv[0].endswith("__main__.py")
+              else "gistwire.build.build",
+              "wall_s": round(time.monotonic() - started, 1), "cpu_s": round(cpu, 1),
               "workers": worker_count(), "cells": records}
-    (build_dir / "characterisation.json").parent.mkdir(parents=True, exist_ok=True)
-    (build_dir / "characterisation.json").write_text(json.dumps(record, indent=1))
+    record_path = Path(record_path or build_dir / "characterisation.json")
+    record_path.parent.mkdir(parents=True, exist_ok=True)
+    record_path.write_text(json.dumps(record, indent=1))
     for result in {result.name: result for result in left_out}.values():
         for miss in result.missed:
             print(f"left out {result.name}: arc {miss['pin']} still misses {miss['cells']} centres, worst "

@@ -70,6 +70,7 @@ class Arc:
     tables: dict = field(default_factory=dict)      # cell_rise ... -> 2-D list in s
     states: dict = field(default_factory=dict)      # same keys -> 2-D list of state labels
     worst_centre: dict = field(default_factory=dict)  # error, where, table, in s and percent
+    first_round: dict = field(default_factory=dict)   # misses of the initial grid
     rounds: int = 0
 
 
@@ -440,6 +441,9 @@ def refine(arcs, by_pin, cache, simulate, models):
             missed, worst = _centre_check(arc, by_pin[arc.pin], cache)
             arc.worst_centre = worst
             arc.rounds = round_number
+            if round_number == 0:
+                arc.first_round = {"missed": len(missed), "cells": (len(arc.index_1) - 1) * (len(arc.index_2) - 1),
+                                   **worst}
             if missed:
                 missed_cells[arc.pin] = (missed, worst)
                 still.append(arc)
