@@ -122,8 +122,10 @@ the row names the entry of ``signoff/pending`` that holds it.
        ``gistwire/kits.py``) and fix the maximum step. CI rebuilds ``inv_2``
        and ``a21oi_2`` at tt for both twins into ``build/lib/sample``, which
        signoff's ``[[rebuilt]]`` check compares with ``lib/sample``.
-     - ``.ci/run`` prints the time of every stage. A 2-core run took
-       MEASURED-CI-TIME.
+     - ``.ci/run`` prints the time of every stage. A whole run on a clean
+       clone at commit 3cdee47, held to 2 cores by ``taskset -c 0,1``, took
+       700 s, of which the sample rebuild took 493 s and the ngspice tests
+       184 s.
    * - R11
      - The pin-capacitance check fails on a clean build. A resistor-driven,
        delay-matched capacitor differs from charge over swing by 9 to 26%
@@ -149,7 +151,10 @@ the row names the entry of ``signoff/pending`` that holds it.
      - ``tests/test_refine.py`` checks that a centre that misses while its
        edges pass gains a point, and that a table still missing after the
        last round is reported. The refinement figures are in
-       ``reports/characterisation.md``. The first round missed MEASURED-R12.
+       ``reports/characterisation.md``. In that build the first round missed
+       26 of 49 centres of hd ``inv_2`` by more than 3% or 1 ps, the worst by
+       -14.8% at 1082 ps and 5.31 fF, and every cell passed after at most
+       two rounds.
    * - R13
      - The 10% path bound leaves no room for side-state pessimism. ``a21oi_2``
        B1 rise spreads 35% over its three side states, and a flop followed by
@@ -186,8 +191,8 @@ Second review
 -------------
 
 A second review read the architecture plan again and simulated nothing. Its
-cases S1 to S3 are held by reasoning, and each rule stands in a pending row
-until its part is built.
+cases S1 to S3 hold by reasoning for parts not built yet, and each rule stands
+in a pending row until its part is built. S4 was measured here.
 
 .. list-table::
    :header-rows: 1
@@ -225,7 +230,14 @@ until its part is built.
        with its own SPEF. Pending as ``gistwire:corner_wire_loads``.
    * - S4
      - The CI budget assumed a 10 ps step, while the transient step is one
-       fiftieth of the input ramp (0.17 ps at a 5 ps slew).
-     - Step built (``STEP_FRACTION`` in
-       ``gistwire/characterise/combinational.py``). Timed by ``.ci/run``.
-     - MEASURED-S4
+       fiftieth of the input ramp (0.17 ps at a 5 ps slew), so the sample
+       could cost several times the estimate.
+     - Measured. The budget holds for the sample built so far.
+     - The step stays at one fiftieth of the input ramp or of the expected
+       output edge, and never above 10 ps. Each transient lasts only as
+       long as its output needs to settle, so the fine steps run over short
+       windows, and the halving test at the shortest slew moves no delay or
+       slew by 0.5%. The sample of ``inv_2`` and ``a21oi_2`` for both twins
+       rebuilt in 493 s on 2 cores, and the whole ``.ci/run`` took 700 s
+       (commit 3cdee47). ``dfrtp_1`` joins the sample with the next cells
+       and must be timed then.

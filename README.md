@@ -11,7 +11,7 @@ make lib      # characterise both twins at tt_025C_1v80 and write lib/ and lib/s
 make check    # unit and ngspice tests, the CI sample rebuild, and both signoff runs
 ```
 
-Before the first run, install the Python package and its test dependency with `python3 -m pip install -e ".[test]"`. `make lib` uses every core (set `GISTWIRE_JOBS` to use fewer), and takes about MAKELIB-TIME on 8 cores. `make check` takes about CHECK-TIME on 2 cores.
+Before the first run, install the Python package and its test dependency with `python3 -m pip install -e ".[test]"`. `make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). It took 261 s on 8 cores for the build behind `reports/characterisation.md`, and `make check` took 689 s of a 700 s `.ci/run` on 2 cores (a clean clone at commit 3cdee47 under `taskset -c 0,1`). `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`.
 
 ## Tools
 
@@ -47,7 +47,8 @@ The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only C
 
 Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` takes 9 to 10 s per deck against 0.3 s. Each deck holds one cell, arc and side state, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
 
-- The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the ramp and never above 10 ps.
+- The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the input ramp or of the expected output edge, whichever is shorter, and never above 10 ps. The output edge counts because a slow ramp into `buf_8` gives a 22 ps output slew, which a 10 ps step measured up to 3 ps wrong.
+- Each half of a transient lasts as long as the output needs to settle, from a model of output slew against load fitted during the `max_capacitance` search. Every point must end each half within 1% of its rail.
 - Tables start from 8 log-spaced points per axis. Slew runs from 5 ps to the corner's `default_max_transition`, and load from 0.5 fF to the cell's `max_capacitance`. That is the load at which the output slew reaches `default_max_transition` with the largest input slew, found by a secant search.
 - Each table entry is the slowest of the side states that sensitise the arc. The state behind every entry is written to `states.json` in the cell's run folder.
 - The centre of every grid cell is simulated. Where bilinear lookup misses it by more than 3% or 1 ps, index points are inserted through that centre, for at most 4 rounds. A cell whose centres still miss is left out of the library and listed.
