@@ -1,6 +1,6 @@
 import json
-import subprocess
 import resource
+import subprocess
 import sys
 import threading
 import time
@@ -52,10 +52,10 @@ def netlist_for(kit, build_dir):
     return deck_netlist(kit, [kit.cell_name(twin) for twin in kits.BUILT_CELLS], Path(build_dir))
 
 
-def characterise(kit, corner, twins, build_dir):
+def characterise(kit, corner, twins, build_dir, netlist, failed):
     header = read_header(kit.liberty_path(corner.name))
-    netlist = netlist_for(kit, build_dir)
-    conditions = Conditions(kit, corner, header, netlist.resolve(), Path(build_dir).resolve() / "run")
+    conditions = Conditions(kit, corner, header, netlist.resolve(), Path(build_dir).resolve() / "run",
+                            failed=failed)
     results = _parallel(lambda twin: characterise_cell(conditions, twin), list(twins))
     return header, results
 
@@ -90,9 +90,13 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
     for kit in {kit.key: kit for kit, _ in jobs}.values():
         for twin in twins:
             kit.cell_name(twin)
+    # one conversion per kit, before any corner's decks read it
+    netlists = {kit.key: netlist_for(kit, build_dir) for kit, _ in jobs}
     started = time.monotonic()
     cpu_before = _cpu_seconds()
-    characterised = _parallel(lambda job: characterise(job[0], job[1], twins, build_dir), jobs)
+    failed = threading.Event()
+    characterised = _parallel(lambda job: characterise(job[0], job[1], twins, build_dir, netlists[job[0].key],
+                                                       failed), jobs)
     cpu = _cpu_seconds() - cpu_before
     records, left_out = [], []
     for (kit, corner), (header, results) in zip(jobs, characterised):

@@ -25,6 +25,17 @@ def fake_simulator(cache, functions):
     return simulate, calls
 
 
+def single_arc(function):
+    """One arc with one side state, its grid simulated from an analytic function."""
+    state = ArcState("A", {}, "negative_unate")
+    cache = PointCache()
+    simulate, calls = fake_simulator(cache, {"A": function})
+    arc = Arc("A", "negative_unate", list(INDEX_1), list(INDEX_2))
+    simulate([(state, s, l, None) for s in INDEX_1 for l in INDEX_2], "grid")
+    missed = refine([arc], {"A": [state]}, cache, simulate, {"A": None})
+    return arc, missed, calls
+
+
 def test_side_state_pick_takes_the_slower_in_both_orders():
     slow_first = [ArcState("B1", {"A1": 0, "A2": 0}, "negative_unate"),
                   ArcState("B1", {"A1": 1, "A2": 0}, "negative_unate")]
@@ -47,12 +58,7 @@ def test_a_centre_that_misses_while_the_edges_pass_gains_a_point():
         bump = 3e-12 * math.sin(math.pi * u) * math.sin(math.pi * v) if 0 < u < 1 and 0 < v < 1 else 0.0
         return plane(slew, load) + bump
 
-    state = ArcState("A", {}, "negative_unate")
-    cache = PointCache()
-    simulate, calls = fake_simulator(cache, {"A": bumped})
-    arc = Arc("A", "negative_unate", list(INDEX_1), list(INDEX_2))
-    simulate([(state, s, l, None) for s in INDEX_1 for l in INDEX_2], "grid")
-    missed = refine([arc], {"A": [state]}, cache, simulate, {"A": None})
+    arc, missed, calls = single_arc(bumped)
     assert arc.index_1 == pytest.approx([1e-12, 2e-12, 3e-12, 4e-12], rel=1e-9, abs=0)
     assert arc.index_2 == pytest.approx([1e-15, 1.5e-15, 2e-15, 4e-15], rel=1e-9, abs=0)
     assert arc.rounds == 1
@@ -63,12 +69,8 @@ def test_a_centre_that_misses_while_the_edges_pass_gains_a_point():
 
 
 def test_a_plane_needs_no_point():
-    state = ArcState("A", {}, "negative_unate")
-    cache = PointCache()
-    simulate, _ = fake_simulator(cache, {"A": plane})
-    arc = Arc("A", "negative_unate", list(INDEX_1), list(INDEX_2))
-    simulate([(state, s, l, None) for s in INDEX_1 for l in INDEX_2], "grid")
-    assert refine([arc], {"A": [state]}, cache, simulate, {"A": None}) == {}
+    arc, missed, _ = single_arc(plane)
+    assert missed == {}
     assert arc.index_1 == INDEX_1 and arc.index_2 == INDEX_2
 
 
@@ -77,12 +79,7 @@ def test_a_cell_that_still_misses_after_the_last_round_is_reported():
     def stepped(slew, load):
         return plane(slew, load) + (20e-12 if slew > 2.6e-12 else 0.0)
 
-    state = ArcState("A", {}, "negative_unate")
-    cache = PointCache()
-    simulate, calls = fake_simulator(cache, {"A": stepped})
-    arc = Arc("A", "negative_unate", list(INDEX_1), list(INDEX_2))
-    simulate([(state, s, l, None) for s in INDEX_1 for l in INDEX_2], "grid")
-    missed = refine([arc], {"A": [state]}, cache, simulate, {"A": None})
+    arc, missed, calls = single_arc(stepped)
     assert "A" in missed
     assert abs(missed["A"][1]["error_s"]) > 1e-12
     assert arc.rounds == grid.REFINE_ROUNDS

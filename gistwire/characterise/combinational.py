@@ -1,5 +1,6 @@
 import json
 import math
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -33,6 +34,7 @@ class Conditions:
     netlist: Path
     run_dir: Path
     step_factor: float = 1.0
+    failed: threading.Event = field(default_factory=threading.Event)   # shared by one build's decks
 
     @property
     def vdd(self):
@@ -279,7 +281,7 @@ class PointCache:
                 jobs.append(_job(conditions, spec, arc_state, [point for _, point in chunk],
                                  f"{stage}_{start // DECK_POINTS}"))
                 owners.append((arc_state, chunk))
-        run_jobs(jobs, label=f"{spec.twin} {stage}")
+        run_jobs(jobs, label=f"{spec.twin} {stage}", failed=conditions.failed)
         for job, (arc_state, chunk) in zip(jobs, owners):
             self.transients += job.transients
             self.seconds += job.seconds

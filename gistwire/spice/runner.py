@@ -130,8 +130,13 @@ def run_job(job):
     return job
 
 
-def run_jobs(jobs, label="decks", workers=None):
-    """Run independent decks on a pool, one ngspice thread each; the first failure stops the build."""
+def run_jobs(jobs, label="decks", workers=None, failed=None):
+    """Run independent decks on a pool, one ngspice thread each; the first failure stops the build.
+
+    `failed` is an event shared by every pool of one build, so that a failure in one
+    cell's decks keeps the other cells from starting new ones.
+    """
+    failed = failed or threading.Event()
     if not jobs:
         return []
     workers = workers or worker_count()
@@ -143,7 +148,13 @@ def run_jobs(jobs, label="decks", workers=None):
     def tracked(job):
         nonlocal done
         with slots():
-            run_job(job)
+            if failed.is_set():
+                raise SimulationError(f"{job.context}: not started, because another deck failed")
+            try:
+                run_job(job)
+            except BaseException:
+                failed.set()
+                raise
         with lock:
             done += 1
             if sys.stderr.isatty() or done == len(jobs) or done % max(1, len(jobs) // 10) == 0:
