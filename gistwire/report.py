@@ -28,7 +28,7 @@ def signoff_figures(signoff_dir, name, corner):
     if abs(overall - figure) > 0.01:
         raise ValueError(f"median of {name}'s reference CSV is {overall:.3f}%, signoff reports {figure:.3f}%")
     arcs = report["checks"]["arcs"]
-    return {"verdict": report["verdict"], "median": figure, "entries": count, "cells": per_cell,
+    return {"version": report["version"], "verdict": report["verdict"], "median": figure, "entries": count, "cells": per_cell,
             "arcs": f"{sum(1 for item in arcs['items'] if item['status'] == 'pass')} of {len(arcs['items'])}"}
 
 
@@ -44,7 +44,8 @@ def write_report(characterisation, signoff_dir, path):
         "# Characterisation",
         "",
         f"The figures below come from one build, `{record['command']}` on {record['date']} at source "
-        f"`{record['source']}`, with {record['workers']} workers, and from `signoff run` on the Liberty it wrote.",
+        f"`{record['source']}`, with {record['workers']} workers, and from `signoff run signoff/hd.toml` and "
+        "`signoff run signoff/hdll.toml` on the Liberty it wrote (signoff SIGNOFF_VERSION).",
         "",
         "## Centre refinement and kit tables",
         "",
@@ -110,5 +111,6 @@ def write_report(characterisation, signoff_dir, path):
     for cell in record["cells"]:
         lines.append(f"| {cell['library']} | {cell['cell'].split('__')[1]} | {cell['transients']} "
                      f"| {cell['analysis_s']:.0f} s |")
-    Path(path).write_text("\n".join(lines) + "\n")
+    versions = sorted({figures["version"] for figures in signoff.values()})
+    Path(path).write_text("\n".join(lines).replace("SIGNOFF_VERSION", ", ".join(versions)) + "\n")
     return path
