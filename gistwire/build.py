@@ -74,7 +74,7 @@ def summary(kit, corner, results):
         "corner": corner.name,
         "cell": result.name,
         "transients": result.transients,
-        "deck_wall_s": round(result.transient_seconds, 3),
+        "deck_wall_s": round(result.deck_seconds, 3),
         "analysis_s": round(result.analysis_seconds, 3),
         "max_capacitance_f": result.max_capacitance,
         "arcs": [{"pin": arc.pin, "rounds": arc.rounds, "size": [len(arc.index_1), len(arc.index_2)],

@@ -67,8 +67,8 @@ def write_report(characterisation, signoff_dir, path):
         if key not in signoff:
             signoff[key] = signoff_figures(signoff_dir, kit.key, cell["corner"])
         worst = _worst(cell)["worst_centre"]
-        sizes = max(arc["size"][0] * arc["size"][1] for arc in cell["arcs"])
-        largest = next(f"{a['size'][0]} x {a['size'][1]}" for a in cell["arcs"] if a["size"][0] * a["size"][1] == sizes)
+        rows, columns = max((arc["size"] for arc in cell["arcs"]), key=lambda size: size[0] * size[1])
+        largest = f"{rows} x {columns}"
         median = signoff[key]["cells"].get(cell["cell"])
         missed = sum(arc["first_round"]["missed"] for arc in cell["arcs"])
         cells = sum(arc["first_round"]["cells"] for arc in cell["arcs"])

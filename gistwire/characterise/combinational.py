@@ -87,7 +87,7 @@ class CellResult:
     fall_capacitance: dict
     capacitance_states: dict
     transients: int = 0
-    transient_seconds: float = 0.0
+    deck_seconds: float = 0.0        # wall time of the decks, model loads included
     analysis_seconds: float = 0.0
     missed: list = field(default_factory=list)   # centres that still miss after the last round
 
@@ -143,14 +143,18 @@ def point_timing(conditions, slew, load, model):
     return rise, fall, width, stop, step
 
 
+def output_edges(arc_state):
+    """Output edges that follow the input's rising and then its falling ramp."""
+    return ("rise", "fall") if arc_state.sense == "positive_unate" else ("fall", "rise")
+
+
 def measures(conditions, arc_state, output):
     """ngspice measure lines for the input's rising then falling edge."""
     h = conditions.header
     vdd = conditions.vdd
     pin = arc_state.pin.lower()
     out = output.lower()
-    first = "rise" if arc_state.sense == "positive_unate" else "fall"
-    second = "fall" if first == "rise" else "rise"
+    first, second = output_edges(arc_state)
 
     def delay(name, in_edge, out_edge):
         vin = vdd * getattr(h, f"input_threshold_pct_{in_edge}") / 100
@@ -233,8 +237,7 @@ def convert(conditions, arc_state, values, load, label):
     """Table figures of one point in SI, after the settle check."""
     vdd = conditions.vdd
     derate = conditions.header.slew_derate_from_library
-    first = "rise" if arc_state.sense == "positive_unate" else "fall"
-    second = "fall" if first == "rise" else "rise"
+    first, second = output_edges(arc_state)
     rails = {"rise": vdd, "fall": 0.0}
     for key, edge in (("v1", first), ("v2", second)):
         if abs(values[key] - rails[edge]) > SETTLED_FRACTION * vdd:
@@ -285,7 +288,7 @@ class PointCache:
         for job, (arc_state, chunk) in zip(jobs, owners):
             self.transients += job.transients
             self.seconds += job.seconds
-            self.analysis_seconds += job.transient_seconds
+            self.analysis_seconds += job.analysis_seconds
             for (key, (slew, load, _)), values, label in zip(chunk, job.results, job.points):
                 self.values[key] = convert(conditions, arc_state, values, load, f"{job.context} {label}")
 
@@ -494,7 +497,7 @@ def characterise_cell(conditions, twin):
 
     result = CellResult(twin=twin, name=name, spec=spec, max_capacitance=max_capacitance, arcs=arcs,
                         rise_capacitance=rise, fall_capacitance=fall, capacitance_states=owners,
-                        transients=cache.transients, transient_seconds=cache.seconds,
+                        transients=cache.transients, deck_seconds=cache.seconds,
                         analysis_seconds=cache.analysis_seconds,
                         missed=[{"pin": pin, "cells": len(cells), **worst}
                                 for pin, (cells, worst) in missed_cells.items()])

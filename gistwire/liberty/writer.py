@@ -22,10 +22,10 @@ def _quoted_list(values, scale):
     return '"' + ", ".join(number(value / scale) for value in values) + '"'
 
 
-def _table(lines, indent, name, arc, table, header):
+def _table(lines, indent, arc, table, header):
     time_scale = header.time_scale
     pad = " " * indent
-    lines.append(f'{pad}{name} ("{TEMPLATE}") {{')
+    lines.append(f'{pad}{table} ("{TEMPLATE}") {{')
     lines.append(f"{pad}  index_1 ({_quoted_list(arc.index_1, time_scale)});")
     lines.append(f"{pad}  index_2 ({_quoted_list(arc.index_2, header.capacitance_scale)});")
     rows = [_quoted_list(row, time_scale) for row in arc.tables[table]]
@@ -119,7 +119,7 @@ def _cell(lines, result, area, header):
             "        timing_type : combinational;",
         ]
         for table in TABLES:
-            _table(lines, 8, table, arc, table, header)
+            _table(lines, 8, arc, table, header)
         lines.append("      }")
     lines += ["    }", "  }"]
 

@@ -29,7 +29,7 @@ class DeckJob:
     context: str          # cell, arc and corner, for messages
     transients: int = 0
     seconds: float = 0.0
-    transient_seconds: float = 0.0   # ngspice's own transient analysis time
+    analysis_seconds: float = 0.0    # ngspice's own transient analysis time
     results: list = field(default_factory=list)
 
 
@@ -125,7 +125,7 @@ def run_job(job):
     analysis = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", text)
     if not analysis:
         raise SimulationError(f"{job.context}: no transient analysis time in {log}")
-    job.transient_seconds = float(analysis[-1])
+    job.analysis_seconds = float(analysis[-1])
     job.transients = len(job.points)
     return job
 

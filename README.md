@@ -45,9 +45,9 @@ The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only C
 
 ## Characterisation
 
-Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` takes 9 to 10 s per deck against 0.3 s. Each deck holds one cell, arc and side state, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
+Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` takes 9 to 10 s per deck (the design review's timing), where one of our `inv_2` decks with the files included loaded and ran in 0.33 s. Each deck holds one cell, arc and side state, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
 
-- The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the input ramp or of the expected output edge, whichever is shorter, and never above 10 ps. The output edge counts because a slow ramp into `buf_8` gives a 22 ps output slew, which a 10 ps step measured up to 3 ps wrong.
+- The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the input ramp or of the expected output edge, whichever is shorter, and never above 10 ps. The output edge counts because a slow ramp into hdll `buf_8` gives a fast output edge. At a 398 ps slew into 0.89 fF, the fall transition converged to 22.3 ps as the step was cut from 9.9 ps to 0.2 ps, and the 9.9 ps step read it 3.1 ps high (a step-halving run of that one point).
 - Each half of a transient lasts as long as the output needs to settle, from a model of output slew against load fitted during the `max_capacitance` search. Every point must end each half within 1% of its rail.
 - Tables start from 8 log-spaced points per axis. Slew runs from 5 ps to the corner's `default_max_transition`, and load from 0.5 fF to the cell's `max_capacitance`. That is the load at which the output slew reaches `default_max_transition` with the largest input slew, found by a secant search.
 - Each table entry is the slowest of the side states that sensitise the arc. The state behind every entry is written to `states.json` in the cell's run folder.
