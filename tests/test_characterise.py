@@ -7,7 +7,8 @@ from gistwire import kits
 from gistwire.cells import cell_spec
 from gistwire.characterise import combinational
 from gistwire.characterise.combinational import (ArcState, Conditions, PointCache, SettleModel, _next_load,
-                                                 convert, measure_max_capacitance)
+                                                 build_deck, convert, flat_model, measure_max_capacitance,
+                                                 state_checks)
 from gistwire.spice.runner import SimulationError
 
 HEADER = SimpleNamespace(
@@ -29,31 +30,63 @@ def test_ramp_is_index_times_derate_over_the_threshold_span():
 
 
 # SETTLE CHECK
-def values(v1, v2):
-    return {"d1": 30e-12, "s1": 20e-12, "d2": 40e-12, "s2": 25e-12, "v1": v1, "v2": v2, "q1": -9e-15, "q2": 8e-15}
+def values(settled, charge=-9e-15):
+    return {"delay": 30e-12, "slew": 20e-12, "settled": settled, "charge": charge}
 
 
 def test_a_settled_point_converts_to_table_figures():
     state = ArcState("A", {}, "negative_unate")
-    figures = convert(conditions(), state, values(0.0179, 1.7821), 1e-15, "point")
-    assert figures["cell_fall"] == 30e-12 and figures["cell_rise"] == 40e-12
-    assert figures["fall_transition"] == pytest.approx(20e-12 / 0.75)
-    assert figures["rise_capacitance"] == pytest.approx(5e-15)
-    assert figures["fall_capacitance"] == pytest.approx(8e-15 / 1.8)
+    rising = convert(conditions(), state, "rise", values(0.0179), "point")
+    assert rising == {"cell_fall": 30e-12, "fall_transition": pytest.approx(20e-12 / 0.75),
+                      "rise_capacitance": pytest.approx(5e-15)}
+    falling = convert(conditions(), state, "fall", values(1.7821, 8e-15), "point")
+    assert falling == {"cell_rise": 30e-12, "rise_transition": pytest.approx(20e-12 / 0.75),
+                       "fall_capacitance": pytest.approx(8e-15 / 1.8)}
 
 
 def test_an_output_just_past_one_percent_of_its_rail_fails():
     state = ArcState("A", {}, "negative_unate")
-    with pytest.raises(SimulationError, match="first half"):
-        convert(conditions(), state, values(0.0181, 1.79), 1e-15, "point")
-    with pytest.raises(SimulationError, match="second half"):
-        convert(conditions(), state, values(0.0, 1.7819), 1e-15, "point")
+    with pytest.raises(SimulationError, match="not settled"):
+        convert(conditions(), state, "rise", values(0.0181), "point")
+    with pytest.raises(SimulationError, match="not settled"):
+        convert(conditions(), state, "fall", values(1.7819), "point")
 
 
 def test_a_positive_arc_reads_the_other_rails():
     state = ArcState("A", {}, "positive_unate")
-    figures = convert(conditions(), state, values(1.8, 0.0), 1e-15, "point")
-    assert figures["cell_rise"] == 30e-12 and figures["cell_fall"] == 40e-12
+    assert "cell_rise" in convert(conditions(), state, "rise", values(1.8), "point")
+    assert "cell_fall" in convert(conditions(), state, "fall", values(0.0), "point")
+    with pytest.raises(SimulationError, match="not settled"):
+        convert(conditions(), state, "rise", values(0.0), "point")
+
+
+# STATE BEFORE THE EDGE
+def test_the_output_must_start_at_the_rail_it_leaves():
+    negative = ArcState("A", {}, "negative_unate")
+    assert state_checks(conditions(), negative, "Y", "rise") == {"before": ("v(y)", 1.8)}
+    assert state_checks(conditions(), negative, "Y", "fall") == {"before": ("v(y)", 0.0)}
+    positive = ArcState("A", {}, "positive_unate")
+    assert state_checks(conditions(), positive, "X", "rise") == {"before": ("v(x)", 0.0)}
+
+
+def test_checked_nodes_are_read_inside_the_cell():
+    state = ArcState("CLK", {"D": 1}, "positive_unate", presets={"q": 1.8}, checks={"Q": 1.8, "m": 0.0})
+    checks = state_checks(conditions(), state, "Q", "rise")
+    assert checks == {"before": ("v(q)", 0.0), "check0": ("v(xdut.q)", 1.8), "check1": ("v(xdut.m)", 0.0)}
+    assert state.label == "CLK_D1_q=1.8"
+
+
+def test_each_point_is_one_edge_from_the_operating_point(monkeypatch):
+    monkeypatch.setattr(combinational.kits, "model_section", lambda corner: (["x=1"], [Path("models.spice")]))
+    state = ArcState("A", {"B": 1}, "negative_unate", presets={"n1": 0.0})
+    deck = build_deck(conditions(), cell_spec("nand2_1"), state, "fall",
+                      [(100e-12, 1e-15, flat_model(50e-12))], "title")
+    assert "alter @vstim[pulse] = [ 1.8 0 2.000000e-11 $&ramp $&ramp 1 2 ]" in deck
+    assert deck.count("tran $&step") == 1
+    assert ".nodeset v(xdut.n1)=0" in deck
+    assert "meas tran before find v(y) at=2.000000e-11" in deck
+    assert "trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1" in deck
+    assert "vside_b b 0 1.8" in deck
 
 
 # SETTLE MODEL

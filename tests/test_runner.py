@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -53,3 +54,38 @@ def test_a_garbled_number_fails():
 def test_a_value_that_is_not_finite_fails():
     with pytest.raises(SimulationError, match="nan"):
         parse_log(job(), GOOD.replace("s1=3.1E-11", "s1=nan"))
+
+
+# STATE BEFORE THE EDGE
+def checked_job():
+    checked = job()
+    checked.state_checks = {"before": ("v(y)", 1.8), "check0": ("v(xdut.q)", 0.0)}
+    checked.state_tolerance = 0.018
+    return checked
+
+
+STATE = "GW start p=0\nGW state p=0 before=1.7821 check0=0.0179\n" + GOOD.split("\n", 1)[1]
+
+
+def test_a_state_within_tolerance_passes():
+    assert len(parse_log(checked_job(), STATE)) == 2
+
+
+@pytest.mark.parametrize("line, node", [("before=1.7819 check0=0.0", "v(y)"), ("before=1.8 check0=0.0181", "v(xdut.q)")])
+def test_a_state_just_past_its_tolerance_fails_before_the_edge_measures(line, node):
+    log = STATE.replace("before=1.7821 check0=0.0179", line)
+    # the edge measure of a wrong state fails too, so the state must be reported first
+    log = log.replace("GW point p=0", "Error: measure  d1  trig(TARG) : out of interval\nGW point p=0")
+    with pytest.raises(SimulationError, match=rf"point point 0: state check failed, {re.escape(node)}"):
+        parse_log(checked_job(), log)
+
+
+def test_a_state_measure_that_did_not_trigger_fails():
+    with pytest.raises(SimulationError, match="measure check0 did not trigger"):
+        parse_log(checked_job(), STATE.replace("check0=0.0179", "check0="))
+
+
+def test_an_operating_point_that_does_not_converge_is_named():
+    log = GOOD.replace("GW start p=1\n", "GW start p=1\nWarning: Dynamic gmin stepping failed\n")
+    with pytest.raises(SimulationError, match="point point 1: DC operating point did not converge"):
+        parse_log(job(), log)

@@ -69,7 +69,7 @@ def test_a_measure_that_does_not_trigger_stops_the_build_and_writes_no_liberty(t
         build.build(["hd"], [TT], ["nand2_1"], out, out / "sample", tmp_path / "build")
     message = str(caught.value)
     assert "sky130_fd_sc_hd__nand2_1" in message and TT in message
-    assert re.search(r"measure\s+d1", message)
+    assert re.search(r"measure\s+delay", message)
     assert re.search(r"point slew [0-9.]+ ps load [0-9.]+ fF", message)
     assert not out.exists() or not list(out.rglob("*.lib"))
 

@@ -17,12 +17,13 @@ OUTPUT_SLEW_FLOOR = 2.5e-12  # s, least expected output edge
 START = 20e-12               # s, first input edge
 SETTLE_SLEWS = 6             # output slews allowed for settling after a ramp
 SETTLE_FLOOR = 50e-12        # s
-SETTLED_FRACTION = 0.01      # of the supply, at the end of each half
+SETTLED_FRACTION = 0.01      # of the supply, before the edge and at the end
 CAPACITANCE_SLEW = 100e-12   # s, table index of the pin-capacitance ramp
 MAX_CAP_ITERATIONS = 12
 MAX_CAP_TOLERANCE = 0.002    # of default_max_transition
 DECK_POINTS = 64             # transients per deck, against a 0.3 s model load
-KEYS = ("d1", "s1", "d2", "s2", "v1", "v2", "q1", "q2")
+KEYS = ("delay", "slew", "settled", "charge")
+EDGES = ("rise", "fall")
 
 
 @dataclass
@@ -34,6 +35,7 @@ class Conditions:
     netlist: Path
     run_dir: Path
     step_factor: float = 1.0
+    settle_factor: float = 1.0
     failed: threading.Event = field(default_factory=threading.Event)   # shared by one build's decks
 
     @property
@@ -55,11 +57,14 @@ class ArcState:
     pin: str
     state: dict
     sense: str          # of this state: positive_unate or negative_unate
+    presets: dict = field(default_factory=dict)     # node inside the cell -> V, given to .nodeset
+    checks: dict = field(default_factory=dict)      # node inside the cell -> V it must hold before the edge
 
     @property
     def label(self):
         side = "".join(f"_{name}{value}" for name, value in sorted(self.state.items()))
-        return f"{self.pin}{side}"
+        preset = "".join(f"_{node}={level:g}" for node, level in sorted(self.presets.items()))
+        return f"{self.pin}{side}{preset}"
 
 
 @dataclass
@@ -106,7 +111,7 @@ def _vector(values):
 class SettleModel:
     """Output 20-80% time against load at the smallest and the largest input slew.
 
-    It sets how long each half of a transient lasts. The settle check on every
+    It sets how long a transient runs after its edge. The settle check on every
     point catches a window that was too short, so the model only has to be generous.
     """
     fast_slew: float
@@ -128,74 +133,75 @@ def flat_model(output_slew):
     return SettleModel(0.0, 1.0, (0.0, output_slew), (0.0, output_slew))
 
 
-def point_timing(conditions, slew, load, model):
-    rise = conditions.ramp(slew, "rise")
-    fall = conditions.ramp(slew, "fall")
-    settle = model.settle(slew, load)
+def point_timing(conditions, slew, load, model, edge):
+    """Ramp, stop time and maximum step of one single-edge transient."""
+    ramp = conditions.ramp(slew, edge)
+    settle = model.settle(slew, load) * conditions.settle_factor
     # A slow ramp into a strong cell gives an output edge far faster than the ramp, and a
     # 10 ps step put up to 3 ps of error on a 22 ps slew of hdll buf_8, so the step follows
     # the faster of the two edges.
     output = max(model.output_slew(slew, load), OUTPUT_SLEW_FLOOR)
-    step = min(rise / STEP_FRACTION, fall / STEP_FRACTION, output / STEP_FRACTION, MAX_STEP)
-    step *= conditions.step_factor
-    width = settle
-    stop = START + rise + width + fall + settle
-    return rise, fall, width, stop, step
+    step = min(ramp / STEP_FRACTION, output / STEP_FRACTION, MAX_STEP) * conditions.step_factor
+    return ramp, START + ramp + settle, step
 
 
-def output_edges(arc_state):
-    """Output edges that follow the input's rising and then its falling ramp."""
-    return ("rise", "fall") if arc_state.sense == "positive_unate" else ("fall", "rise")
+def output_edge(arc_state, edge):
+    """Output edge that follows an input edge in this side state."""
+    if arc_state.sense == "positive_unate":
+        return edge
+    return "fall" if edge == "rise" else "rise"
 
 
-def measures(conditions, arc_state, output):
-    """ngspice measure lines for the input's rising then falling edge."""
+def state_checks(conditions, arc_state, output, edge):
+    """Nodes and the level each must hold just before the input edge, by measure name."""
+    before = 0.0 if output_edge(arc_state, edge) == "rise" else conditions.vdd
+    checks = {"before": (f"v({output.lower()})", before)}
+    for position, (node, level) in enumerate(sorted(arc_state.checks.items())):
+        checks[f"check{position}"] = (f"v(xdut.{node.lower()})", level)
+    return checks
+
+
+def measures(conditions, arc_state, output, edge):
+    """ngspice measure lines of one input edge: delay, slew, settled level and input charge."""
     h = conditions.header
     vdd = conditions.vdd
     pin = arc_state.pin.lower()
     out = output.lower()
-    first, second = output_edges(arc_state)
-
-    def delay(name, in_edge, out_edge):
-        vin = vdd * getattr(h, f"input_threshold_pct_{in_edge}") / 100
-        vout = vdd * getattr(h, f"output_threshold_pct_{out_edge}") / 100
-        return f"meas tran {name} trig v({pin}) val={vin:.6g} {in_edge}=1 targ v({out}) val={vout:.6g} {out_edge}=1"
-
-    def slew(name, out_edge):
-        lower = vdd * getattr(h, f"slew_lower_threshold_pct_{out_edge}") / 100
-        upper = vdd * getattr(h, f"slew_upper_threshold_pct_{out_edge}") / 100
-        start, end = (lower, upper) if out_edge == "rise" else (upper, lower)
-        return f"meas tran {name} trig v({out}) val={start:.6g} {out_edge}=1 targ v({out}) val={end:.6g} {out_edge}=1"
-
+    out_edge = output_edge(arc_state, edge)
+    vin = vdd * getattr(h, f"input_threshold_pct_{edge}") / 100
+    vout = vdd * getattr(h, f"output_threshold_pct_{out_edge}") / 100
+    lower = vdd * getattr(h, f"slew_lower_threshold_pct_{out_edge}") / 100
+    upper = vdd * getattr(h, f"slew_upper_threshold_pct_{out_edge}") / 100
+    first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
     lines = [
-        delay("d1", "rise", first),
-        slew("s1", first),
-        delay("d2", "fall", second),
-        slew("s2", second),
-        f"meas tran v1 find v({out}) at=$&second",
-        f"meas tran v2 find v({out}) at=$&last",
-        f"meas tran q1 integ i(vstim) from={START:.6e} to=$&rampend",
-        f"meas tran q2 integ i(vstim) from=$&second to=$&fallend",
+        f"meas tran delay trig v({pin}) val={vin:.6g} {edge}=1 targ v({out}) val={vout:.6g} {out_edge}=1",
+        f"meas tran slew trig v({out}) val={first:.6g} {out_edge}=1 targ v({out}) val={second:.6g} {out_edge}=1",
+        f"meas tran settled find v({out}) at=$&last",
+        f"meas tran charge integ i(vstim) from={START:.6e} to=$&rampend",
     ]
     return "\n".join("  " + line for line in lines)
 
 
-def build_deck(conditions, spec, arc_state, points, title):
-    """Deck text for a list of (slew, load, settle model) points of one arc and side state."""
-    ramps, falls, loads, widths, stops, steps = [], [], [], [], [], []
+def build_deck(conditions, spec, arc_state, edge, points, title):
+    """Deck text for a list of (slew, load, settle model) points of one arc, side state and input edge.
+
+    Every point is its own transient, which starts from the DC operating point of the
+    state before the edge, so that no point inherits charge from another edge.
+    """
+    ramps, loads, stops, steps = [], [], [], []
     for slew, load, model in points:
-        rise, fall, width, stop, step = point_timing(conditions, slew, load, model)
-        ramps.append(rise)
-        falls.append(fall)
+        ramp, stop, step = point_timing(conditions, slew, load, model, edge)
+        ramps.append(ramp)
         loads.append(load)
-        widths.append(width)
         stops.append(stop)
         steps.append(step)
     params, includes = kits.model_section(conditions.corner.name)
     sides = [f"vside_{name.lower()} {name.lower()} 0 {conditions.vdd if value else 0}"
              for name, value in sorted(arc_state.state.items())]
-    ports = " ".join(port.lower() for port in subcircuit_ports(spec))
-    text = template("transient.sp").format(
+    presets = [f".nodeset v(xdut.{node.lower()})={level:.6g}" for node, level in sorted(arc_state.presets.items())]
+    checks = state_checks(conditions, arc_state, spec.output, edge)
+    start_level, end_level = (0, conditions.vdd) if edge == "rise" else (conditions.vdd, 0)
+    return template("transient.sp").format(
         title=title,
         switches=" ".join(params),
         includes="\n".join(f'.include "{path}"' for path in includes),
@@ -205,51 +211,52 @@ def build_deck(conditions, spec, arc_state, points, title):
         vdd=conditions.vdd,
         side_sources="\n".join(sides) if sides else "* none",
         pin=arc_state.pin.lower(),
-        low=0,
-        high=conditions.vdd,
+        start_level=start_level,
+        end_level=end_level,
         edge=_number(START),
-        ports=ports,
+        ports=" ".join(port.lower() for port in subcircuit_ports(spec)),
         cell=conditions.kit.cell_name(spec.twin),
         output=spec.output.lower(),
+        presets="\n".join(presets) if presets else "* none",
         ramps=_vector(ramps),
-        falls=_vector(falls),
         loads=_vector(loads),
-        widths=_vector(widths),
         stops=_vector(stops),
         steps=_vector(steps),
         indices=" ".join(str(i) for i in range(len(points))),
-        measures=measures(conditions, arc_state, spec.output),
+        state_measures="\n".join(f"  meas tran {key} find {node} at={_number(START)}"
+                                  for key, (node, _) in checks.items()),
+        state_report=" ".join(f"{key}=$&{key}" for key in checks),
+        measures=measures(conditions, arc_state, spec.output, edge),
         report=" ".join(f"{key}=$&{key}" for key in KEYS),
     )
-    return text
 
 
-def _job(conditions, spec, arc_state, points, stage):
+def _job(conditions, spec, arc_state, edge, points, stage):
     name = conditions.kit.cell_name(spec.twin)
-    folder = conditions.run_dir / conditions.corner.name / name / f"{arc_state.label}_{stage}"
-    context = f"{name} arc {arc_state.pin}->{spec.output} state {arc_state.label} corner {conditions.corner.name}"
+    folder = conditions.run_dir / conditions.corner.name / name / f"{arc_state.label}_{edge}_{stage}"
+    context = (f"{name} arc {arc_state.pin}->{spec.output} input {edge} state {arc_state.label} "
+               f"corner {conditions.corner.name}")
     labels = [f"slew {slew * 1e12:.4g} ps load {load * 1e15:.4g} fF" for slew, load, _ in points]
-    return DeckJob(folder=folder, text=build_deck(conditions, spec, arc_state, points, context),
-                   keys=KEYS, points=labels, context=context)
+    return DeckJob(folder=folder, text=build_deck(conditions, spec, arc_state, edge, points, context),
+                   keys=KEYS, points=labels, context=context,
+                   state_checks=state_checks(conditions, arc_state, spec.output, edge),
+                   state_tolerance=SETTLED_FRACTION * conditions.vdd)
 
 
-def convert(conditions, arc_state, values, load, label):
-    """Table figures of one point in SI, after the settle check."""
+def convert(conditions, arc_state, edge, values, label):
+    """Table figures of one single-edge point in SI, after the settle check."""
     vdd = conditions.vdd
-    derate = conditions.header.slew_derate_from_library
-    first, second = output_edges(arc_state)
-    rails = {"rise": vdd, "fall": 0.0}
-    for key, edge in (("v1", first), ("v2", second)):
-        if abs(values[key] - rails[edge]) > SETTLED_FRACTION * vdd:
-            raise SimulationError(f"{label}: output at {values[key]:.4g} V has not settled at the end of "
-                                  f"the {'first' if key == 'v1' else 'second'} half")
+    out_edge = output_edge(arc_state, edge)
+    rail = vdd if out_edge == "rise" else 0.0
+    if abs(values["settled"] - rail) > SETTLED_FRACTION * vdd:
+        raise SimulationError(f"{label}: output at {values['settled']:.4g} V has not settled at the end of "
+                              f"the transient")
+    # charge drawn from the source during the ramp, over the swing
+    charge = -values["charge"] if edge == "rise" else values["charge"]
     return {
-        f"cell_{first}": values["d1"],
-        f"{first}_transition": values["s1"] / derate,
-        f"cell_{second}": values["d2"],
-        f"{second}_transition": values["s2"] / derate,
-        "rise_capacitance": -values["q1"] / vdd,
-        "fall_capacitance": values["q2"] / vdd,
+        f"cell_{out_edge}": values["delay"],
+        f"{out_edge}_transition": values["slew"] / conditions.header.slew_derate_from_library,
+        f"{edge}_capacitance": charge / vdd,
     }
 
 
@@ -268,7 +275,7 @@ class PointCache:
         return (arc_state.label, f"{slew:.9e}", f"{load:.9e}")
 
     def simulate(self, conditions, spec, requests, stage):
-        """Simulate every (arc_state, slew, load) not yet known, one deck per arc state."""
+        """Simulate every (arc_state, slew, load) not yet known, one deck per arc state and input edge."""
         by_state = {}
         for arc_state, slew, load, model in requests:
             key = self.key(arc_state, slew, load)
@@ -279,18 +286,22 @@ class PointCache:
         jobs, owners = [], []
         for arc_state, wanted in by_state.values():
             items = list(wanted.items())
-            for start in range(0, len(items), DECK_POINTS):
-                chunk = items[start:start + DECK_POINTS]
-                jobs.append(_job(conditions, spec, arc_state, [point for _, point in chunk],
-                                 f"{stage}_{start // DECK_POINTS}"))
-                owners.append((arc_state, chunk))
+            for edge in EDGES:
+                for start in range(0, len(items), DECK_POINTS):
+                    chunk = items[start:start + DECK_POINTS]
+                    jobs.append(_job(conditions, spec, arc_state, edge, [point for _, point in chunk],
+                                     f"{stage}_{start // DECK_POINTS}"))
+                    owners.append((arc_state, edge, chunk))
         run_jobs(jobs, label=f"{spec.twin} {stage}", failed=conditions.failed)
-        for job, (arc_state, chunk) in zip(jobs, owners):
+        figures = {}
+        for job, (arc_state, edge, chunk) in zip(jobs, owners):
             self.transients += job.transients
             self.seconds += job.seconds
             self.analysis_seconds += job.analysis_seconds
-            for (key, (slew, load, _)), values, label in zip(chunk, job.results, job.points):
-                self.values[key] = convert(conditions, arc_state, values, load, f"{job.context} {label}")
+            for (key, _), values, label in zip(chunk, job.results, job.points):
+                figures.setdefault(key, {}).update(convert(conditions, arc_state, edge, values,
+                                                           f"{job.context} {label}"))
+        self.values.update(figures)
 
     def get(self, arc_state, slew, load):
         return self.values[self.key(arc_state, slew, load)]

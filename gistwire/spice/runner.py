@@ -10,13 +10,17 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import GistwireError
+
 DECKS = Path(__file__).parent / "decks"
 SEED = 1
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR_PATTERN = re.compile(r"\berror\b|failed|aborted|timestep too small|singular matrix|no convergence", re.IGNORECASE)
+OPERATING_POINT_PATTERN = re.compile(r"gmin stepping failed|source stepping failed|transient op failed|"
+                                     r"operating point could not", re.IGNORECASE)
 
 
-class SimulationError(Exception):
+class SimulationError(GistwireError):
     pass
 
 
@@ -27,6 +31,8 @@ class DeckJob:
     keys: tuple           # figures that every point must print
     points: list          # one description per point, for messages
     context: str          # cell, arc and corner, for messages
+    state_checks: dict = field(default_factory=dict)   # key -> (node, volts) before the edge
+    state_tolerance: float = 0.0                       # V
     transients: int = 0
     seconds: float = 0.0
     analysis_seconds: float = 0.0    # ngspice's own transient analysis time
@@ -67,35 +73,53 @@ def ngspice_binary():
     return path
 
 
+def _fields(line):
+    return dict(item.split("=", 1) for item in line.split()[2:] if "=" in item)
+
+
+def _number(job, index, key, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{job.context} point {job.points[index]}: measure {key} did not trigger "
+                              f"(printed {text!r}) in {job.folder / 'deck.log'}") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"{job.context} point {job.points[index]}: {key} = {text}")
+    return value
+
+
+def _check_state(job, fields):
+    """Every node named by the job must sit at its level before the measured edge."""
+    index = int(fields.pop("p"))
+    for key, (node, expected) in job.state_checks.items():
+        value = _number(job, index, key, fields.get(key, ""))
+        if abs(value - expected) > job.state_tolerance:
+            raise SimulationError(f"{job.context} point {job.points[index]}: state check failed, {node} is at "
+                                  f"{value:.4g} V before the edge where {expected:.4g} V is intended "
+                                  f"(tolerance {job.state_tolerance:.3g} V) in {job.folder / 'deck.log'}")
+
+
 def parse_log(job, log):
-    """Figures per point from the GW lines of an ngspice log; any error line or gap fails."""
+    """Figures per point from the GW lines of an ngspice log; any error line, gap or wrong state fails."""
     results = [None] * len(job.points)
     current = None
     for line_number, line in enumerate(log.splitlines(), 1):
         if line.startswith("GW start "):
             current = int(line.split("p=")[1])
             continue
+        if line.startswith("GW state "):
+            _check_state(job, _fields(line))
+            continue
         if line.startswith("GW point "):
-            fields = dict(item.split("=", 1) for item in line.split()[2:] if "=" in item)
+            fields = _fields(line)
             index = int(fields.pop("p"))
-            values = {}
-            for key in job.keys:
-                text = fields.get(key, "")
-                try:
-                    value = float(text)
-                except ValueError:
-                    raise SimulationError(
-                        f"{job.context} point {job.points[index]}: measure {key} did not trigger "
-                        f"(printed {text!r}) in {job.folder / 'deck.log'}") from None
-                if not math.isfinite(value):
-                    raise SimulationError(f"{job.context} point {job.points[index]}: {key} = {text}")
-                values[key] = value
-            results[index] = values
+            results[index] = {key: _number(job, index, key, fields.get(key, "")) for key in job.keys}
             current = None
             continue
         if ERROR_PATTERN.search(line):
             where = f"point {job.points[current]}" if current is not None else "before the first point"
-            raise SimulationError(f"{job.context} {where}: ngspice line {line_number}: {line.strip()} "
+            problem = "DC operating point did not converge, " if OPERATING_POINT_PATTERN.search(line) else ""
+            raise SimulationError(f"{job.context} {where}: {problem}ngspice line {line_number}: {line.strip()} "
                                   f"in {job.folder / 'deck.log'}")
     missing = [job.points[i] for i, value in enumerate(results) if value is None]
     if missing:

@@ -15,34 +15,33 @@ vvnb vnb 0 0
 {side_sources}
 
 * STIMULUS AND LOAD
-vstim {pin} 0 pulse({low} {high} {edge} 10p 10p 1n 1)
+vstim {pin} 0 pulse({start_level} {end_level} {edge} 10p 10p 1 2)
 xdut {ports} {cell}
 cload {output} 0 1f
+
+* PRESETS
+{presets}
 
 .control
 set num_threads=1
 set rndseed={seed}
 compose ramps values {ramps}
-compose falls values {falls}
 compose loads values {loads}
-compose widths values {widths}
 compose stops values {stops}
 compose steps values {steps}
 foreach p {indices}
   echo "GW start p=$p"
   let ramp = ramps[$p]
-  let fall = falls[$p]
   let load = loads[$p]
-  let width = widths[$p]
   let stop = stops[$p]
   let step = steps[$p]
   let rampend = {edge} + ramp
-  let second = rampend + width
-  let fallend = second + fall
   let last = stop - step
-  alter @vstim[pulse] = [ {low} {high} {edge} $&ramp $&fall $&width 1 ]
+  alter @vstim[pulse] = [ {start_level} {end_level} {edge} $&ramp $&ramp 1 2 ]
   alter cload = $&load
   tran $&step $&stop 0 $&step
+{state_measures}
+  echo "GW state p=$p {state_report}"
 {measures}
   echo "GW point p=$p {report}"
   destroy all

@@ -1,0 +1,2 @@
+class GistwireError(Exception):
+    """An error that the command reports as one line, naming the file and the problem."""
