@@ -4,18 +4,25 @@ export PYTHONPATH := $(CURDIR)
 # print each stage's wall time, keeping its exit status
 TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$((SECONDS - start)) s (exit $$status)"; exit $$status' timed
 
-.PHONY: lib sample netlist test signoff check report
+# LIBRARY, CORNER and CELLS narrow lib and sample, for example make lib LIBRARY=hd CELLS="inv_2 buf_8"
+SELECTION = $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
-lib:
-	@$(TIMED) lib $(PYTHON) -m gistwire lib
+.PHONY: lib sample netlist test signoff check report python-packages
 
-sample:
-	@$(TIMED) sample $(PYTHON) -m gistwire sample
+# pip runs only when numpy or pytest cannot be imported
+python-packages:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install numpy pytest
 
-netlist:
+lib: python-packages
+	@$(TIMED) lib $(PYTHON) -m gistwire lib $(SELECTION)
+
+sample: python-packages
+	@$(TIMED) sample $(PYTHON) -m gistwire sample $(SELECTION)
+
+netlist: python-packages
 	@$(TIMED) netlist $(PYTHON) -m gistwire netlist
 
-test:
+test: python-packages
 	@$(TIMED) unit-tests $(PYTHON) -m pytest -q -m "not spice"
 	@$(TIMED) spice-tests $(PYTHON) -m pytest -q -m spice
 
@@ -28,5 +35,5 @@ signoff: netlist
 check: test sample signoff
 
 # after make lib and make signoff: the figures of reports/characterisation.md
-report:
+report: python-packages
 	$(PYTHON) -m gistwire report

@@ -1,4 +1,5 @@
 import json
+import os
 import resource
 import subprocess
 import sys
@@ -8,16 +9,24 @@ from pathlib import Path
 
 from . import kits, lef
 from .characterise.combinational import Conditions, characterise_cell
-from .liberty.header import read_header
+from .errors import GistwireError
+from .liberty.header import check_corner, read_header
 from .liberty.writer import library_name, write_liberty
-from .spice.netlist import deck_netlist
-from .spice.runner import worker_count
+from .spice.netlist import check_subcircuits, deck_netlist
+from .spice.runner import ngspice_binary, worker_count
 
 GENERATOR = "gistwire.build (python3 -m gistwire)"
 
 
-def _parallel(function, items):
-    """Run function on every item in its own thread; the first exception is raised."""
+class BuildError(GistwireError):
+    pass
+
+
+def _parallel(function, items, failed):
+    """Run function on every item in its own thread; the first exception is raised.
+
+    Any exception sets the build's shared failed event, so that the other threads start no new deck.
+    """
     results, errors = {}, []
 
     def work(item):
@@ -25,6 +34,7 @@ def _parallel(function, items):
             results[item] = function(item)
         except BaseException as error:   # re-raised below in the caller's thread
             errors.append(error)
+            failed.set()
 
     threads = [threading.Thread(target=work, args=(item,)) for item in items]
     for thread in threads:
@@ -52,18 +62,53 @@ def netlist_for(kit, build_dir):
     return deck_netlist(kit, [kit.cell_name(twin) for twin in kits.BUILT_CELLS], Path(build_dir))
 
 
-def characterise(kit, corner, twins, build_dir, netlist, failed):
-    header = read_header(kit.liberty_path(corner.name))
+def check_cells(twins, allowed, label):
+    for twin in twins:
+        if twin not in kits.TWINS:
+            raise kits.KitError(f"unknown cell {twin!r}; known cells: {', '.join(kits.TWINS)}")
+        if twin not in allowed:
+            raise kits.KitError(f"cell {twin!r} is not one of the {label}: {', '.join(allowed)}")
+
+
+def destinations(twins, out_dir, sample_dir, build_dir, record_path):
+    """Library folder, sample folder, record path, and whether the build is partial.
+
+    Only a build of every built cell writes out_dir, and a sample build of every sample
+    cell writes sample_dir. Any other build is placed under build_dir/lib/partial, so that
+    a partial library never replaces a full one.
+    """
+    partial = Path(build_dir) / "lib" / "partial"
+    if out_dir is not None:
+        if set(twins) != set(kits.BUILT_CELLS):
+            return partial, None, partial / "characterisation.json", True
+    elif sample_dir is not None and set(twins) != set(kits.SAMPLE_CELLS):
+        return None, partial / "sample", partial / "sample" / "characterisation.json", True
+    record_path = Path(record_path) if record_path is not None else Path(build_dir) / "characterisation.json"
+    return (None if out_dir is None else Path(out_dir), None if sample_dir is None else Path(sample_dir),
+            record_path, False)
+
+
+def check_folder(folder):
+    """Create the folder, then write and remove a probe file in it."""
+    folder = Path(folder)
+    probe = folder / f".gistwire_probe_{os.getpid()}"
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        probe.write_text("")
+        probe.unlink()
+    except OSError as error:
+        raise BuildError(f"{folder}: output folder cannot be written ({error.strerror or error})") from None
+
+
+def characterise(kit, corner, header, twins, build_dir, netlist, failed):
     conditions = Conditions(kit, corner, header, netlist.resolve(), Path(build_dir).resolve() / "run",
                             failed=failed)
-    results = _parallel(lambda twin: characterise_cell(conditions, twin), list(twins))
-    return header, results
+    return _parallel(lambda twin: characterise_cell(conditions, twin), list(twins), failed)
 
 
-def write(kit, corner, header, results, path):
+def write(kit, corner, header, results, areas, path):
     """Write the cells whose centres all pass; return the names left out with their errors."""
     kept = [result for result in results if not result.missed]
-    areas = lef.cell_areas(kit.cell_lef_path, [result.name for result in kept])
     write_liberty(path, header, library_name(kit, corner), corner.name, kept, areas, GENERATOR)
     return [result for result in results if result.missed]
 
@@ -84,39 +129,81 @@ def summary(kit, corner, results):
 
 
 def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record_path=None):
-    """Characterise every library and corner in parallel and write the Liberty files."""
+    """Check every input, then characterise every library and corner in parallel and write the Liberty files."""
     build_dir = Path(build_dir)
+    twins = list(dict.fromkeys(twins))
+
+    # NAMES
     jobs = [(kits.find_kit(library), kits.find_corner(corner)) for library in libraries for corner in corner_names]
-    for kit in {kit.key: kit for kit, _ in jobs}.values():
-        for twin in twins:
-            kit.cell_name(twin)
+    used_kits = list({kit.key: kit for kit, _ in jobs}.values())
+    used_corners = list({corner.name: corner for _, corner in jobs}.values())
+    if out_dir is not None:
+        check_cells(twins, kits.BUILT_CELLS, "built cells")
+    else:
+        check_cells(twins, kits.SAMPLE_CELLS, "sample cells")
+    asked_out, asked_sample = out_dir, sample_dir
+    out_dir, sample_dir, record_path, partial = destinations(twins, out_dir, sample_dir, build_dir, record_path)
+
+    # ENVIRONMENT AND OUTPUT FOLDERS
+    kits.check_environment()
+    ngspice_binary()
+    workers = worker_count()
+    for folder in dict.fromkeys([out_dir, sample_dir, build_dir, record_path.parent]):
+        if folder is not None:
+            check_folder(folder)
+
+    # KIT INPUTS
+    headers = {}
+    for kit, corner in jobs:
+        path = kit.liberty_path(corner.name)
+        headers[kit.key, corner.name] = read_header(path)
+        check_corner(headers[kit.key, corner.name], corner, path)
+    for corner in used_corners:
+        kits.model_section(corner.name)
+    areas = {kit.key: lef.cell_areas(kit.cell_lef_path, [kit.cell_name(twin) for twin in twins]) for kit in used_kits}
+
     # one conversion per kit, before any corner's decks read it
-    netlists = {kit.key: netlist_for(kit, build_dir) for kit, _ in jobs}
+    netlists = {}
+    for kit in used_kits:
+        netlists[kit.key] = check_subcircuits(netlist_for(kit, build_dir), [kit.cell_name(twin) for twin in twins])
+
+    # CHARACTERISATION
     started = time.monotonic()
     cpu_before = _cpu_seconds()
     failed = threading.Event()
-    characterised = _parallel(lambda job: characterise(job[0], job[1], twins, build_dir, netlists[job[0].key],
-                                                       failed), jobs)
+    characterised = _parallel(lambda job: characterise(job[0], job[1], headers[job[0].key, job[1].name], twins,
+                                                       build_dir, netlists[job[0].key], failed), jobs, failed)
     cpu = _cpu_seconds() - cpu_before
-    records, left_out = [], []
-    for (kit, corner), (header, results) in zip(jobs, characterised):
+
+    # LIBERTY
+    records, left_out, written = [], [], []
+    for (kit, corner), results in zip(jobs, characterised):
+        header = headers[kit.key, corner.name]
         name = f"{library_name(kit, corner)}.lib"
         if out_dir is not None:
-            left_out += write(kit, corner, header, results, Path(out_dir) / name)
+            left_out += write(kit, corner, header, results, areas[kit.key], out_dir / name)
+            written.append(out_dir / name)
         if sample_dir is not None:
             sample = [result for result in results if result.twin in kits.SAMPLE_CELLS]
-            left_out += write(kit, corner, header, sample, Path(sample_dir) / name)
+            left_out += write(kit, corner, header, sample, areas[kit.key], sample_dir / name)
+            written.append(sample_dir / name)
         records += summary(kit, corner, results)
+
+    # RECORD
     record = {"date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "source": _source_commit(),
               "command": " ".join(["python3 -m gistwire"] + sys.argv[1:]) if sys.argv[0].endswith("__main__.py")
               else "gistwire.build.build",
               "wall_s": round(time.monotonic() - started, 1), "cpu_s": round(cpu, 1),
-              "workers": worker_count(), "cells": records}
-    record_path = Path(record_path or build_dir / "characterisation.json")
-    record_path.parent.mkdir(parents=True, exist_ok=True)
+              "workers": workers, "cells": records}
     record_path.write_text(json.dumps(record, indent=1))
+
     for result in {result.name: result for result in left_out}.values():
         for miss in result.missed:
             print(f"left out {result.name}: arc {miss['pin']} still misses {miss['cells']} centres, worst "
                   f"{miss['error_s'] * 1e12:+.2f} ps ({miss['error_pct']:+.1f}%)", file=sys.stderr)
+    if partial:
+        untouched = " or ".join(str(folder) for folder in (asked_out, asked_sample) if folder is not None)
+        print(f"partial build ({', '.join(twins)}), so nothing is written into {untouched}")
+    for path in written:
+        print(f"wrote {path}")
     return record

@@ -2,10 +2,11 @@ import itertools
 import re
 from dataclasses import dataclass
 
+from .errors import GistwireError
 from .kits import KitError
 
 
-class FunctionError(Exception):
+class FunctionError(GistwireError):
     pass
 
 

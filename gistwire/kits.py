@@ -2,8 +2,10 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from .errors import GistwireError
 
-class KitError(Exception):
+
+class KitError(GistwireError):
     pass
 
 
@@ -85,18 +87,24 @@ CORNERS = (
 
 
 def pdk_root():
-    return Path(_environment("PDK_ROOT"))
+    return Path(_environment("PDK_ROOT", "the folder holding sky130A and sky130_fd_sc_hdll"))
 
 
 def flow_home():
-    return Path(_environment("FLOW_HOME"))
+    return Path(_environment("FLOW_HOME", "the OpenROAD flow scripts, whose platforms/sky130hd holds the hd LEF"))
 
 
-def _environment(name):
+def _environment(name, meaning):
     value = os.environ.get(name)
     if not value:
-        raise KitError(f"{name} is not set; it must point at the installed kits")
+        raise KitError(f"{name} is not set; it must point at {meaning}")
     return value
+
+
+def check_environment():
+    for name, folder in (("PDK_ROOT", pdk_root()), ("FLOW_HOME", flow_home())):
+        if not folder.is_dir():
+            raise KitError(f"{name}={folder} is not a folder")
 
 
 def find_kit(name):

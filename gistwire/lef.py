@@ -1,7 +1,9 @@
 import re
 
+from .errors import GistwireError
 
-class LefError(Exception):
+
+class LefError(GistwireError):
     pass
 
 
@@ -10,6 +12,8 @@ _SIZE = re.compile(r"^\s*SIZE\s+([0-9.eE+-]+)\s+BY\s+([0-9.eE+-]+)\s*;", re.MULT
 
 def cell_areas(path, names):
     """Area in um2 of each named MACRO, from its SIZE line."""
+    if not path.is_file():
+        raise LefError(f"cell LEF {path} is missing")
     text = path.read_text()
     areas = {}
     for name in names:

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from gistwire.kits import KITS
-from gistwire.liberty.header import HeaderError, OperatingConditions, read_header
+from gistwire.kits import KITS, find_corner
+from gistwire.liberty.header import HeaderError, OperatingConditions, check_corner, read_header
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "header_good.lib"
@@ -86,3 +86,68 @@ def test_kit_headers():
         assert header.default_max_transition == 1.5
         assert {"VPWR", "VGND", "VPB", "VNB"} <= set(header.voltage_map)
         assert header.capacitance_scale == si(1e-12)
+
+
+# CORNER AGREEMENT
+
+TT = find_corner("tt_025C_1v80")
+
+
+def derived(tmp_path, old, new):
+    text = GOOD.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "derived.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_good_header_agrees_with_tt_only():
+    header = read_header(GOOD)
+    check_corner(header, TT, GOOD)
+    with pytest.raises(HeaderError, match=r"default_operating_conditions: found 'tt_025C_1v80', expected 'ss_n40C_1v44'"):
+        check_corner(header, find_corner("ss_n40C_1v44"), GOOD)
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("        voltage : 1.8000000000;", "        voltage : 1.2000000000;",
+         r"operating_conditions\(tt_025C_1v80\)\.voltage: found 1\.2, expected 1\.8"),
+        ("        temperature : 25.000000000;", "        temperature : 27.000000000;",
+         r"operating_conditions\(tt_025C_1v80\)\.temperature: found 27, expected 25"),
+        ("nom_voltage : 1.8000000000;", "nom_voltage : 1.8000100000;", r"nom_voltage: found 1\.80001, expected 1\.8"),
+        ("nom_process : 1.0000000000;", "nom_process : 1.1000000000;", r"nom_process: found 1\.1, expected 1 "),
+        ('voltage_map("VPWR", 1.8000000000);', 'voltage_map("VPWR", 1.2000000000);',
+         r"voltage_map\(VPWR\): found 1\.2, expected 1\.8"),
+        ('voltage_map("VNB", 0.0000000000);', 'voltage_map("VSUB", 0.0000000000);',
+         r"voltage_map\(VNB\): missing"),
+        ('voltage_map("VNB", 0.0000000000);', 'voltage_map("VNB", 0.0000000000);\n    voltage_map("VDDIO", 3.3);',
+         r"voltage_map\(VDDIO\): found 3\.3, expected 0 or 1\.8"),
+    ],
+)
+def test_header_that_disagrees_with_the_corner_fails(tmp_path, old, new, message):
+    path = derived(tmp_path, old, new)
+    with pytest.raises(HeaderError, match=message) as caught:
+        check_corner(read_header(path), TT, path)
+    assert str(caught.value).startswith(f"{path}: ")
+
+
+@pytest.mark.parametrize(
+    "old, new, attribute",
+    [
+        ("slew_lower_threshold_pct_rise : 10.000000000;", "slew_lower_threshold_pct_rise : 90.000000000;",
+         "slew_lower_threshold_pct_rise"),
+        ("input_threshold_pct_rise : 50.000000000;", "input_threshold_pct_rise : 120.000000000;",
+         "input_threshold_pct_rise"),
+        ("output_threshold_pct_fall : 45.000000000;", "output_threshold_pct_fall : -5.000000000;",
+         "output_threshold_pct_fall"),
+        ("slew_derate_from_library : 0.7500000000;", "slew_derate_from_library : 0.0000000000;",
+         "slew_derate_from_library"),
+        ("slew_derate_from_library : 0.7500000000;", "slew_derate_from_library : 1.2500000000;",
+         "slew_derate_from_library"),
+    ],
+)
+def test_threshold_out_of_range_fails(tmp_path, old, new, attribute):
+    path = derived(tmp_path, old, new)
+    with pytest.raises(HeaderError, match=rf"{path}: {attribute}: "):
+        read_header(path)

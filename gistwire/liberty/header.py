@@ -6,8 +6,10 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
+from ..errors import GistwireError
 
-class HeaderError(Exception):
+
+class HeaderError(GistwireError):
     def __init__(self, path, attribute, problem, line=None):
         where = f"{path}:{line}" if line is not None else f"{path}"
         subject = f"{attribute}: " if attribute else ""
@@ -83,6 +85,8 @@ class Header:
 
 def read_header(path):
     path = Path(path)
+    if not path.is_file():
+        raise HeaderError(path, None, "kit Liberty file is missing")
     with _open_text(path) as stream:
         try:
             statements = _Parser(_tokens(stream, path), path).library()
@@ -330,10 +334,24 @@ def _build(library, path):
     default = fields["default_operating_conditions"]
     if default not in fields["operating_conditions"]:
         raise HeaderError(path, "default_operating_conditions", f"names {default!r}, which no operating_conditions group defines")
+
+    # THRESHOLDS
+    for name in _THRESHOLDS:
+        if not 0 <= fields[name] <= 100:
+            raise HeaderError(path, name, f"{fields[name]:.10g} lies outside 0 to 100")
+    for edge in ("rise", "fall"):
+        lower = fields[f"slew_lower_threshold_pct_{edge}"]
+        upper = fields[f"slew_upper_threshold_pct_{edge}"]
+        if lower >= upper:
+            raise HeaderError(path, f"slew_lower_threshold_pct_{edge}",
+                              f"{lower:.10g} is not below slew_upper_threshold_pct_{edge} ({upper:.10g})")
+    derate = fields["slew_derate_from_library"]
+    if not 0 < derate <= 1:
+        raise HeaderError(path, "slew_derate_from_library", f"{derate:.10g} must be above 0 and at most 1")
     return Header(**fields)
 
 
-_FLOAT_FIELDS = (
+_THRESHOLDS = (
     "input_threshold_pct_rise",
     "input_threshold_pct_fall",
     "output_threshold_pct_rise",
@@ -342,6 +360,10 @@ _FLOAT_FIELDS = (
     "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
+)
+
+
+_FLOAT_FIELDS = _THRESHOLDS + (
     "slew_derate_from_library",
     "nom_process",
     "nom_voltage",
@@ -453,3 +475,43 @@ def _voltage_map(statements, path):
     if not found:
         raise HeaderError(path, "voltage_map", "missing from the library header")
     return found
+
+
+# Corner
+
+CORNER_TOLERANCE = 1e-6
+
+
+def check_corner(header, corner, path):
+    """Raise unless the header describes the corner that the decks simulate.
+
+    Liberty's process is a derating factor, so the process corner is checked through
+    the name of the default operating conditions, which carries tt, ss or ff.
+    """
+    def agree(attribute, found, expected, source):
+        if abs(found - expected) > CORNER_TOLERANCE:
+            raise HeaderError(path, attribute, f"found {found:.10g}, expected {expected:.10g} from {source}")
+
+    default = header.default_operating_conditions
+    if default != corner.name:
+        raise HeaderError(path, "default_operating_conditions", f"found {default!r}, expected {corner.name!r}")
+    conditions = header.operating_conditions[default]
+    group = f"operating_conditions({default})"
+    source = f"corner {corner.name}"
+
+    # OPERATING POINT
+    agree(f"{group}.voltage", conditions.voltage, corner.vdd, source)
+    agree(f"{group}.temperature", conditions.temperature, corner.temperature, source)
+    agree("nom_voltage", header.nom_voltage, corner.vdd, source)
+    agree("nom_temperature", header.nom_temperature, corner.temperature, source)
+    agree("nom_process", header.nom_process, conditions.process, f"{group}.process")
+
+    # SUPPLIES
+    for supply, level in (("VPWR", corner.vdd), ("VPB", corner.vdd), ("VGND", 0.0), ("VNB", 0.0)):
+        if supply not in header.voltage_map:
+            raise HeaderError(path, f"voltage_map({supply})", "missing from the library header")
+        agree(f"voltage_map({supply})", header.voltage_map[supply], level, source)
+    for supply, found in header.voltage_map.items():
+        if min(abs(found), abs(found - corner.vdd)) > CORNER_TOLERANCE:
+            raise HeaderError(path, f"voltage_map({supply})",
+                              f"found {found:.10g}, expected 0 or {corner.vdd:.10g} from {source}")

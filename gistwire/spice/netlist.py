@@ -3,9 +3,10 @@ import re
 from pathlib import Path
 
 from gistwire import kits
+from gistwire.errors import GistwireError
 
 
-class NetlistError(Exception):
+class NetlistError(GistwireError):
     pass
 
 
@@ -24,6 +25,23 @@ def deck_netlist(kit, cells, build_dir):
         out_path = Path(build_dir) / "netlist" / f"{kit.library}.spice"
         return convert_cdl(kit.netlist_path, cells, out_path)
     raise NetlistError(f"kit {kit.key} has netlist format {kit.netlist_format!r}; expected spice or cdl")
+
+
+def check_subcircuits(path, cells):
+    """Raise unless the SPICE netlist holds a .subckt of every named cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"SPICE netlist {path} is missing")
+    found = set()
+    with path.open() as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt":
+                found.add(words[1])
+    missing = [cell for cell in cells if cell not in found]
+    if missing:
+        raise NetlistError(f"{path} has no subcircuit {', '.join(missing)}")
+    return path
 
 
 def convert_cdl(cdl_path, cells, out_path):
