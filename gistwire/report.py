@@ -1,35 +1,87 @@
 import csv
 import json
 import statistics
+import tomllib
 from pathlib import Path
 
 from . import kits
+from .errors import GistwireError
 
 GENERATOR = "gistwire.report (python3 -m gistwire report)"
+
+
+class ReportError(GistwireError):
+    pass
 
 
 def kit_medians(csv_path):
     """Median absolute error against the kit's tables, per cell and over all, from signoff's reference CSV."""
     errors = {}
     with open(csv_path, newline="") as stream:
-        for row in csv.DictReader(stream):
-            own, kit = float(row["own_ps"]), float(row["kit_ps"])
-            errors.setdefault(row["cell"], []).append(abs(own - kit) / abs(kit) * 100)
+        reader = csv.DictReader(stream)
+        for row in reader:
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+                errors.setdefault(row["cell"], []).append(abs(own - kit) / abs(kit) * 100)
+            except (KeyError, ValueError, ZeroDivisionError) as error:
+                raise ReportError(f"{csv_path} line {reader.line_num}: cannot read the entry ({error})") from None
     if not errors:
-        raise ValueError(f"{csv_path} holds no entries")
+        raise ReportError(f"{csv_path} holds no entries")
     every = [value for values in errors.values() for value in values]
     return {cell: statistics.median(values) for cell, values in errors.items()}, statistics.median(every), len(every)
 
 
-def signoff_figures(signoff_dir, name, corner):
-    report = json.loads((Path(signoff_dir) / name / "report.json").read_text())
-    figure = report["figures"][f"kit_median_error_{corner}_plain_pct"]
+def signoff_figures(signoff_dir, name, corner, limits_dir="signoff"):
+    report_path = Path(signoff_dir) / name / "report.json"
+    report = _read_json(report_path)
+    try:
+        figure = report["figures"][f"kit_median_error_{corner}_plain_pct"]
+        arcs = report["checks"]["arcs"]["items"]
+        version, verdict = report["version"], report["verdict"]
+        passed = sum(1 for item in arcs if item["status"] == "pass")
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{report_path}: no entry {error}") from None
     per_cell, overall, count = kit_medians(Path(signoff_dir) / name / "models" / f"reference.{corner}.csv")
     if abs(overall - figure) > 0.01:
-        raise ValueError(f"median of {name}'s reference CSV is {overall:.3f}%, signoff reports {figure:.3f}%")
-    arcs = report["checks"]["arcs"]
-    return {"version": report["version"], "verdict": report["verdict"], "median": figure, "entries": count, "cells": per_cell,
-            "arcs": f"{sum(1 for item in arcs['items'] if item['status'] == 'pass')} of {len(arcs['items'])}"}
+        raise ReportError(f"{report_path}: median of the reference CSV is {overall:.3f}%, "
+                          f"signoff reports {figure:.3f}%")
+    limits = arc_limits(Path(limits_dir) / f"{name}.limits.toml")
+    return {"version": version, "verdict": verdict, "median": figure, "entries": count, "cells": per_cell,
+            "arcs": f"{passed} of {len(arcs)}", "worst": worst_arc_items(arcs, *limits)}
+
+
+def arc_limits(path):
+    """Signoff's arcs bound, in percent and picoseconds, from the locked limits file."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())["limits"]
+        return float(limits["arc_error_pct"]), float(limits["arc_error_ps"])
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{path}: no arcs bound ({error})") from None
+
+
+def worst_arc_items(items, arc_percent=5.0, arc_ps=2.0):
+    """Signoff's arcs item with the largest error at a grid point and between points.
+
+    The error is the table less the slowest side state that ngspice simulated, ranked by
+    its share of signoff's bound (arc_percent or arc_ps, whichever is looser).
+    """
+    worst = {}
+    for item in items:
+        if "table_ps" not in item:
+            continue
+        try:
+            simulated = max(item["ngspice_ps"])
+            error = item["table_ps"] - simulated
+        except (KeyError, TypeError, ValueError) as error:
+            raise ReportError(f"arcs item {item.get('name')!r} has no ngspice figure ({error})") from None
+        ratio = abs(error) / max(arc_percent / 100 * abs(simulated), arc_ps)
+        place = "between" if item["name"].endswith("/between") else "grid"
+        if ratio > worst.get(place, {"ratio": -1.0})["ratio"]:
+            worst[place] = {"name": item["name"], "text": item["text"], "error_ps": error,
+                            "error_pct": 100 * error / simulated, "ratio": ratio}
+    if "grid" not in worst:
+        raise ReportError("signoff's arcs check holds no item at a grid point")
+    return worst
 
 
 def _worst(cell):
@@ -37,8 +89,24 @@ def _worst(cell):
     return max(arcs, key=lambda arc: arc["worst_centre"]["ratio"])
 
 
+def _read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: not JSON ({error})") from None
+
+
 def write_report(characterisation, signoff_dir, path):
-    record = json.loads(Path(characterisation).read_text())
+    record = _read_json(characterisation)
+    try:
+        text = _report_text(record, signoff_dir)
+    except (KeyError, TypeError) as error:
+        raise ReportError(f"{characterisation}: no entry {error}") from None
+    Path(path).write_text(text)
+    return path
+
+
+def _report_text(record, signoff_dir):
     lines = [
         f"<!-- Generated by {GENERATOR} from build/characterisation.json and signoff's reports; do not edit. -->",
         "# Characterisation",
@@ -89,6 +157,18 @@ def write_report(characterisation, signoff_dir, path):
     for (library, corner), figures in signoff.items():
         lines.append(f"| {kits.find_kit(library).library} | {corner} | {figures['verdict']} | {figures['arcs']} "
                      f"| {figures['median']:.2f}% ({figures['entries']}) |")
+    lines += ["", "Signoff's `arcs` check simulates one grid point and one point between grid points of every table. "
+              "The largest error of each kind is the table less the slowest side state in ngspice, ranked by its "
+              "share of the bound (5% or 2 ps).", "",
+              "| Library | Point | Item | Signoff's reading | Error |", "| --- | --- | --- | --- | --- |"]
+    for (library, corner), figures in signoff.items():
+        for place in ("grid", "between"):
+            worst = figures["worst"].get(place)
+            if worst is None:
+                continue
+            item = worst["name"].removesuffix("/between").replace(f"/{corner}/", " ")
+            lines.append(f"| {kits.find_kit(library).library} | {'grid point' if place == 'grid' else 'between'} "
+                         f"| {item} | {worst['text']} | {worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%) |")
 
     transients = sum(cell["transients"] for cell in record["cells"])
     analysis = sum(cell["analysis_s"] for cell in record["cells"])
@@ -112,5 +192,4 @@ def write_report(characterisation, signoff_dir, path):
         lines.append(f"| {cell['library']} | {cell['cell'].split('__')[1]} | {cell['transients']} "
                      f"| {cell['analysis_s']:.0f} s |")
     versions = sorted({figures["version"] for figures in signoff.values()})
-    Path(path).write_text("\n".join(lines).replace("SIGNOFF_VERSION", ", ".join(versions)) + "\n")
-    return path
+    return "\n".join(lines).replace("SIGNOFF_VERSION", ", ".join(versions)) + "\n"

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from gistwire.report import _worst, kit_medians
+from gistwire.report import ReportError, _worst, arc_limits, kit_medians, worst_arc_items
 
 CASES = Path(__file__).parent / "cases"
 
@@ -20,14 +20,14 @@ def test_a_missing_or_empty_reference_fails(tmp_path):
         kit_medians(tmp_path / "absent.csv")
     empty = tmp_path / "empty.csv"
     empty.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(ReportError, match="empty.csv"):
         kit_medians(empty)
 
 
 def test_a_garbled_reference_fails(tmp_path):
     garbled = tmp_path / "garbled.csv"
     garbled.write_text((CASES / "reference_small.csv").read_text().replace(",33,", ",3x3,"))
-    with pytest.raises(ValueError):
+    with pytest.raises(ReportError, match="garbled.csv line 4"):
         kit_medians(garbled)
 
 
@@ -36,3 +36,38 @@ def test_worst_arc_is_the_largest_share_of_the_bound_in_both_orders():
     large = {"pin": "B", "worst_centre": {"ratio": 0.9}}
     assert _worst({"arcs": [small, large]})["pin"] == "B"
     assert _worst({"arcs": [large, small]})["pin"] == "B"
+
+
+# SIGNOFF ARCS ITEMS
+def item(name, table, low, high):
+    return {"name": name, "status": "pass", "text": "reading", "table_ps": table, "ngspice_ps": [low, high]}
+
+
+def test_the_worst_grid_item_is_taken_against_the_slowest_state_in_both_orders():
+    # 3 ps on 100 ps is 0.6 of the 5% bound; 1.5 ps on 10 ps is 0.75 of the 2 ps bound
+    large = item("c/tt/delay/A-Y/fall", 103.0, 50.0, 100.0)
+    small = item("c/tt/delay/B-Y/fall", 8.5, 10.0, 10.0)
+    between = item("c/tt/delay/A-Y/fall/between", 120.0, 100.0, 100.0)
+    for items in ([large, small, between], [between, small, large]):
+        worst = worst_arc_items(items, 5.0, 2.0)
+        assert worst["grid"]["name"] == "c/tt/delay/B-Y/fall"
+        assert worst["grid"]["error_ps"] == pytest.approx(-1.5)
+        assert worst["grid"]["error_pct"] == pytest.approx(-15.0)
+        assert worst["between"]["error_pct"] == pytest.approx(20.0)
+
+
+def test_arcs_items_without_a_grid_point_or_a_figure_fail():
+    with pytest.raises(ReportError, match="grid point"):
+        worst_arc_items([item("c/tt/delay/A-Y/fall/between", 1.0, 1.0, 1.0)])
+    broken = item("c/tt/delay/A-Y/fall", 1.0, 1.0, 1.0)
+    broken["ngspice_ps"] = []
+    with pytest.raises(ReportError, match="A-Y/fall"):
+        worst_arc_items([broken])
+
+
+def test_the_arcs_bound_is_read_from_the_limits_file(tmp_path):
+    assert arc_limits(Path(__file__).parents[1] / "signoff/hd.limits.toml") == (5.0, 2.0)
+    garbled = tmp_path / "garbled.limits.toml"
+    garbled.write_text("[limits]\narc_error_pct = 5\n")
+    with pytest.raises(ReportError, match="arc_error_ps"):
+        arc_limits(garbled)
