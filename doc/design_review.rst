@@ -241,3 +241,55 @@ in a pending row until its part is built. S4 was measured here.
        rebuilt in 493 s on 2 cores, and the whole ``.ci/run`` took 700 s
        (commit 3cdee47). ``dfrtp_1`` joins the sample with the next cells
        and must be timed then.
+
+Findings at the second turn
+---------------------------
+
+A random draw of the written tables and one more reading of the plan found R16
+to R20. R16 and R17 concern the characterisation and are fixed below. R18 to
+R20 concern the wire-load fit and the net statistics, and their rules stand in
+``gistwire:wire_load`` and ``gistwire:net_statistics`` until those parts are
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Two edges in one transient carry history. hdll ``a21oi_2`` A2 to Y
+       rise at 1082 ps and 0.7884 fF read 250.8 ps and 162.3 ps in the
+       table, where a single edge from DC gives 257.6 ps and 155.2 ps.
+     - medium
+     - Every table point is one input edge in a transient of its own, which
+       starts from the DC operating point of the state before the edge. A
+       deck holds one arc state and one input edge (``build_deck`` in
+       ``gistwire/characterise/combinational.py``), and the output must sit
+       within 1% of the rail it leaves just before the edge.
+     - ``tests/test_single_edge.py``: the written point against a separately
+       written single-edge deck (``tests/cases/a21oi_2_hdll_hand.sp``) within
+       0.5%, and the whole A2 arc with the settle window doubled within 0.5%
+       of the written tables. In the rebuild behind
+       ``reports/characterisation.md`` the point reads 257.59 ps and
+       155.23 ps, against 257.59 ps and 155.21 ps in the separate deck.
+   * - R17
+     - A DC start does not define a flop's stored state. hd ``dfrtp_1`` at tt
+       with RESET_B=1 and CLK=0 settles at Q = 4.7 nV for D=1 and for D=0,
+       so a clock edge with D=0 shows no Q edge.
+     - high
+     - An arc state can preset nodes inside the cell (``.nodeset``) and name
+       the level each checked node must hold just before the edge. ngspice
+       prints those levels before the edge measures, and a level more than
+       1% of the supply away stops the build with the node and the point.
+       A DC operating point that does not converge stops the build the same
+       way.
+     - ``tests/test_single_edge.py`` on ``tests/cases/latch_nand2.sp`` (two
+       cross-coupled inverters): the intended preset passes, and a preset
+       that leaves the latch at the other rail stops the build.
+       ``tests/cases/no_operating_point.sp`` holds a loop with no DC
+       solution, which must stop the build. The ``dfrtp_1`` decks and their
+       window-doubling test come with the flop and stand in its pending rows.

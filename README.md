@@ -6,12 +6,33 @@ Interconnect models (layer RC fitted to Magic, wire loads fitted to routed nets)
 
 ## Set-up
 
+A fresh machine is set up and checked with two commands:
+
 ```
 make lib      # characterise both twins at tt_025C_1v80 and write lib/ and lib/sample/
 make check    # unit and ngspice tests, the CI sample rebuild, and both signoff runs
 ```
 
-Before the first run, install the Python package and its test dependency with `python3 -m pip install -e ".[test]"`. `make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). It took 261 s on 8 cores for the build behind `reports/characterisation.md`, and `make check` took 689 s of a 700 s `.ci/run` on 2 cores (a clean clone at commit 3cdee47 under `taskset -c 0,1`). `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`.
+Every target that runs Python first imports numpy and pytest, and installs them with pip only when that import fails, so nothing has to be run before `make lib`. The kits and the flow scripts are read where they are installed, from two environment variables:
+
+| Variable | Points at | Read from it |
+| --- | --- | --- |
+| `PDK_ROOT` | the folder holding `sky130A` and `sky130_fd_sc_hdll` | the hd kit Liberty, SPICE netlist and Verilog under `sky130A/libs.ref`, the device models of `sky130A/libs.tech/combined`, and the hdll kit Liberty (`nldm/`), CDL, cell LEF and Verilog |
+| `FLOW_HOME` | the OpenROAD flow scripts | `platforms/sky130hd/lef`, which holds the hd cell LEF (`sky130_fd_sc_hd_merged.lef`) and the technology LEF (`sky130_fd_sc_hd.tlef`) |
+
+Before the first deck runs, the build checks both variables and that ngspice is on the path, reads the kit header, model section, netlist and cell LEF areas of every library, corner and cell asked for, and writes a probe file into each output folder. The kit header must agree with its corner, as set out under Kits and cells. Any failure stops the command with one line naming the file and the problem.
+
+`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). It took 261 s on 8 cores for the build behind `reports/characterisation.md`, and `make check` took 689 s of a 700 s `.ci/run` on 2 cores (a clean clone at commit 3cdee47 under `taskset -c 0,1`). `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`.
+
+A build can be narrowed with the options of `python3 -m gistwire lib` and `python3 -m gistwire sample`, which the Makefile passes on from its variables when they are set (for example `make lib LIBRARY=hd CELLS="inv_2 buf_8"`). `python3 -m gistwire --help` and the help of each command explain every option.
+
+| Option | Make variable | Default | Selects |
+| --- | --- | --- | --- |
+| `--library` | `LIBRARY` | both libraries | libraries, each by twin key, library name or signoff kit name |
+| `--corner` | `CORNER` | tt_025C_1v80 | corners |
+| `--cells` | `CELLS` | every built cell for `lib`, the CI sample for `sample` | cells, by twin key |
+
+Only a build of every built cell of a library and corner writes into `lib/` and `lib/sample/`. A build of fewer cells writes its Liberty and its build record into `build/lib/partial/` (`build/lib/partial/sample/` for the sample) and prints where, so a partial library never replaces a full one. An unknown library, corner or cell stops the command before any deck with the list of known names.
 
 ## Tools
 
@@ -25,7 +46,7 @@ Before the first run, install the Python package and its test dependency with `p
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which also lists every part, cell, corner and planted fault not built yet. No release is cut while that list holds a row.
 
-Both Python packages are served by PyPI here, so none was replaced. The kits are read where they are installed: `$PDK_ROOT` must point at the folder holding `sky130A` and `sky130_fd_sc_hdll`, and `$FLOW_HOME` at the OpenROAD flow scripts, whose sky130hd platform holds the hd cell LEF.
+Both Python packages are served by PyPI here, so none was replaced.
 
 ## Kits and cells
 
@@ -41,19 +62,36 @@ Both Python packages are served by PyPI here, so none was replaced. The kits are
 
 Every name exists in both libraries, so no twin is swapped. `nand2_1` is carried because ABC cannot map to a library without a two-input gate. `inv_2`, `buf_8`, `nand2_1`, `nand3_1` and `a21oi_2` are built at tt_025C_1v80. `mux2_1`, `dfrtp_1` and the ss_n40C_1v44 and ff_100C_1v95 corners are pending. The commands take a library as its twin key (`hd`), its library name (`sky130_fd_sc_hd`) or signoff's kit name (`sky130hd`). Any other name stops the command with the list of known names.
 
+The header of each kit Liberty is checked against its corner before any deck runs, because the decks take supply and temperature from the corner table (`CORNERS` in `gistwire/kits.py`) and only the header is copied into our Liberty.
+
+| Corner | Process | Supply (V) | Temperature (°C) |
+| --- | --- | --- | --- |
+| tt_025C_1v80 | tt | 1.80 | 25 |
+| ss_n40C_1v44 | ss | 1.44 | -40 |
+| ff_100C_1v95 | ff | 1.95 | 100 |
+
+- `default_operating_conditions` must be the corner name, which carries the process. Liberty's `process` is a derating factor (1.0 in every kit file here), so `nom_process` must only equal the `process` of those operating conditions.
+- The `voltage` and `temperature` of the default operating conditions, `nom_voltage` and `nom_temperature` must equal the corner's supply and temperature.
+- `voltage_map` must give VPWR and VPB the supply and VGND and VNB 0. Any other entry must be either 0 or the supply.
+- Every `input_threshold_pct_*`, `output_threshold_pct_*` and slew threshold must lie in 0 to 100, each lower slew threshold strictly below its upper one, and `slew_derate_from_library` must be above 0 and at most 1.
+
+Numbers are compared to 1e-6. A disagreement stops the command with the kit file, the attribute, and the value found and expected.
+
 The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only CDL, which `python3 -m gistwire netlist` converts into `build/netlist/sky130_fd_sc_hdll.spice`. Each `M` device becomes an `X` instance of the `sky130_fd_pr__` model of the same name, keeping `m`, `w`, `l`, `sa`, `sb` and `sd`. The same file is simulated by our decks and by `signoff` (the `netlist` key of `signoff/hdll.toml`).
 
 ## Characterisation
 
-Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` takes 9 to 10 s per deck (the design review's timing), where one of our `inv_2` decks with the files included loaded and ran in 0.33 s. Each deck holds one cell, arc and side state, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
+Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` takes 9 to 10 s per deck (the design review's timing), where one of our `inv_2` decks with the files included loaded and ran in 0.33 s. Each deck holds one cell, arc, side state and input edge, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
 
 - The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the input ramp or of the expected output edge, whichever is shorter, and never above 10 ps. The output edge counts because a slow ramp into hdll `buf_8` gives a fast output edge. At a 398 ps slew into 0.89 fF, the fall transition converged to 22.3 ps as the step was cut from 9.9 ps to 0.2 ps, and the 9.9 ps step read it 3.1 ps high (a step-halving run of that one point).
-- Each half of a transient lasts as long as the output needs to settle, from a model of output slew against load fitted during the `max_capacitance` search. Every point must end each half within 1% of its rail.
+- Every table point is a transient of its own with one input edge, which starts from the DC operating point of the state before the edge. Two edges in one transient were tried first, and the second edge inherited charge on internal nodes from the first (hdll `a21oi_2` A2 to Y read 250.8 ps at a point where a settled start gives 257.6 ps).
+- Just before the edge the output must sit within 1% of the rail it leaves. A deck can also preset nodes inside the cell with `.nodeset` and name the level each checked node must hold then, which is how a stored state is set. A level out of place, or a DC operating point that does not converge, stops the build.
+- After the edge a transient lasts as long as the output needs to settle, from a model of output slew against load fitted during the `max_capacitance` search. Every point must end within 1% of its new rail.
 - Tables start from 8 log-spaced points per axis. Slew runs from 5 ps to the corner's `default_max_transition`, and load from 0.5 fF to the cell's `max_capacitance`. That is the load at which the output slew reaches `default_max_transition` with the largest input slew, found by a secant search.
 - Each table entry is the slowest of the side states that sensitise the arc. The state behind every entry is written to `states.json` in the cell's run folder.
 - The centre of every grid cell is simulated. Where bilinear lookup misses it by more than 3% or 1 ps, index points are inserted through that centre, for at most 4 rounds. A cell whose centres still miss is left out of the library and listed.
-- `rise_capacitance` and `fall_capacitance` are the charge drawn from the input source during its ramp, over the swing, at a 100 ps slew with the second load index. `capacitance` is their mean.
-- A failed run (a measure that did not trigger, an ngspice error line, an output that did not settle within 1% of its rail) stops the build with the cell, arc, corner and point named, and no Liberty file is written.
+- `rise_capacitance` and `fall_capacitance` are the charge drawn from the input source during its ramp, over the swing, at a 100 ps slew with the second load index, taken from the same single-edge transients. `capacitance` is their mean.
+- A failed run (a measure that did not trigger, an ngspice error line, a wrong state before the edge, an output that did not settle within 1% of its rail) stops the build with the cell, arc, corner and point named, and no Liberty file is written.
 
 The CI sample (`inv_2` and `a21oi_2` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. Figures and times of the last full build are in `reports/characterisation.md`.
 
