@@ -53,9 +53,17 @@ def _cpu_seconds():
 
 
 def _source_commit():
-    completed = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
-                               cwd=Path(__file__).parent)
-    return completed.stdout.strip() if completed.returncode == 0 else "outside git"
+    """Commit of the package, marked dirty only when the package itself has changed.
+
+    Written Liberty and reports are outputs of the build, so they do not count.
+    """
+    package = Path(__file__).parent
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=package)
+    if head.returncode != 0:
+        return "outside git"
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "."], capture_output=True, text=True,
+                             cwd=package)
+    return head.stdout.strip() + ("-dirty" if changed.returncode != 0 or changed.stdout.strip() else "")
 
 
 def netlist_for(kit, build_dir):
