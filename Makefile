@@ -7,7 +7,7 @@ TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$(
 # LIBRARY, CORNER and CELLS narrow lib and sample, for example make lib LIBRARY=hd CELLS="inv_2 buf_8"
 SELECTION = $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
-.PHONY: lib sample netlist test signoff check report python-packages
+.PHONY: lib sample netlist test signoff check whole-sample report python-packages
 
 # pip runs only when numpy or pytest cannot be imported
 python-packages:
@@ -32,7 +32,11 @@ signoff: netlist
 	$(TIMED) signoff-hdll signoff run signoff/hdll.toml; hdll=$$?; \
 	test $$hd -eq 0 -a $$hdll -eq 0
 
-check: test sample signoff
+# signoff compares lib/sample with build/lib/sample, so check always rebuilds the whole sample
+check: whole-sample test sample signoff
+
+whole-sample:
+	@$(if $(LIBRARY)$(CORNER)$(CELLS),echo "make check rebuilds the whole CI sample and takes no LIBRARY or CORNER or CELLS" >&2; exit 1)
 
 # after make lib and make signoff: the figures of reports/characterisation.md
 report: python-packages

@@ -13,7 +13,7 @@ from .errors import GistwireError
 from .liberty.header import check_corner, read_header
 from .liberty.writer import library_name, write_liberty
 from .spice.netlist import check_subcircuits, deck_netlist
-from .spice.runner import ngspice_binary, worker_count
+from .spice.runner import first_cause, ngspice_binary, worker_count
 
 GENERATOR = "gistwire.build (python3 -m gistwire)"
 
@@ -42,7 +42,7 @@ def _parallel(function, items, failed):
     for thread in threads:
         thread.join()
     if errors:
-        raise errors[0]
+        raise first_cause(errors)
     return [results[item] for item in items]
 
 

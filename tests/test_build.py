@@ -176,3 +176,10 @@ def test_make_lib_with_nokit_fails_at_once_with_the_known_names():
     assert "unknown kit or library 'nokit'" in completed.stderr
     for name in ("hd", "sky130_fd_sc_hd", "sky130hdll"):
         assert name in completed.stderr
+
+
+def test_make_check_refuses_a_narrowed_sample():
+    completed = subprocess.run(["make", "check", "CELLS=inv_2"], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert completed.returncode != 0
+    assert "rebuilds the whole CI sample" in completed.stderr
+    assert "stage unit-tests" not in completed.stdout

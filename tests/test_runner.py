@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from gistwire.spice.runner import DeckJob, SimulationError, parse_log
+from gistwire.spice.runner import DeckCancelled, DeckJob, SimulationError, first_cause, parse_log
 
 
 def job(points=2):
@@ -89,3 +89,12 @@ def test_an_operating_point_that_does_not_converge_is_named():
     log = GOOD.replace("GW start p=1\n", "GW start p=1\nWarning: Dynamic gmin stepping failed\n")
     with pytest.raises(SimulationError, match="point point 1: DC operating point did not converge"):
         parse_log(job(), log)
+
+
+# FIRST CAUSE
+def test_the_failed_deck_is_reported_before_a_cancelled_one_in_both_orders():
+    cause = SimulationError("inv_2 point 3: measure delay did not trigger")
+    cancelled = DeckCancelled("a21oi_2: not started, because another deck failed")
+    assert first_cause([cancelled, cause]) is cause
+    assert first_cause([cause, cancelled]) is cause
+    assert first_cause([cancelled]) is cancelled

@@ -24,6 +24,16 @@ class SimulationError(GistwireError):
     pass
 
 
+class DeckCancelled(SimulationError):
+    """A deck that was not started because another deck of the build had failed."""
+
+
+def first_cause(errors):
+    """The first error that is not a cancellation, so that the report names the deck that failed."""
+    causes = [error for error in errors if not isinstance(error, DeckCancelled)]
+    return (causes or errors)[0]
+
+
 @dataclass
 class DeckJob:
     folder: Path          # run folder of this deck, under build/run/
@@ -173,7 +183,7 @@ def run_jobs(jobs, label="decks", workers=None, failed=None):
         nonlocal done
         with slots():
             if failed.is_set():
-                raise SimulationError(f"{job.context}: not started, because another deck failed")
+                raise DeckCancelled(f"{job.context}: not started, because another deck failed")
             try:
                 run_job(job)
             except BaseException:
@@ -189,9 +199,13 @@ def run_jobs(jobs, label="decks", workers=None, failed=None):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(tracked, job) for job in jobs]
         for future in futures:
-            error = future.exception()
-            if error is not None:
+            if future.exception() is not None:
                 for other in futures:
                     other.cancel()
-                raise error
+                break
+        # the decks still running finish, and one of them may be the cause
+        errors = [future.exception() for future in futures
+                  if not future.cancelled() and future.exception() is not None]
+        if errors:
+            raise first_cause(errors)
     return jobs
