@@ -274,8 +274,10 @@ built.
        written single-edge deck (``tests/cases/a21oi_2_hdll_hand.sp``) within
        0.5%, and the whole A2 arc with the settle window doubled within 0.5%
        of the written tables. In the rebuild behind
-       ``reports/characterisation.md`` the point reads 257.59 ps and
-       155.23 ps, against 257.59 ps and 155.21 ps in the separate deck.
+       ``reports/characterisation.md`` (commit f7eda43) the point reads
+       257.585 ps and 155.225 ps, against 257.588 ps and 155.207 ps in the
+       separate deck. The tables written at commit 554e1a1 read 250.816 ps
+       and 162.321 ps there.
    * - R17
      - A DC start does not define a flop's stored state. hd ``dfrtp_1`` at tt
        with RESET_B=1 and CLK=0 settles at Q = 4.7 nV for D=1 and for D=0,

@@ -24,7 +24,7 @@ Before the first deck runs, the build checks both variables and that ngspice is 
 
 `make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). It took 261 s on 8 cores for the build behind `reports/characterisation.md`, and `make check` took 689 s of a 700 s `.ci/run` on 2 cores (a clean clone at commit 3cdee47 under `taskset -c 0,1`). `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`.
 
-A build can be narrowed with the options of `python3 -m gistwire lib` and `python3 -m gistwire sample`, which the Makefile passes on from its variables when they are set (for example `make lib LIBRARY=hd CELLS="inv_2 buf_8"`). `python3 -m gistwire --help` and the help of each command explain every option.
+A build can be narrowed with the options of `python3 -m gistwire lib` and `python3 -m gistwire sample`, which the Makefile passes on from its variables when they are set (for example `make lib LIBRARY=hd CELLS="inv_2 buf_8"`). `python3 -m gistwire --help` and the help of each command explain every option. `make check` refuses these variables, because signoff compares the whole rebuilt sample with `lib/sample/`.
 
 | Option | Make variable | Default | Selects |
 | --- | --- | --- | --- |
@@ -84,7 +84,7 @@ The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only C
 Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` takes 9 to 10 s per deck (the design review's timing), where one of our `inv_2` decks with the files included loaded and ran in 0.33 s. Each deck holds one cell, arc, side state and input edge, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
 
 - The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the input ramp or of the expected output edge, whichever is shorter, and never above 10 ps. The output edge counts because a slow ramp into hdll `buf_8` gives a fast output edge. At a 398 ps slew into 0.89 fF, the fall transition converged to 22.3 ps as the step was cut from 9.9 ps to 0.2 ps, and the 9.9 ps step read it 3.1 ps high (a step-halving run of that one point).
-- Every table point is a transient of its own with one input edge, which starts from the DC operating point of the state before the edge. Two edges in one transient were tried first, and the second edge inherited charge on internal nodes from the first (hdll `a21oi_2` A2 to Y read 250.8 ps at a point where a settled start gives 257.6 ps).
+- Every table point is a transient of its own with one input edge, which starts from the DC operating point of the state before the edge. Two edges in one transient were tried first, and the second edge inherited charge on internal nodes from the first. At 1082 ps and 0.788 fF, hdll `a21oi_2` A2 to Y rise read 250.8 ps in the tables written at commit 554e1a1, where the single-edge build at f7eda43 writes 257.59 ps and a separately written single-edge deck gives 257.59 ps (`tests/test_single_edge.py`).
 - Just before the edge the output must sit within 1% of the rail it leaves. A deck can also preset nodes inside the cell with `.nodeset` and name the level each checked node must hold then, which is how a stored state is set. A level out of place, or a DC operating point that does not converge, stops the build.
 - After the edge a transient lasts as long as the output needs to settle, from a model of output slew against load fitted during the `max_capacitance` search. Every point must end within 1% of its new rail.
 - Tables start from 8 log-spaced points per axis. Slew runs from 5 ps to the corner's `default_max_transition`, and load from 0.5 fF to the cell's `max_capacitance`. That is the load at which the output slew reaches `default_max_transition` with the largest input slew, found by a secant search.
