@@ -125,7 +125,9 @@ the row names the entry of ``signoff/pending`` that holds it.
      - ``.ci/run`` prints the time of every stage. A whole run on a clean
        clone at commit 3cdee47, held to 2 cores by ``taskset -c 0,1``, took
        700 s, of which the sample rebuild took 493 s and the ngspice tests
-       184 s.
+       184 s. With one edge per transient (R16) a run on a clean clone of
+       dc4b070 under ``taskset -c 2,3`` took 1046 s, of which the sample
+       took 706 s and the ngspice tests 311 s.
    * - R11
      - The pin-capacitance check fails on a clean build. A resistor-driven,
        delay-matched capacitor differs from charge over swing by 9 to 26%
@@ -239,8 +241,10 @@ in a pending row until its part is built. S4 was measured here.
        windows, and the halving test at the shortest slew moves no delay or
        slew by 0.5%. The sample of ``inv_2`` and ``a21oi_2`` for both twins
        rebuilt in 493 s on 2 cores, and the whole ``.ci/run`` took 700 s
-       (commit 3cdee47). ``dfrtp_1`` joins the sample with the next cells
-       and must be timed then.
+       (commit 3cdee47). One edge per transient doubled the transient count
+       (17880 against 8982 for the full build), and the sample then took
+       706 s in a 1046 s run (commit dc4b070). ``dfrtp_1`` joins the sample
+       with the next cells and must be timed then.
 
 Findings at the second turn
 ---------------------------

@@ -22,7 +22,7 @@ Every target that runs Python first imports numpy and pytest, and installs them 
 
 Before the first deck runs, the build checks both variables and that ngspice is on the path, reads the kit header, model section, netlist and cell LEF areas of every library, corner and cell asked for, and writes a probe file into each output folder. The kit header must agree with its corner, as set out under Kits and cells. Any failure stops the command with one line naming the file and the problem.
 
-`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). It took 261 s on 8 cores for the build behind `reports/characterisation.md`, and `make check` took 689 s of a 700 s `.ci/run` on 2 cores (a clean clone at commit 3cdee47 under `taskset -c 0,1`). `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`.
+`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). It took 337 s on the 8 cores of the development machine for the build behind `reports/characterisation.md` (commit f7eda43), where two edges per transient had taken 261 s (commit 150b691). `make check` took 1035 s of a 1046 s `.ci/run` on 2 cores, of which the CI sample took 706 s and the ngspice tests 311 s (a clean clone of commit dc4b070 with an empty HOME under `taskset -c 2,3`, while a second CI run held cores 0 and 1). With two edges per transient the whole run had taken 784 s, with the sample at 563 s (commit 554e1a1). `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`.
 
 A build can be narrowed with the options of `python3 -m gistwire lib` and `python3 -m gistwire sample`, which the Makefile passes on from its variables when they are set (for example `make lib LIBRARY=hd CELLS="inv_2 buf_8"`). `python3 -m gistwire --help` and the help of each command explain every option. `make check` refuses these variables, because signoff compares the whole rebuilt sample with `lib/sample/`.
 
