@@ -71,9 +71,7 @@ def netlist_for(kit, build_dir):
 
 
 def check_cells(twins, allowed, label):
-    for twin in twins:
-        if twin not in kits.TWINS:
-            raise kits.KitError(f"unknown cell {twin!r}; known cells: {', '.join(kits.TWINS)}")
+    for twin in map(kits.find_twin, twins):
         if twin not in allowed:
             raise kits.KitError(f"cell {twin!r} is not one of the {label}: {', '.join(allowed)}")
 

@@ -31,9 +31,7 @@ class Kit:
         return self.library + "__"
 
     def cell_name(self, twin):
-        if twin not in TWINS:
-            raise KitError(f"unknown cell {twin!r}; known cells: {', '.join(TWINS)}")
-        return self.prefix + twin
+        return self.prefix + find_twin(twin)
 
     def liberty_path(self, corner):
         corner = find_corner(corner).name
@@ -114,6 +112,12 @@ def find_kit(name):
             return kit
     known = ", ".join(f"{k.key} ({k.library}, {k.signoff_kit})" for k in KITS.values())
     raise KitError(f"unknown kit or library {name!r}; known: {known}")
+
+
+def find_twin(twin):
+    if twin not in TWINS:
+        raise KitError(f"unknown cell {twin!r}; known cells: {', '.join(TWINS)}")
+    return twin
 
 
 def find_corner(name):

@@ -64,7 +64,8 @@ def checked_job():
     return checked
 
 
-STATE = "GW start p=0\nGW state p=0 before=1.7821 check0=0.0179\n" + GOOD.split("\n", 1)[1]
+STATE = GOOD.replace("GW start p=0\n", "GW start p=0\nGW state p=0 before=1.7821 check0=0.0179\n").replace(
+    "GW start p=1\n", "GW start p=1\nGW state p=1 before=1.8 check0=0.0\n")
 
 
 def test_a_state_within_tolerance_passes():
@@ -78,6 +79,11 @@ def test_a_state_just_past_its_tolerance_fails_before_the_edge_measures(line, no
     log = log.replace("GW point p=0", "Error: measure  d1  trig(TARG) : out of interval\nGW point p=0")
     with pytest.raises(SimulationError, match=rf"point point 0: state check failed, {re.escape(node)}"):
         parse_log(checked_job(), log)
+
+
+def test_a_point_without_its_state_line_fails():
+    with pytest.raises(SimulationError, match="point point 1: no state line"):
+        parse_log(checked_job(), STATE.replace("GW state p=1 before=1.8 check0=0.0\n", ""))
 
 
 def test_a_state_measure_that_did_not_trigger_fails():

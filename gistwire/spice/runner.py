@@ -99,7 +99,7 @@ def _number(job, index, key, text):
 
 
 def _check_state(job, fields):
-    """Every node named by the job must sit at its level before the measured edge."""
+    """Every node named by the job must sit at its level before the measured edge; returns the point."""
     index = int(fields.pop("p"))
     for key, (node, expected) in job.state_checks.items():
         value = _number(job, index, key, fields.get(key, ""))
@@ -107,22 +107,27 @@ def _check_state(job, fields):
             raise SimulationError(f"{job.context} point {job.points[index]}: state check failed, {node} is at "
                                   f"{value:.4g} V before the edge where {expected:.4g} V is intended "
                                   f"(tolerance {job.state_tolerance:.3g} V) in {job.folder / 'deck.log'}")
+    return index
 
 
 def parse_log(job, log):
     """Figures per point from the GW lines of an ngspice log; any error line, gap or wrong state fails."""
     results = [None] * len(job.points)
+    checked = set()
     current = None
     for line_number, line in enumerate(log.splitlines(), 1):
         if line.startswith("GW start "):
             current = int(line.split("p=")[1])
             continue
         if line.startswith("GW state "):
-            _check_state(job, _fields(line))
+            checked.add(_check_state(job, _fields(line)))
             continue
         if line.startswith("GW point "):
             fields = _fields(line)
             index = int(fields.pop("p"))
+            if job.state_checks and index not in checked:
+                raise SimulationError(f"{job.context} point {job.points[index]}: no state line before the edge "
+                                      f"in {job.folder / 'deck.log'}")
             results[index] = {key: _number(job, index, key, fields.get(key, "")) for key in job.keys}
             current = None
             continue
