@@ -81,7 +81,7 @@ The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only C
 
 ## Characterisation
 
-Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` takes 9 to 10 s per deck (the design review's timing), where one of our `inv_2` decks with the files included loaded and ran in 0.33 s. Each deck holds one cell, arc, side state and input edge, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
+Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` is far slower. An hd `inv_2` operating point took 7.9 to 10.1 s with the models loaded through `.lib` and 0.54 to 0.56 s with the same files included, and a one-point single-edge `inv_2` deck of ours took 0.56 s (one core of the 8-core development machine at commit 4e7fa35, while a CI run held two other cores). Each deck holds one cell, arc, side state and input edge, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
 
 - The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the input ramp or of the expected output edge, whichever is shorter, and never above 10 ps. The output edge counts because a slow ramp into hdll `buf_8` gives a fast output edge. At a 398 ps slew into 0.89 fF, the fall transition converged to 22.3 ps as the step was cut from 9.9 ps to 0.2 ps, and the 9.9 ps step read it 3.1 ps high (a step-halving run of that one point).
 - Every table point is a transient of its own with one input edge, which starts from the DC operating point of the state before the edge. Two edges in one transient were tried first, and the second edge inherited charge on internal nodes from the first. At 1082 ps and 0.788 fF, hdll `a21oi_2` A2 to Y rise read 250.8 ps in the tables written at commit 554e1a1, where the single-edge build at f7eda43 writes 257.59 ps and a separately written single-edge deck gives 257.59 ps (`tests/test_single_edge.py`).
