@@ -7,7 +7,7 @@ TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$(
 # LIBRARY, CORNER and CELLS narrow lib and sample, for example make lib LIBRARY=hd CELLS="inv_2 buf_8"
 SELECTION = $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
-.PHONY: lib sample netlist test signoff check whole-sample report python-packages
+.PHONY: lib sample netlist test signoff check whole-sample report python-packages pin-check constraint-check
 
 # pip runs only when numpy or pytest cannot be imported
 python-packages:
@@ -32,8 +32,16 @@ signoff: netlist
 	$(TIMED) signoff-hdll signoff run signoff/hdll.toml; hdll=$$?; \
 	test $$hd -eq 0 -a $$hdll -eq 0
 
+# rise and fall pin capacitance of the rebuilt sample against a deck of the check's own
+pin-check: python-packages
+	@$(TIMED) pin-check $(PYTHON) -m gistwire.checks.pin_capacitance build/lib/sample/*.lib --build build
+
+# each constraint table of the rebuilt sample's flop at its middle point, in decks of the check's own
+constraint-check: python-packages
+	@$(TIMED) constraint-check $(PYTHON) -m gistwire.checks.constraints build/lib/sample/*.lib --build build
+
 # signoff compares lib/sample with build/lib/sample, so check always rebuilds the whole sample
-check: whole-sample test sample signoff
+check: whole-sample test sample pin-check constraint-check signoff
 
 whole-sample:
 	@$(if $(LIBRARY)$(CORNER)$(CELLS),echo "make check rebuilds the whole CI sample and takes no LIBRARY or CORNER or CELLS" >&2; exit 1)

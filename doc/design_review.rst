@@ -90,10 +90,14 @@ the row names the entry of ``signoff/pending`` that holds it.
      - The bisection stops when the bracket is below both 1 ps and 5% of its
        larger end, after at most 24 steps. A point that cannot be resolved is
        left out and listed.
-     - Bisection on synthetic thresholds of 2.0 and -0.8 ps, and ``signoff run
-       --only arcs`` on ``dfrtp_1`` at ff. Pending as
-       ``gistwire:constraint_check`` until ``dfrtp_1`` comes with the next
-       cells.
+     - ``tests/test_sequential.py`` runs the bisection on synthetic
+       thresholds of 2.0 and -0.8 ps, on a threshold of 0 whose bracket can
+       never close (it must give no value after 24 steps) and on a point that
+       never captures. ``gistwire.checks.constraints`` (``make
+       constraint-check``) simulates each table's middle point at the written
+       value and 30% short of it. ``signoff run --only arcs`` on ``dfrtp_1``
+       at ff waits for the ff corner, which stands in the ff rows of
+       ``signoff/pending``.
    * - R8
      - Metal resistance is not scaled to the corner temperature. Magic has no
        temperature model, while the kit's met1 has tc1 3.179e-3 and tc2
@@ -137,9 +141,12 @@ the row names the entry of ``signoff/pending`` that holds it.
      - A separately written deck measures the same charge through a 0 V
        source in series with the pin, within 1%, at an input slew of 100 ps.
        The swap is planted on ``inv_2`` A, where rise and fall differ by 6.6%.
-     - The clean build must pass and the swap patch must fail this item.
-       Pending as ``gistwire:pin_capacitance_check`` and
-       ``gistwire:fault:swap_rise_fall_capacitance``.
+     - ``gistwire.checks.pin_capacitance`` (``make pin-check``) on the
+       rebuilt sample, with ``tests/test_pin_capacitance.py``. The swap is the
+       ``[[fault]]`` ``tests/faults/swap_rise_fall_capacitance.patch`` in both
+       signoff configurations. Our own decks give ``inv_2`` A a rise 1.6% above
+       its fall in hd and 4.1% in hdll at 100 ps, not the 6.6% of the finding,
+       which is still above the 1% bound.
    * - R12
      - Edge midpoints on three rows do not bound the error at signoff's point
        between grid points. On ``inv_2`` with 8-point grids, 12 of 49 cell
@@ -297,5 +304,8 @@ built.
        cross-coupled inverters): the intended preset passes, and a preset
        that leaves the latch at the other rail stops the build.
        ``tests/cases/no_operating_point.sp`` holds a loop with no DC
-       solution, which must stop the build. The ``dfrtp_1`` decks and their
-       window-doubling test come with the flop and stand in its pending rows.
+       solution, which must stop the build. Every ``dfrtp_1`` deck presets
+       and checks the latch that holds Q (``latch_levels`` in
+       ``gistwire/cells.py``). ``tests/test_flop.py`` doubles the settle
+       window on nine clock-to-Q grid points and on every constraint's middle
+       point.

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from . import kits
-from .build import build, netlist_for
+from .build import build, netlist_for, rewrite
 from .errors import GistwireError
 from .report import write_report
 
@@ -31,6 +31,14 @@ def _parser():
         "netlist", help="write the converted deck netlists into build/netlist/",
         description="Convert each kit's CDL into the SPICE netlist that the decks and signoff include, and "
                     "print its path. The hd kit's SPICE is used as it is.")
+    rewriting = commands.add_parser(
+        "rewrite", help="write the Liberty files of a folder again from its last build's results",
+        description="Write the Liberty files of FOLDER again from the results that its last build saved under "
+                    "BUILD/results/, without simulating. The planted writer faults use it.")
+    rewriting.add_argument("--out", default="build/lib/sample", metavar="FOLDER",
+                           help="folder whose Liberty files are written again; default build/lib/sample")
+    rewriting.add_argument("--build", default="build", metavar="BUILD",
+                           help="folder holding results/; default build")
     report = commands.add_parser(
         "report", help="write reports/characterisation.md from the last full build",
         description="Write the characterisation report from the build record and signoff's reports.")
@@ -73,6 +81,8 @@ def main(argv=None):
         if arguments.command == "report":
             build_dir = Path(arguments.build)
             write_report(build_dir / "characterisation.json", build_dir / "signoff", arguments.out)
+        elif arguments.command == "rewrite":
+            rewrite(arguments.out, arguments.build)
         elif arguments.command == "netlist":
             for library in arguments.library:
                 print(netlist_for(kits.find_kit(library), Path(arguments.build)))

@@ -1,5 +1,6 @@
 import json
 import os
+import pickle
 import resource
 import subprocess
 import sys
@@ -8,7 +9,9 @@ import time
 from pathlib import Path
 
 from . import kits, lef
+from .cells import cell_spec, is_sequential
 from .characterise.combinational import Conditions, characterise_cell
+from .characterise.constraints import characterise_constraints
 from .errors import GistwireError
 from .liberty.header import check_corner, read_header
 from .liberty.writer import library_name, write_liberty
@@ -109,14 +112,63 @@ def check_folder(folder):
 def characterise(kit, corner, header, twins, build_dir, netlist, failed):
     conditions = Conditions(kit, corner, header, netlist.resolve(), Path(build_dir).resolve() / "run",
                             failed=failed)
-    return _parallel(lambda twin: characterise_cell(conditions, twin), list(twins), failed)
+
+    # a flop's constraint searches run beside its tables, because their rounds use few cores
+    parts = [(twin, "tables") for twin in twins]
+    parts += [(twin, "constraints") for twin in twins if is_sequential(cell_spec(twin))]
+
+    def run(part):
+        twin, kind = part
+        if kind == "tables":
+            return characterise_cell(conditions, twin)
+        return characterise_constraints(conditions, cell_spec(twin))
+
+    done = dict(zip(parts, _parallel(run, parts, failed)))
+    results = []
+    for twin in twins:
+        result = done[twin, "tables"]
+        if (twin, "constraints") in done:
+            result.constraints, result.constraint_misses, counter = done[twin, "constraints"]
+            result.transients += counter.transients
+            result.bisection_steps = counter.bisection_steps
+            result.retried_decks = counter.retried
+            result.deck_seconds += counter.seconds
+            result.analysis_seconds += counter.analysis_seconds
+        results.append(result)
+    return results
 
 
-def write(kit, corner, header, results, areas, path):
-    """Write the cells whose centres all pass; return the names left out with their errors."""
+def results_path(build_dir, liberty_path):
+    liberty_path = Path(liberty_path)
+    return Path(build_dir) / "results" / liberty_path.parent.name / f"{liberty_path.stem}.pickle"
+
+
+def write(kit, corner, header, results, areas, path, build_dir):
+    """Write the cells whose centres all pass; return the names left out with their errors.
+
+    The characterised results are kept under build_dir/results, so that the Liberty can be
+    written again without simulating.
+    """
     kept = [result for result in results if not result.missed]
-    write_liberty(path, header, library_name(kit, corner), corner.name, kept, areas, GENERATOR)
+    arguments = (header, library_name(kit, corner), corner.name, kept, areas, GENERATOR)
+    write_liberty(path, *arguments)
+    saved = results_path(build_dir, path)
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    saved.write_bytes(pickle.dumps(arguments))
     return [result for result in results if result.missed]
+
+
+def rewrite(folder, build_dir):
+    """Write every Liberty of folder again from the results that its last build kept."""
+    saved = sorted((Path(build_dir) / "results" / Path(folder).name).glob("*.pickle"))
+    if not saved:
+        raise BuildError(f"no saved results for {folder} under {Path(build_dir) / 'results'}; build it first")
+    written = []
+    for path in saved:
+        arguments = pickle.loads(path.read_bytes())
+        written.append(write_liberty(Path(folder) / f"{path.stem}.lib", *arguments))
+        print(f"wrote {written[-1]}")
+    return written
 
 
 def summary(kit, corner, results):
@@ -131,7 +183,17 @@ def summary(kit, corner, results):
         "arcs": [{"pin": arc.pin, "rounds": arc.rounds, "size": [len(arc.index_1), len(arc.index_2)],
                   "first_round": arc.first_round, "worst_centre": arc.worst_centre} for arc in result.arcs],
         "missed": result.missed,
+        "bisection_steps": result.bisection_steps,
+        "retried_decks": result.retried_decks,
+        "constraints": [{"pin": group.pin, "related_pin": group.related_pin, "timing_type": group.timing_type,
+                         "index_1_s": group.index_1, "index_2_s": group.index_2, "tables_s": group.tables,
+                         "states": group.states} for group in result.constraints],
+        "constraint_misses": result.constraint_misses,
     } for result in results]
+
+
+def results_of(characterised):
+    return [result for results in characterised for result in results]
 
 
 def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record_path=None):
@@ -187,11 +249,11 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
         header = headers[kit.key, corner.name]
         name = f"{library_name(kit, corner)}.lib"
         if out_dir is not None:
-            left_out += write(kit, corner, header, results, areas[kit.key], out_dir / name)
+            left_out += write(kit, corner, header, results, areas[kit.key], out_dir / name, build_dir)
             written.append(out_dir / name)
         if sample_dir is not None:
             sample = [result for result in results if result.twin in kits.SAMPLE_CELLS]
-            left_out += write(kit, corner, header, sample, areas[kit.key], sample_dir / name)
+            left_out += write(kit, corner, header, sample, areas[kit.key], sample_dir / name, build_dir)
             written.append(sample_dir / name)
         records += summary(kit, corner, results)
 
@@ -203,6 +265,9 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
               "workers": workers, "cells": records}
     record_path.write_text(json.dumps(record, indent=1))
 
+    for result in results_of(characterised):
+        for miss in result.constraint_misses:
+            print(f"left out {result.name} {miss['group']}: {'; '.join(miss['errors'])}", file=sys.stderr)
     for result in {result.name: result for result in left_out}.values():
         for miss in result.missed:
             print(f"left out {result.name}: arc {miss['pin']} still misses {miss['cells']} centres, worst "

@@ -72,10 +72,10 @@ KITS = {
 TWINS = ("inv_2", "nand3_1", "a21oi_2", "mux2_1", "buf_8", "dfrtp_1", "nand2_1")
 
 # cells whose characterisation is built so far
-BUILT_CELLS = ("inv_2", "buf_8", "nand2_1", "nand3_1", "a21oi_2")
+BUILT_CELLS = ("inv_2", "buf_8", "nand2_1", "nand3_1", "a21oi_2", "mux2_1", "dfrtp_1")
 
 # CI rebuilds this sample and signoff compares it with lib/sample/
-SAMPLE_CELLS = ("inv_2", "a21oi_2")
+SAMPLE_CELLS = ("inv_2", "a21oi_2", "dfrtp_1")
 
 CORNERS = (
     Corner("tt_025C_1v80", "tt", 1.80, 25.0, "ngspice()", True),

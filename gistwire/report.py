@@ -89,6 +89,46 @@ def _worst(cell):
     return max(arcs, key=lambda arc: arc["worst_centre"]["ratio"])
 
 
+def _corners(values):
+    """First, middle and last entry of a constraint table, in ps."""
+    if values and isinstance(values[0], list):
+        entries = [values[0][0], values[len(values) // 2][len(values[0]) // 2], values[-1][-1]]
+    else:
+        entries = [values[0], values[len(values) // 2], values[-1]]
+    return ", ".join(f"{value * 1e12:.4g}" for value in entries)
+
+
+def _constraint_lines(record):
+    flops = [cell for cell in record["cells"] if cell.get("constraints") or cell.get("constraint_misses")]
+    if not flops:
+        return []
+    lines = [
+        "",
+        "## Constraints",
+        "",
+        "Setup, hold, recovery, removal and pulse widths are found by bisection on 3 by 3 tables "
+        "(`related_pin_transition` by `constrained_pin_transition`; pulse widths by the pin's own transition). "
+        "A point passes when Q reaches its new value within 110% of the clock-to-Q delay after a long setup, "
+        "and a removal passes only while Q keeps its reset value. The written value is the passing end of a "
+        "bracket below both 1 ps and 5% of its larger end. The table gives the first, middle and last entry.",
+        "",
+        "| Library | Cell | Pin | Group | Table | Entries (ps) |",
+        "| --- | --- | --- | --- | --- | --- |",
+    ]
+    for cell in flops:
+        for group in cell["constraints"]:
+            for table, values in group["tables_s"].items():
+                lines.append(f"| {cell['library']} | {cell['cell'].split('__')[1]} | {group['pin']} "
+                             f"| {group['timing_type']} (related {group['related_pin']}) | {table} "
+                             f"| {_corners(values)} |")
+        for miss in cell.get("constraint_misses", []):
+            lines.append(f"| {cell['library']} | {cell['cell'].split('__')[1]} | | {miss['group']} | left out "
+                         f"| {'; '.join(miss['errors'])} |")
+    retried = ", ".join(f"{cell.get('retried_decks', 0)} in {cell['library']}" for cell in flops)
+    lines += ["", f"Constraint decks run again at a finer step after ngspice's timestep failed: {retried}."]
+    return lines
+
+
 def _read_json(path):
     try:
         return json.loads(Path(path).read_text())
@@ -170,6 +210,8 @@ def _report_text(record, signoff_dir):
             lines.append(f"| {kits.find_kit(library).library} | {'grid point' if place == 'grid' else 'between'} "
                          f"| {item} | {worst['text']} | {worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%) |")
 
+    lines += _constraint_lines(record)
+
     transients = sum(cell["transients"] for cell in record["cells"])
     analysis = sum(cell["analysis_s"] for cell in record["cells"])
     lines += [
@@ -185,11 +227,11 @@ def _report_text(record, signoff_dir):
         f"| {transients} | {record['cpu_s']:.0f} s | {analysis:.0f} s | {record['cpu_s'] / analysis:.2f} "
         f"| {record['wall_s']:.0f} s on {record['workers']} workers |",
         "",
-        "| Library | Cell | Transients | Analysis time |",
-        "| --- | --- | --- | --- |",
+        "| Library | Cell | Transients | Of them bisection steps | Analysis time |",
+        "| --- | --- | --- | --- | --- |",
     ]
     for cell in record["cells"]:
         lines.append(f"| {cell['library']} | {cell['cell'].split('__')[1]} | {cell['transients']} "
-                     f"| {cell['analysis_s']:.0f} s |")
+                     f"| {cell.get('bisection_steps', 0)} | {cell['analysis_s']:.0f} s |")
     versions = sorted({figures["version"] for figures in signoff.values()})
     return "\n".join(lines).replace("SIGNOFF_VERSION", ", ".join(versions)) + "\n"

@@ -9,6 +9,7 @@ from gistwire import build, kits
 from gistwire.__main__ import main
 from gistwire.cells import cell_spec
 from gistwire.characterise.combinational import TABLES, Arc, CellResult
+from gistwire.characterise.constraints import Counter
 from gistwire.liberty.header import HeaderError
 from gistwire.spice import runner
 
@@ -86,9 +87,11 @@ def test_garbled_header_of_the_second_kit_fails_before_any_deck(tmp_path, monkey
     assert decks == []
 
 
-@pytest.mark.parametrize("cell, listed", [("nokit", "nand3_1"), ("mux2_1", "a21oi_2")])
-def test_unknown_or_unbuilt_cell_fails_before_any_deck(tmp_path, capsys, decks, cell, listed):
-    assert main(lib_arguments(tmp_path, "--cells", "inv_2", cell)) == 1
+@pytest.mark.parametrize("command, cell, listed", [("lib", "nokit", "nand3_1"), ("sample", "mux2_1", "dfrtp_1")])
+def test_unknown_cell_or_one_outside_the_sample_fails_before_any_deck(tmp_path, capsys, decks, command, cell,
+                                                                       listed):
+    arguments = [command, "--library", "hd", "--build", str(tmp_path / "build"), "--cells", "inv_2", cell]
+    assert main(arguments) == 1
     error = capsys.readouterr().err
     assert repr(cell) in error and listed in error
     assert decks == []
@@ -128,6 +131,7 @@ def test_a_one_cell_build_leaves_lib_untouched(tmp_path, monkeypatch, capsys, de
 
 def test_a_build_of_every_built_cell_writes_lib(tmp_path, monkeypatch, decks):
     monkeypatch.setattr(build, "characterise_cell", fake_cell)
+    monkeypatch.setattr(build, "characterise_constraints", lambda conditions, spec: ([], [], Counter()))
     assert main(lib_arguments(tmp_path)) == 0
     assert cells_of(tmp_path / "lib" / HD_LIBRARY) == [f"sky130_fd_sc_hd__{twin}" for twin in kits.BUILT_CELLS]
     assert cells_of(tmp_path / "lib/sample" / HD_LIBRARY) == [f"sky130_fd_sc_hd__{twin}" for twin in kits.BUILT_CELLS
@@ -183,3 +187,19 @@ def test_make_check_refuses_a_narrowed_sample():
     assert completed.returncode != 0
     assert "rebuilds the whole CI sample" in completed.stderr
     assert "stage unit-tests" not in completed.stdout
+
+
+def test_rewrite_writes_the_same_library_from_the_saved_results(tmp_path, monkeypatch, decks):
+    monkeypatch.setattr(build, "characterise_cell", fake_cell)
+    monkeypatch.setattr(build, "characterise_constraints", lambda conditions, spec: ([], [], Counter()))
+    assert main(lib_arguments(tmp_path)) == 0
+    sample = tmp_path / "lib/sample" / HD_LIBRARY
+    before = sample.read_text()
+    sample.write_text("damaged\n")
+    assert main(["rewrite", "--out", str(tmp_path / "lib/sample"), "--build", str(tmp_path / "build")]) == 0
+    assert sample.read_text() == before
+
+
+def test_rewrite_without_saved_results_fails(tmp_path, capsys):
+    assert main(["rewrite", "--out", str(tmp_path / "lib/sample"), "--build", str(tmp_path / "build")]) == 1
+    assert "no saved results" in capsys.readouterr().err

@@ -71,3 +71,19 @@ def test_the_arcs_bound_is_read_from_the_limits_file(tmp_path):
     garbled.write_text("[limits]\narc_error_pct = 5\n")
     with pytest.raises(ReportError, match="arc_error_ps"):
         arc_limits(garbled)
+
+
+def test_constraint_rows_give_the_first_middle_and_last_entry():
+    from gistwire.report import _constraint_lines
+    cell = {"library": "sky130_fd_sc_hd", "cell": "sky130_fd_sc_hd__dfrtp_1", "retried_decks": 2,
+            "constraints": [{"pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "tables_s": {
+                "rise_constraint": [[1e-12, 2e-12, 3e-12], [4e-12, 5e-12, 6e-12], [7e-12, 8e-12, 9e-12]]}},
+                {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width",
+                 "tables_s": {"fall_constraint": [10e-12, 20e-12, 30e-12]}}],
+            "constraint_misses": [{"group": "hold_rising_D_rise_constraint", "errors": ["did not close"]}]}
+    text = "\n".join(_constraint_lines({"cells": [cell]}))
+    assert "| setup_rising (related CLK) | rise_constraint | 1, 5, 9 |" in text
+    assert "| fall_constraint | 10, 20, 30 |" in text
+    assert "| hold_rising_D_rise_constraint | left out | did not close |" in text
+    assert "2 in sky130_fd_sc_hd" in text
+    assert _constraint_lines({"cells": [{"cell": "x__inv_2"}]}) == []

@@ -1,8 +1,11 @@
 import re
+import threading
+import time
 from pathlib import Path
 
 import pytest
 
+from gistwire.spice import runner
 from gistwire.spice.runner import DeckCancelled, DeckJob, SimulationError, first_cause, parse_log
 
 
@@ -104,3 +107,72 @@ def test_the_failed_deck_is_reported_before_a_cancelled_one_in_both_orders():
     assert first_cause([cancelled, cause]) is cause
     assert first_cause([cause, cancelled]) is cause
     assert first_cause([cancelled]) is cancelled
+
+
+# SLOTS
+def test_an_urgent_deck_takes_the_next_free_slot_before_earlier_waiters():
+    slots = runner.Slots(1)
+    order = []
+    held = threading.Event()
+    release = threading.Event()
+
+    def holder():
+        with slots.hold():
+            held.set()
+            release.wait(5)
+
+    def waiter(name, urgent):
+        with slots.hold(urgent):
+            order.append(name)
+
+    first = threading.Thread(target=holder)
+    first.start()
+    held.wait(5)
+    plain = threading.Thread(target=waiter, args=("plain", False))
+    plain.start()
+    while not slots.condition._waiters:
+        time.sleep(0.01)
+    urgent = threading.Thread(target=waiter, args=("urgent", True))
+    urgent.start()
+    while slots.urgent == 0:
+        time.sleep(0.01)
+    release.set()
+    for thread in (first, plain, urgent):
+        thread.join(5)
+    assert order == ["urgent", "plain"]
+    assert slots.free == 1
+
+
+# RETRIES
+def retry_job(tmp_path, retries):
+    return DeckJob(folder=tmp_path, text="coarse", keys=("x",), points=["p"], context="case",
+                   finer=lambda attempt: f"finer {attempt}", retries=retries)
+
+
+def failing(messages):
+    def run_once(job):
+        if messages:
+            raise SimulationError(messages.pop(0))
+        return job
+    return run_once
+
+
+def test_a_timestep_failure_runs_the_deck_again_finer(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "_run_once", failing(["case: TRAN:  Timestep too small; time = 1.9e-09"]))
+    job = runner.run_job(retry_job(tmp_path, 2))
+    assert job.text == "finer 1" and job.retried == 1
+
+
+def test_other_failures_and_a_deck_without_retries_stop(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "_run_once", failing(["case: measure delay did not trigger"]))
+    with pytest.raises(SimulationError, match="did not trigger"):
+        runner.run_job(retry_job(tmp_path, 2))
+    monkeypatch.setattr(runner, "_run_once", failing(["Timestep too small"]))
+    with pytest.raises(SimulationError, match="Timestep"):
+        runner.run_job(retry_job(tmp_path, 0))
+
+
+def test_retries_run_out(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "_run_once", failing(["Timestep too small"] * 3))
+    with pytest.raises(SimulationError, match="Timestep"):
+        runner.run_job(retry_job(tmp_path, 2))

@@ -10,7 +10,7 @@ import pytest
 from gistwire import build, kits
 from gistwire.cells import CellSpec, cell_spec
 from gistwire.characterise import combinational
-from gistwire.characterise.combinational import ArcState, Conditions, PointCache, arc_states_of, flat_model
+from gistwire.characterise.combinational import ArcState, Conditions, PointCache, flat_model
 from gistwire.liberty.header import read_header
 from gistwire.spice.runner import SimulationError
 
@@ -90,8 +90,9 @@ def test_the_written_case_point_agrees_with_a_separate_single_edge_deck(tmp_path
 def test_doubling_the_settle_window_moves_no_value_of_the_case_arc(tmp_path):
     (index_1, index_2), tables = written_arc("sky130_fd_sc_hdll", "a21oi_2", "A2")
     spec = cell_spec("a21oi_2")
-    _, models = combinational.measure_max_capacitance(conditions_for("hdll", tmp_path), spec,
-                                                      arc_states_of(spec), PointCache())
+    # only the case state is searched, so its fast points sit at its own max_capacitance
+    _, models = combinational.measure_max_capacitance(conditions_for("hdll", tmp_path), spec, [CASE_STATE],
+                                                      PointCache())
     doubled = conditions_for("hdll", tmp_path, settle_factor=2.0)
     cache = PointCache()
     cache.simulate(doubled, spec, [(CASE_STATE, slew, load, models[CASE_STATE.label])

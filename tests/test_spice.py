@@ -8,8 +8,8 @@ import pytest
 
 from gistwire import build, kits
 from gistwire.characterise import combinational, grid
-from gistwire.characterise.combinational import Conditions, PointCache, arc_states_of, flat_model
-from gistwire.cells import cell_spec
+from gistwire.characterise.combinational import Conditions, PointCache, arc_states_of, flat_model, flop_arc_states
+from gistwire.cells import cell_spec, is_sequential
 from gistwire.liberty.header import read_header
 from gistwire.spice.runner import SimulationError
 
@@ -28,10 +28,21 @@ def conditions_for(library, folder, step_factor=1.0):
     return Conditions(kit, corner, read_header(kit.liberty_path(TT)), netlist, folder / "run", step_factor)
 
 
-def production_model(library, twin, folder):
-    """The settle model that the build would use, from the max_capacitance search."""
+def timed_states(library, twin):
     spec = cell_spec(twin)
-    states = arc_states_of(spec)
+    if is_sequential(spec):
+        return [state for state in flop_arc_states(spec, library, 1.8) if state.timing]
+    return arc_states_of(spec)
+
+
+def production_model(library, twin, folder):
+    """The settle model that the build would use for the first state, from its max_capacitance search.
+
+    Only that state is searched, so the fast points sit at its own max_capacitance rather
+    than the least over every state; the model serves as a window, not as a figure.
+    """
+    spec = cell_spec(twin)
+    states = timed_states(library, twin)[:1]
     _, models = combinational.measure_max_capacitance(conditions_for(library, Path(folder)), spec, states,
                                                       PointCache())
     return models[states[0].label]
@@ -39,7 +50,7 @@ def production_model(library, twin, folder):
 
 def simulate_point(conditions, twin, slew, load, model):
     spec = cell_spec(twin)
-    state = arc_states_of(spec)[0]
+    state = timed_states(conditions.kit.key, twin)[0]
     cache = PointCache()
     cache.simulate(conditions, spec, [(state, slew, load, model)], f"x{conditions.step_factor}")
     return cache.get(state, slew, load)
@@ -55,7 +66,9 @@ def test_halving_the_step_moves_delay_and_slew_by_less_than_half_a_percent(libra
         full = simulate_point(conditions_for(library, tmp_path), twin, slew, load, model)
         half = simulate_point(conditions_for(library, tmp_path, 0.5), twin, slew, load, model)
         for table in combinational.TABLES:
-            assert abs(half[table] - full[table]) < 0.005 * abs(full[table]), (slew, table, full[table], half[table])
+            if table in full:
+                assert abs(half[table] - full[table]) < 0.005 * abs(full[table]), (slew, table, full[table],
+                                                                                   half[table])
 
 
 def test_a_measure_that_does_not_trigger_stops_the_build_and_writes_no_liberty(tmp_path, monkeypatch):

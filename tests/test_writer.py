@@ -5,6 +5,7 @@ import pytest
 
 from gistwire.cells import cell_spec
 from gistwire.characterise.combinational import Arc, CellResult
+from gistwire.characterise.constraints import Constraint
 from gistwire.liberty.header import read_header
 from gistwire.liberty.writer import liberty_text, number, write_liberty
 
@@ -76,3 +77,58 @@ def test_a_failed_write_leaves_no_file(tmp_path):
     with pytest.raises(KeyError):
         write_liberty(path, header, "x", "tt_025C_1v80", [inverter()], {}, "tests")
     assert not path.exists() and not list(tmp_path.rglob("*.partial"))
+
+
+# FLOP
+def flop():
+    spec = cell_spec("dfrtp_1")
+    clock = Arc("CLK", "non_unate", [5e-12, 1e-10], [1e-15, 1e-14], "rising_edge")
+    clock.tables = {name: [[1e-10, 2e-10], [3e-10, 4e-10]] for name in
+                    ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    clear = Arc("RESET_B", "positive_unate", [5e-12, 1e-10], [1e-15, 1e-14], "clear")
+    clear.tables = {"cell_fall": [[1e-10, 2e-10], [3e-10, 4e-10]], "fall_transition": [[1e-11, 2e-11], [3e-11, 4e-11]]}
+    slews = [5e-12, 1e-10, 1.5e-9]
+    setup = Constraint("D", "CLK", "setup_rising", slews, slews,
+                       {"rise_constraint": [[1e-11, 2e-11, 3e-11], [4e-11, 5e-11, 6e-11], [7e-11, 8e-11, 9e-11]]})
+    pulse = Constraint("CLK", "CLK", "min_pulse_width", slews, None, {"rise_constraint": [1e-10, 2e-10, 3e-10]})
+    empty = Constraint("RESET_B", "CLK", "removal_rising", slews, slews, {})
+    pins = {pin: 2e-15 for pin in spec.inputs}
+    return CellResult(twin="dfrtp_1", name="sky130_fd_sc_hd__dfrtp_1", spec=spec, max_capacitance=2.5e-13,
+                      arcs=[clock, clear], rise_capacitance=pins, fall_capacitance=pins, capacitance_states={},
+                      constraints=[setup, pulse, empty])
+
+
+def flop_text():
+    header = read_header(CASES / "header_good.lib")
+    return liberty_text(header, "gistwire_test__tt_025C_1v80", "tt_025C_1v80", [flop()],
+                        {"sky130_fd_sc_hd__dfrtp_1": 25.024}, "tests")
+
+
+def pin_block(written, pin):
+    return re.search(rf'    pin \("{pin}"\) \{{(.*?)\n    \}}', written, re.S).group(1)
+
+
+def test_a_flop_has_its_ff_group_clock_pin_and_arc_types():
+    written = flop_text()
+    assert re.search(r'ff \("IQ", "IQ_N"\) \{\s*clocked_on : "CLK";\s*next_state : "D";\s*clear : "!RESET_B";',
+                     written)
+    assert "clock : true;" in pin_block(written, "CLK") and "clock" not in pin_block(written, "D")
+    output = pin_block(written, "Q")
+    assert 'function : "IQ";' in output
+    assert "timing_type : rising_edge;" in output and "timing_type : clear;" in output
+    clear = output[output.index('related_pin : "RESET_B"'):]
+    assert "cell_fall" in clear and "cell_rise" not in clear and "rise_transition" not in clear
+
+
+def test_constraints_sit_on_their_constrained_pin_with_rows_by_related_slew():
+    written = flop_text()
+    data = pin_block(written, "D")
+    assert 'related_pin : "CLK";' in data and "timing_type : setup_rising;" in data
+    block = re.search(r'rise_constraint \("gistwire_constraint"\) \{(.*?)\}', data, re.S).group(1)
+    assert 'index_1 ("0.005, 0.1, 1.5");' in block and 'index_2 ("0.005, 0.1, 1.5");' in block
+    assert re.findall(r'"([^"]*)"', block.split("values")[1]) == ["0.01, 0.02, 0.03", "0.04, 0.05, 0.06",
+                                                                  "0.07, 0.08, 0.09"]
+    pulse = re.search(r'rise_constraint \("gistwire_pulse"\) \{(.*?)\}', pin_block(written, "CLK"), re.S).group(1)
+    assert 'values ("0.1, 0.2, 0.3");' in pulse and "index_2" not in pulse
+    assert "removal_rising" not in written
+    assert "variable_2 : constrained_pin_transition;" in written

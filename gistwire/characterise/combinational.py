@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import kits
-from ..cells import cell_spec, side_states, subcircuit_ports, timing_sense
-from ..spice.runner import SEED, DeckJob, SimulationError, run_jobs, template
+from ..cells import cell_spec, flop_states, is_sequential, latch_levels, side_states, subcircuit_ports, timing_sense
+from ..spice.runner import SEED, DeckJob, SimulationError, run_jobs, template, worker_count
 from . import grid
 
 MAX_STEP = 10e-12            # s
@@ -21,8 +21,10 @@ SETTLED_FRACTION = 0.01      # of the supply, before the edge and at the end
 CAPACITANCE_SLEW = 100e-12   # s, table index of the pin-capacitance ramp
 MAX_CAP_ITERATIONS = 12
 MAX_CAP_TOLERANCE = 0.002    # of default_max_transition
-DECK_POINTS = 64             # transients per deck, against a 0.3 s model load
+DECK_POINTS = 64             # transients per deck, against a 0.5 s model load
+MIN_DECK_POINTS = 8
 KEYS = ("delay", "slew", "settled", "charge")
+QUIET_KEYS = ("settled", "charge")
 EDGES = ("rise", "fall")
 
 
@@ -59,12 +61,24 @@ class ArcState:
     sense: str          # of this state: positive_unate or negative_unate
     presets: dict = field(default_factory=dict)     # node inside the cell -> V, given to .nodeset
     checks: dict = field(default_factory=dict)      # node inside the cell -> V it must hold before the edge
+    edges: tuple = ("rise", "fall")                 # input edges simulated
+    stored: int = None                              # output level held by a quiet state, 0 or 1
+    timing: bool = True                             # False: the output holds, and only the input charge counts
+
+    @property
+    def quiet(self):
+        return not self.timing
+
+    @property
+    def keys(self):
+        return KEYS if self.timing else QUIET_KEYS
 
     @property
     def label(self):
         side = "".join(f"_{name}{value}" for name, value in sorted(self.state.items()))
+        stored = "" if self.stored is None else f"_Q{self.stored}"
         preset = "".join(f"_{node}={level:g}" for node, level in sorted(self.presets.items()))
-        return f"{self.pin}{side}{preset}"
+        return f"{self.pin}{side}{stored}{preset}"
 
 
 @dataclass
@@ -74,6 +88,7 @@ class Arc:
     sense: str
     index_1: list
     index_2: list
+    timing_type: str = "combinational"
     tables: dict = field(default_factory=dict)      # cell_rise ... -> 2-D list in s
     states: dict = field(default_factory=dict)      # same keys -> 2-D list of state labels
     worst_centre: dict = field(default_factory=dict)  # error, where, table, in s and percent
@@ -95,6 +110,10 @@ class CellResult:
     deck_seconds: float = 0.0        # wall time of the decks, model loads included
     analysis_seconds: float = 0.0
     missed: list = field(default_factory=list)   # centres that still miss after the last round
+    constraints: list = field(default_factory=list)
+    constraint_misses: list = field(default_factory=list)   # groups left out, with the points that failed
+    bisection_steps: int = 0
+    retried_decks: int = 0           # constraint decks run again at a finer step
 
 
 def _number(value):
@@ -118,6 +137,7 @@ class SettleModel:
     slow_slew: float
     fast: tuple         # (slope s/F, intercept s)
     slow: tuple
+    latency: float = 0.0  # s, for an output that moves long after its input (a flop, a two-stage mux)
 
     def output_slew(self, slew, load):
         share = min(max((slew - self.fast_slew) / (self.slow_slew - self.fast_slew), 0.0), 1.0)
@@ -126,7 +146,7 @@ class SettleModel:
         return max(fast + share * (slow - fast), 0.0)
 
     def settle(self, slew, load):
-        return SETTLE_FLOOR + SETTLE_SLEWS * self.output_slew(slew, load)
+        return SETTLE_FLOOR + self.latency + SETTLE_SLEWS * self.output_slew(slew, load)
 
 
 def flat_model(output_slew):
@@ -152,9 +172,15 @@ def output_edge(arc_state, edge):
     return "fall" if edge == "rise" else "rise"
 
 
+def output_before(conditions, arc_state, edge):
+    if arc_state.quiet:
+        return conditions.vdd if arc_state.stored else 0.0
+    return 0.0 if output_edge(arc_state, edge) == "rise" else conditions.vdd
+
+
 def state_checks(conditions, arc_state, output, edge):
     """Nodes and the level each must hold just before the input edge, by measure name."""
-    before = 0.0 if output_edge(arc_state, edge) == "rise" else conditions.vdd
+    before = output_before(conditions, arc_state, edge)
     checks = {"before": (f"v({output.lower()})", before)}
     for position, (node, level) in enumerate(sorted(arc_state.checks.items())):
         checks[f"check{position}"] = (f"v(xdut.{node.lower()})", level)
@@ -167,6 +193,10 @@ def measures(conditions, arc_state, output, edge):
     vdd = conditions.vdd
     pin = arc_state.pin.lower()
     out = output.lower()
+    charge = [f"meas tran settled find v({out}) at=$&last",
+              f"meas tran charge integ i(vstim) from={START:.6e} to=$&rampend"]
+    if arc_state.quiet:
+        return "\n".join("  " + line for line in charge)
     out_edge = output_edge(arc_state, edge)
     vin = vdd * getattr(h, f"input_threshold_pct_{edge}") / 100
     vout = vdd * getattr(h, f"output_threshold_pct_{out_edge}") / 100
@@ -176,9 +206,7 @@ def measures(conditions, arc_state, output, edge):
     lines = [
         f"meas tran delay trig v({pin}) val={vin:.6g} {edge}=1 targ v({out}) val={vout:.6g} {out_edge}=1",
         f"meas tran slew trig v({out}) val={first:.6g} {out_edge}=1 targ v({out}) val={second:.6g} {out_edge}=1",
-        f"meas tran settled find v({out}) at=$&last",
-        f"meas tran charge integ i(vstim) from={START:.6e} to=$&rampend",
-    ]
+    ] + charge
     return "\n".join("  " + line for line in lines)
 
 
@@ -227,7 +255,7 @@ def build_deck(conditions, spec, arc_state, edge, points, title):
                                   for key, (node, _) in checks.items()),
         state_report=" ".join(f"{key}=$&{key}" for key in checks),
         measures=measures(conditions, arc_state, spec.output, edge),
-        report=" ".join(f"{key}=$&{key}" for key in KEYS),
+        report=" ".join(f"{key}=$&{key}" for key in arc_state.keys),
     )
 
 
@@ -238,7 +266,7 @@ def _job(conditions, spec, arc_state, edge, points, stage):
                f"corner {conditions.corner.name}")
     labels = [f"slew {slew * 1e12:.4g} ps load {load * 1e15:.4g} fF" for slew, load, _ in points]
     return DeckJob(folder=folder, text=build_deck(conditions, spec, arc_state, edge, points, context),
-                   keys=KEYS, points=labels, context=context,
+                   keys=arc_state.keys, points=labels, context=context,
                    state_checks=state_checks(conditions, arc_state, spec.output, edge),
                    state_tolerance=SETTLED_FRACTION * conditions.vdd)
 
@@ -246,13 +274,18 @@ def _job(conditions, spec, arc_state, edge, points, stage):
 def convert(conditions, arc_state, edge, values, label):
     """Table figures of one single-edge point in SI, after the settle check."""
     vdd = conditions.vdd
-    out_edge = output_edge(arc_state, edge)
-    rail = vdd if out_edge == "rise" else 0.0
+    if arc_state.quiet:
+        rail = output_before(conditions, arc_state, edge)
+    else:
+        rail = vdd if output_edge(arc_state, edge) == "rise" else 0.0
     if abs(values["settled"] - rail) > SETTLED_FRACTION * vdd:
-        raise SimulationError(f"{label}: output at {values['settled']:.4g} V has not settled at the end of "
-                              f"the transient")
+        raise SimulationError(f"{label}: output at {values['settled']:.4g} V has not settled at "
+                              f"{rail:.4g} V at the end of the transient")
     # charge drawn from the source during the ramp, over the swing
     charge = -values["charge"] if edge == "rise" else values["charge"]
+    if arc_state.quiet:
+        return {f"{edge}_capacitance": charge / vdd}
+    out_edge = output_edge(arc_state, edge)
     return {
         f"cell_{out_edge}": values["delay"],
         f"{out_edge}_transition": values["slew"] / conditions.header.slew_derate_from_library,
@@ -261,6 +294,30 @@ def convert(conditions, arc_state, edge, values, label):
 
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def state_tables(arc_state):
+    """Tables that this state's input edges give a value for."""
+    edges = {output_edge(arc_state, edge) for edge in arc_state.edges}
+    return [table for table in TABLES if table.split("_")[0] in edges or table.split("_")[1] in edges]
+
+
+def arc_tables(pin_states):
+    tables = {table for state in pin_states for table in state_tables(state)}
+    return [table for table in TABLES if table in tables]
+
+
+def _transition(values):
+    return max(values[table] for table in ("rise_transition", "fall_transition") if table in values)
+
+
+def deck_size(transients):
+    """Points per deck: at most DECK_POINTS, and small enough to give every core two decks.
+
+    A flop transient takes about a second, so 64 of them in one deck left the other cores idle.
+    """
+    share = math.ceil(transients / (2 * worker_count()))
+    return max(min(DECK_POINTS, share), MIN_DECK_POINTS)
 
 
 class PointCache:
@@ -284,13 +341,14 @@ class PointCache:
             entry = by_state.setdefault(arc_state.label, (arc_state, {}))
             entry[1][key] = (slew, load, model)
         jobs, owners = [], []
+        size = deck_size(sum(len(wanted) * len(state.edges) for state, wanted in by_state.values()))
         for arc_state, wanted in by_state.values():
             items = list(wanted.items())
-            for edge in EDGES:
-                for start in range(0, len(items), DECK_POINTS):
-                    chunk = items[start:start + DECK_POINTS]
+            for edge in arc_state.edges:
+                for start in range(0, len(items), size):
+                    chunk = items[start:start + size]
                     jobs.append(_job(conditions, spec, arc_state, edge, [point for _, point in chunk],
-                                     f"{stage}_{start // DECK_POINTS}"))
+                                     f"{stage}_{start // size}"))
                     owners.append((arc_state, edge, chunk))
         run_jobs(jobs, label=f"{spec.twin} {stage}", failed=conditions.failed)
         figures = {}
@@ -325,6 +383,7 @@ def measure_max_capacitance(conditions, spec, arc_states, cache):
     derate = conditions.header.slew_derate_from_library
     slew = limit
     history = {state.label: [] for state in arc_states}
+    latency = {state.label: 0.0 for state in arc_states}
     loads = {state.label: 20e-15 for state in arc_states}
     found = {}
     for iteration in range(MAX_CAP_ITERATIONS):
@@ -335,8 +394,10 @@ def measure_max_capacitance(conditions, spec, arc_states, cache):
         cache.simulate(conditions, spec, requests, f"maxcap{iteration}")
         for state, _, load, _ in requests:
             values = cache.get(state, slew, load)
-            transition = max(values["rise_transition"], values["fall_transition"])
+            transition = _transition(values)
             history[state.label].append((load, transition))
+            delays = [values[table] for table in ("cell_rise", "cell_fall") if table in values]
+            latency[state.label] = max([latency[state.label], *delays])
             if abs(transition - limit) <= MAX_CAP_TOLERANCE * limit:
                 found[state.label] = load
                 continue
@@ -353,15 +414,21 @@ def measure_max_capacitance(conditions, spec, arc_states, cache):
             for label, points in history.items()}
     fast_loads = (grid.FIRST_LOAD, max_capacitance)
     requests = [(state, grid.FIRST_SLEW, load, SettleModel(grid.FIRST_SLEW, limit, slow[state.label],
-                                                           slow[state.label]))
+                                                           slow[state.label], latency[state.label]))
                 for state in arc_states for load in fast_loads]
     cache.simulate(conditions, spec, requests, "fast")
     models = {}
     for state in arc_states:
-        fast = [max(cache.get(state, grid.FIRST_SLEW, load)[table] for table in ("rise_transition",
-                                                                                 "fall_transition")) * derate
-                for load in fast_loads]
-        models[state.label] = SettleModel(grid.FIRST_SLEW, limit, fit_line(fast_loads, fast), slow[state.label])
+        points = [cache.get(state, grid.FIRST_SLEW, load) for load in fast_loads]
+        fast = [_transition(values) * derate for values in points]
+        # the search's latency came from the slowest ramp into the largest load; the table
+        # windows add only what the fast edge's delay needs beyond the floor and two slews,
+        # which a simple gate never does, so its windows keep their settle-model length
+        latency[state.label] = max([0.0] + [values[f"cell_{edge}"] - SETTLE_FLOOR
+                                            - 2 * values[f"{edge}_transition"] * derate
+                                            for values in points for edge in EDGES if f"cell_{edge}" in values])
+        models[state.label] = SettleModel(grid.FIRST_SLEW, limit, fit_line(fast_loads, fast), slow[state.label],
+                                          latency[state.label])
     return max_capacitance, models
 
 
@@ -393,17 +460,48 @@ def arc_states_of(spec):
     return states
 
 
+def flop_arc_states(spec, kit_key, vdd):
+    """Arc states of a flop, the stored value preset and checked inside the cell before each edge.
+
+    Edges that leave Q where it is give pin capacitance only. A rising and a falling edge in
+    the same state share one arc state.
+    """
+    grouped = {}
+    for state in flop_states(spec):
+        key = (state.pin, state.levels, state.stored, state.switches)
+        grouped.setdefault(key, []).append(state)
+    arc_states = []
+    for (pin, levels, stored, switches), members in grouped.items():
+        edges = tuple(member.edge for member in members)
+        nodes = latch_levels(spec, kit_key, members[0], vdd)
+        if switches:
+            sense = "positive_unate" if (edges[0] == "rise") == (stored == 0) else "negative_unate"
+        else:
+            sense = "none"
+        arc_states.append(ArcState(pin, dict(levels), sense, presets=nodes, checks=dict(nodes), edges=edges,
+                                   stored=stored, timing=switches))
+    return arc_states
+
+
+def arc_pins(spec):
+    """Related pin of each timing group -> (timing_type, timing_sense)."""
+    if is_sequential(spec):
+        return {spec.clock: ("rising_edge", "non_unate"), spec.clear: ("clear", "positive_unate")}
+    return {pin: ("combinational", timing_sense(spec, pin)) for pin in spec.inputs}
+
+
 def _fill(arc, pin_states, cache):
     """Tables of one arc from the cache, each entry the slowest of the pin's side states."""
-    for table in TABLES:
+    for table in arc_tables(pin_states):
+        givers = [state for state in pin_states if table in state_tables(state)]
         values, owners = [], []
         for slew in arc.index_1:
             row, row_owner = [], []
             for load in arc.index_2:
-                candidates = [cache.get(state, slew, load)[table] for state in pin_states]
+                candidates = [cache.get(state, slew, load)[table] for state in givers]
                 value, position = grid.slowest(candidates)
                 row.append(value)
-                row_owner.append(pin_states[position].label)
+                row_owner.append(givers[position].label)
             values.append(row)
             owners.append(row_owner)
         arc.tables[table] = values
@@ -425,8 +523,9 @@ def _centre_check(arc, pin_states, cache):
     missed = set()
     worst = {"ratio": 0.0}
     for slew, load, i, j in grid.centres(arc.index_1, arc.index_2):
-        for table in TABLES:
-            simulated, _ = grid.slowest([cache.get(state, slew, load)[table] for state in pin_states])
+        for table in arc_tables(pin_states):
+            simulated, _ = grid.slowest([cache.get(state, slew, load)[table] for state in pin_states
+                                         if table in state_tables(state)])
             interpolated = grid.bilinear(arc.index_1, arc.index_2, arc.tables[table], slew, load)
             error = interpolated - simulated
             # error as a share of the bound, so that percent and picoseconds rank together
@@ -478,17 +577,24 @@ def refine(arcs, by_pin, cache, simulate, models):
 def characterise_cell(conditions, twin):
     spec = cell_spec(twin)
     name = conditions.kit.cell_name(twin)
-    states = arc_states_of(spec)
-    by_pin = {pin: [state for state in states if state.pin == pin] for pin in spec.inputs}
+    if is_sequential(spec):
+        states = flop_arc_states(spec, conditions.kit.key, conditions.vdd)
+    else:
+        states = arc_states_of(spec)
+    timed = arc_pins(spec)
+    by_pin = {pin: [state for state in states if state.pin == pin and state.timing] for pin in timed}
     cache = PointCache()
 
     # MAX CAPACITANCE
-    max_capacitance, fits = measure_max_capacitance(conditions, spec, states, cache)
+    max_capacitance, fits = measure_max_capacitance(conditions, spec, [state for state in states if state.timing],
+                                                    cache)
+    # a quiet output only has to stay put, so its window and step follow the capacitance ramp
+    fits.update({state.label: flat_model(CAPACITANCE_SLEW) for state in states if state.quiet})
 
     # INITIAL GRID
     slews = grid.log_axis(grid.FIRST_SLEW, conditions.header.default_max_transition_s)
     loads = grid.log_axis(grid.FIRST_LOAD, max_capacitance)
-    arcs = [Arc(pin, timing_sense(spec, pin), list(slews), list(loads)) for pin in spec.inputs]
+    arcs = [Arc(pin, sense, list(slews), list(loads), timing_type) for pin, (timing_type, sense) in timed.items()]
     capacitance_load = loads[1]
     requests = [request for arc in arcs for request in _grid_requests(arc, by_pin[arc.pin], fits)]
     requests += [(state, CAPACITANCE_SLEW, capacitance_load, fits[state.label]) for state in states]
@@ -501,10 +607,13 @@ def characterise_cell(conditions, twin):
     # PIN CAPACITANCE
     rise, fall, owners = {}, {}, {}
     for pin in spec.inputs:
-        points = [cache.get(state, CAPACITANCE_SLEW, capacitance_load) for state in by_pin[pin]]
-        rise[pin], rise_position = grid.slowest([point["rise_capacitance"] for point in points])
-        fall[pin], fall_position = grid.slowest([point["fall_capacitance"] for point in points])
-        owners[pin] = {"rise": by_pin[pin][rise_position].label, "fall": by_pin[pin][fall_position].label}
+        owners[pin] = {}
+        for edge, values in (("rise", rise), ("fall", fall)):
+            givers = [state for state in states if state.pin == pin and edge in state.edges]
+            points = [cache.get(state, CAPACITANCE_SLEW, capacitance_load)[f"{edge}_capacitance"]
+                      for state in givers]
+            values[pin], position = grid.slowest(points)
+            owners[pin][edge] = givers[position].label
 
     result = CellResult(twin=twin, name=name, spec=spec, max_capacitance=max_capacitance, arcs=arcs,
                         rise_capacitance=rise, fall_capacitance=fall, capacitance_states=owners,

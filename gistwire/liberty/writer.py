@@ -2,9 +2,11 @@ import os
 from pathlib import Path
 
 from ..characterise.combinational import TABLES
-from ..cells import SUPPLIES
+from ..cells import SUPPLIES, is_sequential
 
 TEMPLATE = "gistwire_delay"
+CONSTRAINT_TEMPLATE = "gistwire_constraint"
+PULSE_TEMPLATE = "gistwire_pulse"
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 
 
@@ -76,7 +78,46 @@ def _header(lines, header, name, corner_name, generator):
         '    index_1 ("1, 2");',
         '    index_2 ("1, 2");',
         "  }",
+        f'  lu_table_template ("{CONSTRAINT_TEMPLATE}") {{',
+        "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        '    index_1 ("1, 2");',
+        '    index_2 ("1, 2");',
+        "  }",
+        f'  lu_table_template ("{PULSE_TEMPLATE}") {{',
+        "    variable_1 : related_pin_transition;",
+        '    index_1 ("1, 2");',
+        "  }",
     ]
+
+
+def _constraint(lines, constraint, header):
+    """One setup, hold, recovery, removal or min_pulse_width group on its constrained pin."""
+    time_scale = header.time_scale
+    lines += [
+        "      timing () {",
+        f'        related_pin : "{constraint.related_pin}";',
+        f"        timing_type : {constraint.timing_type};",
+    ]
+    for table, values in constraint.tables.items():
+        if constraint.index_2 is None:
+            lines += [
+                f'        {table} ("{PULSE_TEMPLATE}") {{',
+                f"          index_1 ({_quoted_list(constraint.index_1, time_scale)});",
+                f"          values ({_quoted_list(values, time_scale)});",
+                "        }",
+            ]
+            continue
+        rows = [_quoted_list(row, time_scale) for row in values]
+        separator = ", \\\n" + " " * 18
+        lines += [
+            f'        {table} ("{CONSTRAINT_TEMPLATE}") {{',
+            f"          index_1 ({_quoted_list(constraint.index_1, time_scale)});",
+            f"          index_2 ({_quoted_list(constraint.index_2, time_scale)});",
+            f"          values ({separator.join(rows)});",
+            "        }",
+        ]
+    lines.append("      }")
 
 
 def _cell(lines, result, area, header):
@@ -90,19 +131,31 @@ def _cell(lines, result, area, header):
             f'      voltage_name : "{supply}";',
             "    }",
         ]
+    if is_sequential(spec):
+        lines.append('    ff ("IQ", "IQ_N") {')
+        for attribute, value in spec.ff.items():
+            lines.append(f'      {attribute} : "{value}";')
+        lines.append("    }")
     for pin in spec.inputs:
         rise = result.rise_capacitance[pin]
         fall = result.fall_capacitance[pin]
         lines += [
             f'    pin ("{pin}") {{',
             "      direction : input;",
+        ]
+        if is_sequential(spec) and pin == spec.clock:
+            lines.append("      clock : true;")
+        lines += [
             f"      capacitance : {number((rise + fall) / 2 / cap)};",
             f"      rise_capacitance : {number(rise / cap)};",
             f"      fall_capacitance : {number(fall / cap)};",
             '      related_power_pin : "VPWR";',
             '      related_ground_pin : "VGND";',
-            "    }",
         ]
+        for constraint in result.constraints:
+            if constraint.pin == pin and constraint.tables:
+                _constraint(lines, constraint, header)
+        lines.append("    }")
     lines += [
         f'    pin ("{spec.output}") {{',
         "      direction : output;",
@@ -116,10 +169,11 @@ def _cell(lines, result, area, header):
             "      timing () {",
             f'        related_pin : "{arc.pin}";',
             f"        timing_sense : {arc.sense};",
-            "        timing_type : combinational;",
+            f"        timing_type : {arc.timing_type};",
         ]
         for table in TABLES:
-            _table(lines, 8, arc, table, header)
+            if table in arc.tables:
+                _table(lines, 8, arc, table, header)
         lines.append("      }")
     lines += ["    }", "  }"]
 

@@ -11,6 +11,10 @@ class NetlistError(GistwireError):
 
 
 MODEL_PREFIX = "sky130_fd_pr__"
+SPECIAL_PREFIX = MODEL_PREFIX + "special_"
+
+# The bins are the same in every corner, so one netlist serves the decks of every corner.
+BIN_CORNER = "tt_025C_1v80"
 
 # CDL device parameters
 KEPT_PARAMETERS = ("m", "w", "l", "sa", "sb", "sd")
@@ -44,16 +48,23 @@ def check_subcircuits(path, cells):
     return path
 
 
-def convert_cdl(cdl_path, cells, out_path):
-    """Write the requested subcircuits of a kit CDL as ngspice SPICE and return out_path."""
+def convert_cdl(cdl_path, cells, out_path, model_files=None):
+    """Write the requested subcircuits of a kit CDL as ngspice SPICE and return out_path.
+
+    model_files give the bins that choose each device's model; by default they are
+    the files of the typical section of the combined model library.
+    """
     cdl_path = Path(cdl_path)
     out_path = Path(out_path)
     wanted = list(dict.fromkeys(cells))
     if not cdl_path.is_file():
         raise NetlistError(f"CDL {cdl_path} is missing")
+    if model_files is None:
+        model_files = kits.model_section(BIN_CORNER)[1]
+    bins = model_bins(model_files)
 
     with cdl_path.open() as cdl:
-        converted = _convert_cells(_logical_lines(cdl, cdl_path), set(wanted), cdl_path)
+        converted = _convert_cells(_logical_lines(cdl, cdl_path), set(wanted), cdl_path, bins)
     missing = [cell for cell in wanted if cell not in converted]
     if missing:
         raise NetlistError(f"{cdl_path} has no subcircuit {', '.join(missing)}")
@@ -73,16 +84,19 @@ def convert_cdl(cdl_path, cells, out_path):
     return out_path
 
 
-def _logical_lines(cdl, cdl_path):
-    """Yield (first line number, text) with '+' continuation lines joined on."""
+def _logical_lines(stream, path):
+    """Yield (first line number, text) with '+' continuation lines joined on and comments left out."""
     start, parts = None, []
-    for number, line in enumerate(cdl, 1):
+    for number, line in enumerate(stream, 1):
         line = line.strip()
-        if not line:
+
+        # The model files put comment lines between a .model line and its continuations,
+        # so a comment is dropped rather than taken as the line that a '+' continues.
+        if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if start is None:
-                raise NetlistError(f"{cdl_path} line {number}: continuation with no line to continue")
+                raise NetlistError(f"{path} line {number}: continuation with no line to continue")
             parts.append(line[1:].strip())
             continue
         if start is not None:
@@ -92,7 +106,7 @@ def _logical_lines(cdl, cdl_path):
         yield start, " ".join(parts)
 
 
-def _convert_cells(lines, wanted, cdl_path):
+def _convert_cells(lines, wanted, cdl_path, bins):
     converted = {}
     cell, body, cell_start = None, [], None
     for number, text in lines:
@@ -106,8 +120,6 @@ def _convert_cells(lines, wanted, cdl_path):
                 body = [" ".join([".subckt", cell, *words[2:]])]
             continue
 
-        if keyword.startswith("*"):
-            continue
         if keyword == ".ends":
             if len(words) > 1 and words[1] != cell:
                 raise NetlistError(f"{cdl_path} line {number}: .ENDS {words[1]} closes {cell}")
@@ -118,7 +130,7 @@ def _convert_cells(lines, wanted, cdl_path):
                 break
             continue
         if keyword.startswith("m"):
-            body.append(_instance(text, number, cell, cdl_path))
+            body.append(_instance(text, number, cell, cdl_path, bins))
             continue
         raise NetlistError(f"{cdl_path} line {number}: cannot convert this line of {cell}: {text}")
 
@@ -127,7 +139,7 @@ def _convert_cells(lines, wanted, cdl_path):
     return converted
 
 
-def _instance(text, number, cell, cdl_path):
+def _instance(text, number, cell, cdl_path, bins):
     where = f"{cdl_path} line {number}"
     words = re.sub(r"\s*=\s*", "=", text).split()
     if len(words) < 6 or "=" in "".join(words[1:6]):
@@ -146,7 +158,103 @@ def _instance(text, number, cell, cdl_path):
             kept.append(parameter)
         elif key.lower() not in DROPPED_PARAMETERS:
             raise NetlistError(f"{where}: unknown parameter {key!r} on {name} in {cell}")
+
+    # model by bin
+    sizes = {key.lower(): value for key, _, value in (parameter.partition("=") for parameter in kept)}
+    if "w" in sizes and "l" in sizes:
+        try:
+            w, l = _micrometres(sizes["w"]), _micrometres(sizes["l"])
+        except ValueError:
+            raise NetlistError(f"{where}: w={sizes['w']} l={sizes['l']} of {name} in {cell} "
+                               f"are not plain numbers") from None
+        plain = model
+        model = model_for(plain, w, l, bins)
+        if model is None:
+            raise NetlistError(f"{where}: no model covers {name} in {cell} (w={sizes['w']} l={sizes['l']}): "
+                               f"neither {plain} nor {special_model(plain)} has a bin for it")
     return " ".join(["X" + name, *nodes, model, *kept])
+
+
+# MODEL BINS
+
+def model_bins(paths):
+    """Bin ranges of each device subcircuit in the model files and the files they include.
+
+    Returns {subcircuit: [(lmin, lmax, wmin, wmax), ...]} in um, lower-case names;
+    a subcircuit whose device model has no bins is left out.
+    """
+    device_models, ranges = {}, {}
+    pending, read = [Path(path) for path in paths], set()
+    while pending:
+        path = pending.pop()
+        if not path.is_file():
+            raise NetlistError(f"model file {path} is missing")
+        if path.resolve() in read:
+            continue
+        read.add(path.resolve())
+
+        subckt = None
+        with path.open(errors="replace") as stream:
+            for _, text in _logical_lines(stream, path):
+                words = text.split()
+                keyword = words[0].lower()
+                if keyword == ".include" and len(words) > 1:
+                    pending.append(path.parent / words[1].strip("\"'"))
+                elif keyword == ".subckt" and len(words) > 1:
+                    subckt = words[1].lower()
+                elif keyword == ".ends":
+                    subckt = None
+                elif keyword.startswith("m") and subckt and len(words) > 5:
+                    device_models.setdefault(subckt, words[5].lower())
+                elif keyword == ".model" and len(words) > 1:
+                    bin_range = _bin_range(text)
+                    if bin_range:
+                        model = re.sub(r"\.\d+$", "", words[1].lower())
+                        ranges.setdefault((subckt, model), []).append(bin_range)
+
+    # local models before global ones
+    bins = {}
+    for subckt, model in device_models.items():
+        found = ranges.get((subckt, model)) or ranges.get((None, model))
+        if found:
+            bins[subckt] = found
+    return bins
+
+
+def special_model(model):
+    return SPECIAL_PREFIX + model.removeprefix(MODEL_PREFIX)
+
+
+def model_for(model, w, l, bins):
+    """The model for a device of w by l um: its own, else the special one of its kind, else None.
+
+    A model with no bins in `bins` is kept as it is.
+    """
+    if model.lower() not in bins or _covers(bins[model.lower()], w, l):
+        return model
+    special = special_model(model)
+    if _covers(bins.get(special.lower(), ()), w, l):
+        return special
+    return None
+
+
+def _covers(ranges, w, l):
+    """True when a bin holds w and l; ngspice takes a bin when min <= value < max."""
+    return any(lmin <= l < lmax and wmin <= w < wmax for lmin, lmax, wmin, wmax in ranges)
+
+
+def _bin_range(text):
+    """(lmin, lmax, wmin, wmax) in um of a .model line, or None unless it has all four."""
+    found = dict(re.findall(r"\b([lw]m(?:in|ax))\s*=\s*([-+0-9.eE]+)", text.lower()))
+    if len(found) < 4:
+        return None
+    return tuple(_micrometres(found[key], 1e6) for key in ("lmin", "lmax", "wmin", "wmax"))
+
+
+def _micrometres(text, scale=1.0):
+    # Round to 1 pm, because 1.05e-6 m scaled to um lands a hair below 1.05 and
+    # a device on that bin edge would fall out of the bin that ngspice gives it.
+    return round(float(text) * scale, 6)
 
 
 def _kit_relative(path):

@@ -7,6 +7,7 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -16,6 +17,7 @@ DECKS = Path(__file__).parent / "decks"
 SEED = 1
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR_PATTERN = re.compile(r"\berror\b|failed|aborted|timestep too small|singular matrix|no convergence", re.IGNORECASE)
+TIMESTEP_PATTERN = re.compile(r"timestep too small", re.IGNORECASE)
 OPERATING_POINT_PATTERN = re.compile(r"gmin stepping failed|source stepping failed|transient op failed|"
                                      r"operating point could not", re.IGNORECASE)
 
@@ -43,10 +45,44 @@ class DeckJob:
     context: str          # cell, arc and corner, for messages
     state_checks: dict = field(default_factory=dict)   # key -> (node, volts) before the edge
     state_tolerance: float = 0.0                       # V
+    finer: object = None        # attempt -> deck text with a finer step, for a deck that may be retried
+    retries: int = 0
+    retried: int = 0
     transients: int = 0
     seconds: float = 0.0
     analysis_seconds: float = 0.0    # ngspice's own transient analysis time
     results: list = field(default_factory=list)
+
+
+class Slots:
+    """One ngspice process per core across every pool of the build.
+
+    An urgent deck takes the next free slot before any other waiting deck. The bisection
+    rounds of a flop's constraints wait for their last deck before the next round starts,
+    and behind the table decks of every other cell each round waited for minutes.
+    """
+
+    def __init__(self, count):
+        self.free = count
+        self.urgent = 0
+        self.condition = threading.Condition()
+
+    @contextmanager
+    def hold(self, urgent=False):
+        with self.condition:
+            self.urgent += urgent
+            try:
+                while self.free == 0 or (self.urgent and not urgent):
+                    self.condition.wait()
+            finally:
+                self.urgent -= urgent
+            self.free -= 1
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
 
 
 _slots = None
@@ -54,11 +90,10 @@ _slots_lock = threading.Lock()
 
 
 def slots():
-    """One ngspice process per core across every pool of the build."""
     global _slots
     with _slots_lock:
         if _slots is None:
-            _slots = threading.BoundedSemaphore(worker_count())
+            _slots = Slots(worker_count())
     return _slots
 
 
@@ -144,6 +179,18 @@ def parse_log(job, log):
 
 
 def run_job(job):
+    """Run a deck; a deck with retries runs again at a finer step after ngspice's timestep fails."""
+    for attempt in range(job.retries + 1):
+        try:
+            return _run_once(job)
+        except SimulationError as error:
+            if attempt == job.retries or not TIMESTEP_PATTERN.search(str(error)):
+                raise
+            job.retried += 1
+            job.text = job.finer(attempt + 1)
+
+
+def _run_once(job):
     job.folder.mkdir(parents=True, exist_ok=True)
     (job.folder / ".spiceinit").write_text(SPICEINIT)
     deck = job.folder / "deck.sp"
@@ -169,7 +216,7 @@ def run_job(job):
     return job
 
 
-def run_jobs(jobs, label="decks", workers=None, failed=None):
+def run_jobs(jobs, label="decks", workers=None, failed=None, urgent=False):
     """Run independent decks on a pool, one ngspice thread each; the first failure stops the build.
 
     `failed` is an event shared by every pool of one build, so that a failure in one
@@ -186,7 +233,7 @@ def run_jobs(jobs, label="decks", workers=None, failed=None):
 
     def tracked(job):
         nonlocal done
-        with slots():
+        with slots().hold(urgent):
             if failed.is_set():
                 raise DeckCancelled(f"{job.context}: not started, because another deck failed")
             try:

@@ -1,0 +1,641 @@
+import math
+from dataclasses import dataclass, field
+
+from .. import kits
+from ..cells import FlopState, latch_levels, subcircuit_ports
+from ..errors import GistwireError
+from ..spice.runner import SEED, DeckJob, run_jobs, template, worker_count
+from . import grid
+from .combinational import MAX_STEP, SETTLE_FLOOR, SETTLED_FRACTION, START, STEP_FRACTION, _number
+
+POINTS = 3                      # per table axis
+MAX_STEPS = 24                  # simulations per bisection, probes and growth included
+BRACKET_SECONDS = 1e-12
+BRACKET_FRACTION = 0.05         # of the larger end of the bracket
+DEGRADE = 1.10                  # a capture may take this share of the reference clock-to-output delay
+HOLD_FRACTION = 0.10            # of the supply: level the output must keep or end within
+LONG = 1e-9                     # s, between the two edges of a reference capture
+REFERENCE_TAIL = 0.6e-9         # s, simulated after the reference edge of a reference capture
+CEILING = 5e-9                  # s, largest value a search tries
+LOAD = grid.FIRST_LOAD
+FIRST_GROWTH = 4e-12            # s
+RETRIES = 2                     # finer steps tried after a timestep failure
+RAMP_FRACTION = 10              # steps per input ramp; the output edge keeps STEP_FRACTION
+
+
+class BisectionError(GistwireError):
+    pass
+
+
+# BISECTION
+class Search:
+    """Least passing value of one constraint point, where every larger value passes.
+
+    It probes the starting bracket at both ends, widens whichever end is wrong by a doubling
+    step, then halves the bracket until it is below both BRACKET_SECONDS and BRACKET_FRACTION
+    of its larger end. Every simulation counts towards MAX_STEPS. A search that runs out of
+    steps or never passes records its error and gives no value.
+    """
+
+    def __init__(self, low, high, label, floor=-CEILING, ceiling=CEILING, growth=None):
+        if not low < high:
+            raise ValueError(f"{label}: bracket [{low}, {high}] is empty")
+        self.label = label
+        self.low, self.high = low, high
+        self.floor, self.ceiling = floor, ceiling
+        self.failing = None         # largest value seen to fail
+        self.passing = None         # least value seen to pass
+        self.growth = max(high - low, FIRST_GROWTH, growth or 0.0)
+        self.steps = 0
+        self.error = None
+
+    @property
+    def done(self):
+        return self.error is not None or (self.failing is not None and self.passing is not None
+                                          and closed(self.failing, self.passing))
+
+    @property
+    def bracket(self):
+        return self.failing, self.passing
+
+    @property
+    def value(self):
+        if self.error is not None:
+            raise BisectionError(self.error)
+        if not self.done:
+            raise BisectionError(f"{self.label}: search has not finished")
+        return self.passing
+
+    def next(self):
+        """The next value to simulate, or None when the search is over."""
+        if self.done:
+            return None
+        if self.steps >= MAX_STEPS:
+            self.error = (f"{self.label}: bracket [{_ps(self.failing)}, {_ps(self.passing)}] ps did not close "
+                          f"in {MAX_STEPS} steps")
+            return None
+        if self.passing is None:
+            if self.high > self.ceiling:
+                self.error = f"{self.label}: fails at every value up to {_ps(self.ceiling)} ps"
+                return None
+            return self.high
+        if self.failing is None:
+            if self.low < self.floor:
+                self.error = f"{self.label}: passes at every value down to {_ps(self.floor)} ps"
+                return None
+            return self.low
+        return (self.failing + self.passing) / 2
+
+    def record(self, value, passed):
+        self.steps += 1
+        if passed:
+            self.passing = value if self.passing is None else min(self.passing, value)
+            if self.failing is None:
+                self.low = value - self.growth
+                self.growth *= 2
+        else:
+            self.failing = value if self.failing is None else max(self.failing, value)
+            if self.passing is None:
+                self.high = value + self.growth
+                self.growth *= 2
+
+
+def closed(failing, passing):
+    width = passing - failing
+    return width < BRACKET_SECONDS and width < BRACKET_FRACTION * max(abs(failing), abs(passing))
+
+
+def _ps(value):
+    return "none" if value is None else f"{value * 1e12:.4g}"
+
+
+def run_searches(searches, simulate):
+    """Advance every search one simulation at a time, all together, until each is done."""
+    while True:
+        asks = [(search, search.next()) for search in searches]
+        asks = [(search, value) for search, value in asks if value is not None]
+        if not asks:
+            return
+        for (search, value), passed in zip(asks, simulate(asks)):
+            search.record(value, passed)
+
+
+def waves(shape):
+    """Table points in order of distance from the first, each with the neighbour it starts from."""
+    points = [(i, j) for i in range(shape[0]) for j in range(shape[1])]
+    order = {}
+    for i, j in points:
+        order.setdefault(i + j, []).append(((i, j), (i - 1, j) if i else (i, j - 1) if j else None))
+    return [order[distance] for distance in sorted(order)]
+
+
+def expected_move(searches, lane, point, neighbour):
+    """Size of the last finished step in the same direction, to size the first widening of a bracket.
+
+    From (i-1, j) to (i, j) the value is expected to move as it did from (i-1, j-1) to (i, j-1),
+    or from (i-2, j) to (i-1, j); along the first row, as it did one point before.
+    """
+    (i, j), (k, m) = point, neighbour
+    step = (i - k, j - m)
+    pairs = [((i, j - 1), (k, m - 1)), ((k, m), (k - step[0], m - step[1]))]
+    for later, earlier in pairs:
+        found = [searches.get((*lane, at)) for at in (later, earlier)]
+        if all(search is not None and search.error is None and search.done for search in found):
+            return abs(found[0].passing - found[1].passing)
+    return None
+
+
+# KINDS OF CONSTRAINT
+@dataclass(frozen=True)
+class Kind:
+    """One table of one constraint group, and how a trial of it is built and judged."""
+    timing_type: str        # setup_rising, hold_rising, recovery_rising, removal_rising, min_pulse_width
+    pin: str                # constrained pin, where the group is written
+    related: str
+    table: str              # rise_constraint or fall_constraint
+    start: tuple            # bracket of the first point, s
+    floor: float = -CEILING
+
+    @property
+    def label(self):
+        return f"{self.timing_type}_{self.pin}_{self.table}"
+
+    @property
+    def pulse(self):
+        return self.timing_type == "min_pulse_width"
+
+
+def kinds(spec):
+    clock, data, clear = spec.clock, spec.data, spec.clear
+    return [
+        Kind("setup_rising", data, clock, "rise_constraint", (-100e-12, 300e-12)),
+        Kind("setup_rising", data, clock, "fall_constraint", (-100e-12, 300e-12)),
+        Kind("hold_rising", data, clock, "rise_constraint", (-300e-12, 100e-12)),
+        Kind("hold_rising", data, clock, "fall_constraint", (-300e-12, 100e-12)),
+        Kind("recovery_rising", clear, clock, "rise_constraint", (-100e-12, 300e-12)),
+        Kind("removal_rising", clear, clock, "rise_constraint", (-100e-12, 400e-12)),
+        Kind("min_pulse_width", clock, clock, "rise_constraint", (10e-12, 400e-12), floor=0.0),
+        Kind("min_pulse_width", clock, clock, "fall_constraint", (10e-12, 400e-12), floor=0.0),
+        Kind("min_pulse_width", clear, clear, "fall_constraint", (10e-12, 400e-12), floor=0.0),
+    ]
+
+
+@dataclass(frozen=True)
+class Edge:
+    pin: str
+    middle: float           # s, where the ramp crosses half the supply, before placement
+    direction: str          # rise or fall
+    slew: float             # table index
+
+
+@dataclass
+class Trial:
+    """One transient: starting levels, edges, the stored value, and how it is judged."""
+    levels: dict            # every input before its first edge, 0 or 1
+    edges: list
+    stored: int             # Q before the first edge
+    reference: Edge         # edge whose capture is timed
+    judge: str              # capture, or quiet for a removal
+    expect: int             # Q the capture must reach, or keep
+    early: bool = False     # a setup: D cannot move Q once the clock edge has closed the master
+
+
+def states(kind, spec):
+    """Side states a kind is simulated in, as (held levels, stored value); the largest value wins."""
+    clock, data, clear = spec.clock, spec.data, spec.clear
+    if kind.timing_type in ("setup_rising", "hold_rising"):
+        old = 0 if kind.table == "rise_constraint" else 1
+        # a setup captures the new D into a Q that holds the old one; a hold must keep the old D
+        stored = old if kind.timing_type == "setup_rising" else 1 - old
+        return [({clock: 0, data: old, clear: 1}, stored)]
+    if kind.timing_type in ("recovery_rising", "removal_rising"):
+        return [({clock: 0, data: 1, clear: 0}, 0)]
+    if kind.pin == clock:
+        start = 0 if kind.table == "rise_constraint" else 1
+        return [({clock: start, data: 1, clear: 1}, 0)]
+    return [({clock: level, data: 1, clear: 1}, 1) for level in (0, 1)]
+
+
+def trial(kind, spec, conditions, state, value, related_slew, constrained_slew):
+    """The transient of one value; value None gives the reference with a long setup or pulse."""
+    clock, data, clear = spec.clock, spec.data, spec.clear
+    levels, stored = state
+    ramp = conditions.ramp
+    long_value = value is None
+    if long_value:
+        value = LONG + (ramp(related_slew, "rise") + ramp(constrained_slew, "rise")) / 2
+    if kind.pulse:
+        pin = kind.pin
+        first = "rise" if levels[pin] == 0 else "fall"
+        second = "fall" if first == "rise" else "rise"
+        edges = [Edge(pin, 0.0, first, related_slew), Edge(pin, value, second, related_slew)]
+        if pin == clock:
+            reference = edges[0] if first == "rise" else edges[1]
+            return Trial(levels, edges, stored, reference, "capture", levels[data])
+        return Trial(levels, edges, stored, edges[0], "capture", 0)
+    clock_edge = Edge(clock, 0.0, "rise", related_slew)
+    direction = "rise" if levels[kind.pin] == 0 else "fall"
+    # a removal is timed against the capture that follows a long recovery
+    if kind.timing_type in ("setup_rising", "recovery_rising") or (long_value and kind.timing_type == "removal_rising"):
+        moved = Edge(kind.pin, -value, direction, constrained_slew)
+        expect = 1 - levels[data] if kind.timing_type == "setup_rising" else levels[data]
+        return Trial(levels, [moved, clock_edge], stored, clock_edge, "capture", expect,
+                     early=kind.timing_type == "setup_rising")
+    moved = Edge(kind.pin, value, direction, constrained_slew)
+    if kind.timing_type == "hold_rising":
+        return Trial(levels, [clock_edge, moved], stored, clock_edge, "capture", levels[data])
+    return Trial(levels, [clock_edge, moved], stored, clock_edge, "quiet", 0)
+
+
+# DECKS
+@dataclass
+class Placed:
+    """A trial with absolute times."""
+    trial: Trial
+    sources: dict           # pin -> (first pulse, second pulse), each a 7-value pulse list
+    reference_time: float   # s, middle of the reference edge
+    last_edge_end: float
+    reference_end: float
+    ramps: list
+    stop: float = 0.0
+    step: float = 0.0
+    deadline: float = 0.0
+
+
+def _before_crossing(conditions, edge, ramp):
+    """Time from the start of a straight ramp to its input-threshold crossing."""
+    share = getattr(conditions.header, f"input_threshold_pct_{edge.direction}") / 100
+    return ramp * (share if edge.direction == "rise" else 1 - share)
+
+
+def _pulse_sources(conditions, first, second, level):
+    """The two series sources of a pulse whose edges cross their thresholds at first.middle and second.middle.
+
+    Both edges keep the slope of their slew. A pulse too short to reach the other rail
+    turns back where the two slopes meet, so it is a triangle whose width at the
+    thresholds is the one asked for.
+    """
+    vdd = conditions.vdd
+    sign = 1.0 if first.direction == "rise" else -1.0
+    ramps = [conditions.ramp(edge.slew, edge.direction) for edge in (first, second)]
+    slopes = [vdd / ramp for ramp in ramps]
+    begin = first.middle - _before_crossing(conditions, first, ramps[0])
+    # the second edge's threshold, as a distance from the rail the pulse leaves
+    back = vdd * (1 - _before_crossing(conditions, second, ramps[1]) / ramps[1])
+    turn = (back + slopes[1] * second.middle + slopes[0] * begin) / (slopes[0] + slopes[1])
+    height = slopes[0] * (turn - begin)
+    if height >= vdd:
+        end = second.middle - _before_crossing(conditions, second, ramps[1])
+        return ([level, level + sign * vdd, begin, ramps[0], ramps[0], 1.0, 2.0],
+                [0.0, -sign * vdd, end, ramps[1], ramps[1], 1.0, 2.0]), begin, end + ramps[1]
+    fall = height / slopes[1]
+    return ([level, level + sign * height, begin, turn - begin, turn - begin, 1.0, 2.0],
+            [0.0, -sign * height, turn, fall, fall, 1.0, 2.0]), begin, turn + fall
+
+
+def place(conditions, spec, trial_):
+    ramps = [conditions.ramp(edge.slew, edge.direction) for edge in trial_.edges]
+    starts = [edge.middle - _before_crossing(conditions, edge, ramp) for edge, ramp in zip(trial_.edges, ramps)]
+    shift = START - min(starts)
+    vdd = conditions.vdd
+    sources, ends = {}, []
+    for pin in spec.inputs:
+        level = trial_.levels[pin] * vdd
+        pulses = [[level, level, 0.0, 1e-12, 1e-12, 1.0, 2.0], [0.0, 0.0, 0.0, 1e-12, 1e-12, 1.0, 2.0]]
+        mine = [Edge(edge.pin, edge.middle + shift, edge.direction, edge.slew)
+                for edge in trial_.edges if edge.pin == pin]
+        if len(mine) == 2:
+            pulses, _, end = _pulse_sources(conditions, mine[0], mine[1], level)
+            pulses = [list(pulse) for pulse in pulses]
+            ends.append(end)
+        elif mine:
+            edge = mine[0]
+            ramp = conditions.ramp(edge.slew, edge.direction)
+            begin = edge.middle - _before_crossing(conditions, edge, ramp)
+            swing = vdd if edge.direction == "rise" else -vdd
+            pulses[0] = [level, level + swing, begin, ramp, ramp, 1.0, 2.0]
+            ends.append(begin + ramp)
+        sources[pin] = pulses
+    reference = trial_.reference
+    reference_ramp = conditions.ramp(reference.slew, reference.direction)
+    reference_time = reference.middle + shift
+    reference_end = reference_time + reference_ramp - _before_crossing(conditions, reference, reference_ramp)
+    return Placed(trial_, sources, reference_time, last_edge_end=max(ends), reference_end=reference_end,
+                  ramps=ramps)
+
+
+def time_window(conditions, placed, delay, output_slew):
+    """Deadline, stop and step once the reference delay is known (delay None: a reference run).
+
+    A trial's window spans its slowest ramp, up to 2.5 ns, while a fiftieth of its fastest
+    ramp is 0.17 ps, which made the constraints cost twice the tables. A trial therefore
+    takes a tenth of its ramps and keeps a fiftieth of the output edge, whose timing it
+    judges. A reference capture keeps the tables' rule.
+    """
+    step = min(min(placed.ramps) / RAMP_FRACTION, MAX_STEP)
+    if output_slew is not None:
+        step = min(step, output_slew / STEP_FRACTION)
+    else:
+        step = min(min(placed.ramps) / STEP_FRACTION, MAX_STEP)
+    settle = SETTLE_FLOOR * conditions.settle_factor
+    if delay is None:
+        placed.deadline = placed.reference_end + REFERENCE_TAIL * conditions.settle_factor
+        placed.stop = max(placed.deadline, placed.last_edge_end) + settle
+    else:
+        # D still moving after the clock edge of a setup cannot move Q, because the master
+        # has closed, so only the clock edge sets how long Q is watched
+        watched = placed.reference_end if placed.trial.early else placed.last_edge_end
+        placed.deadline = placed.reference_time + DEGRADE * delay
+        placed.stop = max(placed.deadline, watched + 2 * delay * conditions.settle_factor) + settle
+    placed.step = step * conditions.step_factor
+    return placed
+
+
+def _threshold(conditions, name, edge):
+    return conditions.vdd * getattr(conditions.header, f"{name}_threshold_pct_{edge}") / 100
+
+
+def point_lines(conditions, spec, placed, index, reference, divisor=1):
+    """Control lines of one transient: alter the sources and the window, run, measure, report."""
+    lines = [f'echo "GW start p={index}"']
+    for pin, pulses in placed.sources.items():
+        for name, pulse in zip(("a", "b"), pulses):
+            lines.append(f"alter @v{pin.lower()}_{name}[pulse] = [ {' '.join(_number(v) for v in pulse)} ]")
+    step = placed.step / divisor
+    lines.append(f"tran {_number(step)} {_number(placed.stop)} 0 {_number(step)}")
+    out = spec.output.lower()
+    checks = _checks(conditions, spec, placed.trial)
+    for key, (node, _) in checks.items():
+        lines.append(f"meas tran {key} find {node} at={_number(START)}")
+    lines.append(f'echo "GW state p={index} ' + " ".join(f"{key}=$&{key}" for key in checks) + '"')
+    last = placed.stop - step
+    if reference:
+        edge = placed.trial.reference
+        out_edge = "rise" if placed.trial.expect else "fall"
+        lower = _threshold(conditions, "slew_lower", out_edge)
+        upper = _threshold(conditions, "slew_upper", out_edge)
+        first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
+        lines += [
+            f"meas tran delay trig v({edge.pin.lower()}) val={_threshold(conditions, 'input', edge.direction):.6g} "
+            f"{edge.direction}=1 targ v({out}) val={_threshold(conditions, 'output', out_edge):.6g} {out_edge}=1",
+            f"meas tran slew trig v({out}) val={first:.6g} {out_edge}=1 targ v({out}) val={second:.6g} "
+            f"{out_edge}=1",
+            f"meas tran settled find v({out}) at={_number(last)}",
+        ]
+        keys = ("delay", "slew", "settled")
+    else:
+        lines += [
+            f"meas tran deadline find v({out}) at={_number(placed.deadline)}",
+            f"meas tran settled find v({out}) at={_number(last)}",
+            f"meas tran highest max v({out}) from={_number(START)} to={_number(last)}",
+            f"meas tran lowest min v({out}) from={_number(START)} to={_number(last)}",
+        ]
+        keys = ("deadline", "settled", "highest", "lowest")
+    lines.append(f'echo "GW point p={index} ' + " ".join(f"{key}=$&{key}" for key in keys) + '"')
+    lines.append("destroy all")
+    return lines, keys
+
+
+def _checks(conditions, spec, trial_):
+    vdd = conditions.vdd
+    checks = {"before": (f"v({spec.output.lower()})", vdd if trial_.stored else 0.0)}
+    for position, (node, level) in enumerate(sorted(_presets(conditions, spec, trial_).items())):
+        checks[f"check{position}"] = (f"v(xdut.{node.lower()})", level)
+    return checks
+
+
+def _presets(conditions, spec, trial_):
+    first = min(trial_.edges, key=lambda edge: edge.middle)
+    held = tuple(sorted((pin, level) for pin, level in trial_.levels.items() if pin != first.pin))
+    state = FlopState(first.pin, first.direction, held, trial_.stored, False)
+    return latch_levels(spec, conditions.kit.key, state, conditions.vdd)
+
+
+def build_deck(conditions, spec, placed_list, reference, title, divisor=1):
+    params, includes = kits.model_section(conditions.corner.name)
+    sources = []
+    for pin, pulses in placed_list[0].sources.items():
+        name = pin.lower()
+        sources.append(f"v{name}_a {name}_m 0 pulse({' '.join(_number(v) for v in pulses[0])})")
+        sources.append(f"v{name}_b {name} {name}_m pulse({' '.join(_number(v) for v in pulses[1])})")
+    presets = _presets(conditions, spec, placed_list[0].trial)
+    body, keys = [], None
+    for index, placed in enumerate(placed_list):
+        lines, keys = point_lines(conditions, spec, placed, index, reference, divisor)
+        body += lines
+    text = template("constraint.sp").format(
+        title=title,
+        switches=" ".join(params),
+        includes="\n".join(f'.include "{path}"' for path in includes),
+        netlist=conditions.netlist,
+        temperature=conditions.corner.temperature,
+        seed=SEED,
+        vdd=conditions.vdd,
+        sources="\n".join(sources),
+        ports=" ".join(port.lower() for port in subcircuit_ports(spec)),
+        cell=conditions.kit.cell_name(spec.twin),
+        output=spec.output.lower(),
+        load=_number(LOAD),
+        presets="\n".join(f".nodeset v(xdut.{node.lower()})={level:.6g}" for node, level in sorted(presets.items()))
+        or "* none",
+        points="\n".join(body),
+    )
+    return text, keys
+
+
+def judge(conditions, placed, values):
+    """Whether a trial passes: the capture reaches its level by the deadline and stays, or Q never moves."""
+    vdd = conditions.vdd
+    trial_ = placed.trial
+    target = vdd if trial_.expect else 0.0
+    if trial_.judge == "quiet":
+        return max(abs(values["highest"] - target), abs(values["lowest"] - target)) <= HOLD_FRACTION * vdd
+    edge = "rise" if trial_.expect else "fall"
+    threshold = _threshold(conditions, "output", edge)
+    reached = values["deadline"] >= threshold if trial_.expect else values["deadline"] <= threshold
+    return reached and abs(values["settled"] - target) <= HOLD_FRACTION * vdd
+
+
+# CHARACTERISATION
+@dataclass
+class Constraint:
+    """One timing group on a constrained pin, as the writer prints it."""
+    pin: str
+    related_pin: str
+    timing_type: str
+    index_1: list
+    index_2: list           # None for a pulse width
+    tables: dict = field(default_factory=dict)
+    states: dict = field(default_factory=dict)
+
+
+@dataclass
+class Counter:
+    transients: int = 0
+    bisection_steps: int = 0
+    retried: int = 0            # decks run again at a finer step
+    seconds: float = 0.0
+    analysis_seconds: float = 0.0
+
+    def add(self, job, reference):
+        self.transients += job.transients
+        self.bisection_steps += 0 if reference else job.transients
+        self.seconds += job.seconds
+        self.analysis_seconds += job.analysis_seconds
+
+
+def _simulate(conditions, spec, folder, placed_by_lane, reference, stage, counter):
+    """Run every placed trial, in one deck per stored state; returns each lane's values in order.
+
+    Trials that preset the same nodes to the same levels share a deck, because the
+    .nodeset lines hold for the whole deck, while the sources are altered per trial.
+    """
+    # a round waits for its slowest deck, so its trials are spread over the cores
+    size = math.ceil(sum(map(len, placed_by_lane.values())) / worker_count())
+    decks, owners = {}, {}
+    for lane, placed_list in placed_by_lane.items():
+        for position, placed in enumerate(placed_list):
+            checks = _checks(conditions, spec, placed.trial)
+            key = tuple(sorted((key, node, level) for key, (node, level) in checks.items()))
+            part = 0
+            while len(decks.get((key, part), ([],))[0]) >= size:
+                part += 1
+            entry = decks.setdefault((key, part), ([], checks))
+            owners[lane, position] = ((key, part), len(entry[0]))
+            entry[0].append(placed)
+    jobs = []
+    for number, (placed_list, checks) in enumerate(decks.values()):
+        stored = "".join(f"_{node.removeprefix('v(').removesuffix(')')}={level:g}"
+                         for node, level in checks.values())
+        title = (f"{conditions.kit.cell_name(spec.twin)} constraint trials{stored} "
+                 f"corner {conditions.corner.name}")
+        text, keys = build_deck(conditions, spec, placed_list, reference, title)
+
+        # A trial near the flop's decision point can fail ngspice's timestep at one step size
+        # and pass at half of it with the same figures, so such a deck runs again finer.
+        def finer(attempt, placed_list=placed_list, title=title):
+            return build_deck(conditions, spec, placed_list, reference, title, 2 ** attempt)[0]
+
+        jobs.append(DeckJob(folder=folder / f"{stage}_{number}", text=text, keys=keys,
+                            points=[f"trial {index}" for index in range(len(placed_list))], context=title,
+                            state_checks=checks, state_tolerance=SETTLED_FRACTION * conditions.vdd,
+                            finer=finer, retries=RETRIES))
+    run_jobs(jobs, label=f"{spec.twin} {stage}", failed=conditions.failed, urgent=True)
+    for job in jobs:
+        counter.add(job, reference)
+        counter.retried += job.retried
+    results = dict(zip(decks, (job.results for job in jobs)))
+    return {lane: [results[owners[lane, position][0]][owners[lane, position][1]]
+                   for position in range(len(placed_list))]
+            for lane, placed_list in placed_by_lane.items()}
+
+
+def characterise_constraints(conditions, spec, counter=None):
+    """Every constraint table of a flop by bisection; returns the groups and the points left unresolved."""
+    counter = counter or Counter()
+    folder = conditions.run_dir / conditions.corner.name / conditions.kit.cell_name(spec.twin) / "constraints"
+    slews = grid.log_axis(grid.FIRST_SLEW, conditions.header.default_max_transition_s, POINTS)
+    table_kinds = kinds(spec)
+    lanes = []      # (kind, state position, state)
+    for kind in table_kinds:
+        for position, state in enumerate(states(kind, spec)):
+            lanes.append((kind, position, state))
+
+    def shape(kind):
+        return (POINTS, 1) if kind.pulse else (POINTS, POINTS)
+
+    def slews_of(kind, point):
+        i, j = point
+        return slews[i], (slews[i] if kind.pulse else slews[j])
+
+    def lane_name(kind, position):
+        return f"{kind.label}_state{position}"
+
+    # REFERENCE CAPTURES
+    placed_by_lane = {}
+    for kind, position, state in lanes:
+        placed_by_lane[lane_name(kind, position)] = [
+            time_window(conditions, place(conditions, spec, trial(kind, spec, conditions, state, None,
+                                                                  *slews_of(kind, point))), None, None)
+            for wave in waves(shape(kind)) for point, _ in wave]
+    results = _simulate(conditions, spec, folder, placed_by_lane, True, "reference", counter)
+    references = {}
+    for kind, position, state in lanes:
+        points = [point for wave in waves(shape(kind)) for point, _ in wave]
+        for point, values in zip(points, results[lane_name(kind, position)]):
+            references[kind.label, position, point] = (values["delay"], values["slew"])
+
+    # BISECTION, ONE WAVE OF TABLE POINTS AT A TIME
+    searches = {}
+    for distance in range(2 * POINTS - 1):
+        active = []
+        for kind, position, state in lanes:
+            wave = {index: entry for index, entry in enumerate(waves(shape(kind)))}.get(distance, [])
+            for point, neighbour in wave:
+                growth = None
+                if neighbour is None:
+                    low, high = kind.start
+                else:
+                    previous = searches[kind.label, position, neighbour]
+                    if previous.error is not None:
+                        low, high = kind.start
+                    else:
+                        low, high = previous.failing, previous.passing
+                        growth = expected_move(searches, (kind.label, position), point, neighbour)
+                label = (f"{conditions.kit.cell_name(spec.twin)} {kind.label} state {position} "
+                         f"slews {slews_of(kind, point)[0] * 1e12:.4g}/{slews_of(kind, point)[1] * 1e12:.4g} ps "
+                         f"corner {conditions.corner.name}")
+                search = Search(low, high, label, floor=kind.floor, growth=growth)
+                search.lane = (kind, position, state, point)
+                searches[kind.label, position, point] = search
+                active.append(search)
+        round_number = [0]
+
+        def simulate(asks):
+            by_lane, owners = {}, []
+            for search, value in asks:
+                kind, position, state, point = search.lane
+                delay, slew = references[kind.label, position, point]
+                placed = time_window(conditions, place(conditions, spec, trial(kind, spec, conditions, state, value,
+                                                                              *slews_of(kind, point))),
+                                     delay, slew)
+                name = lane_name(kind, position)
+                by_lane.setdefault(name, []).append(placed)
+                owners.append((name, len(by_lane[name]) - 1, placed))
+            stage = f"wave{distance}_step{round_number[0]}"
+            round_number[0] += 1
+            values = _simulate(conditions, spec, folder, by_lane, False, stage, counter)
+            return [judge(conditions, placed, values[name][index]) for name, index, placed in owners]
+
+        run_searches(active, simulate)
+
+    # TABLES
+    groups, misses = {}, []
+    for kind in table_kinds:
+        count = len(states(kind, spec))
+        rows, owners, failed = [], [], []
+        for i in range(POINTS):
+            row, row_owner = [], []
+            for j in range(shape(kind)[1]):
+                found = [searches[kind.label, position, (i, j)] for position in range(count)]
+                errors = [search.error for search in found if search.error is not None]
+                if errors:
+                    failed += errors
+                    continue
+                value, owner = grid.slowest([search.value for search in found])
+                row.append(value)
+                row_owner.append(owner)
+            rows.append(row)
+            owners.append(row_owner)
+        if failed:
+            misses.append({"group": kind.label, "errors": failed})
+            continue
+        key = (kind.pin, kind.related, kind.timing_type)
+        if key not in groups:
+            groups[key] = Constraint(kind.pin, kind.related, kind.timing_type, list(slews),
+                                     None if kind.pulse else list(slews))
+        group = groups[key]
+        group.tables[kind.table] = [row[0] for row in rows] if kind.pulse else rows
+        group.states[kind.table] = owners
+    return list(groups.values()), misses, counter
+

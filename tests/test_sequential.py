@@ -1,0 +1,272 @@
+from types import SimpleNamespace
+
+import pytest
+
+from gistwire.cells import cell_spec, flop_states, latch_levels, timing_sense
+from gistwire.characterise import constraints
+from gistwire.characterise.combinational import (Arc, Conditions, PointCache, _fill, arc_states_of,
+                                                 flop_arc_states, state_tables)
+from gistwire.characterise.constraints import BisectionError, Search, closed, run_searches, waves
+
+PS = 1e-12
+
+
+# NON-UNATE PICK
+def mux_cache(delays):
+    """A cache whose two S states give the cell_rise delays named, and equal values elsewhere."""
+    cache = PointCache()
+    for state in arc_states_of(cell_spec("mux2_1")):
+        if state.pin != "S":
+            continue
+        rise = delays[state.sense]
+        cache.values[cache.key(state, 5 * PS, 1e-15)] = {
+            "cell_rise": rise, "rise_transition": 30 * PS, "cell_fall": 80 * PS, "fall_transition": 20 * PS}
+    return cache
+
+
+@pytest.mark.parametrize("positive, negative", [(100 * PS, 130 * PS), (130 * PS, 100 * PS)])
+def test_the_slower_select_state_sets_cell_rise_in_both_orders(positive, negative):
+    spec = cell_spec("mux2_1")
+    assert timing_sense(spec, "S") == "non_unate"
+    states = [state for state in arc_states_of(spec) if state.pin == "S"]
+    assert sorted(state.sense for state in states) == ["negative_unate", "positive_unate"]
+    arc = Arc("S", "non_unate", [5 * PS], [1e-15])
+    _fill(arc, states, mux_cache({"positive_unate": positive, "negative_unate": negative}))
+    assert arc.tables["cell_rise"] == [[130 * PS]]
+    slower = "positive_unate" if positive > negative else "negative_unate"
+    owner = next(state.label for state in states if state.sense == slower)
+    assert arc.states["cell_rise"] == [[owner]]
+
+
+# FLOP STATES
+def test_clock_states_give_one_table_edge_each():
+    spec = cell_spec("dfrtp_1")
+    states = [state for state in flop_arc_states(spec, "hd", 1.8) if state.pin == "CLK" and state.timing]
+    assert {state.label.split("_")[1]: state_tables(state) for state in states} == {
+        "D1": ["cell_rise", "rise_transition"], "D0": ["cell_fall", "fall_transition"]}
+    assert all(state.edges == ("rise",) for state in states)
+
+
+def test_the_stored_value_is_preset_in_the_latch_that_holds_it():
+    spec = cell_spec("dfrtp_1")
+    by_label = {state.label: state for state in flop_states(spec)}
+    clock_low = latch_levels(spec, "hdll", by_label["D_rise_CLK0_RESET_B1_Q1"], 1.8)
+    assert clock_low == {"s0": 1.8, "net82": 0.0}
+    clock_high = latch_levels(spec, "hdll", by_label["D_rise_CLK1_RESET_B1_Q0"], 1.8)
+    assert clock_high == {"m1": 0.0, "m0": 1.8, "s0": 0.0, "net82": 1.8}
+    assert latch_levels(spec, "hd", by_label["RESET_B_rise_CLK1_D1_Q0"], 1.8) == {}
+
+
+def test_clear_states_cover_every_clock_and_data_level():
+    spec = cell_spec("dfrtp_1")
+    clears = [state for state in flop_states(spec) if state.pin == "RESET_B" and state.switches]
+    assert sorted(state.levels for state in clears) == [
+        (("CLK", 0), ("D", 0)), (("CLK", 0), ("D", 1)), (("CLK", 1), ("D", 0)), (("CLK", 1), ("D", 1))]
+    assert all(state.edge == "fall" and state.stored == 1 for state in clears)
+
+
+# BISECTION
+def threshold_search(threshold, low=-100 * PS, high=300 * PS):
+    search = Search(low, high, "synthetic")
+    run_searches([search], lambda asks: [value >= threshold for _, value in asks])
+    return search
+
+
+@pytest.mark.parametrize("threshold", [2.0 * PS, -0.8 * PS])
+def test_bisection_finds_a_synthetic_threshold_within_its_bracket(threshold):
+    search = threshold_search(threshold)
+    failing, passing = search.bracket
+    assert failing < threshold <= passing
+    assert closed(failing, passing)
+    assert search.value == passing
+    assert search.steps <= constraints.MAX_STEPS
+
+
+@pytest.mark.parametrize("threshold", [2.0 * PS, -0.8 * PS])
+def test_bisection_widens_a_neighbour_bracket_that_misses(threshold):
+    for low, high in ((40 * PS, 41 * PS), (-41 * PS, -40 * PS)):
+        search = threshold_search(threshold, low, high)
+        assert search.bracket[0] < threshold <= search.bracket[1]
+
+
+def test_a_bracket_that_cannot_close_fails_without_a_value():
+    # at a threshold of zero the 5% rule can never be met
+    search = threshold_search(0.0)
+    assert search.steps == constraints.MAX_STEPS
+    with pytest.raises(BisectionError, match="did not close in 24 steps"):
+        search.value
+
+
+def test_a_point_that_never_captures_fails():
+    search = Search(-100 * PS, 300 * PS, "never")
+    run_searches([search], lambda asks: [False for _ in asks])
+    with pytest.raises(BisectionError, match="fails at every value"):
+        search.value
+
+
+def test_a_point_that_always_captures_fails():
+    search = Search(10 * PS, 300 * PS, "always", floor=0.0)
+    run_searches([search], lambda asks: [True for _ in asks])
+    with pytest.raises(BisectionError, match="passes at every value"):
+        search.value
+
+
+def test_the_stopping_rule_needs_both_bounds():
+    assert not closed(100 * PS, 101.01 * PS)            # 5% holds, 1 ps does not
+    assert closed(100 * PS, 100.99 * PS)
+    assert not closed(2.0 * PS, 2.11 * PS)              # 1 ps holds, 5% does not
+    assert closed(2.0 * PS, 2.09 * PS)
+
+
+def test_waves_start_each_point_from_a_finished_neighbour():
+    seen = set()
+    for wave in waves((3, 3)):
+        for point, neighbour in wave:
+            assert neighbour is None or neighbour in seen
+        seen.update(point for point, _ in wave)
+    assert seen == {(i, j) for i in range(3) for j in range(3)}
+    assert [len(wave) for wave in waves((3, 1))] == [1, 1, 1]
+
+
+# JUDGING A TRIAL
+def judge_conditions():
+    header = SimpleNamespace(output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0)
+    return SimpleNamespace(vdd=1.8, header=header)
+
+
+def placed(judge, expect):
+    return SimpleNamespace(trial=SimpleNamespace(judge=judge, expect=expect))
+
+
+@pytest.mark.parametrize("deadline, settled, passes", [(0.91, 1.79, True), (0.89, 1.79, False), (0.91, 1.6, False)])
+def test_a_capture_must_cross_by_the_deadline_and_stay(deadline, settled, passes):
+    values = {"deadline": deadline, "settled": settled, "highest": 1.8, "lowest": 0.0}
+    assert constraints.judge(judge_conditions(), placed("capture", 1), values) is passes
+
+
+@pytest.mark.parametrize("highest, passes", [(0.17, True), (0.19, False)])
+def test_a_removal_passes_only_while_q_keeps_its_reset_value(highest, passes):
+    values = {"deadline": 0.0, "settled": 0.0, "highest": highest, "lowest": 0.0}
+    assert constraints.judge(judge_conditions(), placed("quiet", 0), values) is passes
+
+
+# PLACING A TRIAL
+def place_conditions(threshold=50.0):
+    header = SimpleNamespace(input_threshold_pct_rise=threshold, input_threshold_pct_fall=threshold,
+                             slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
+                             slew_lower_threshold_pct_fall=20.0, slew_upper_threshold_pct_fall=80.0,
+                             slew_derate_from_library=0.75)
+    return Conditions(None, SimpleNamespace(vdd=1.8), header, None, None)
+
+
+def crossing(pulse, threshold, vdd=1.8):
+    low, high, begin, ramp = pulse[:4]
+    return begin + ramp * (threshold * vdd - low) / (high - low)
+
+
+@pytest.mark.parametrize("threshold", [50.0, 40.0])
+def test_a_setup_puts_the_data_crossing_its_value_before_the_clock_crossing(threshold):
+    spec = cell_spec("dfrtp_1")
+    conditions = place_conditions(threshold)
+    kind = next(kind for kind in constraints.kinds(spec) if kind.label == "setup_rising_D_fall_constraint")
+    state = constraints.states(kind, spec)[0]
+    placed = constraints.place(conditions, spec, constraints.trial(kind, spec, conditions, state, 70 * PS,
+                                                                   20 * PS, 300 * PS))
+    data = crossing(placed.sources["D"][0], threshold / 100)
+    clock = crossing(placed.sources["CLK"][0], threshold / 100)
+    assert clock - data == pytest.approx(70 * PS, abs=1e-18)
+    assert clock == pytest.approx(placed.reference_time, abs=1e-18)
+    assert min(source[0][2] for source in placed.sources.values() if source[0][0] != source[0][1]) == \
+        pytest.approx(constraints.START)
+
+
+def source_level(pulse, time):
+    low, high, begin, rise = pulse[:4]
+    share = min(max((time - begin) / rise, 0.0), 1.0)
+    return low + (high - low) * share
+
+
+def crossings(pulses, level, times):
+    values = [sum(source_level(pulse, time) for pulse in pulses) for time in times]
+    found = []
+    for position in range(1, len(times)):
+        before, after = values[position - 1] - level, values[position] - level
+        if before * after < 0:
+            found.append(times[position - 1] + (times[position] - times[position - 1]) * before / (before - after))
+    return found, max(values)
+
+
+@pytest.mark.parametrize("width, peak", [(10 * PS, 0.5 + 10 / 250), (90 * PS, 0.5 + 90 / 250), (300 * PS, 1.0)])
+def test_a_pulse_keeps_its_width_at_the_threshold_and_narrow_ones_are_triangles(width, peak):
+    spec = cell_spec("dfrtp_1")
+    conditions = place_conditions()
+    kind = next(kind for kind in constraints.kinds(spec) if kind.label == "min_pulse_width_CLK_rise_constraint")
+    state = constraints.states(kind, spec)[0]
+    placed = constraints.place(conditions, spec, constraints.trial(kind, spec, conditions, state, width,
+                                                                   100 * PS, 100 * PS))
+    times = [(index + 0.5) * 0.01 * PS for index in range(100000)]
+    found, highest = crossings(placed.sources["CLK"], 0.9, times)
+    assert len(found) == 2 and found[1] - found[0] == pytest.approx(width, abs=0.02 * PS)
+    assert highest == pytest.approx(peak * 1.8, abs=1e-3)
+    assert placed.last_edge_end == pytest.approx(max(times[index] for index in range(len(times))
+                                                     if sum(source_level(pulse, times[index])
+                                                            for pulse in placed.sources["CLK"]) > 1e-9), abs=0.02 * PS)
+
+
+# DECKS OF A ROUND
+def test_trials_go_back_to_their_lanes_whatever_the_deck_grouping(monkeypatch, tmp_path):
+    spec = cell_spec("dfrtp_1")
+    conditions = place_conditions()
+    conditions.kit = SimpleNamespace(key="hd", cell_name=lambda twin: f"sky130_fd_sc_hd__{twin}")
+    conditions.corner = SimpleNamespace(name="tt_025C_1v80", vdd=1.8, temperature=25.0)
+    by_label = {kind.label: kind for kind in constraints.kinds(spec)}
+    lanes = {}
+    for label in ("setup_rising_D_rise_constraint", "hold_rising_D_fall_constraint", "removal_rising_RESET_B_rise_constraint"):
+        kind = by_label[label]
+        state = constraints.states(kind, spec)[0]
+        lanes[label] = [constraints.time_window(conditions, constraints.place(
+            conditions, spec, constraints.trial(kind, spec, conditions, state, value * PS, 20 * PS, 20 * PS)),
+            100 * PS, 20 * PS) for value in (10, 20, 30)]
+    decks = []
+
+    def run_jobs(jobs, **options):
+        for job in jobs:
+            decks.append(job)
+            # each trial reports its own deadline, so that the mapping back can be seen
+            job.results = [{"deadline": float(line.split("at=")[1]), "settled": 0.0, "highest": 0.0, "lowest": 0.0}
+                           for line in job.text.splitlines() if line.startswith("meas tran deadline")]
+    monkeypatch.setattr(constraints, "run_jobs", run_jobs)
+    monkeypatch.setattr(constraints, "build_deck", lambda conditions, spec, placed_list, reference, title, divisor=1: (
+        "\n".join(f"meas tran deadline find v(q) at={placed.deadline!r}" for placed in placed_list), ("deadline",)))
+    for cores, expected in ((1, 2), (9, 9)):
+        decks.clear()
+        monkeypatch.setattr(constraints, "worker_count", lambda: cores)
+        values = constraints._simulate(conditions, spec, tmp_path, lanes, False, "round", constraints.Counter())
+        assert len(decks) == expected
+        for lane, placed_list in lanes.items():
+            assert [value["deadline"] for value in values[lane]] == [placed.deadline for placed in placed_list]
+
+
+def finished(value):
+    search = Search(value - 0.5 * PS, value, "done")
+    search.failing, search.passing = value - 0.5 * PS, value
+    return search
+
+
+def test_the_first_widening_follows_the_last_step_in_the_same_direction():
+    lane = ("setup", 0)
+    searches = {(*lane, (0, 0)): finished(40 * PS), (*lane, (0, 1)): finished(70 * PS),
+                (*lane, (1, 0)): finished(20 * PS)}
+    # (1, 1) starts from (0, 1) and expects the move from (0, 0) to (1, 0)
+    assert constraints.expected_move(searches, lane, (1, 1), (0, 1)) == pytest.approx(20 * PS)
+    # (0, 2) starts from (0, 1) and expects the move from (0, 0) to (0, 1)
+    assert constraints.expected_move(searches, lane, (0, 2), (0, 1)) == pytest.approx(30 * PS)
+    assert constraints.expected_move(searches, lane, (0, 1), (0, 0)) is None
+
+
+def test_a_sized_first_widening_needs_fewer_steps_and_finds_the_same_bracket():
+    plain = threshold_search(131 * PS, 69.5 * PS, 70 * PS)
+    sized = Search(69.5 * PS, 70 * PS, "sized", growth=60 * PS)
+    run_searches([sized], lambda asks: [value >= 131 * PS for _, value in asks])
+    assert sized.bracket[0] < 131 * PS <= sized.bracket[1] and closed(*sized.bracket)
+    assert sized.steps < plain.steps

@@ -60,7 +60,7 @@ Both Python packages are served by PyPI here, so none was replaced.
 | dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | sky130_fd_sc_hdll__dfrtp_1 |
 | nand2_1 | sky130_fd_sc_hd__nand2_1 | sky130_fd_sc_hdll__nand2_1 |
 
-Every name exists in both libraries, so no twin is swapped. `nand2_1` is carried because ABC cannot map to a library without a two-input gate. `inv_2`, `buf_8`, `nand2_1`, `nand3_1` and `a21oi_2` are built at tt_025C_1v80. `mux2_1`, `dfrtp_1` and the ss_n40C_1v44 and ff_100C_1v95 corners are pending. The commands take a library as its twin key (`hd`), its library name (`sky130_fd_sc_hd`) or signoff's kit name (`sky130hd`). Any other name stops the command with the list of known names.
+Every name exists in both libraries, so no twin is swapped. `nand2_1` is carried because ABC cannot map to a library without a two-input gate. All seven cells are built at tt_025C_1v80. The ss_n40C_1v44 and ff_100C_1v95 corners are pending. The commands take a library as its twin key (`hd`), its library name (`sky130_fd_sc_hd`) or signoff's kit name (`sky130hd`). Any other name stops the command with the list of known names.
 
 The header of each kit Liberty is checked against its corner before any deck runs, because the decks take supply and temperature from the corner table (`CORNERS` in `gistwire/kits.py`) and only the header is copied into our Liberty.
 
@@ -77,7 +77,7 @@ The header of each kit Liberty is checked against its corner before any deck run
 
 Numbers are compared to 1e-6. A disagreement stops the command with the kit file, the attribute, and the value found and expected.
 
-The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only CDL, which `python3 -m gistwire netlist` converts into `build/netlist/sky130_fd_sc_hdll.spice`. Each `M` device becomes an `X` instance of the `sky130_fd_pr__` model of the same name, keeping `m`, `w`, `l`, `sa`, `sb` and `sd`. The same file is simulated by our decks and by `signoff` (the `netlist` key of `signoff/hdll.toml`).
+The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only CDL, which `python3 -m gistwire netlist` converts into `build/netlist/sky130_fd_sc_hdll.spice`. Each `M` device becomes an `X` instance of the `sky130_fd_pr__` model of the same name, keeping `m`, `w`, `l`, `sa`, `sb` and `sd`. A device whose width lies outside every bin of its model takes the `sky130_fd_pr__special_` model of the same kind when that model's bins hold it, as the hd netlist names the same devices. The bins are read from the model files of the combined library. This moves the four 0.36 um nfets of hdll `dfrtp_1` to `sky130_fd_pr__special_nfet_01v8`, without which ngspice finds no model for them. A device that no bin holds stops the conversion. The same file is simulated by our decks and by `signoff` (the `netlist` key of `signoff/hdll.toml`).
 
 ## Characterisation
 
@@ -93,13 +93,51 @@ Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`,
 - `rise_capacitance` and `fall_capacitance` are the charge drawn from the input source during its ramp, over the swing, at a 100 ps slew with the second load index, taken from the same single-edge transients. `capacitance` is their mean.
 - A failed run (a measure that did not trigger, an ngspice error line, a wrong state before the edge, an output that did not settle within 1% of its rail) stops the build with the cell, arc, corner and point named, and no Liberty file is written.
 
-The CI sample (`inv_2` and `a21oi_2` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. Figures and times of the last full build are in `reports/characterisation.md`.
+### Multiplexer and flip-flop
+
+`mux2_1` is characterised like the gates. Its S to X arc is `non_unate`. S rising makes X rise with A0=0 and A1=1 and fall with A0=1 and A1=0, and S falling does the reverse, so each of the four tables holds the slower of the two states at every point.
+
+`dfrtp_1` has a `rising_edge` arc from CLK to Q and a `clear` arc from RESET_B to Q, written with the kit's `ff` function (`clocked_on` CLK, `next_state` D, `clear` !RESET_B). The DC operating point does not define what the flop stores, so every deck presets the stored value with `.nodeset` on the latch that holds it and checks those nodes, and Q, just before the edge. The slave holds Q while CLK is low and the master while CLK is high.
+
+| Latch | hd nodes | hdll nodes |
+| --- | --- | --- |
+| master (value, complement) | `a_761_289#`, `a_543_47#` | `M1`, `M0` |
+| slave (value, complement) | `a_1108_47#`, `a_1283_21#` | `S0`, `net82` |
+
+| Input edge | States | Gives |
+| --- | --- | --- |
+| CLK rise | D=1 over Q=0, D=0 over Q=1 | the clock arc and CLK `rise_capacitance` |
+| RESET_B fall | Q=1 with CLK and D at each level | the clear arc (`cell_fall`, `fall_transition`) and RESET_B `fall_capacitance` |
+| CLK fall, D rise and fall, RESET_B rise | Q held, CLK and the stored value at each level | the other pin capacitances |
+
+A flop's output moves long after its clock, so each transient's window also allows the clock-to-Q delay seen at the fastest slew.
+
+Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection on 3 by 3 tables, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is two single-edge sources in series, so a pulse narrower than its ramps is a triangle.
+
+- A trial passes when Q reaches its new value within 110% of the clock-to-Q delay measured with a 1 ns setup (or recovery, or pulse) at the same slews, and is within 10% of the supply of that value at the end. A removal passes only while Q stays within 10% of its reset value throughout, because the 110% rule would find the recovery boundary with its safe side reversed.
+- The search probes its starting bracket, widens whichever end is wrong by a doubling step, then halves it until it is below both 1 ps and 5% of its larger end. The first point of a table starts from a fixed bracket and every other point from the bracket of a finished neighbour. A search may take 24 simulations. The written value is the passing end.
+- A point that does not close in 24 steps, never passes or always passes leaves its table out of the library and is printed and recorded with the point.
+- The step rule is that of the tables, over every ramp of the trial. A trial close to the flop's decision point can fail ngspice's timestep control, so a constraint deck that fails that way runs again with half the step, at most twice, and any other failure stops the build. One hdll setup trial that failed at a 0.125 ps step passed at 0.0625 ps and at 0.25 ps with the same deadline level (1.7675 V) and the same final level.
+- The `min_pulse_width` of RESET_B is the larger over CLK low and CLK high, because with CLK high the pulse must also clear the master.
+
+### Own checks and planted fault
+
+`make check` runs two checks of our own on the rebuilt sample, after it is written.
+
+| Target | Checks | Fails when |
+| --- | --- | --- |
+| `pin-check` | every `rise_capacitance` and `fall_capacitance` against a deck of its own, which integrates the current of a 0 V source in series with the pin over the same ramp, with the same slew, load and states | any pin misses by more than 1%, or a deck, pin or attribute is missing |
+| `constraint-check` | each constraint table of `dfrtp_1` at its middle point, by a deck of its own with PWL inputs: the flop must capture at the written value and fail 30% short of it | either trial goes the wrong way, or a deck or table is missing |
+
+`tests/faults/swap_rise_fall_capacitance.patch` swaps the written rise and fall capacitance of `inv_2` A. It is a `[[fault]]` of both signoff configurations. Its build writes the sample Liberty again from the results saved by the last sample build (`python3 -m gistwire rewrite`, which simulates nothing), and its command runs the pin-capacitance check, which must fail on inv_2 A.
+
+The CI sample (`inv_2`, `a21oi_2` and `dfrtp_1` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. Figures and times of the last full build are in `reports/characterisation.md`.
 
 ## Repository
 
 | Path | Contents |
 | --- | --- |
-| `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer |
+| `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer, and under `checks/` our own pin-capacitance and constraint checks |
 | `lib/`, `lib/sample/` | written Liberty, first line naming its generator |
 | `signoff/` | configurations, locked limits and `pending` |
 | `tests/` | tests, with `cases/` for inputs we write and `faults/` for planted bugs |
