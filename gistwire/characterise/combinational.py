@@ -210,6 +210,20 @@ def measures(conditions, arc_state, output, edge):
     return "\n".join("  " + line for line in lines)
 
 
+def deck_fields(conditions, title):
+    """Template fields that every deck of one corner shares: models, netlist, temperature, seed, supply."""
+    params, includes = kits.model_section(conditions.corner.name)
+    return {
+        "title": title,
+        "switches": " ".join(params),
+        "includes": "\n".join(f'.include "{path}"' for path in includes),
+        "netlist": conditions.netlist,
+        "temperature": conditions.corner.temperature,
+        "seed": SEED,
+        "vdd": conditions.vdd,
+    }
+
+
 def build_deck(conditions, spec, arc_state, edge, points, title):
     """Deck text for a list of (slew, load, settle model) points of one arc, side state and input edge.
 
@@ -223,20 +237,13 @@ def build_deck(conditions, spec, arc_state, edge, points, title):
         loads.append(load)
         stops.append(stop)
         steps.append(step)
-    params, includes = kits.model_section(conditions.corner.name)
     sides = [f"vside_{name.lower()} {name.lower()} 0 {conditions.vdd if value else 0}"
              for name, value in sorted(arc_state.state.items())]
     presets = [f".nodeset v(xdut.{node.lower()})={level:.6g}" for node, level in sorted(arc_state.presets.items())]
     checks = state_checks(conditions, arc_state, spec.output, edge)
     start_level, end_level = (0, conditions.vdd) if edge == "rise" else (conditions.vdd, 0)
     return template("transient.sp").format(
-        title=title,
-        switches=" ".join(params),
-        includes="\n".join(f'.include "{path}"' for path in includes),
-        netlist=conditions.netlist,
-        temperature=conditions.corner.temperature,
-        seed=SEED,
-        vdd=conditions.vdd,
+        **deck_fields(conditions, title),
         side_sources="\n".join(sides) if sides else "* none",
         pin=arc_state.pin.lower(),
         start_level=start_level,

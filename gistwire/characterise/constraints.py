@@ -1,12 +1,11 @@
 import math
 from dataclasses import dataclass, field
 
-from .. import kits
 from ..cells import FlopState, latch_levels, subcircuit_ports
 from ..errors import GistwireError
-from ..spice.runner import SEED, DeckJob, run_jobs, template, worker_count
+from ..spice.runner import DeckJob, run_jobs, template, worker_count
 from . import grid
-from .combinational import MAX_STEP, SETTLE_FLOOR, SETTLED_FRACTION, START, STEP_FRACTION, _number
+from .combinational import MAX_STEP, SETTLE_FLOOR, SETTLED_FRACTION, START, STEP_FRACTION, _number, deck_fields
 
 POINTS = 3                      # per table axis
 MAX_STEPS = 24                  # simulations per bisection, probes and growth included
@@ -412,7 +411,6 @@ def _presets(conditions, spec, trial_):
 
 
 def build_deck(conditions, spec, placed_list, reference, title, divisor=1):
-    params, includes = kits.model_section(conditions.corner.name)
     sources = []
     for pin, pulses in placed_list[0].sources.items():
         name = pin.lower()
@@ -424,13 +422,7 @@ def build_deck(conditions, spec, placed_list, reference, title, divisor=1):
         lines, keys = point_lines(conditions, spec, placed, index, reference, divisor)
         body += lines
     text = template("constraint.sp").format(
-        title=title,
-        switches=" ".join(params),
-        includes="\n".join(f'.include "{path}"' for path in includes),
-        netlist=conditions.netlist,
-        temperature=conditions.corner.temperature,
-        seed=SEED,
-        vdd=conditions.vdd,
+        **deck_fields(conditions, title),
         sources="\n".join(sources),
         ports=" ".join(port.lower() for port in subcircuit_ports(spec)),
         cell=conditions.kit.cell_name(spec.twin),

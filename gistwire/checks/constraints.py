@@ -1,10 +1,6 @@
-import argparse
 import math
-import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,10 +9,10 @@ from ..build import netlist_for
 from ..cells import SEQUENTIAL, FlopState, latch_levels, subcircuit_ports
 from ..characterise.grid import FIRST_LOAD
 from ..errors import GistwireError
-# read_header stops at the first cell, so the cells are read with its parser directly
-from ..liberty.header import _open_text, _Parser, _tokens, check_corner, read_header
-from ..spice.runner import ERROR_PATTERN, SEED, SPICEINIT, ngspice_binary, worker_count
-from .pin_capacitance import subcircuit_ports as netlist_ports
+from ..spice.runner import ERROR_PATTERN, SEED, ngspice_binary
+from . import common
+from .common import CheckError, text_of as _text
+from .common import subcircuit_ports as netlist_ports
 
 SHORT_FRACTION = 0.30       # of the written value's size, taken off it
 DEGRADE = 1.10              # a capture may take this share of the reference clock-to-output delay
@@ -30,14 +26,9 @@ MAX_STEP = 10e-12           # s
 START = 50e-12              # s, where the first edge of every trial begins
 LOAD = FIRST_LOAD
 TRIALS = ("value", "short")
-LIBRARY_PREFIX = "gistwire_"
 RUN_FOLDER = Path("checks/constraints")
 RELATED = "related_pin_transition"
 CONSTRAINED = "constrained_pin_transition"
-
-
-class CheckError(GistwireError):
-    pass
 
 
 # TABLES AND STATES
@@ -151,10 +142,6 @@ class Point:
     value: float
 
 
-def _text(token):
-    return token.text[1:-1] if token.kind == "string" else token.text
-
-
 def _simple(group):
     return {statement.name: statement for statement in group.body or [] if statement.kind == "simple"}
 
@@ -212,21 +199,8 @@ def _timing_groups(pin_group, scale):
 
 def read_library(path):
     """Header, kit, corner, table templates and the constraint tables of every cell of one Liberty file."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: Liberty file is missing")
-    header = read_header(path)
-    name = header.library
-    kit_library, _, corner_name = name.removeprefix(LIBRARY_PREFIX).partition("__")
-    if not name.startswith(LIBRARY_PREFIX) or not corner_name:
-        raise CheckError(f"{path}: library {name!r} is not named {LIBRARY_PREFIX}<kit library>__<corner>")
-    kit = kits.find_kit(kit_library)
-    corner = kits.find_corner(corner_name)
-    check_corner(header, corner, path)
-
+    header, kit, corner, library = common.open_library(path)
     scale = header.time_scale
-    with _open_text(path) as stream:
-        library = _Parser(_tokens(stream, path), path).statement()
     templates, cells = {}, {}
     for group in library.body:
         if group.kind != "group" or not group.values:
@@ -242,7 +216,7 @@ def read_library(path):
                     for token in statement.values:
                         pins[_text(token)] = _timing_groups(statement, scale)
             cells[_text(group.values[0])] = pins
-    return WrittenLibrary(path, name, header, kit, corner, templates, cells)
+    return WrittenLibrary(Path(path), header.library, header, kit, corner, templates, cells)
 
 
 def middle_point(table, written, templates):
@@ -789,15 +763,7 @@ def read_log(plan, output="", returncode=0):
 
 
 def run_plan(plan):
-    plan.folder.mkdir(parents=True, exist_ok=True)
-    (plan.folder / ".spiceinit").write_text(SPICEINIT)
-    (plan.folder / "deck.sp").write_text(plan.text)
-    log = plan.folder / "deck.log"
-    log.unlink(missing_ok=True)
-    completed = subprocess.run([ngspice_binary(), "-b", "deck.sp", "-o", log.name], cwd=plan.folder,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"), stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    return read_log(plan, completed.stdout, completed.returncode)
+    return read_log(plan, *common.run_ngspice(plan.folder, plan.text))
 
 
 # JUDGING
@@ -880,8 +846,7 @@ def run_plans(plans):
                 message = f"{plan.context}: {message}"
             plan.row.problems.append(message)
 
-    with ThreadPoolExecutor(max_workers=worker_count()) as pool:
-        list(pool.map(work, plans))
+    common.run_each(plans, work)
 
 
 # REPORT
@@ -941,29 +906,11 @@ def check(paths, build_dir, only=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m gistwire.checks.constraints",
-        description="Simulate the middle point of every setup, hold, recovery, removal and min_pulse_width table "
-                    "of each flop in written Liberty files, in decks of the check's own, and fail any table whose "
-                    f"written value does not pass or whose value {100 * SHORT_FRACTION:g}% short still passes.")
-    parser.add_argument("liberty", nargs="+", type=Path, metavar="LIBERTY", help="written Liberty files")
-    parser.add_argument("--build", type=Path, default=Path("build"), metavar="BUILD",
-                        help="folder for converted netlists and, under checks/constraints/, the run folders; "
-                             "default build")
-    arguments = parser.parse_args(argv)
-
-    try:
-        kits.check_environment()
-        report, failures = check(arguments.liberty, arguments.build)
-    except GistwireError as error:
-        print(f"constraints: cannot run: {error}", file=sys.stderr)
-        return 1
-    if report:
-        print(report)
-    for failure in failures:
-        print(f"FAIL {failure}")
-    print("constraints: " + ("FAIL" if failures else "PASS"))
-    return 1 if failures else 0
+    return common.main(
+        "constraints",
+        "Simulate the middle point of every setup, hold, recovery, removal and min_pulse_width table of each "
+        "flop in written Liberty files, in decks of the check's own, and fail any table whose written value "
+        f"does not pass or whose value {100 * SHORT_FRACTION:g}% short still passes.", RUN_FOLDER, check, argv)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,5 @@
-import argparse
 import math
-import os
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,21 +9,16 @@ from ..cells import SUPPLIES, cell_spec, evaluate, flop_states, is_sequential, l
 from ..characterise.combinational import CAPACITANCE_SLEW, START
 from ..characterise.grid import FIRST_LOAD, log_axis
 from ..errors import GistwireError
-# read_header stops at the first cell, so the cells are read with its parser directly
-from ..liberty.header import _open_text, _Parser, _tokens, check_corner, read_header
-from ..spice.runner import SEED, SPICEINIT, DeckJob, ngspice_binary, parse_log, worker_count
+from ..spice.runner import SEED, DeckJob, ngspice_binary, parse_log
+from . import common
+from .common import CheckError, subcircuit_ports, text_of as _text
 
 TOLERANCE = 0.01            # of the simulated value
 STEPS_PER_RAMP = 200        # a step of its own, so that the check shares no step error with the characteriser
 TAIL = 20e-12               # s, simulated past the end of the ramp
 STATE_FRACTION = 0.01       # of the supply, before the edge
 EDGES = ("rise", "fall")
-LIBRARY_PREFIX = "gistwire_"
 RUN_FOLDER = Path("checks/pin_capacitance")
-
-
-class CheckError(GistwireError):
-    pass
 
 
 # WRITTEN LIBRARY
@@ -46,10 +37,6 @@ class WrittenLibrary:
     kit: kits.Kit
     corner: kits.Corner
     cells: list
-
-
-def _text(token):
-    return token.text[1:-1] if token.kind == "string" else token.text
 
 
 def _number(statement):
@@ -80,21 +67,8 @@ def _pin(cell, group, scale):
 
 def read_library(path):
     """Header, kit, corner and the input and output pins of every cell of one written Liberty file."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: Liberty file is missing")
-    header = read_header(path)
-    name = header.library
-    kit_library, _, corner_name = name.removeprefix(LIBRARY_PREFIX).partition("__")
-    if not name.startswith(LIBRARY_PREFIX) or not corner_name:
-        raise CheckError(f"{path}: library {name!r} is not named {LIBRARY_PREFIX}<kit library>__<corner>")
-    kit = kits.find_kit(kit_library)
-    corner = kits.find_corner(corner_name)
-    check_corner(header, corner, path)
-
+    header, kit, corner, library = common.open_library(path)
     scale = header.capacitance_scale
-    with _open_text(path) as stream:
-        library = _Parser(_tokens(stream, path), path).statement()
     cells = []
     for group in library.body:
         if group.name != "cell" or group.kind != "group" or not group.values:
@@ -104,7 +78,7 @@ def read_library(path):
             if statement.name == "pin" and statement.kind == "group":
                 _pin(cell, statement, scale)
         cells.append(cell)
-    return WrittenLibrary(path, name, header, kit, corner, cells)
+    return WrittenLibrary(Path(path), header.library, header, kit, corner, cells)
 
 
 # COMPARISON
@@ -286,24 +260,6 @@ quit
 """
 
 
-def subcircuit_ports(netlist, cell):
-    """Ports of one .subckt of a SPICE netlist, continuation lines joined."""
-    words = None
-    with open(netlist) as stream:
-        for line in stream:
-            if words is not None:
-                if line.startswith("+"):
-                    words += line[1:].split()
-                    continue
-                break
-            parts = line.split()
-            if len(parts) > 1 and parts[0].lower() == ".subckt" and parts[1] == cell:
-                words = parts[2:]
-    if words is None:
-        raise CheckError(f"{netlist} has no subcircuit {cell}")
-    return [word for word in words if "=" not in word]
-
-
 def ramp_time(header, edge):
     """0-100% time of a straight ramp whose threshold-to-threshold time is the slew times the derate."""
     lower = getattr(header, f"slew_lower_threshold_pct_{edge}")
@@ -381,15 +337,7 @@ def read_log(job, output="", returncode=0):
 
 
 def run_deck(job):
-    job.folder.mkdir(parents=True, exist_ok=True)
-    (job.folder / ".spiceinit").write_text(SPICEINIT)
-    (job.folder / "deck.sp").write_text(job.text)
-    log = job.folder / "deck.log"
-    log.unlink(missing_ok=True)
-    completed = subprocess.run([ngspice_binary(), "-b", "deck.sp", "-o", log.name], cwd=job.folder,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"), stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    return read_log(job, completed.stdout, completed.returncode)
+    return read_log(job, *common.run_ngspice(job.folder, job.text))
 
 
 def capacitance(charge, edge, vdd):
@@ -436,8 +384,7 @@ def run_decks(decks):
             return
         deck.row.charges.append((capacitance(charge, deck.row.edge, deck.vdd), deck.state.label))
 
-    with ThreadPoolExecutor(max_workers=worker_count()) as pool:
-        list(pool.map(work, decks))
+    common.run_each(decks, work)
 
 
 # REPORT
@@ -494,33 +441,11 @@ def check(paths, build_dir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m gistwire.checks.pin_capacitance",
-        description="Simulate rise_capacitance and fall_capacitance of every input pin of written Liberty files "
-                    "in decks of their own, with a 0 V source in series with the input, and fail any pin whose "
-                    f"written value misses the simulated one by more than {100 * TOLERANCE:g}%.")
-    parser.add_argument("liberty", nargs="+", type=Path, metavar="LIBERTY", help="written Liberty files")
-    parser.add_argument("--build", type=Path, default=Path("build"), metavar="BUILD",
-                        help="folder for converted netlists and, under checks/pin_capacitance/, the run folders; "
-                             "default build")
-    arguments = parser.parse_args(argv)
-
-    try:
-        kits.check_environment()
-    except GistwireError as error:
-        print(f"pin capacitance: cannot run: {error}", file=sys.stderr)
-        return 1
-    try:
-        report, failures = check(arguments.liberty, arguments.build)
-    except GistwireError as error:
-        print(f"pin capacitance: cannot run: {error}", file=sys.stderr)
-        return 1
-    if report:
-        print(report)
-    for failure in failures:
-        print(f"FAIL {failure}")
-    print("pin capacitance: " + ("FAIL" if failures else "PASS"))
-    return 1 if failures else 0
+    return common.main(
+        "pin_capacitance",
+        "Simulate rise_capacitance and fall_capacitance of every input pin of written Liberty files in decks of "
+        "their own, with a 0 V source in series with the input, and fail any pin whose written value misses the "
+        f"simulated one by more than {100 * TOLERANCE:g}%.", RUN_FOLDER, check, argv)
 
 
 if __name__ == "__main__":

@@ -83,6 +83,13 @@ class Header:
         return self.default_max_transition * self.time_scale
 
 
+def read_statements(path):
+    """Every statement of a Liberty file, cells included, as the parser gives them."""
+    path = Path(path)
+    with _open_text(path) as stream:
+        return _Parser(_tokens(stream, path), path).statement()
+
+
 def read_header(path):
     path = Path(path)
     if not path.is_file():
