@@ -236,6 +236,8 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
         netlists[kit.key] = check_subcircuits(netlist_for(kit, build_dir), [kit.cell_name(twin) for twin in twins])
 
     # CHARACTERISATION
+    # the commit is read before the decks run, so that a commit made meanwhile is not named
+    source = _source_commit()
     started = time.monotonic()
     cpu_before = _cpu_seconds()
     failed = threading.Event()
@@ -258,7 +260,7 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
         records += summary(kit, corner, results)
 
     # RECORD
-    record = {"date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "source": _source_commit(),
+    record = {"date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()), "source": source,
               "command": " ".join(["python3 -m gistwire"] + sys.argv[1:]) if sys.argv[0].endswith("__main__.py")
               else "gistwire.build.build",
               "wall_s": round(time.monotonic() - started, 1), "cpu_s": round(cpu, 1),
