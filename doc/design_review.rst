@@ -123,15 +123,18 @@ the row names the entry of ``signoff/pending`` that holds it.
      - high
      - The decks include the model files of the corner's section of
        ``libs.tech/combined`` directly (``model_section`` in
-       ``gistwire/kits.py``) and fix the maximum step. CI rebuilds ``inv_2``
-       and ``a21oi_2`` at tt for both twins into ``build/lib/sample``, which
+       ``gistwire/kits.py``) and fix the maximum step. CI rebuilds ``inv_2``,
+       ``a21oi_2`` and ``dfrtp_1`` at tt for both twins into ``build/lib/sample``, which
        signoff's ``[[rebuilt]]`` check compares with ``lib/sample``.
      - ``.ci/run`` prints the time of every stage. A whole run on a clean
        clone at commit 3cdee47, held to 2 cores by ``taskset -c 0,1``, took
        700 s, of which the sample rebuild took 493 s and the ngspice tests
        184 s. With one edge per transient (R16) a run on a clean clone of
        dc4b070 under ``taskset -c 2,3`` took 1046 s, of which the sample
-       took 706 s and the ngspice tests 311 s.
+       took 706 s and the ngspice tests 311 s. With ``dfrtp_1`` in the
+       sample, a run on a clean clone of ec4a6aa under ``taskset -c 0,1``
+       took 2601 s, of which the sample took 2101 s. That exceeds the
+       30 minutes planned for CI and stands in ``gistwire:ci_budget``.
    * - R11
      - The pin-capacitance check fails on a clean build. A resistor-driven,
        delay-matched capacitor differs from charge over swing by 9 to 26%

@@ -14,12 +14,21 @@ class ReportError(GistwireError):
     pass
 
 
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
 def kit_medians(csv_path):
-    """Median absolute error against the kit's tables, per cell and over all, from signoff's reference CSV."""
+    """Median absolute error of delays and slews against the kit's tables, per cell and over all.
+
+    Signoff's reference CSV also holds the constraint entries, whose median it gives as a
+    figure of its own, so they are left out here.
+    """
     errors = {}
     with open(csv_path, newline="") as stream:
         reader = csv.DictReader(stream)
         for row in reader:
+            if row.get("table") in CONSTRAINT_TABLES:
+                continue
             try:
                 own, kit = float(row["own_ps"]), float(row["kit_ps"])
                 errors.setdefault(row["cell"], []).append(abs(own - kit) / abs(kit) * 100)
@@ -36,6 +45,7 @@ def signoff_figures(signoff_dir, name, corner, limits_dir="signoff"):
     report = _read_json(report_path)
     try:
         figure = report["figures"][f"kit_median_error_{corner}_plain_pct"]
+        constraints = report["figures"].get(f"kit_median_error_{corner}_constraints_pct")
         arcs = report["checks"]["arcs"]["items"]
         version, verdict = report["version"], report["verdict"]
         passed = sum(1 for item in arcs if item["status"] == "pass")
@@ -46,7 +56,8 @@ def signoff_figures(signoff_dir, name, corner, limits_dir="signoff"):
         raise ReportError(f"{report_path}: median of the reference CSV is {overall:.3f}%, "
                           f"signoff reports {figure:.3f}%")
     limits = arc_limits(Path(limits_dir) / f"{name}.limits.toml")
-    return {"version": version, "verdict": verdict, "median": figure, "entries": count, "cells": per_cell,
+    return {"version": version, "verdict": verdict, "median": figure, "constraints": constraints,
+            "entries": count, "cells": per_cell,
             "arcs": f"{passed} of {len(arcs)}", "worst": worst_arc_items(arcs, *limits)}
 
 
@@ -192,11 +203,12 @@ def _report_text(record, signoff_dir):
             f"| {'not in the lib' if median is None else f'{median:.2f}%'} |")
         if cell["missed"]:
             lines.append(f"| | left out: {len(cell['missed'])} arcs still miss | | | | | | | | |")
-    lines += ["", "| Library | Corner | Signoff verdict | Arcs items passed | Kit median (entries) |",
-              "| --- | --- | --- | --- | --- |"]
+    lines += ["", "| Library | Corner | Signoff verdict | Arcs items passed | Kit median (entries) "
+              "| Kit median of constraints |", "| --- | --- | --- | --- | --- | --- |"]
     for (library, corner), figures in signoff.items():
+        constraints = "none" if figures["constraints"] is None else f"{figures['constraints']:.1f}%"
         lines.append(f"| {kits.find_kit(library).library} | {corner} | {figures['verdict']} | {figures['arcs']} "
-                     f"| {figures['median']:.2f}% ({figures['entries']}) |")
+                     f"| {figures['median']:.2f}% ({figures['entries']}) | {constraints} |")
     lines += ["", "Signoff's `arcs` check simulates one grid point and one point between grid points of every table. "
               "The largest error of each kind is the table less the slowest side state in ngspice, ranked by its "
               "share of the bound (5% or 2 ps).", "",

@@ -87,3 +87,14 @@ def test_constraint_rows_give_the_first_middle_and_last_entry():
     assert "| hold_rising_D_rise_constraint | left out | did not close |" in text
     assert "2 in sky130_fd_sc_hd" in text
     assert _constraint_lines({"cells": [{"cell": "x__inv_2"}]}) == []
+
+
+def test_constraint_entries_stay_out_of_the_delay_and_slew_median(tmp_path):
+    path = tmp_path / "reference.csv"
+    path.write_text("cell,arc,timing_type,table,index,own_ps,kit_ps\n"
+                    "x__inv_2,A-Y,combinational,cell_rise,0 0,110,100\n"
+                    "x__inv_2,A-Y,combinational,cell_fall,0 0,105,100\n"
+                    "x__dfrtp_1,CLK-D,setup_rising,rise_constraint,0 0,300,100\n")
+    per_cell, overall, count = kit_medians(path)
+    assert count == 2 and overall == pytest.approx(7.5)
+    assert "x__dfrtp_1" not in per_cell

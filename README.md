@@ -10,7 +10,7 @@ A fresh machine is set up and checked with two commands:
 
 ```
 make lib      # characterise both twins at tt_025C_1v80 and write lib/ and lib/sample/
-make check    # unit and ngspice tests, the CI sample rebuild, and both signoff runs
+make check    # unit and ngspice tests, the CI sample rebuild, our own checks on it, and both signoff runs
 ```
 
 Every target that runs Python first imports numpy and pytest, and installs them with pip only when that import fails, so nothing has to be run before `make lib`. The kits and the flow scripts are read where they are installed, from two environment variables:
@@ -22,7 +22,7 @@ Every target that runs Python first imports numpy and pytest, and installs them 
 
 Before the first deck runs, the build checks both variables and that ngspice is on the path, reads the kit header, model section, netlist and cell LEF areas of every library, corner and cell asked for, and writes a probe file into each output folder. The kit header must agree with its corner, as set out under Kits and cells. Any failure stops the command with one line naming the file and the problem.
 
-`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). It took 337 s on the 8 cores of the development machine for the build behind `reports/characterisation.md` (commit f7eda43), where two edges per transient had taken 261 s (commit 150b691). `make check` took 1035 s of a 1046 s `.ci/run` on 2 cores, of which the CI sample took 706 s and the ngspice tests 311 s (a clean clone of commit dc4b070 with an empty HOME under `taskset -c 2,3`, while a second CI run held cores 0 and 1). With two edges per transient the whole run had taken 784 s, with the sample at 563 s (commit 554e1a1). `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`.
+`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). For the build behind `reports/characterisation.md` (commit 684ac85, all seven cells) it took 1096 s on 6 cores of the development machine (`taskset -c 2-7`, while a CI run held cores 0 and 1). With five cells it had taken 337 s on 8 cores (commit f7eda43). A `.ci/run` on a clean clone of commit ec4a6aa with an empty HOME under `taskset -c 0,1` took 2601 s, of which the CI sample took 2101 s, the ngspice tests 371 s, the two own checks 50 s and the two signoff runs 59 s. Without `dfrtp_1` in the sample it had taken 1046 s (commit dc4b070). That is over the 30 minutes planned for CI on 2 cores, and stands in `signoff/pending` as `gistwire:ci_budget`. `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`.
 
 A build can be narrowed with the options of `python3 -m gistwire lib` and `python3 -m gistwire sample`, which the Makefile passes on from its variables when they are set (for example `make lib LIBRARY=hd CELLS="inv_2 buf_8"`). `python3 -m gistwire --help` and the help of each command explain every option. `make check` refuses these variables, because signoff compares the whole rebuilt sample with `lib/sample/`.
 
@@ -81,16 +81,16 @@ The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only C
 
 ## Characterisation
 
-Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` is far slower. An hd `inv_2` operating point took 7.9 to 10.1 s with the models loaded through `.lib` and 0.54 to 0.56 s with the same files included, and a one-point single-edge `inv_2` deck of ours took 0.56 s (one core of the 8-core development machine at commit 4e7fa35, while a CI run held two other cores). Each deck holds one cell, arc, side state and input edge, and a `.control` loop over up to 64 points. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
+Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` is far slower. An hd `inv_2` operating point took 7.9 to 10.1 s with the models loaded through `.lib` and 0.54 to 0.56 s with the same files included, and a one-point single-edge `inv_2` deck of ours took 0.56 s (one core of the 8-core development machine at commit 4e7fa35, while a CI run held two other cores). Each deck holds one cell, arc, side state and input edge, and a `.control` loop over 8 to 64 points, fewer when that leaves a core without two decks. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
 
 - The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the input ramp or of the expected output edge, whichever is shorter, and never above 10 ps. The output edge counts because a slow ramp into hdll `buf_8` gives a fast output edge. At a 398 ps slew into 0.89 fF, the fall transition converged to 22.3 ps as the step was cut from 9.9 ps to 0.2 ps, and the 9.9 ps step read it 3.1 ps high (a step-halving run of that one point).
 - Every table point is a transient of its own with one input edge, which starts from the DC operating point of the state before the edge. Two edges in one transient were tried first, and the second edge inherited charge on internal nodes from the first. At 1082 ps and 0.788 fF, hdll `a21oi_2` A2 to Y rise read 250.8 ps in the tables written at commit 554e1a1, where the single-edge build at f7eda43 writes 257.59 ps and a separately written single-edge deck gives 257.59 ps (`tests/test_single_edge.py`).
 - Just before the edge the output must sit within 1% of the rail it leaves. A deck can also preset nodes inside the cell with `.nodeset` and name the level each checked node must hold then, which is how a stored state is set. A level out of place, or a DC operating point that does not converge, stops the build.
-- After the edge a transient lasts as long as the output needs to settle, from a model of output slew against load fitted during the `max_capacitance` search. Every point must end within 1% of its new rail.
+- After the edge a transient lasts as long as the output needs to settle, from a model of output slew against load fitted during the `max_capacitance` search. Where the delay at the fastest slew exceeds the 50 ps floor and two output slews, as in `mux2_1` and `dfrtp_1`, the excess is added to every window of that state. Every point must end within 1% of its new rail.
 - Tables start from 8 log-spaced points per axis. Slew runs from 5 ps to the corner's `default_max_transition`, and load from 0.5 fF to the cell's `max_capacitance`. That is the load at which the output slew reaches `default_max_transition` with the largest input slew, found by a secant search.
 - Each table entry is the slowest of the side states that sensitise the arc. The state behind every entry is written to `states.json` in the cell's run folder.
 - The centre of every grid cell is simulated. Where bilinear lookup misses it by more than 3% or 1 ps, index points are inserted through that centre, for at most 4 rounds. A cell whose centres still miss is left out of the library and listed.
-- `rise_capacitance` and `fall_capacitance` are the charge drawn from the input source during its ramp, over the swing, at a 100 ps slew with the second load index, taken from the same single-edge transients. `capacitance` is their mean.
+- `rise_capacitance` and `fall_capacitance` are the charge drawn from the input source during its ramp, over the swing, at a 100 ps slew with the second load index, taken from the same single-edge transients (for the flop also from edges that leave Q where it is). Each is the largest over the pin's states. `capacitance` is their mean.
 - A failed run (a measure that did not trigger, an ngspice error line, a wrong state before the edge, an output that did not settle within 1% of its rail) stops the build with the cell, arc, corner and point named, and no Liberty file is written.
 
 ### Multiplexer and flip-flop
@@ -110,14 +110,13 @@ Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`,
 | RESET_B fall | Q=1 with CLK and D at each level | the clear arc (`cell_fall`, `fall_transition`) and RESET_B `fall_capacitance` |
 | CLK fall, D rise and fall, RESET_B rise | Q held, CLK and the stored value at each level | the other pin capacitances |
 
-A flop's output moves long after its clock, so each transient's window also allows the clock-to-Q delay seen at the fastest slew.
-
-Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection on 3 by 3 tables, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is two single-edge sources in series, so a pulse narrower than its ramps is a triangle.
+Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection on 3 by 3 tables, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is two single-edge sources in series. A pulse too short to reach the other rail is a triangle whose two edges keep the slopes of their slews, as the hand-written deck `tests/cases/dfrtp_1_pulse_hand.sp` draws it. Two full ramps in series would give it a flat top instead, which wrote the hd CLK high pulse width at the middle slew as 104.8 ps where the triangle gives 95.8 ps (builds during this change).
 
 - A trial passes when Q reaches its new value within 110% of the clock-to-Q delay measured with a 1 ns setup (or recovery, or pulse) at the same slews, and is within 10% of the supply of that value at the end. A removal passes only while Q stays within 10% of its reset value throughout, because the 110% rule would find the recovery boundary with its safe side reversed.
-- The search probes its starting bracket, widens whichever end is wrong by a doubling step, then halves it until it is below both 1 ps and 5% of its larger end. The first point of a table starts from a fixed bracket and every other point from the bracket of a finished neighbour. A search may take 24 simulations. The written value is the passing end.
+- The search probes its starting bracket, widens whichever end is wrong by a doubling step, whose first size is the move between the last two finished points in the same direction, then halves it until it is below both 1 ps and 5% of its larger end. The first point of a table starts from a fixed bracket and every other point from the bracket of a finished neighbour. A search may take 24 simulations. The written value is the passing end.
 - A point that does not close in 24 steps, never passes or always passes leaves its table out of the library and is printed and recorded with the point.
-- The step rule is that of the tables, over every ramp of the trial. A trial close to the flop's decision point can fail ngspice's timestep control, so a constraint deck that fails that way runs again with half the step, at most twice, and any other failure stops the build. One hdll setup trial that failed at a 0.125 ps step passed at 0.0625 ps and at 0.25 ps with the same deadline level (1.7675 V) and the same final level.
+- A reference capture keeps the tables' step rule. A trial's maximum step is a tenth of its shortest ramp or a fiftieth of the reference output edge, whichever is shorter, and never above 10 ps, because a trial spans its slowest ramp (up to 2.5 ns) and a fiftieth of a 5 ps slew is 0.17 ps. A run of the hd `dfrtp_1` searches with a fiftieth of the ramps as well took 1850 s of deck time for 780 transients (this machine, on the tree before commit ec4a6aa, whose searches still widened every bracket from 4 ps and whose reference captures ran longer), and each of the 63 constraint entries that the build at ec4a6aa wrote lies within 0.88 ps of it.
+- A trial close to the flop's decision point can fail ngspice's timestep control, so a constraint deck that fails that way runs again with half the step, at most twice, and any other failure stops the build. One hdll setup trial that failed at a 0.125 ps step passed at 0.0625 ps and at 0.25 ps with the same deadline level (1.7675 V) and the same final level.
 - The `min_pulse_width` of RESET_B is the larger over CLK low and CLK high, because with CLK high the pulse must also clear the master.
 
 ### Own checks and planted fault
