@@ -34,7 +34,7 @@ netlist: python-packages
 
 test: python-packages
 	@$(TIMED) unit-tests $(PYTHON) -m pytest -q -m "not spice"
-	@$(TIMED) spice-tests $(PYTHON) -m pytest -q -m spice
+	@$(TIMED) spice-tests $(PYTHON) -m pytest -q -m spice --junitxml=build/spice-tests.xml
 
 # both configurations always run, and either failing fails the target
 signoff: netlist

@@ -16,7 +16,7 @@ from .errors import GistwireError
 from .liberty.header import check_corner, read_header
 from .liberty.writer import library_name, write_liberty
 from .spice.netlist import check_subcircuits, deck_netlist
-from .spice.runner import first_cause, ngspice_binary, worker_count
+from .spice.runner import clear_deck_records, deck_records, first_cause, ngspice_binary, worker_count
 
 GENERATOR = "gistwire.build (python3 -m gistwire)"
 
@@ -239,6 +239,8 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
     # the commit is read before the decks run, so that a commit made meanwhile is not named
     source = source_commit()
     started = time.monotonic()
+    epoch = time.time()
+    clear_deck_records()
     cpu_before = _cpu_seconds()
     failed = threading.Event()
     characterised = _parallel(lambda job: characterise(job[0], job[1], headers[job[0].key, job[1].name], twins,
@@ -264,7 +266,9 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
               "command": " ".join(["python3 -m gistwire"] + sys.argv[1:]) if sys.argv[0].endswith("__main__.py")
               else "gistwire.build.build",
               "wall_s": round(time.monotonic() - started, 1), "cpu_s": round(cpu, 1),
-              "workers": workers, "cells": records}
+              "workers": workers, "cells": records,
+              "decks": [{**deck, "start": round(deck["start"] - epoch, 3), "end": round(deck["end"] - epoch, 3)}
+                        for deck in deck_records()]}
     record_path.write_text(json.dumps(record, indent=1))
 
     for result in results_of(characterised):

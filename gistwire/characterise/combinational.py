@@ -266,6 +266,21 @@ def build_deck(conditions, spec, arc_state, edge, points, title):
     )
 
 
+def deck_kind(arc_state, stage):
+    """Profile heading of a deck from its arc state and stage name."""
+    if arc_state.quiet:
+        return "pin capacitance"
+    if stage.startswith("maxcap") or stage.startswith("fast"):
+        return "max_capacitance search"
+    if stage.startswith("centre"):
+        return "refinement centres"
+    if stage == "grid" or stage.startswith("grid_"):
+        return "grid"
+    if stage.startswith("grid"):
+        return "refinement grid"
+    return "other"
+
+
 def _job(conditions, spec, arc_state, edge, points, stage):
     name = conditions.kit.cell_name(spec.twin)
     folder = conditions.run_dir / conditions.corner.name / name / f"{arc_state.label}_{edge}_{stage}"
@@ -273,7 +288,8 @@ def _job(conditions, spec, arc_state, edge, points, stage):
                f"corner {conditions.corner.name}")
     labels = [f"slew {slew * 1e12:.4g} ps load {load * 1e15:.4g} fF" for slew, load, _ in points]
     return DeckJob(folder=folder, text=build_deck(conditions, spec, arc_state, edge, points, context),
-                   keys=arc_state.keys, points=labels, context=context,
+                   keys=arc_state.keys, points=labels, context=context, kind=deck_kind(arc_state, stage),
+                   cell=name,
                    state_checks=state_checks(conditions, arc_state, spec.output, edge),
                    state_tolerance=SETTLED_FRACTION * conditions.vdd)
 

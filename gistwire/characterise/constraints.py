@@ -511,7 +511,9 @@ def _simulate(conditions, spec, folder, placed_by_lane, reference, stage, counte
         jobs.append(DeckJob(folder=folder / f"{stage}_{number}", text=text, keys=keys,
                             points=[f"trial {index}" for index in range(len(placed_list))], context=title,
                             state_checks=checks, state_tolerance=SETTLED_FRACTION * conditions.vdd,
-                            finer=finer, retries=RETRIES))
+                            finer=finer, retries=RETRIES,
+                            kind="reference captures" if reference else "constraint search",
+                            cell=conditions.kit.cell_name(spec.twin)))
     run_jobs(jobs, label=f"{spec.twin} {stage}", failed=conditions.failed, urgent=True)
     for job in jobs:
         counter.add(job, reference)

@@ -43,6 +43,8 @@ class DeckJob:
     keys: tuple           # figures that every point must print
     points: list          # one description per point, for messages
     context: str          # cell, arc and corner, for messages
+    kind: str = "other"   # what the deck is for, in the build's profile
+    cell: str = ""
     state_checks: dict = field(default_factory=dict)   # key -> (node, volts) before the edge
     state_tolerance: float = 0.0                       # V
     finer: object = None        # attempt -> deck text with a finer step, for a deck that may be retried
@@ -51,6 +53,8 @@ class DeckJob:
     transients: int = 0
     seconds: float = 0.0
     analysis_seconds: float = 0.0    # ngspice's own transient analysis time
+    started: float = 0.0             # wall clock, s since the epoch
+    ended: float = 0.0
     results: list = field(default_factory=list)
 
 
@@ -87,6 +91,28 @@ class Slots:
 
 _slots = None
 _slots_lock = threading.Lock()
+
+# PROFILE
+# every deck that ran, with its wall interval, for the build's profile of where the time goes
+_decks_run = []
+_decks_lock = threading.Lock()
+
+
+def deck_records():
+    with _decks_lock:
+        return list(_decks_run)
+
+
+def clear_deck_records():
+    with _decks_lock:
+        _decks_run.clear()
+
+
+def _record(job):
+    with _decks_lock:
+        _decks_run.append({"kind": job.kind, "cell": job.cell, "context": job.context, "folder": str(job.folder),
+                           "start": job.started, "end": job.ended, "transients": job.transients,
+                           "analysis_s": job.analysis_seconds, "retried": job.retried})
 
 
 def slots():
@@ -236,11 +262,15 @@ def run_jobs(jobs, label="decks", workers=None, failed=None, urgent=False):
         with slots().hold(urgent):
             if failed.is_set():
                 raise DeckCancelled(f"{job.context}: not started, because another deck failed")
+            job.started = time.time()
             try:
                 run_job(job)
             except BaseException:
                 failed.set()
                 raise
+            finally:
+                job.ended = time.time()
+        _record(job)
         with lock:
             done += 1
             if sys.stderr.isatty() or done == len(jobs) or done % max(1, len(jobs) // 10) == 0:
