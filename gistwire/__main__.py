@@ -60,7 +60,9 @@ def _parser():
                           help="folder for run folders and the step record; default build")
     report = commands.add_parser(
         "report", help="write reports/characterisation.md from the last full build",
-        description="Write the characterisation report from the build record and signoff's reports.")
+        description="Write the characterisation report from the build record and signoff's reports. With "
+                    "--profile, --tests and --run it ends with a CI time section: where one build's wall time "
+                    "went, deck by deck, and the time of every ngspice test.")
 
     for command in (lib, sample, netlist):
         command.add_argument(
@@ -91,6 +93,14 @@ def _parser():
                         help="folder holding characterisation.json and signoff/; default build")
     report.add_argument("--out", default="reports/characterisation.md", metavar="FILE",
                         help="report to write; default reports/characterisation.md")
+    report.add_argument("--profile", metavar="RECORD",
+                        help="build record whose decks give the CI time section, for example "
+                             "build/lib/sample/characterisation.json; needs --tests and --run")
+    report.add_argument("--tests", metavar="XML",
+                        help="pytest's JUnit XML of the ngspice tests, for example build/spice-tests.xml; "
+                             "needs --profile and --run")
+    report.add_argument("--run", metavar="TEXT",
+                        help="one line naming the run that wrote RECORD and XML; needs --profile and --tests")
     return parser
 
 
@@ -114,11 +124,17 @@ def _layer_rc(arguments):
 
 
 def main(argv=None):
-    arguments = _parser().parse_args(argv)
+    parser = _parser()
+    arguments = parser.parse_args(argv)
+    if arguments.command == "report":
+        profile = [arguments.profile, arguments.tests, arguments.run]
+        if any(value is not None for value in profile) and None in profile:
+            parser.error("report: --profile, --tests and --run go together")
     try:
         if arguments.command == "report":
             build_dir = Path(arguments.build)
-            write_report(build_dir / "characterisation.json", build_dir / "signoff", arguments.out)
+            write_report(build_dir / "characterisation.json", build_dir / "signoff", arguments.out,
+                         arguments.profile, arguments.tests, arguments.run)
         elif arguments.command == "layer-rc":
             _layer_rc(arguments)
         elif arguments.command == "rewrite":

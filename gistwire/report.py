@@ -147,12 +147,26 @@ def _read_json(path):
         raise ReportError(f"{path}: not JSON ({error})") from None
 
 
-def write_report(characterisation, signoff_dir, path):
+def write_report(characterisation, signoff_dir, path, profile=None, tests=None, run=None):
+    """Write the report; with a build record, pytest's JUnit XML of the ngspice tests and a run's
+    description, the CI time section is added at its end."""
+    given = [value is not None for value in (profile, tests, run)]
+    if any(given) and not all(given):
+        raise ReportError("the CI time section needs the build record, the ngspice test XML and the run "
+                          "description together")
     record = _read_json(characterisation)
     try:
         text = _report_text(record, signoff_dir)
     except (KeyError, TypeError) as error:
         raise ReportError(f"{characterisation}: no entry {error}") from None
+
+    if all(given):
+        # imported here, because gistwire.profile takes ReportError from this module
+        from .profile import ci_time_section
+
+        text = text.replace(" and signoff's reports; do not edit.",
+                            f", signoff's reports, {profile} and {tests}; do not edit.", 1)
+        text += "\n" + ci_time_section(profile, tests, run)
     Path(path).write_text(text)
     return path
 
