@@ -24,7 +24,7 @@ class Kit:
     key: str            # twin key used on the command line (hd, hdll)
     signoff_kit: str    # kit name that signoff knows
     library: str
-    netlist_format: str  # spice: included as it is; cdl: converted by gistwire.spice.netlist
+    netlist_format: str  # spice: the cells copied out by gistwire.spice.netlist; cdl: converted by it
 
     @property
     def prefix(self):

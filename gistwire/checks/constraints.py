@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kits
-from ..build import netlist_for
+from ..build import models_for, netlist_for
 from ..cells import SEQUENTIAL, FlopState, latch_levels, subcircuit_ports
 from ..characterise.grid import FIRST_LOAD
 from ..errors import GistwireError
@@ -643,7 +643,7 @@ def control_lines(plan, header, spec):
     return lines
 
 
-def build_plan(library, row, state, netlist, ports, folder, trials):
+def build_plan(library, row, state, netlist, models, ports, folder, trials):
     """Deck of one row in one state; trials map a name to the value it is simulated at."""
     spec = SEQUENTIAL[row.twin]
     header = library.header
@@ -668,7 +668,7 @@ def build_plan(library, row, state, netlist, ports, folder, trials):
 
     plan = Plan(row, state, folder, reference, {name: (value, placed(value)) for name, value in trials.items()},
                 checks, vdd)
-    params, includes = kits.model_section(library.corner.name)
+    params, includes = models
     plan.text = DECK.format(
         context=plan.context,
         switches=" ".join(params),
@@ -814,9 +814,10 @@ def library_plans(library, rows, build_dir, folder_name):
     plans = []
     try:
         netlist = Path(netlist_for(library.kit, build_dir)).resolve()
+        models = models_for(library.corner.name, build_dir)
     except GistwireError as error:
         for row in rows:
-            row.fail(f"no deck netlist: {error}")
+            row.fail(f"no deck netlist or models: {error}")
         return plans
     run_dir = Path(build_dir).resolve() / RUN_FOLDER / folder_name
     ports = {}
@@ -828,7 +829,7 @@ def library_plans(library, rows, build_dir, folder_name):
             try:
                 if row.cell not in ports:
                     ports[row.cell] = netlist_ports(netlist, row.cell)
-                plans.append(build_plan(library, row, state, netlist, ports[row.cell],
+                plans.append(build_plan(library, row, state, netlist, models, ports[row.cell],
                                         run_dir / row.twin / f"{row.table.folder}_{state.folder}", trials))
             except (GistwireError, OSError) as error:
                 row.fail(str(error), state.label)

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kits
-from ..build import netlist_for
+from ..build import models_for, netlist_for
 from ..cells import SUPPLIES, cell_spec, evaluate, flop_states, is_sequential, latch_levels, side_states
 from ..characterise.combinational import CAPACITANCE_SLEW, START
 from ..characterise.grid import FIRST_LOAD, log_axis
@@ -275,7 +275,7 @@ class Deck:
     vdd: float
 
 
-def build_deck(library, row, state, ports, netlist, folder):
+def build_deck(library, row, state, ports, netlist, models, folder):
     spec = cell_spec(row.twin)
     vdd = library.corner.vdd
     known = set(spec.inputs) | set(SUPPLIES) | {spec.output}
@@ -286,7 +286,7 @@ def build_deck(library, row, state, ports, netlist, folder):
     end = START + ramp
     step = ramp / STEPS_PER_RAMP
     first, last = (0.0, vdd) if row.edge == "rise" else (vdd, 0.0)
-    params, includes = kits.model_section(library.corner.name)
+    params, includes = models
 
     # state before the edge
     checks = {"before": (f"v({spec.output.lower()})", state.output)}
@@ -350,9 +350,10 @@ def library_decks(library, rows, build_dir, folder_name):
     decks = []
     try:
         netlist = Path(netlist_for(library.kit, build_dir)).resolve()
+        models = models_for(library.corner.name, build_dir)
     except GistwireError as error:
         for row in rows:
-            row.fail(f"no deck netlist: {error}")
+            row.fail(f"no deck netlist or models: {error}")
         return decks
     run_dir = Path(build_dir).resolve() / RUN_FOLDER / folder_name
     ports = {}
@@ -363,7 +364,7 @@ def library_decks(library, rows, build_dir, folder_name):
             try:
                 if row.cell not in ports:
                     ports[row.cell] = subcircuit_ports(netlist, row.cell)
-                job = build_deck(library, row, state, ports[row.cell], netlist,
+                job = build_deck(library, row, state, ports[row.cell], netlist, models,
                                  run_dir / row.twin / f"{row.pin}_{row.edge}{state.folder}")
             except (GistwireError, OSError) as error:
                 row.fail(str(error), state.label)
