@@ -7,7 +7,8 @@ TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$(
 # LIBRARY, CORNER and CELLS narrow lib and sample, for example make lib LIBRARY=hd CELLS="inv_2 buf_8"
 SELECTION = $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
-.PHONY: lib cells rc rc-check sample netlist test signoff check whole-sample report python-packages pin-check constraint-check
+.PHONY: lib cells rc rc-check sample netlist test unit-tests spice-tests signoff check whole-sample report python-packages \
+	pin-check constraint-check
 
 # pip runs only when numpy, pytest or klayout cannot be imported
 python-packages:
@@ -32,8 +33,13 @@ sample: python-packages
 netlist: python-packages
 	@$(TIMED) netlist $(PYTHON) -m gistwire netlist
 
-test: python-packages
+test: unit-tests spice-tests
+
+unit-tests: python-packages
 	@$(TIMED) unit-tests $(PYTHON) -m pytest -q -m "not spice"
+
+# after make sample, the tests take its settle models from build/results/sample instead of searching
+spice-tests: python-packages
 	@$(TIMED) spice-tests $(PYTHON) -m pytest -q -m spice --junitxml=build/spice-tests.xml
 
 # both configurations always run, and either failing fails the target
@@ -50,8 +56,9 @@ pin-check: python-packages
 constraint-check: python-packages
 	@$(TIMED) constraint-check $(PYTHON) -m gistwire.checks.constraints build/lib/sample/*.lib --build build
 
-# signoff compares lib/sample with build/lib/sample, so check always rebuilds the whole sample
-check: whole-sample test rc-check sample pin-check constraint-check signoff
+# signoff compares lib/sample with build/lib/sample, so check always rebuilds the whole sample.
+# Run it without -j, as spice-tests has to follow sample to read the settle models just built.
+check: whole-sample unit-tests rc-check sample spice-tests pin-check constraint-check signoff
 
 whole-sample:
 	@$(if $(LIBRARY)$(CORNER)$(CELLS),echo "make check rebuilds the whole CI sample and takes no LIBRARY or CORNER or CELLS" >&2; exit 1)

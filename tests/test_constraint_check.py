@@ -339,7 +339,8 @@ def test_a_search_over_the_hand_deck_finds_the_checked_pulse_width(tmp_path, han
         verdicts = []
         for _, value in asks:
             count[0] += 1
-            verdicts.append(hand_passes(tmp_path / f"step{count[0]}", value))
+            # the hand deck gives a verdict only, so the search halves
+            verdicts.append((hand_passes(tmp_path / f"step{count[0]}", value), None))
         return verdicts
 
     characteriser.run_searches([search], simulate)

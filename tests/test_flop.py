@@ -7,9 +7,10 @@ import pytest
 
 from gistwire import build, kits
 from gistwire.cells import cell_spec
-from gistwire.characterise import combinational, constraints
+from gistwire.characterise import constraints
 from gistwire.characterise.combinational import Conditions, PointCache, flop_arc_states
 from gistwire.liberty.header import read_header
+from sample_results import deck_models, settle_models
 
 pytestmark = [pytest.mark.spice,
               pytest.mark.skipif(not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None,
@@ -24,7 +25,7 @@ def conditions_for(folder, **factors):
     kit = kits.find_kit("hd")
     netlist = build.netlist_for(kit, folder).resolve()
     return Conditions(kit, kits.find_corner(TT), read_header(kit.liberty_path(TT)), netlist, folder / "run",
-                      **factors)
+                      models=deck_models(), **factors)
 
 
 def cell_text():
@@ -71,7 +72,7 @@ def test_doubling_the_settle_window_moves_no_clock_to_q_value(tmp_path):
     spec = cell_spec("dfrtp_1")
     normal = conditions_for(tmp_path)
     states = [state for state in flop_arc_states(spec, "hd", normal.vdd) if state.pin == "CLK" and state.timing]
-    _, models = combinational.measure_max_capacitance(normal, spec, states, PointCache())
+    models = settle_models(normal, "dfrtp_1", states)
     doubled = conditions_for(tmp_path, settle_factor=2.0)
     rows = (0, len(index_1) // 2, len(index_1) - 1)
     columns = (0, len(index_2) // 2, len(index_2) - 1)

@@ -9,10 +9,10 @@ import pytest
 
 from gistwire import build, kits
 from gistwire.cells import CellSpec, cell_spec
-from gistwire.characterise import combinational
 from gistwire.characterise.combinational import ArcState, Conditions, PointCache, flat_model
 from gistwire.liberty.header import read_header
 from gistwire.spice.runner import SimulationError
+from sample_results import deck_models, settle_models
 
 pytestmark = [pytest.mark.spice,
               pytest.mark.skipif(not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None,
@@ -33,7 +33,7 @@ def conditions_for(library, folder, **factors):
     kit = kits.find_kit(library)
     netlist = build.netlist_for(kit, folder).resolve()
     return Conditions(kit, kits.find_corner(TT), read_header(kit.liberty_path(TT)), netlist, folder / "run",
-                      **factors)
+                      models=deck_models(), **factors)
 
 
 def written_arc(library, cell, pin):
@@ -90,9 +90,7 @@ def test_the_written_case_point_agrees_with_a_separate_single_edge_deck(tmp_path
 def test_doubling_the_settle_window_moves_no_value_of_the_case_arc(tmp_path):
     (index_1, index_2), tables = written_arc("sky130_fd_sc_hdll", "a21oi_2", "A2")
     spec = cell_spec("a21oi_2")
-    # only the case state is searched, so its fast points sit at its own max_capacitance
-    _, models = combinational.measure_max_capacitance(conditions_for("hdll", tmp_path), spec, [CASE_STATE],
-                                                      PointCache())
+    models = settle_models(conditions_for("hdll", tmp_path), "a21oi_2", [CASE_STATE])
     doubled = conditions_for("hdll", tmp_path, settle_factor=2.0)
     cache = PointCache()
     cache.simulate(doubled, spec, [(CASE_STATE, slew, load, models[CASE_STATE.label])

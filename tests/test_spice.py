@@ -12,6 +12,7 @@ from gistwire.characterise.combinational import Conditions, PointCache, arc_stat
 from gistwire.cells import cell_spec, is_sequential
 from gistwire.liberty.header import read_header
 from gistwire.spice.runner import SimulationError
+from sample_results import deck_models, settle_models
 
 pytestmark = [pytest.mark.spice,
               pytest.mark.skipif(not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None,
@@ -25,7 +26,8 @@ def conditions_for(library, folder, step_factor=1.0):
     kit = kits.find_kit(library)
     corner = kits.find_corner(TT)
     netlist = build.netlist_for(kit, folder).resolve()
-    return Conditions(kit, corner, read_header(kit.liberty_path(TT)), netlist, folder / "run", step_factor)
+    return Conditions(kit, corner, read_header(kit.liberty_path(TT)), netlist, folder / "run", step_factor,
+                      models=deck_models())
 
 
 def timed_states(library, twin):
@@ -36,16 +38,9 @@ def timed_states(library, twin):
 
 
 def production_model(library, twin, folder):
-    """The settle model that the build would use for the first state, from its max_capacitance search.
-
-    Only that state is searched, so the fast points sit at its own max_capacitance rather
-    than the least over every state; the model serves as a window, not as a figure.
-    """
-    spec = cell_spec(twin)
-    states = timed_states(library, twin)[:1]
-    _, models = combinational.measure_max_capacitance(conditions_for(library, Path(folder)), spec, states,
-                                                      PointCache())
-    return models[states[0].label]
+    """The settle model of the first state: the sample build's, else one from a search of that state alone."""
+    state = timed_states(library, twin)[0]
+    return settle_models(conditions_for(library, Path(folder)), twin, [state])[state.label]
 
 
 def simulate_point(conditions, twin, slew, load, model):
