@@ -15,6 +15,7 @@ from .characterise.constraints import characterise_constraints
 from .errors import GistwireError
 from .liberty.header import check_corner, read_header
 from .liberty.writer import library_name, write_liberty
+from .spice.models import deck_models
 from .spice.netlist import check_subcircuits, deck_netlist
 from .spice.runner import clear_deck_records, deck_records, first_cause, ngspice_binary, worker_count
 
@@ -73,6 +74,16 @@ def netlist_for(kit, build_dir):
     return deck_netlist(kit, [kit.cell_name(twin) for twin in kits.BUILT_CELLS], Path(build_dir))
 
 
+def models_for(corner, build_dir):
+    """Model parameters and files of one corner for the decks, trimmed to the devices of every kit's netlist.
+
+    Every kit counts, not only the kits of one build, so that builds and checks that share
+    build_dir write the same trimmed files: a build of hd alone would otherwise rewrite them
+    without the bins that a running hdll build still includes.
+    """
+    return deck_models(corner, [netlist_for(kit, build_dir) for kit in kits.KITS.values()], build_dir)
+
+
 def check_cells(twins, allowed, label):
     for twin in map(kits.find_twin, twins):
         if twin not in allowed:
@@ -109,9 +120,9 @@ def check_folder(folder):
         raise BuildError(f"{folder}: output folder cannot be written ({error.strerror or error})") from None
 
 
-def characterise(kit, corner, header, twins, build_dir, netlist, failed):
+def characterise(kit, corner, header, twins, build_dir, netlist, models, failed):
     conditions = Conditions(kit, corner, header, netlist.resolve(), Path(build_dir).resolve() / "run",
-                            failed=failed)
+                            failed=failed, models=models)
 
     # a flop's constraint searches run beside its tables, because their rounds use few cores
     parts = [(twin, "tables") for twin in twins]
@@ -187,7 +198,8 @@ def summary(kit, corner, results):
         "retried_decks": result.retried_decks,
         "constraints": [{"pin": group.pin, "related_pin": group.related_pin, "timing_type": group.timing_type,
                          "index_1_s": group.index_1, "index_2_s": group.index_2, "tables_s": group.tables,
-                         "states": group.states} for group in result.constraints],
+                         "states": group.states, "brackets_s": group.brackets, "steps": group.steps}
+                        for group in result.constraints],
         "constraint_misses": result.constraint_misses,
     } for result in results]
 
@@ -235,6 +247,9 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
     for kit in used_kits:
         netlists[kit.key] = check_subcircuits(netlist_for(kit, build_dir), [kit.cell_name(twin) for twin in twins])
 
+    # one trimmed model set per corner
+    models = {corner.name: models_for(corner.name, build_dir) for corner in used_corners}
+
     # CHARACTERISATION
     # the commit is read before the decks run, so that a commit made meanwhile is not named
     source = source_commit()
@@ -244,7 +259,8 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
     cpu_before = _cpu_seconds()
     failed = threading.Event()
     characterised = _parallel(lambda job: characterise(job[0], job[1], headers[job[0].key, job[1].name], twins,
-                                                       build_dir, netlists[job[0].key], failed), jobs, failed)
+                                                       build_dir, netlists[job[0].key], models[job[1].name],
+                                                       failed), jobs, failed)
     cpu = _cpu_seconds() - cpu_before
 
     # LIBERTY

@@ -1,3 +1,4 @@
+import math
 from types import SimpleNamespace
 
 import pytest
@@ -6,7 +7,7 @@ from gistwire.cells import cell_spec, flop_states, latch_levels, timing_sense
 from gistwire.characterise import constraints
 from gistwire.characterise.combinational import (Arc, Conditions, PointCache, _fill, arc_states_of,
                                                  flop_arc_states, state_tables)
-from gistwire.characterise.constraints import BisectionError, Search, closed, run_searches, waves
+from gistwire.characterise.constraints import BisectionError, Search, closed, run_points, run_searches, waves
 
 PS = 1e-12
 
@@ -68,7 +69,7 @@ def test_clear_states_cover_every_clock_and_data_level():
 # BISECTION
 def threshold_search(threshold, low=-100 * PS, high=300 * PS):
     search = Search(low, high, "synthetic")
-    run_searches([search], lambda asks: [value >= threshold for _, value in asks])
+    run_searches([search], lambda asks: [(value >= threshold, None) for _, value in asks])
     return search
 
 
@@ -99,14 +100,14 @@ def test_a_bracket_that_cannot_close_fails_without_a_value():
 
 def test_a_point_that_never_captures_fails():
     search = Search(-100 * PS, 300 * PS, "never")
-    run_searches([search], lambda asks: [False for _ in asks])
+    run_searches([search], lambda asks: [(False, None) for _ in asks])
     with pytest.raises(BisectionError, match="fails at every value"):
         search.value
 
 
 def test_a_point_that_always_captures_fails():
     search = Search(10 * PS, 300 * PS, "always", floor=0.0)
-    run_searches([search], lambda asks: [True for _ in asks])
+    run_searches([search], lambda asks: [(True, -20 * PS) for _ in asks])
     with pytest.raises(BisectionError, match="passes at every value"):
         search.value
 
@@ -116,6 +117,130 @@ def test_the_stopping_rule_needs_both_bounds():
     assert closed(100 * PS, 100.99 * PS)
     assert not closed(2.0 * PS, 2.11 * PS)              # 1 ps holds, 5% does not
     assert closed(2.0 * PS, 2.09 * PS)
+
+
+# STEPS ON THE LATENESS FIGURE
+def lateness_model(threshold, delay=200 * PS, spread=20 * PS, tau=15 * PS):
+    """A flop whose capture passes from threshold up, with a figure like Q's lateness against its deadline.
+
+    Below threshold Q arrives later without bound as the value nears the point where the flop
+    no longer decides, and from there down nothing is captured, so no figure can be measured.
+    """
+    margin = (constraints.DEGRADE - 1) * delay
+    undecided = threshold - spread / (math.exp(margin / tau) - 1)
+
+    def simulate(asks):
+        results = []
+        for _, value in asks:
+            if value <= undecided:
+                results.append((False, None))
+            else:
+                results.append((value >= threshold, tau * math.log(1 + spread / (value - undecided)) - margin))
+        return results
+    return simulate, margin
+
+
+def searched(threshold, low, high, figures, growth=None):
+    simulate, margin = lateness_model(threshold)
+    search = Search(low, high, "lateness", growth=growth, margin=margin)
+    run_searches([search], simulate if figures else lambda asks: [(passed, None) for passed, _ in simulate(asks)])
+    return search
+
+
+# Halving from [-100, 300] ps probes 150 ps itself on its fifth trial, before any figure of the
+# failing side exists, and the lateness step needs as many trials (11). Listed in signoff/pending.
+HALVING_LANDS_ON_THRESHOLD = pytest.mark.xfail(strict=True, reason="halving probes the 150 ps threshold itself")
+
+
+@pytest.mark.parametrize("threshold, start", [
+    pytest.param(threshold, start, marks=HALVING_LANDS_ON_THRESHOLD if (threshold, start) == (150 * PS, (-100 * PS, 300 * PS))
+                 else ())
+    for threshold in (2.0 * PS, -0.8 * PS, 150 * PS)
+    for start in ((-100 * PS, 300 * PS), (-7.3 * PS, -6.6 * PS), (3.1 * PS, 3.8 * PS))])
+def test_the_lateness_step_closes_in_fewer_trials_than_halving_and_writes_a_passing_value(threshold, start):
+    low, high = start if start[0] < 0 and start[1] > 0 else (threshold + start[0], threshold + start[1])
+    halving = searched(threshold, low, high, figures=False)
+    stepped = searched(threshold, low, high, figures=True)
+    assert stepped.steps < halving.steps
+    failing, passing = stepped.bracket
+    assert closed(failing, passing) and failing < threshold <= passing
+    assert stepped.value == passing >= threshold
+
+
+def bracketed(failing, passing, figures):
+    search = Search(failing - 10 * PS, passing + 10 * PS, "bracketed")
+    search.failing, search.passing = failing, passing
+    search.figures = dict(figures)
+    return search
+
+
+def test_a_figure_that_cannot_be_measured_takes_a_halving_step():
+    # no figure at either end, and one figure alone, both halve
+    assert bracketed(40 * PS, 80 * PS, {}).next() == pytest.approx(60 * PS, rel=1e-12, abs=0)
+    assert bracketed(40 * PS, 80 * PS, {80 * PS: -5 * PS}).next() == pytest.approx(60 * PS, rel=1e-12, abs=0)
+
+
+def test_figures_at_both_ends_place_the_trial_near_their_zero():
+    # a straight figure from +10 at 40 ps to -30 at 80 ps crosses zero at 50 ps
+    value = bracketed(40 * PS, 80 * PS, {40 * PS: 10 * PS, 80 * PS: -30 * PS}).next()
+    assert 49 * PS < value < 51 * PS
+
+
+@pytest.mark.parametrize("figure, passed", [(2 * PS, True), (-2 * PS, False)])
+def test_a_figure_whose_sign_disagrees_with_the_verdict_is_dropped(figure, passed):
+    search = Search(40 * PS, 80 * PS, "disagrees")
+    search.record(80 * PS, passed, figure)
+    assert search.figures == {}
+
+
+def test_a_secant_step_that_does_not_halve_the_bracket_is_followed_by_a_halving_step():
+    search = bracketed(40 * PS, 80 * PS, {40 * PS: 10 * PS, 80 * PS: -30 * PS})
+    value = search.next()
+    search.record(value, True, -1 * PS)      # passes just above 50 ps: the bracket is now [40, ~50]
+    assert search.halve_next is False
+    search = bracketed(40 * PS, 80 * PS, {40 * PS: 10 * PS, 80 * PS: -30 * PS})
+    value = search.next()
+    search.record(value, False, 1 * PS)      # fails: the bracket shrinks to [~50, 80], not by half
+    assert search.halve_next is True
+    failing, passing = search.bracket
+    assert search.next() == pytest.approx((failing + passing) / 2, rel=1e-12, abs=0)
+
+
+# POINTS OF A TABLE
+@pytest.mark.parametrize("order", [("quick", "slow"), ("slow", "quick")])
+def test_a_lane_starts_its_next_point_without_waiting_for_a_slower_lane(order):
+    thresholds = {"quick": 100 * PS, "slow": 1.3 * PS}
+    starts = {"quick": (99.4 * PS, 100.3 * PS), "slow": (-100 * PS, 300 * PS)}
+    rounds = []
+
+    def starter(lane, point):
+        def start(finished):
+            low, high = starts[lane] if point == 0 else finished[lane, 0].bracket
+            return Search(low, high, f"{lane} {point}")
+        return start
+
+    def simulate(asks):
+        rounds.append({search.label for search, _ in asks})
+        return [(value >= thresholds[search.label.split()[0]], None) for search, value in asks]
+
+    points = [((lane, point), () if point == 0 else ((lane, 0),), starter(lane, point))
+              for lane in order for point in (0, 1)]
+    searches = run_points(points, simulate)
+    slow_first = searches["slow", 0].steps
+    assert searches["quick", 0].steps + searches["quick", 1].steps < slow_first
+    # the quick lane's second point ran beside the slow lane's first, not after it
+    assert all("quick 1" not in round_ for round_ in rounds[slow_first:])
+    assert any("quick 1" in round_ and "slow 0" in round_ for round_ in rounds)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_an_inner_point_is_predicted_alike_from_unequal_neighbours_in_both_orders(swap):
+    lane = ("setup", 0)
+    before, left = (40 * PS, 70 * PS) if not swap else (70 * PS, 40 * PS)
+    searches = {(*lane, (0, 0)): finished(20 * PS), (*lane, (0, 1)): finished(before),
+                (*lane, (1, 0)): finished(left)}
+    assert constraints.prediction(searches, lane, (1, 1)) == pytest.approx(90 * PS, rel=1e-12, abs=0)
+    assert constraints.prediction(searches, lane, (0, 2)) is None
 
 
 def test_waves_start_each_point_from_a_finished_neighbour():
@@ -153,6 +278,7 @@ def test_a_removal_passes_only_while_q_keeps_its_reset_value(highest, passes):
 # PLACING A TRIAL
 def place_conditions(threshold=50.0):
     header = SimpleNamespace(input_threshold_pct_rise=threshold, input_threshold_pct_fall=threshold,
+                             output_threshold_pct_rise=50.0, output_threshold_pct_fall=50.0,
                              slew_lower_threshold_pct_rise=20.0, slew_upper_threshold_pct_rise=80.0,
                              slew_lower_threshold_pct_fall=20.0, slew_upper_threshold_pct_fall=80.0,
                              slew_derate_from_library=0.75)
@@ -247,6 +373,39 @@ def test_trials_go_back_to_their_lanes_whatever_the_deck_grouping(monkeypatch, t
             assert [value["deadline"] for value in values[lane]] == [placed.deadline for placed in placed_list]
 
 
+def test_a_reference_that_two_lanes_share_is_simulated_once(monkeypatch, tmp_path):
+    spec = cell_spec("dfrtp_1")
+    conditions = place_conditions()
+    conditions.kit = SimpleNamespace(key="hd", cell_name=lambda twin: f"sky130_fd_sc_hd__{twin}")
+    conditions.corner = SimpleNamespace(name="tt_025C_1v80", vdd=1.8, temperature=25.0)
+    by_label = {kind.label: kind for kind in constraints.kinds(spec)}
+    lanes = {}
+    for label in ("recovery_rising_RESET_B_rise_constraint", "removal_rising_RESET_B_rise_constraint",
+                  "setup_rising_D_rise_constraint"):
+        kind = by_label[label]
+        state = constraints.states(kind, spec)[0]
+        lanes[label] = [constraints.time_window(conditions, constraints.place(
+            conditions, spec, constraints.trial(kind, spec, conditions, state, None, 20 * PS, slew)), None, None)
+            for slew in (20 * PS, 300 * PS)]
+    simulated = []
+
+    def run_jobs(jobs, **options):
+        for job in jobs:
+            placed = [line for line in job.text.splitlines() if line.startswith("placed")]
+            simulated.extend(placed)
+            job.results = [{"delay": float(line.split()[1]), "slew": 0.0, "settled": 0.0} for line in placed]
+    monkeypatch.setattr(constraints, "run_jobs", run_jobs)
+    monkeypatch.setattr(constraints, "build_deck", lambda conditions, spec, placed_list, reference, title, divisor=1: (
+        "\n".join(f"placed {placed.stop!r} {placed.sources}" for placed in placed_list), ("delay",)))
+    values = constraints._simulate(conditions, spec, tmp_path, lanes, True, "reference", constraints.Counter())
+    # removal takes the long recovery as its reference, so four distinct trials of six
+    assert len(simulated) == 4
+    recovery, removal = lanes["recovery_rising_RESET_B_rise_constraint"], lanes["removal_rising_RESET_B_rise_constraint"]
+    assert [placed.sources for placed in recovery] == [placed.sources for placed in removal]
+    assert values["removal_rising_RESET_B_rise_constraint"] == values["recovery_rising_RESET_B_rise_constraint"]
+    assert values["setup_rising_D_rise_constraint"][0]["delay"] == lanes["setup_rising_D_rise_constraint"][0].stop
+
+
 def finished(value):
     search = Search(value - 0.5 * PS, value, "done")
     search.failing, search.passing = value - 0.5 * PS, value
@@ -267,6 +426,6 @@ def test_the_first_widening_follows_the_last_step_in_the_same_direction():
 def test_a_sized_first_widening_needs_fewer_steps_and_finds_the_same_bracket():
     plain = threshold_search(131 * PS, 69.5 * PS, 70 * PS)
     sized = Search(69.5 * PS, 70 * PS, "sized", growth=60 * PS)
-    run_searches([sized], lambda asks: [value >= 131 * PS for _, value in asks])
+    run_searches([sized], lambda asks: [(value >= 131 * PS, None) for _, value in asks])
     assert sized.bracket[0] < 131 * PS <= sized.bracket[1] and closed(*sized.bracket)
     assert sized.steps < plain.steps

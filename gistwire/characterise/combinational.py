@@ -39,6 +39,7 @@ class Conditions:
     step_factor: float = 1.0
     settle_factor: float = 1.0
     failed: threading.Event = field(default_factory=threading.Event)   # shared by one build's decks
+    models: tuple = None        # (params, includes) of the corner; None takes kits.model_section
 
     @property
     def vdd(self):
@@ -114,6 +115,7 @@ class CellResult:
     constraint_misses: list = field(default_factory=list)   # groups left out, with the points that failed
     bisection_steps: int = 0
     retried_decks: int = 0           # constraint decks run again at a finer step
+    settle_models: dict = field(default_factory=dict)   # arc state label -> SettleModel of its windows
 
 
 def _number(value):
@@ -212,7 +214,10 @@ def measures(conditions, arc_state, output, edge):
 
 def deck_fields(conditions, title):
     """Template fields that every deck of one corner shares: models, netlist, temperature, seed, supply."""
-    params, includes = kits.model_section(conditions.corner.name)
+    if conditions.models is not None:
+        params, includes = conditions.models
+    else:
+        params, includes = kits.model_section(conditions.corner.name)
     return {
         "title": title,
         "switches": " ".join(params),
@@ -643,7 +648,8 @@ def characterise_cell(conditions, twin):
                         transients=cache.transients, deck_seconds=cache.seconds,
                         analysis_seconds=cache.analysis_seconds,
                         missed=[{"pin": pin, "cells": len(cells), **worst}
-                                for pin, (cells, worst) in missed_cells.items()])
+                                for pin, (cells, worst) in missed_cells.items()],
+                        settle_models=fits)
     _write_states(conditions, result, capacitance_load)
     return result
 

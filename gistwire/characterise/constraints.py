@@ -20,6 +20,11 @@ LOAD = grid.FIRST_LOAD
 FIRST_GROWTH = 4e-12            # s
 RETRIES = 2                     # finer steps tried after a timestep failure
 RAMP_FRACTION = 10              # steps per input ramp; the output edge keeps STEP_FRACTION
+AIM_FRACTION = 0.4              # of the closing width, past a secant estimate
+REACH_FRACTION = 0.9            # of the closing width, from an end the estimate lies close to
+MARGIN_FRACTION = 0.1           # of the closing width, least distance of a trial from either end
+NO_CROSSING = -1                # s, printed when Q never reaches the output threshold
+NEAR_FRACTION = 0.25            # of the margin: least delay Q adds to the reference for a usable figure
 
 
 class BisectionError(GistwireError):
@@ -30,13 +35,18 @@ class BisectionError(GistwireError):
 class Search:
     """Least passing value of one constraint point, where every larger value passes.
 
-    It probes the starting bracket at both ends, widens whichever end is wrong by a doubling
-    step, then halves the bracket until it is below both BRACKET_SECONDS and BRACKET_FRACTION
-    of its larger end. Every simulation counts towards MAX_STEPS. A search that runs out of
-    steps or never passes records its error and gives no value.
+    It probes the starting bracket at both ends and widens whichever end is wrong by a
+    doubling step. Once the bracket holds a pass and a fail, each trial is placed by a
+    secant on the lateness figure of the trials nearest the boundary (regula falsi with the
+    Illinois change while both ends have a figure), and by halving where no figure can be
+    measured or the secant did not halve the bracket. The search ends when the bracket is
+    below both BRACKET_SECONDS and BRACKET_FRACTION of its larger end. Every simulation counts
+    towards MAX_STEPS. A search that runs out of steps or never passes records its error and
+    gives no value.
     """
 
-    def __init__(self, low, high, label, floor=-CEILING, ceiling=CEILING, growth=None):
+    def __init__(self, low, high, label, floor=-CEILING, ceiling=CEILING, growth=None, margin=None,
+                 least_growth=FIRST_GROWTH):
         if not low < high:
             raise ValueError(f"{label}: bracket [{low}, {high}] is empty")
         self.label = label
@@ -44,9 +54,14 @@ class Search:
         self.floor, self.ceiling = floor, ceiling
         self.failing = None         # largest value seen to fail
         self.passing = None         # least value seen to pass
-        self.growth = max(high - low, FIRST_GROWTH, growth or 0.0)
+        self.growth = max(high - low, least_growth, growth or 0.0)
         self.steps = 0
+        self.halvings = 0
         self.error = None
+        self.margin = margin        # s, deadline less the reference clock-to-output delay
+        self.figures = {}           # value -> figure of its lateness, where it could be measured
+        self.kept = []              # end kept by each step inside the bracket: "fail" or "pass"
+        self.halve_next = False
 
     @property
     def done(self):
@@ -77,16 +92,94 @@ class Search:
             if self.high > self.ceiling:
                 self.error = f"{self.label}: fails at every value up to {_ps(self.ceiling)} ps"
                 return None
+            # a secant on the late captures may reach past the boundary sooner than the doubling step
+            guess = self.one_side(self.failing, late=True)
+            if guess is not None and self.failing < guess + self.aim(guess) < self.high:
+                return guess + self.aim(guess)
             return self.high
         if self.failing is None:
             if self.low < self.floor:
                 self.error = f"{self.label}: passes at every value down to {_ps(self.floor)} ps"
                 return None
+            guess = self.one_side(self.passing, late=False)
+            if guess is not None and self.low < guess - self.aim(guess) < self.passing:
+                return guess - self.aim(guess)
             return self.low
-        return (self.failing + self.passing) / 2
+        return self.inside()
 
-    def record(self, value, passed):
+    @staticmethod
+    def aim(value):
+        """How far past an estimate a trial goes, so that a good estimate lands on the far side."""
+        return AIM_FRACTION * closing_width(value, value)
+
+    def inside(self):
+        """Next trial inside a bracket that holds a pass and a fail."""
+        failing, passing = self.failing, self.passing
+        middle = (failing + passing) / 2
+        estimate = None if self.halve_next else self.estimate()
+        if estimate is None:
+            self.halvings += 1
+            return middle
+        # An estimate close to one end puts the trial just within closing reach of that end.
+        # Otherwise the trial goes a little past the estimate towards the farther end, so
+        # that it moves that end and a good estimate closes the bracket in two trials.
+        width = closing_width(failing, passing)
+        if passing - estimate <= (REACH_FRACTION - AIM_FRACTION) * width:
+            value = passing - REACH_FRACTION * width
+        elif estimate - failing <= (REACH_FRACTION - AIM_FRACTION) * width:
+            value = failing + REACH_FRACTION * width
+        elif estimate - failing > passing - estimate:
+            value = estimate - AIM_FRACTION * width
+        else:
+            value = estimate + AIM_FRACTION * width
+        margin = min(MARGIN_FRACTION * width, (passing - failing) / 4)
+        return min(max(value, failing + margin), passing - margin)
+
+    def estimate(self):
+        """Where the lateness crosses zero, or None where no two figures give it."""
+        failing, passing = self.failing, self.passing
+        late, early = self.figures.get(failing), self.figures.get(passing)
+        if late is not None and early is not None:
+            # Illinois: an end kept by the last two steps counts its figure at half
+            if self.kept[-2:] == ["fail", "fail"]:
+                late /= 2
+            elif self.kept[-2:] == ["pass", "pass"]:
+                early /= 2
+            return (failing * early - passing * late) / (early - late)
+        if early is not None:
+            estimate = self.one_side(passing, late=False)
+        elif late is not None:
+            estimate = self.one_side(failing, late=True)
+        else:
+            return None
+        return estimate if estimate is not None and failing < estimate < passing else None
+
+    def one_side(self, end, late):
+        """Zero of a secant through the two measured trials nearest the boundary, all late or all in time."""
+        if end is None or end not in self.figures:
+            return None
+        side = sorted(((value, figure) for value, figure in self.figures.items()
+                       if (value <= end if late else value >= end)), reverse=late)
+        if len(side) < 2:
+            return None
+        (near, near_figure), (far, far_figure) = side[0], side[1]
+        if (near_figure - far_figure) * (far - near) <= 0:
+            return None     # the figure must fall as the value rises
+        return near - near_figure * (far - near) / (far_figure - near_figure)
+
+    def record(self, value, passed, figure=None):
+        """One trial's verdict, with its lateness where it could be measured (s, above zero when late)."""
         self.steps += 1
+        bracketed = self.failing is not None and self.passing is not None
+        before = None if not bracketed else self.passing - self.failing
+        # A figure whose sign disagrees with the verdict says nothing about where the boundary
+        # is, and neither does one far on the passing side, where Q keeps its reference delay
+        # to within the simulator's noise. Near the boundary the inverse of the delay Q adds
+        # to the reference is closer to a straight line in the value than the lateness itself,
+        # so the secant works on that.
+        if (figure is not None and self.margin is not None and (figure <= 0) == passed
+                and figure + self.margin > NEAR_FRACTION * self.margin):
+            self.figures[value] = 1 / self.margin - 1 / (figure + self.margin)
         if passed:
             self.passing = value if self.passing is None else min(self.passing, value)
             if self.failing is None:
@@ -97,6 +190,14 @@ class Search:
             if self.passing is None:
                 self.high = value + self.growth
                 self.growth *= 2
+        if bracketed:
+            self.kept.append("fail" if passed else "pass")
+            # a secant step that did not halve the bracket is followed by a halving step
+            self.halve_next = not self.halve_next and self.passing - self.failing > before / 2
+
+
+def closing_width(failing, passing):
+    return min(BRACKET_SECONDS, BRACKET_FRACTION * max(abs(failing), abs(passing)))
 
 
 def closed(failing, passing):
@@ -109,14 +210,38 @@ def _ps(value):
 
 
 def run_searches(searches, simulate):
-    """Advance every search one simulation at a time, all together, until each is done."""
+    """Advance every search one simulation at a time, all together, until each is done.
+
+    simulate takes (search, value) pairs and gives (passed, lateness or None) for each.
+    """
+    run_points([(index, (), lambda finished, search=search: search) for index, search in enumerate(searches)],
+               simulate)
+
+
+def run_points(points, simulate):
+    """Searches of many table points, each started once the points it depends on have finished.
+
+    points holds (key, keys of the points it depends on, start), where start takes the
+    searches made so far and returns the point's Search. Every round simulates the next
+    value of each search under way, so a lane never waits for other lanes' points.
+    Returns the searches by key.
+    """
+    searches, waiting, active = {}, list(points), []
     while True:
-        asks = [(search, search.next()) for search in searches]
+        for entry in list(waiting):
+            key, before, start = entry
+            if all(other in searches and searches[other].done for other in before):
+                waiting.remove(entry)
+                searches[key] = start(searches)
+                active.append(searches[key])
+        asks = [(search, search.next()) for search in active]
         asks = [(search, value) for search, value in asks if value is not None]
         if not asks:
-            return
-        for (search, value), passed in zip(asks, simulate(asks)):
-            search.record(value, passed)
+            if waiting:
+                raise BisectionError(f"{len(waiting)} points wait for points that never start, first {waiting[0][0]}")
+            return searches
+        for (search, value), (passed, late) in zip(asks, simulate(asks)):
+            search.record(value, passed, late)
 
 
 def waves(shape):
@@ -126,6 +251,18 @@ def waves(shape):
     for i, j in points:
         order.setdefault(i + j, []).append(((i, j), (i - 1, j) if i else (i, j - 1) if j else None))
     return [order[distance] for distance in sorted(order)]
+
+
+def prerequisites(shape, point, neighbour):
+    """Points whose searches must have finished before this one starts: its neighbour and those
+    expected_move reads, so that a point starts from the same bracket whenever it starts."""
+    if neighbour is None:
+        return ()
+    (i, j), (k, m) = point, neighbour
+    step = (i - k, j - m)
+    wanted = [neighbour, (i, j - 1), (k, m - 1), (k - step[0], m - step[1])]
+    inside = [(a, b) for a, b in wanted if 0 <= a < shape[0] and 0 <= b < shape[1] and (a, b) != point]
+    return tuple(dict.fromkeys(inside))
 
 
 def expected_move(searches, lane, point, neighbour):
@@ -142,6 +279,21 @@ def expected_move(searches, lane, point, neighbour):
         if all(search is not None and search.error is None and search.done for search in found):
             return abs(found[0].passing - found[1].passing)
     return None
+
+
+def prediction(searches, lane, point):
+    """Bilinear extrapolation from the three finished points before an inner point, or None.
+
+    It misses the written value by a few picoseconds where the move from the neighbour is tens,
+    so a search started around it needs no probe of direction and little widening.
+    """
+    i, j = point
+    if i < 1 or j < 1:
+        return None
+    found = [searches.get((*lane, at)) for at in ((i - 1, j), (i, j - 1), (i - 1, j - 1))]
+    if not all(search is not None and search.error is None and search.done for search in found):
+        return None
+    return found[0].passing + found[1].passing - found[2].passing
 
 
 # KINDS OF CONSTRAINT
@@ -383,13 +535,22 @@ def point_lines(conditions, spec, placed, index, reference, divisor=1):
         ]
         keys = ("delay", "slew", "settled")
     else:
+        # last crossing of the output threshold, for the lateness figure; a crossing measure
+        # that finds none is an ngspice error, so it runs only where Q lies on both sides
+        threshold = _threshold(conditions, "output", "rise" if placed.trial.expect else "fall")
+        reached = f"vecmax(v({out})) gt {threshold:.6g} and vecmin(v({out})) lt {threshold:.6g}"
         lines += [
             f"meas tran deadline find v({out}) at={_number(placed.deadline)}",
             f"meas tran settled find v({out}) at={_number(last)}",
             f"meas tran highest max v({out}) from={_number(START)} to={_number(last)}",
             f"meas tran lowest min v({out}) from={_number(START)} to={_number(last)}",
+            f"if {reached}",
+            f"  meas tran crossing when v({out})={threshold:.6g} cross=last",
+            "else",
+            f"  let crossing = {NO_CROSSING}",
+            "end",
         ]
-        keys = ("deadline", "settled", "highest", "lowest")
+        keys = ("deadline", "settled", "highest", "lowest", "crossing")
     lines.append(f'echo "GW point p={index} ' + " ".join(f"{key}=$&{key}" for key in keys) + '"')
     lines.append("destroy all")
     return lines, keys
@@ -435,6 +596,20 @@ def build_deck(conditions, spec, placed_list, reference, title, divisor=1):
     return text, keys
 
 
+def figure(conditions, placed, values):
+    """Lateness of a capture against its deadline, s, above zero when late.
+
+    None where it says nothing about the boundary: Q never reached its new value, did not
+    stay there, or the trial is a removal, whose Q either stays put or flips.
+    """
+    vdd = conditions.vdd
+    trial_ = placed.trial
+    target = vdd if trial_.expect else 0.0
+    if trial_.judge != "capture" or values["crossing"] < 0 or abs(values["settled"] - target) > HOLD_FRACTION * vdd:
+        return None
+    return values["crossing"] - placed.deadline
+
+
 def judge(conditions, placed, values):
     """Whether a trial passes: the capture reaches its level by the deadline and stays, or Q never moves."""
     vdd = conditions.vdd
@@ -459,6 +634,8 @@ class Constraint:
     index_2: list           # None for a pulse width
     tables: dict = field(default_factory=dict)
     states: dict = field(default_factory=dict)
+    brackets: dict = field(default_factory=dict)    # same keys -> [failing, passing] of each entry's search
+    steps: dict = field(default_factory=dict)       # same keys -> simulations of each entry's search
 
 
 @dataclass
@@ -484,16 +661,23 @@ def _simulate(conditions, spec, folder, placed_by_lane, reference, stage, counte
     """
     # a round waits for its slowest deck, so its trials are spread over the cores
     size = math.ceil(sum(map(len, placed_by_lane.values())) / worker_count())
-    decks, owners = {}, {}
+    decks, owners, seen = {}, {}, {}
     for lane, placed_list in placed_by_lane.items():
         for position, placed in enumerate(placed_list):
             checks = _checks(conditions, spec, placed.trial)
             key = tuple(sorted((key, node, level) for key, (node, level) in checks.items()))
+
+            # a trial already placed in this call, such as the long recovery that removal and
+            # recovery both take as their reference, is simulated once
+            text = "\n".join(point_lines(conditions, spec, placed, 0, reference)[0])
+            if (key, text) in seen:
+                owners[lane, position] = seen[key, text]
+                continue
             part = 0
             while len(decks.get((key, part), ([],))[0]) >= size:
                 part += 1
             entry = decks.setdefault((key, part), ([], checks))
-            owners[lane, position] = ((key, part), len(entry[0]))
+            owners[lane, position] = seen[key, text] = ((key, part), len(entry[0]))
             entry[0].append(placed)
     jobs = []
     for number, (placed_list, checks) in enumerate(decks.values()):
@@ -559,57 +743,62 @@ def characterise_constraints(conditions, spec, counter=None):
         for point, values in zip(points, results[lane_name(kind, position)]):
             references[kind.label, position, point] = (values["delay"], values["slew"])
 
-    # BISECTION, ONE WAVE OF TABLE POINTS AT A TIME
-    searches = {}
-    for distance in range(2 * POINTS - 1):
-        active = []
-        for kind, position, state in lanes:
-            wave = {index: entry for index, entry in enumerate(waves(shape(kind)))}.get(distance, [])
-            for point, neighbour in wave:
-                growth = None
-                if neighbour is None:
-                    low, high = kind.start
-                else:
-                    previous = searches[kind.label, position, neighbour]
-                    if previous.error is not None:
-                        low, high = kind.start
-                    else:
-                        low, high = previous.failing, previous.passing
-                        growth = expected_move(searches, (kind.label, position), point, neighbour)
-                label = (f"{conditions.kit.cell_name(spec.twin)} {kind.label} state {position} "
-                         f"slews {slews_of(kind, point)[0] * 1e12:.4g}/{slews_of(kind, point)[1] * 1e12:.4g} ps "
-                         f"corner {conditions.corner.name}")
-                search = Search(low, high, label, floor=kind.floor, growth=growth)
-                search.lane = (kind, position, state, point)
-                searches[kind.label, position, point] = search
-                active.append(search)
-        round_number = [0]
+    # BISECTION
+    def starter(kind, position, state, point, neighbour):
+        def start(finished):
+            growth, least = None, FIRST_GROWTH
+            guess = prediction(finished, (kind.label, position), point)
+            if guess is not None:
+                # both ends of a bracket around the prediction are probed before any widening
+                low, high, least = guess - BRACKET_SECONDS, guess + BRACKET_SECONDS, 0.0
+            elif neighbour is None or finished[kind.label, position, neighbour].error is not None:
+                low, high = kind.start
+            else:
+                previous = finished[kind.label, position, neighbour]
+                low, high = previous.failing, previous.passing
+                growth = expected_move(finished, (kind.label, position), point, neighbour)
+            label = (f"{conditions.kit.cell_name(spec.twin)} {kind.label} state {position} "
+                     f"slews {slews_of(kind, point)[0] * 1e12:.4g}/{slews_of(kind, point)[1] * 1e12:.4g} ps "
+                     f"corner {conditions.corner.name}")
+            delay = references[kind.label, position, point][0]
+            search = Search(low, high, label, floor=kind.floor, growth=growth, margin=(DEGRADE - 1) * delay,
+                            least_growth=least)
+            search.lane = (kind, position, state, point)
+            return search
+        return start
 
-        def simulate(asks):
-            by_lane, owners = {}, []
-            for search, value in asks:
-                kind, position, state, point = search.lane
-                delay, slew = references[kind.label, position, point]
-                placed = time_window(conditions, place(conditions, spec, trial(kind, spec, conditions, state, value,
-                                                                              *slews_of(kind, point))),
-                                     delay, slew)
-                name = lane_name(kind, position)
-                by_lane.setdefault(name, []).append(placed)
-                owners.append((name, len(by_lane[name]) - 1, placed))
-            stage = f"wave{distance}_step{round_number[0]}"
-            round_number[0] += 1
-            values = _simulate(conditions, spec, folder, by_lane, False, stage, counter)
-            return [judge(conditions, placed, values[name][index]) for name, index, placed in owners]
+    points = [((kind.label, position, point),
+               tuple((kind.label, position, before) for before in prerequisites(shape(kind), point, neighbour)),
+               starter(kind, position, state, point, neighbour))
+              for kind, position, state in lanes for wave in waves(shape(kind)) for point, neighbour in wave]
+    round_number = [0]
 
-        run_searches(active, simulate)
+    def simulate(asks):
+        by_lane, owners = {}, []
+        for search, value in asks:
+            kind, position, state, point = search.lane
+            delay, slew = references[kind.label, position, point]
+            placed = time_window(conditions, place(conditions, spec, trial(kind, spec, conditions, state, value,
+                                                                          *slews_of(kind, point))),
+                                 delay, slew)
+            name = lane_name(kind, position)
+            by_lane.setdefault(name, []).append(placed)
+            owners.append((name, len(by_lane[name]) - 1, placed))
+        stage = f"step{round_number[0]}"
+        round_number[0] += 1
+        values = _simulate(conditions, spec, folder, by_lane, False, stage, counter)
+        return [(judge(conditions, placed, values[name][index]), figure(conditions, placed, values[name][index]))
+                for name, index, placed in owners]
+
+    searches = run_points(points, simulate)
 
     # TABLES
     groups, misses = {}, []
     for kind in table_kinds:
         count = len(states(kind, spec))
-        rows, owners, failed = [], [], []
+        rows, owners, brackets, steps, failed = [], [], [], [], []
         for i in range(POINTS):
-            row, row_owner = [], []
+            row, row_owner, row_bracket, row_steps = [], [], [], []
             for j in range(shape(kind)[1]):
                 found = [searches[kind.label, position, (i, j)] for position in range(count)]
                 errors = [search.error for search in found if search.error is not None]
@@ -619,8 +808,12 @@ def characterise_constraints(conditions, spec, counter=None):
                 value, owner = grid.slowest([search.value for search in found])
                 row.append(value)
                 row_owner.append(owner)
+                row_bracket.append(list(found[owner].bracket))
+                row_steps.append(sum(search.steps for search in found))
             rows.append(row)
             owners.append(row_owner)
+            brackets.append(row_bracket)
+            steps.append(row_steps)
         if failed:
             misses.append({"group": kind.label, "errors": failed})
             continue
@@ -631,5 +824,7 @@ def characterise_constraints(conditions, spec, counter=None):
         group = groups[key]
         group.tables[kind.table] = [row[0] for row in rows] if kind.pulse else rows
         group.states[kind.table] = owners
+        group.brackets[kind.table] = brackets
+        group.steps[kind.table] = steps
     return list(groups.values()), misses, counter
 

@@ -82,7 +82,7 @@ The header of each kit Liberty is checked against its corner before any deck run
 
 Numbers are compared to 1e-6. A disagreement stops the command with the kit file, the attribute, and the value found and expected.
 
-The hd decks include the kit's SPICE netlist as it is. The hdll kit ships only CDL, which `python3 -m gistwire netlist` converts into `build/netlist/sky130_fd_sc_hdll.spice`. Each `M` device becomes an `X` instance of the `sky130_fd_pr__` model of the same name, keeping `m`, `w`, `l`, `sa`, `sb` and `sd`. A device whose width lies outside every bin of its model takes the `sky130_fd_pr__special_` model of the same kind when that model's bins hold it, as the hd netlist names the same devices. The bins are read from the model files of the combined library. This moves the four 0.36 um nfets of hdll `dfrtp_1` to `sky130_fd_pr__special_nfet_01v8`, without which ngspice finds no model for them. A device that no bin holds stops the conversion. The same file is simulated by our decks and by `signoff` (the `netlist` key of `signoff/hdll.toml`).
+The hd decks include `build/netlist/sky130_fd_sc_hd.spice`, which holds the built cells' subcircuits copied line for line from the kit's SPICE netlist, because parsing the whole 0.93 MB file took about 0.2 s of every deck's load (ten operating-point decks of hd `inv_2` on one core took 0.67 s each with the kit file and 0.46 s with the copy, and printed identical node voltages; an hd `inv_2` sample built both ways gave byte-identical Liberty). The hdll kit ships only CDL, which `python3 -m gistwire netlist` converts into `build/netlist/sky130_fd_sc_hdll.spice`. Each `M` device becomes an `X` instance of the `sky130_fd_pr__` model of the same name, keeping `m`, `w`, `l`, `sa`, `sb` and `sd`. A device whose width lies outside every bin of its model takes the `sky130_fd_pr__special_` model of the same kind when that model's bins hold it, as the hd netlist names the same devices. The bins are read from the model files of the combined library. This moves the four 0.36 um nfets of hdll `dfrtp_1` to `sky130_fd_pr__special_nfet_01v8`, without which ngspice finds no model for them. A device that no bin holds stops the conversion. The same file is simulated by our decks and by `signoff` (the `netlist` key of `signoff/hdll.toml`).
 
 ## Characterisation
 
@@ -118,7 +118,10 @@ Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`,
 Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection on 3 by 3 tables, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is two single-edge sources in series. A pulse too short to reach the other rail is a triangle whose two edges keep the slopes of their slews, as the hand-written deck `tests/cases/dfrtp_1_pulse_hand.sp` draws it. Two full ramps in series would give it a flat top instead, which wrote the hd CLK high pulse width at the middle slew as 104.8 ps where the triangle gives 95.8 ps (builds during this change).
 
 - A trial passes when Q reaches its new value within 110% of the clock-to-Q delay measured with a 1 ns setup (or recovery, or pulse) at the same slews, and is within 10% of the supply of that value at the end. A removal passes only while Q stays within 10% of its reset value throughout, because the 110% rule would find the recovery boundary with its safe side reversed.
-- The search probes its starting bracket, widens whichever end is wrong by a doubling step, whose first size is the move between the last two finished points in the same direction, then halves it until it is below both 1 ps and 5% of its larger end. The first point of a table starts from a fixed bracket and every other point from the bracket of a finished neighbour. A search may take 24 simulations. The written value is the passing end.
+- The search probes its starting bracket, widens whichever end is wrong by a doubling step, then narrows the bracket until it is below both 1 ps and 5% of its larger end. A search may take 24 simulations. The written value is the passing end, a value that was simulated and passed.
+- The first point of a table starts from a fixed bracket. An inner point, whose neighbours before it in both axes have finished, starts from a 2 ps bracket around their bilinear extrapolation (the neighbour along the slew axis plus the move that the other neighbour made along it), and both ends of that bracket are probed before any widening. Every other point starts from the bracket of a finished neighbour, and its first widening is the move between the last two finished points in the same direction.
+- Each trial of a capture also measures its lateness, the time Q last crosses its output threshold less the deadline. A search places its trials by a secant on the inverse of the delay that Q adds to its reference capture, which is closer to a straight line near the boundary than the lateness itself. With a figure at both ends of the bracket it takes the regula falsi step with the Illinois change, and with two figures on one side it extrapolates from them, in the widening phase too. The trial goes a little past the estimate, or to just within closing reach of an end that the estimate lies close to. A halving step is taken where no figure can be measured (Q never reached the threshold or did not stay there, a removal, or a passing trial whose Q is within a quarter of the margin of its reference delay), and after any secant step that did not halve the bracket. On synthetic thresholds whose lateness grows without bound near the boundary, this takes fewer trials than halving (`tests/test_sequential.py`), except where halving probes the threshold itself, which stands in `signoff/pending`.
+- Every point starts as soon as the points it takes its bracket and its prediction from have finished, so one lane's points do not wait for another lane's, and a trial that two lanes share (removal takes the long recovery as its reference) is simulated once.
 - A point that does not close in 24 steps, never passes or always passes leaves its table out of the library and is printed and recorded with the point.
 - A reference capture keeps the tables' step rule. A trial's maximum step is a tenth of its shortest ramp or a fiftieth of the reference output edge, whichever is shorter, and never above 10 ps, because a trial spans its slowest ramp (up to 2.5 ns) and a fiftieth of a 5 ps slew is 0.17 ps. A run of the hd `dfrtp_1` searches with a fiftieth of the ramps as well took 1850 s of deck time for 780 transients (this machine, on the tree before commit ec4a6aa, whose searches still widened every bracket from 4 ps and whose reference captures ran longer), and each of the 63 constraint entries that the build at ec4a6aa wrote lies within 0.88 ps of it.
 - A trial close to the flop's decision point can fail ngspice's timestep control, so a constraint deck that fails that way runs again with half the step, at most twice, and any other failure stops the build. One hdll setup trial that failed at a 0.125 ps step passed at 0.0625 ps and at 0.25 ps with the same deadline level (1.7675 V) and the same final level.
