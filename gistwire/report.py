@@ -117,11 +117,13 @@ def _constraint_lines(record):
         "",
         "## Constraints",
         "",
-        "Setup, hold, recovery, removal and pulse widths are found by bisection on 3 by 3 tables "
-        "(`related_pin_transition` by `constrained_pin_transition`; pulse widths by the pin's own transition). "
-        "A point passes when Q reaches its new value within 110% of the clock-to-Q delay after a long setup, "
-        "and a removal passes only while Q keeps its reset value. The written value is the passing end of a "
-        "bracket below both 1 ps and 5% of its larger end. The table gives the first, middle and last entry.",
+        "Setup, hold, recovery, removal and pulse widths are found by a bracketing search on 3 by 3 tables "
+        "(`related_pin_transition` by `constrained_pin_transition`; pulse widths by the pin's own transition), "
+        "whose steps follow the lateness of each capture where it can be measured and halve the bracket "
+        "elsewhere. A point passes when Q reaches its new value within 110% of the clock-to-Q delay after a "
+        "long setup, and a removal passes only while Q keeps its reset value. The written value is the passing "
+        "end of a bracket below both 1 ps and 5% of its larger end. The table gives the first, middle and last "
+        "entry.",
         "",
         "| Library | Cell | Pin | Group | Table | Entries (ps) |",
         "| --- | --- | --- | --- | --- | --- |",
@@ -253,7 +255,7 @@ def _report_text(record, signoff_dir):
         f"| {transients} | {record['cpu_s']:.0f} s | {analysis:.0f} s | {record['cpu_s'] / analysis:.2f} "
         f"| {record['wall_s']:.0f} s on {record['workers']} workers |",
         "",
-        "| Library | Cell | Transients | Of them bisection steps | Analysis time |",
+        "| Library | Cell | Transients | Of them constraint search steps | Analysis time |",
         "| --- | --- | --- | --- | --- |",
     ]
     for cell in record["cells"]:

@@ -35,14 +35,14 @@ class BisectionError(GistwireError):
 class Search:
     """Least passing value of one constraint point, where every larger value passes.
 
-    It probes the starting bracket at both ends and widens whichever end is wrong by a
-    doubling step. Once the bracket holds a pass and a fail, each trial is placed by a
-    secant on the lateness figure of the trials nearest the boundary (regula falsi with the
-    Illinois change while both ends have a figure), and by halving where no figure can be
-    measured or the secant did not halve the bracket. The search ends when the bracket is
-    below both BRACKET_SECONDS and BRACKET_FRACTION of its larger end. Every simulation counts
-    towards MAX_STEPS. A search that runs out of steps or never passes records its error and
-    gives no value.
+    It probes the starting bracket and widens whichever end is wrong by a doubling step.
+    Each trial's lateness, where it can be measured, gives a figure that falls through zero
+    at the boundary. Two figures on one side give a secant step, in the widening phase too,
+    and figures at both ends of the bracket a regula falsi step with the Illinois change.
+    Where no two figures serve, or a secant step did not halve the bracket, the trial
+    halves it. The search ends when the bracket is below both BRACKET_SECONDS and
+    BRACKET_FRACTION of its larger end. Every simulation counts towards MAX_STEPS. A search
+    that runs out of steps or never passes records its error and gives no value.
     """
 
     def __init__(self, low, high, label, floor=-CEILING, ceiling=CEILING, growth=None, margin=None,

@@ -86,7 +86,7 @@ The hd decks include `build/netlist/sky130_fd_sc_hd.spice`, which holds the buil
 
 ## Characterisation
 
-Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` is far slower. An hd `inv_2` operating point took 7.9 to 10.1 s with the models loaded through `.lib` and 0.54 to 0.56 s with the same files included, and a one-point single-edge `inv_2` deck of ours took 0.56 s (one core of the 8-core development machine at commit 4e7fa35, while a CI run held two other cores). Each deck holds one cell, arc, side state and input edge, and a `.control` loop over 8 to 64 points, fewer when that leaves a core without two decks. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
+Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`, whose files the decks include directly, because loading them through `.lib` is far slower. An hd `inv_2` operating point took 7.9 to 10.1 s with the models loaded through `.lib` and 0.54 to 0.56 s with the same files included, and a one-point single-edge `inv_2` deck of ours took 0.56 s (one core of the 8-core development machine at commit 4e7fa35, while a CI run held two other cores). Most of what remains is `continuous/models_fet.spice`, 2 MB of 22 device subcircuits with up to 48 bins each, so every build writes a copy of each model file that holds unused subcircuits or bins into `build/models/<corner>/` (`gistwire/spice/models.py`). A copy keeps every line outside the subcircuits, every subcircuit that a deck netlist of either library reaches, and inside it every bin that one of their devices falls into by ngspice's rule (min <= value < max), and a device that falls into no bin stops the build. At tt this leaves 67 kB of `models_fet.spice` (2 of 48 bins of `nfet_01v8`, 6 of 48 of `pfet_01v8_hvt`). Thirty one-point hd `inv_2` operating-point decks on one core took a median 0.45 s with the kit's files and 0.26 s with the copies; operating points of all seven cells of both libraries at the three corners agree to 15 digits, and `inv_2` samples built both ways are byte-identical (runs of this change on the development machine). The characterisation, our own checks and the ngspice tests include the same copies. Each deck holds one cell, arc, side state and input edge, and a `.control` loop over 8 to 64 points, fewer when that leaves a core without two decks. Every worker runs one ngspice thread in its own folder under `build/run/`, with a fixed seed.
 
 - The input is a straight ramp whose 20-80% time is the table index times `slew_derate_from_library`. The maximum time step is one fiftieth of the input ramp or of the expected output edge, whichever is shorter, and never above 10 ps. The output edge counts because a slow ramp into hdll `buf_8` gives a fast output edge. At a 398 ps slew into 0.89 fF, the fall transition converged to 22.3 ps as the step was cut from 9.9 ps to 0.2 ps, and the 9.9 ps step read it 3.1 ps high (a step-halving run of that one point).
 - Every table point is a transient of its own with one input edge, which starts from the DC operating point of the state before the edge. Two edges in one transient were tried first, and the second edge inherited charge on internal nodes from the first. At 1082 ps and 0.788 fF, hdll `a21oi_2` A2 to Y rise read 250.8 ps in the tables written at commit 554e1a1, where the single-edge build at f7eda43 writes 257.59 ps and a separately written single-edge deck gives 257.59 ps (`tests/test_single_edge.py`).
@@ -127,6 +127,19 @@ Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of C
 - A trial close to the flop's decision point can fail ngspice's timestep control, so a constraint deck that fails that way runs again with half the step, at most twice, and any other failure stops the build. One hdll setup trial that failed at a 0.125 ps step passed at 0.0625 ps and at 0.25 ps with the same deadline level (1.7675 V) and the same final level.
 - The `min_pulse_width` of RESET_B is the larger over CLK low and CLK high, because with CLK high the pulse must also clear the master.
 
+The build at 4860ff7 with this search (`python3 -m gistwire lib` on 4 cores, the run behind the committed `lib/`) took 532 simulations for the hd constraints and 523 for hdll, where the halving search at 45e975f took 658 and 666 (runs of the old code on 2 cores during this change). Every delay, slew and capacitance table of both libraries is byte-identical to 45e975f. Each constraint entry's new bracket overlaps the bracket that the halving search found for it, so both hold the same boundary, and the written values moved by less than a bracket.
+
+| Table kind | Entries per library | Largest move, hd | Largest move, hdll | Simulations, hd | Simulations, hdll |
+| --- | --- | --- | --- | --- | --- |
+| setup_rising rise_constraint | 9 | 0.66 ps | 0.62 ps | 66 | 64 |
+| setup_rising fall_constraint | 9 | 0.45 ps | 0.51 ps | 62 | 63 |
+| hold_rising rise_constraint | 9 | 0.61 ps | 0.70 ps | 63 | 66 |
+| hold_rising fall_constraint | 9 | 0.52 ps | 0.63 ps | 64 | 62 |
+| recovery_rising rise_constraint | 9 | 0.48 ps | 0.55 ps | 71 | 67 |
+| removal_rising rise_constraint | 9 | 0.38 ps | 0.69 ps | 74 | 71 |
+| min_pulse_width rise_constraint (CLK high) | 3 | 0.38 ps | 0.59 ps | 28 | 28 |
+| min_pulse_width fall_constraint (CLK low, and RESET_B over two states) | 6 | 0.12 ps | 0.19 ps | 104 | 102 |
+
 ### Own checks and planted fault
 
 `make check` runs two checks of our own on the rebuilt sample, after it is written.
@@ -138,7 +151,9 @@ Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of C
 
 `tests/faults/swap_rise_fall_capacitance.patch` swaps the written rise and fall capacitance of `inv_2` A. It is a `[[fault]]` of both signoff configurations. Its build writes the sample Liberty again from the results saved by the last sample build (`python3 -m gistwire rewrite`, which simulates nothing), and its command runs the pin-capacitance check, which must fail on inv_2 A.
 
-The CI sample (`inv_2`, `a21oi_2` and `dfrtp_1` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. Figures and times of the last full build are in `reports/characterisation.md`.
+The CI sample (`inv_2`, `a21oi_2` and `dfrtp_1` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. Figures and times of the last full build are in `reports/characterisation.md`, with a profile of a CI run's sample by cell and kind of deck.
+
+`make check` runs the ngspice tests after the sample. The step-halving and window-doubling tests of `inv_2`, `a21oi_2` and `dfrtp_1` take the settle models that the sample build saved in `build/results/sample/` rather than repeating its `max_capacitance` search, and print which they used. For the other cells, or where no sample has been built, a test runs its own search. A results file that is there but cannot be read, or lacks the cell or state, fails the test. The sample keeps `a21oi_2` as its gate with several side states. The profile of the baseline CI run put it at 28% of the sample's deck time, against 24% for the tables of `dfrtp_1` and 39% for the flop's constraint searches, and `mux2_1`, the other built cell with several side states, took 86% of its analysis time in the build at 684ac85, which would not save enough to be worth losing the three-state arc of `B1`.
 
 ## Layer RC
 
