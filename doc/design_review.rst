@@ -144,6 +144,7 @@ the row names the entry of ``signoff/pending`` that holds it.
        sample, a run on a clean clone of ec4a6aa under ``taskset -c 0,1``
        took 2601 s, of which the sample took 2101 s. That exceeds the
        30 minutes planned for CI and stands in ``gistwire:ci_budget``.
+       The budget is now 25 minutes on 2 idle cores (R25 below).
    * - R11
      - The pin-capacitance check fails on a clean build. A resistor-driven,
        delay-matched capacitor differs from charge over swing by 9 to 26%
@@ -321,3 +322,25 @@ built.
        ``gistwire/cells.py``). ``tests/test_flop.py`` doubles the settle
        window on nine clock-to-Q grid points and on every constraint's middle
        point.
+   * - R25
+     - The budget did not add up. ``.ci/run`` took 1735 s on 2 idle cores
+       at 45e975f, the sample 1367 s of it, where what CI runs today must
+       fit 25 minutes so that the steps still to come fit beside it.
+     - high
+     - A profile of the sample by cell and kind of deck first, then fewer
+       simulations and shorter deck loads, with no bound, stopping rule,
+       step rule, window, side state or grid rule changed. The constraint
+       search steps on the capture's lateness (a secant, and regula falsi
+       with the Illinois change) and starts an inner point from a bilinear
+       prediction. Points start as their neighbours finish, and a trial
+       that two lanes share is simulated once. Decks include the built
+       cells' subcircuits of the hd netlist and model files trimmed to the
+       cells' devices. The ngspice tests take the sample's settle models.
+     - ``reports/characterisation.md`` ("CI time") profiles a quiet run of
+       01dc1b8 (2187 s, sample 1785 s). Beside a run of the halving search
+       at 4860ff7 on the same machine, the sample's deck time fell by 14%
+       and the whole run from 2803 s to 2345 s. The tables take 63% of the
+       sample's deck time, so 25 minutes was not reached here, and
+       ``gistwire:ci_budget`` stays open with these figures.
+       ``tests/test_sequential.py`` holds the search on synthetic thresholds
+       of 2.0, -0.8 and 150 ps.

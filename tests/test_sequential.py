@@ -340,11 +340,16 @@ def test_a_pulse_keeps_its_width_at_the_threshold_and_narrow_ones_are_triangles(
 
 
 # DECKS OF A ROUND
-def test_trials_go_back_to_their_lanes_whatever_the_deck_grouping(monkeypatch, tmp_path):
-    spec = cell_spec("dfrtp_1")
+def round_conditions():
     conditions = place_conditions()
     conditions.kit = SimpleNamespace(key="hd", cell_name=lambda twin: f"sky130_fd_sc_hd__{twin}")
     conditions.corner = SimpleNamespace(name="tt_025C_1v80", vdd=1.8, temperature=25.0)
+    return conditions
+
+
+def test_trials_go_back_to_their_lanes_whatever_the_deck_grouping(monkeypatch, tmp_path):
+    spec = cell_spec("dfrtp_1")
+    conditions = round_conditions()
     by_label = {kind.label: kind for kind in constraints.kinds(spec)}
     lanes = {}
     for label in ("setup_rising_D_rise_constraint", "hold_rising_D_fall_constraint", "removal_rising_RESET_B_rise_constraint"):
@@ -375,9 +380,7 @@ def test_trials_go_back_to_their_lanes_whatever_the_deck_grouping(monkeypatch, t
 
 def test_a_reference_that_two_lanes_share_is_simulated_once(monkeypatch, tmp_path):
     spec = cell_spec("dfrtp_1")
-    conditions = place_conditions()
-    conditions.kit = SimpleNamespace(key="hd", cell_name=lambda twin: f"sky130_fd_sc_hd__{twin}")
-    conditions.corner = SimpleNamespace(name="tt_025C_1v80", vdd=1.8, temperature=25.0)
+    conditions = round_conditions()
     by_label = {kind.label: kind for kind in constraints.kinds(spec)}
     lanes = {}
     for label in ("recovery_rising_RESET_B_rise_constraint", "removal_rising_RESET_B_rise_constraint",

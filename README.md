@@ -24,7 +24,20 @@ The layer RC step also reads, under `PDK_ROOT`, the kit's Magic start-up file an
 
 Before the first deck runs, the build checks both variables and that ngspice is on the path, reads the kit header, model section, netlist and cell LEF areas of every library, corner and cell asked for, and writes a probe file into each output folder. The kit header must agree with its corner, as set out under Kits and cells. Any failure stops the command with one line naming the file and the problem.
 
-`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). For the build behind `reports/characterisation.md` (commit 684ac85, all seven cells) it took 1096 s on 6 cores of the development machine (`taskset -c 2-7`, while a CI run held cores 0 and 1). With five cells it had taken 337 s on 8 cores (commit f7eda43). A `.ci/run` on a clean clone of commit ec4a6aa with an empty HOME under `taskset -c 0,1` took 2601 s, of which the CI sample took 2101 s, the ngspice tests 371 s, the two own checks 50 s and the two signoff runs 59 s. Without `dfrtp_1` in the sample it had taken 1046 s (commit dc4b070). That is over the 30 minutes planned for CI on 2 cores, and stands in `signoff/pending` as `gistwire:ci_budget`. `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`.
+`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). For the build behind `lib/` and `reports/characterisation.md` (source 4860ff7 with the constraint search of 818c842 not yet committed, all seven cells) it took 1524 s on 4 cores of the development machine (`taskset -c 0-3`, while other runs used the remaining cores).
+
+CI must finish within 25 minutes on 2 idle cores, and it does not here, so the bound stands in `signoff/pending` as `gistwire:ci_budget`. Every run below is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1` (or `2,3`), on the 8-core development machine.
+
+| Run | Search | Other work on the machine | Total | Sample | ngspice tests | Own checks | Signoff |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 4860ff7, cores 0,1 | halving | ngspice runs on cores 2 to 5 | 2613 s | 2077 s | 367 s | 54 s | 90 s |
+| 01dc1b8, cores 0,1 | this one | none | 2187 s | 1785 s | 248 s | 43 s | 73 s |
+| 4860ff7, cores 2,3 | halving | the run of fb35e10 below | 2803 s | 2204 s | 422 s | 58 s | 90 s |
+| fb35e10, cores 0,1 | this one | the run of 4860ff7 above | 2345 s | 1899 s | 305 s | 39 s | 69 s |
+
+Commit 4860ff7 is 45e975f with the deck timing record. Side by side on the same machine, the sample took 14% less deck time (4398 against 3782 core-seconds), of which the constraint searches 25% less (1731 against 1290), the references 22% less and the deck loads 48% less (522 against 269 s beyond ngspice's own analysis time), while the tables stayed within the runs' noise. The profile in `reports/characterisation.md` gives the quiet run of 01dc1b8 by cell and kind of deck: the sample is work-bound (13 s of its 1783 s had a core idle), and its tables, whose points, states, windows and steps no rule lets us drop, take 63% of its deck time (`a21oi_2` 36%, `dfrtp_1` 24%). The run of 45e975f reported with the CI issue took 1735 s on idle cores (sample 1367 s); no quiet run of the halving search was made here to compare with it.
+
+`make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`. `python3 -m gistwire report --profile RECORD --tests XML --run TEXT` also adds the CI time section, from the build record that a CI run's sample wrote (`build/lib/sample/characterisation.json`, which holds every deck's kind and wall interval) and the ngspice test times of the same run (`build/spice-tests.xml`).
 
 A build can be narrowed with the options of `python3 -m gistwire lib` and `python3 -m gistwire sample`, which the Makefile passes on from its variables when they are set (for example `make lib LIBRARY=hd CELLS="inv_2 buf_8"`). `python3 -m gistwire --help` and the help of each command explain every option. `make check` refuses these variables, because signoff compares the whole rebuilt sample with `lib/sample/`.
 
@@ -120,7 +133,7 @@ Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of C
 - A trial passes when Q reaches its new value within 110% of the clock-to-Q delay measured with a 1 ns setup (or recovery, or pulse) at the same slews, and is within 10% of the supply of that value at the end. A removal passes only while Q stays within 10% of its reset value throughout, because the 110% rule would find the recovery boundary with its safe side reversed.
 - The search probes its starting bracket, widens whichever end is wrong by a doubling step, then narrows the bracket until it is below both 1 ps and 5% of its larger end. A search may take 24 simulations. The written value is the passing end, a value that was simulated and passed.
 - The first point of a table starts from a fixed bracket. An inner point, whose neighbours before it in both axes have finished, starts from a 2 ps bracket around their bilinear extrapolation (the neighbour along the slew axis plus the move that the other neighbour made along it), and both ends of that bracket are probed before any widening. Every other point starts from the bracket of a finished neighbour, and its first widening is the move between the last two finished points in the same direction.
-- Each trial of a capture also measures its lateness, the time Q last crosses its output threshold less the deadline. A search places its trials by a secant on the inverse of the delay that Q adds to its reference capture, which is closer to a straight line near the boundary than the lateness itself. With a figure at both ends of the bracket it takes the regula falsi step with the Illinois change, and with two figures on one side it extrapolates from them, in the widening phase too. The trial goes a little past the estimate, or to just within closing reach of an end that the estimate lies close to. A halving step is taken where no figure can be measured (Q never reached the threshold or did not stay there, a removal, or a passing trial whose Q is within a quarter of the margin of its reference delay), and after any secant step that did not halve the bracket. On synthetic thresholds whose lateness grows without bound near the boundary, this takes fewer trials than halving (`tests/test_sequential.py`), except where halving probes the threshold itself, which stands in `signoff/pending`.
+- Each trial of a capture also measures its lateness, the time Q last crosses its output threshold less the deadline. A search places its trials by a secant on the inverse of the delay that Q adds to its reference capture, which is closer to a straight line near the boundary than the lateness itself. With a figure at both ends of the bracket it takes the regula falsi step with the Illinois change, and with two figures on one side it extrapolates from them, in the widening phase too. The trial goes a little past the estimate, or to just within closing reach of an end that the estimate lies close to. A halving step is taken where no two figures serve, and after any secant step that did not halve the bracket. No figure comes from a trial whose Q never reached the threshold or did not stay there, from a removal, or from a passing trial whose Q arrived less than a quarter of the 10% margin after its reference delay, where the delay is within the simulator's noise of the reference. On synthetic thresholds whose lateness grows without bound near the boundary, this takes fewer trials than halving (`tests/test_sequential.py`), except where halving probes the threshold itself, which stands in `signoff/pending`.
 - Every point starts as soon as the points it takes its bracket and its prediction from have finished, so one lane's points do not wait for another lane's, and a trial that two lanes share (removal takes the long recovery as its reference) is simulated once.
 - A point that does not close in 24 steps, never passes or always passes leaves its table out of the library and is printed and recorded with the point.
 - A reference capture keeps the tables' step rule. A trial's maximum step is a tenth of its shortest ramp or a fiftieth of the reference output edge, whichever is shorter, and never above 10 ps, because a trial spans its slowest ramp (up to 2.5 ns) and a fiftieth of a 5 ps slew is 0.17 ps. A run of the hd `dfrtp_1` searches with a fiftieth of the ramps as well took 1850 s of deck time for 780 transients (this machine, on the tree before commit ec4a6aa, whose searches still widened every bracket from 4 ps and whose reference captures ran longer), and each of the 63 constraint entries that the build at ec4a6aa wrote lies within 0.88 ps of it.
