@@ -149,9 +149,21 @@ def characterise(kit, corner, header, twins, build_dir, netlist, models, failed)
     return results
 
 
+def results_folder(build_dir, liberty_folder):
+    """Where a build keeps the results of the Liberty files in liberty_folder.
+
+    A partial build's folder repeats the name of a whole build's (build/lib/partial/sample
+    beside build/lib/sample), so its parent's name goes in front, and a partial sample never
+    replaces the results that the ngspice tests read from a whole one.
+    """
+    folder = Path(liberty_folder)
+    name = f"{folder.parent.name}_{folder.name}" if folder.parent.name == "partial" else folder.name
+    return Path(build_dir) / "results" / name
+
+
 def results_path(build_dir, liberty_path):
     liberty_path = Path(liberty_path)
-    return Path(build_dir) / "results" / liberty_path.parent.name / f"{liberty_path.stem}.pickle"
+    return results_folder(build_dir, liberty_path.parent) / f"{liberty_path.stem}.pickle"
 
 
 def write(kit, corner, header, results, areas, path, build_dir):
@@ -171,9 +183,9 @@ def write(kit, corner, header, results, areas, path, build_dir):
 
 def rewrite(folder, build_dir):
     """Write every Liberty of folder again from the results that its last build kept."""
-    saved = sorted((Path(build_dir) / "results" / Path(folder).name).glob("*.pickle"))
+    saved = sorted(results_folder(build_dir, folder).glob("*.pickle"))
     if not saved:
-        raise BuildError(f"no saved results for {folder} under {Path(build_dir) / 'results'}; build it first")
+        raise BuildError(f"no saved results for {folder} under {results_folder(build_dir, folder)}; build it first")
     written = []
     for path in saved:
         arguments = pickle.loads(path.read_bytes())

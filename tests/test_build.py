@@ -206,3 +206,11 @@ def test_rewrite_writes_the_same_library_from_the_saved_results(tmp_path, monkey
 def test_rewrite_without_saved_results_fails(tmp_path, capsys):
     assert main(["rewrite", "--out", str(tmp_path / "lib/sample"), "--build", str(tmp_path / "build")]) == 1
     assert "no saved results" in capsys.readouterr().err
+
+
+def test_a_partial_sample_keeps_its_results_apart_from_the_whole_sample(tmp_path):
+    whole = build.results_path(tmp_path, tmp_path / "lib" / "sample" / "gistwire_x.lib")
+    partial = build.results_path(tmp_path, tmp_path / "lib" / "partial" / "sample" / "gistwire_x.lib")
+    assert whole == tmp_path / "results" / "sample" / "gistwire_x.pickle"
+    assert partial == tmp_path / "results" / "partial_sample" / "gistwire_x.pickle"
+    assert build.results_folder(tmp_path, tmp_path / "lib" / "partial") == tmp_path / "results" / "partial"

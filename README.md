@@ -47,7 +47,7 @@ A build can be narrowed with the options of `python3 -m gistwire lib` and `pytho
 | `--corner` | `CORNER` | tt_025C_1v80 | corners |
 | `--cells` | `CELLS` | every built cell for `lib`, the CI sample for `sample` | cells, by twin key |
 
-Only a build of every built cell of a library and corner writes into `lib/` and `lib/sample/`. A build of fewer cells writes its Liberty and its build record into `build/lib/partial/` (`build/lib/partial/sample/` for the sample) and prints where, so a partial library never replaces a full one. An unknown library, corner or cell stops the command before any deck with the list of known names.
+Only a build of every built cell of a library and corner writes into `lib/` and `lib/sample/`. A build of fewer cells writes its Liberty and its build record into `build/lib/partial/` (`build/lib/partial/sample/` for the sample) and its saved results into `build/results/partial/` (`build/results/partial_sample/`), and prints where, so a partial library never replaces a full one, nor its results those that the ngspice tests read. An unknown library, corner or cell stops the command before any deck with the list of known names.
 
 ## Tools
 
