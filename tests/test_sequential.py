@@ -152,11 +152,14 @@ def searched(threshold, low, high, figures, growth=None):
 HALVING_LANDS_ON_THRESHOLD = pytest.mark.xfail(strict=True, reason="halving probes the 150 ps threshold itself")
 
 
+WIDE_START = (-100 * PS, 300 * PS)
+
+
 @pytest.mark.parametrize("threshold, start", [
-    pytest.param(threshold, start, marks=HALVING_LANDS_ON_THRESHOLD if (threshold, start) == (150 * PS, (-100 * PS, 300 * PS))
-                 else ())
+    pytest.param(threshold, start,
+                 marks=HALVING_LANDS_ON_THRESHOLD if (threshold, start) == (150 * PS, WIDE_START) else ())
     for threshold in (2.0 * PS, -0.8 * PS, 150 * PS)
-    for start in ((-100 * PS, 300 * PS), (-7.3 * PS, -6.6 * PS), (3.1 * PS, 3.8 * PS))])
+    for start in (WIDE_START, (-7.3 * PS, -6.6 * PS), (3.1 * PS, 3.8 * PS))])
 def test_the_lateness_step_closes_in_fewer_trials_than_halving_and_writes_a_passing_value(threshold, start):
     low, high = start if start[0] < 0 and start[1] > 0 else (threshold + start[0], threshold + start[1])
     halving = searched(threshold, low, high, figures=False)

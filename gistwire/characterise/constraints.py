@@ -56,7 +56,6 @@ class Search:
         self.passing = None         # least value seen to pass
         self.growth = max(high - low, least_growth, growth or 0.0)
         self.steps = 0
-        self.halvings = 0
         self.error = None
         self.margin = margin        # s, deadline less the reference clock-to-output delay
         self.figures = {}           # value -> figure of its lateness, where it could be measured
@@ -118,7 +117,6 @@ class Search:
         middle = (failing + passing) / 2
         estimate = None if self.halve_next else self.estimate()
         if estimate is None:
-            self.halvings += 1
             return middle
         # An estimate close to one end puts the trial just within closing reach of that end.
         # Otherwise the trial goes a little past the estimate towards the farther end, so

@@ -95,7 +95,7 @@ The header of each kit Liberty is checked against its corner before any deck run
 
 Numbers are compared to 1e-6. A disagreement stops the command with the kit file, the attribute, and the value found and expected.
 
-The hd decks include `build/netlist/sky130_fd_sc_hd.spice`, which holds the built cells' subcircuits copied line for line from the kit's SPICE netlist, because parsing the whole 0.93 MB file took about 0.2 s of every deck's load (ten operating-point decks of hd `inv_2` on one core took 0.67 s each with the kit file and 0.46 s with the copy, and printed identical node voltages; an hd `inv_2` sample built both ways gave byte-identical Liberty). The hdll kit ships only CDL, which `python3 -m gistwire netlist` converts into `build/netlist/sky130_fd_sc_hdll.spice`. Each `M` device becomes an `X` instance of the `sky130_fd_pr__` model of the same name, keeping `m`, `w`, `l`, `sa`, `sb` and `sd`. A device whose width lies outside every bin of its model takes the `sky130_fd_pr__special_` model of the same kind when that model's bins hold it, as the hd netlist names the same devices. The bins are read from the model files of the combined library. This moves the four 0.36 um nfets of hdll `dfrtp_1` to `sky130_fd_pr__special_nfet_01v8`, without which ngspice finds no model for them. A device that no bin holds stops the conversion. The same file is simulated by our decks and by `signoff` (the `netlist` key of `signoff/hdll.toml`).
+The hd decks include `build/netlist/sky130_fd_sc_hd.spice`, which holds the built cells' subcircuits copied line for line from the kit's SPICE netlist, because parsing the whole 0.93 MB file took about 0.2 s of every deck's load (ten operating-point decks of hd `inv_2` on one core took 0.67 s each with the kit file and 0.46 s with the copy, and printed identical node voltages; an hd `inv_2` sample built both ways gave byte-identical Liberty; runs of this change on core 6 of the development machine). The hdll kit ships only CDL, which `python3 -m gistwire netlist` converts into `build/netlist/sky130_fd_sc_hdll.spice`. Each `M` device becomes an `X` instance of the `sky130_fd_pr__` model of the same name, keeping `m`, `w`, `l`, `sa`, `sb` and `sd`. A device whose width lies outside every bin of its model takes the `sky130_fd_pr__special_` model of the same kind when that model's bins hold it, as the hd netlist names the same devices. The bins are read from the model files of the combined library. This moves the four 0.36 um nfets of hdll `dfrtp_1` to `sky130_fd_pr__special_nfet_01v8`, without which ngspice finds no model for them. A device that no bin holds stops the conversion. The same file is simulated by our decks and by `signoff` (the `netlist` key of `signoff/hdll.toml`).
 
 ## Characterisation
 
