@@ -7,14 +7,14 @@ TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$(
 # LIBRARY, CORNER and CELLS narrow lib and sample, for example make lib LIBRARY=hd CELLS="inv_2 buf_8"
 SELECTION = $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
-.PHONY: lib cells rc rc-check sample netlist test unit-tests spice-tests signoff check whole-sample report python-packages \
+.PHONY: lib cells rc rc-check nets nets-check sample netlist test unit-tests spice-tests signoff check whole-sample report python-packages \
 	pin-check constraint-check
 
 # pip runs only when numpy, pytest or klayout cannot be imported
 python-packages:
 	@$(PYTHON) -c "import numpy, pytest, klayout.db" 2>/dev/null || $(PYTHON) -m pip install numpy pytest klayout
 
-lib: cells rc
+lib: cells rc nets
 
 cells: python-packages
 	@$(TIMED) lib $(PYTHON) -m gistwire lib $(SELECTION)
@@ -26,6 +26,14 @@ rc: python-packages
 # the CI sample of the layer RC step with its unseen-length gate, and the committed table against it
 rc-check: python-packages
 	@$(TIMED) layer-rc-sample $(PYTHON) -m gistwire layer-rc --sample
+
+# every size of the three designs on both twins, placed and globally routed with rc/: build/nets/full/ and reports/net_stats.md
+nets: python-packages rc
+	@$(TIMED) nets $(PYTHON) -m gistwire nets
+
+# the smallest size of each design on both twins, against the blocks of the committed report
+nets-check: python-packages
+	@$(TIMED) nets-sample $(PYTHON) -m gistwire nets --sample
 
 sample: python-packages
 	@$(TIMED) sample $(PYTHON) -m gistwire sample $(SELECTION)
@@ -58,7 +66,7 @@ constraint-check: python-packages
 
 # signoff compares lib/sample with build/lib/sample, so check always rebuilds the whole sample.
 # Run it without -j, as spice-tests has to follow sample to read the settle models just built.
-check: whole-sample unit-tests rc-check sample spice-tests pin-check constraint-check signoff
+check: whole-sample unit-tests rc-check nets-check sample spice-tests pin-check constraint-check signoff
 
 whole-sample:
 	@$(if $(LIBRARY)$(CORNER)$(CELLS),echo "make check rebuilds the whole CI sample and takes no LIBRARY or CORNER or CELLS" >&2; exit 1)

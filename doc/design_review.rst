@@ -123,8 +123,10 @@ the row names the entry of ``signoff/pending`` that holds it.
        fanout-2 nets become fanout 3.
      - medium
      - Fanout is counted as OpenSTA counts it.
-     - A case net with two pins and a port must be fanout 3 in the statistics
-       and in OpenSTA. Pending as ``gistwire:net_statistics``.
+     - ``test_fanout_counts_sink_pins_and_output_port`` in
+       ``tests/test_nets_flow.py``: a case net (``tests/cases/nets_fanout.v``)
+       that drives two sink pins and an output port is fanout 3 in our
+       readout, in its table row and in OpenSTA's own ``Number of loads``.
    * - R10
      - CI does not finish in 60 minutes on 2 cores. Models loaded by ``.lib``
        take 9 to 10 s per deck (0.5 s when included directly), and at a 10 ps
@@ -270,10 +272,11 @@ Findings at the second turn
 ---------------------------
 
 A random draw of the written tables and one more reading of the plan found R16
-to R20. R16 and R17 concern the characterisation and are fixed below. R18 to
-R20 concern the wire-load fit and the net statistics, and their rules stand in
-``gistwire:wire_load`` and ``gistwire:net_statistics`` until those parts are
-built.
+to R20. R16 and R17 concern the characterisation and are fixed below. R19 and
+the net-statistics part of R20 are fixed by the net statistics below. R18 and
+the rest of R20 concern the wire-load fit, and their rules stand in
+``gistwire:wire_load`` and ``gistwire:wire_load_median`` until it is built.
+R26 was found while the net statistics were built.
 
 .. list-table::
    :header-rows: 1
@@ -322,6 +325,39 @@ built.
        ``gistwire/cells.py``). ``tests/test_flop.py`` doubles the settle
        window on nine clock-to-Q grid points and on every constraint's middle
        point.
+   * - R19
+     - The SPEF of ``estimate_parasitics`` leaves the pin-node half of each
+       pin stub out of ``*CAP`` while its ``*D_NET`` total counts it
+       (OpenROAD issue 11482). OpenSTA reads only ``*CAP``, so a 2-pin net of
+       zero route length reads half its capacitance. Both sides of the
+       held-out gate would read the same file and could not see it.
+     - high
+     - The step writes a whole SPEF beside the raw one, with each net's
+       missing capacitance shared among its pin nodes in proportion to their
+       stub resistance (``restore_pin_caps`` in ``gistwire/nets/spef.py``).
+       Every net's ``*CAP`` entries must then add up to its ``*D_NET`` total
+       within 0.1%, and OpenSTA reads only that file.
+     - ``tests/test_spef.py``: a case file with the halves missing
+       (``tests/cases/spef_pin_halves.txt``) gets them back by the rule, and
+       a net 0.11% off its total fails in either direction while 0.09%
+       passes. ``test_zero_length_net_gets_its_pin_halves_back`` in
+       ``tests/test_nets_flow.py``: a zero-length 2-pin net of ``mac`` 8 on
+       hd reads half its total in the raw file and all of it in the whole
+       file and in OpenSTA. In the run behind ``reports/net_stats.md`` the
+       whole files hold 15% more capacitance than the raw ones.
+   * - R20 (port nets)
+     - One area class per block made each class stand on one design's port
+       nets, where a held-out class read +98% at fanout 4.
+     - medium
+     - Pins are placed by ``place_pins`` after global placement
+       (``gistwire/nets/place_route.tcl``). Port nets are their own kind in
+       the per-net table, and ``reports/net_stats.md`` gives every fanout
+       table with port nets in, left out and alone. Pooled area classes and
+       the gate with and without port nets wait in
+       ``gistwire:wire_load_median``.
+     - ``test_kind_takes_clock_then_reset_then_port`` in
+       ``tests/test_nets.py`` holds the order of the kinds, and the report of
+       the full run gives the three tables per twin and role.
    * - R25
      - The budget did not add up. ``.ci/run`` took 1735 s on 2 idle cores
        at 45e975f, the sample 1367 s of it, where what CI runs today must
@@ -344,3 +380,19 @@ built.
        ``gistwire:ci_budget`` stays open with these figures.
        ``tests/test_sequential.py`` holds the search on synthetic thresholds
        of 2.0, -0.8 and 150 ps.
+   * - R26
+     - The hdll Liberty at tt gives 24 cells far less area than their
+       layout: ``nand2_12`` has 3.75 um2 against 32.5 um2 in the kit's cell
+       LEF, and the 6 to 16 drive sizes of ``nand2``, ``and2``, ``or2``,
+       ``a21o``, ``nor4``, ``mux2``, ``clkbuf`` and ``clkinv`` likewise. ABC
+       maps for area, so it put ``nand2_12`` and ``nand2_16`` all over the
+       hdll blocks (914 of them in ``mac`` 24), and the block area that a
+       wire-load selection is keyed by read low.
+     - high
+     - A cell whose Liberty area differs from its LEF size by more than 1%,
+       or that has no LEF macro, is passed to ABC and ``dfflibmap`` as
+       ``dont_use`` (``area_mismatches`` in ``gistwire/nets/synthesis.py``),
+       and each run folder lists what was left out and why.
+     - ``test_area_mismatches_both_ways`` in ``tests/test_nets.py``: 1.1%
+       above and below the LEF size is left out, 0.9% is kept. In the run
+       behind ``reports/net_stats.md`` the hd kit has no such cell.

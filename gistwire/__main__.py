@@ -58,13 +58,30 @@ def _parser():
                           help="report written by the full set; default reports/layer_rc.md")
     layer_rc.add_argument("--build", default="build", metavar="BUILD",
                           help="folder for run folders and the step record; default build")
+    nets = commands.add_parser(
+        "nets", help="synthesise, place and globally route the net-statistics designs and tabulate every net",
+        description="Synthesise mac, uart_fifo and crc_alu at each size with Yosys and ABC against the kit "
+                    "Liberty of each twin at tt_025C_1v80, place them and route them globally with OpenROAD, "
+                    "write a whole SPEF with the pin-node capacitance restored, and read every net back "
+                    "through OpenSTA into BUILD/nets/full/nets.csv and the report. With --sample only the "
+                    "smallest size of each design runs, into BUILD/nets/sample/, and its blocks are compared "
+                    "with the committed report.")
+    nets.add_argument("--sample", action="store_true",
+                      help="only the smallest size of each design, compared with --committed")
+    nets.add_argument("--report", default="reports/net_stats.md", metavar="FILE",
+                      help="report written by the full set; default reports/net_stats.md")
+    nets.add_argument("--committed", default="reports/net_stats.md", metavar="FILE",
+                      help="with --sample, the committed report whose block figures the sample must match; "
+                           "default reports/net_stats.md")
+    nets.add_argument("--build", default="build", metavar="BUILD",
+                      help="folder for kit copies and the run folders under nets/; default build")
     report = commands.add_parser(
         "report", help="write reports/characterisation.md from the last full build",
         description="Write the characterisation report from the build record and signoff's reports. With "
                     "--profile, --tests and --run it ends with a CI time section: where one build's wall time "
                     "went, deck by deck, and the time of every ngspice test.")
 
-    for command in (lib, sample, netlist):
+    for command in (lib, sample, netlist, nets):
         command.add_argument(
             "--library", nargs="+", default=libraries, metavar="NAME",
             help="libraries, each as twin key (hd), library name (sky130_fd_sc_hd) or signoff kit name "
@@ -123,6 +140,24 @@ def _layer_rc(arguments):
         print(f"layer-rc: wrote {arguments.report}")
 
 
+def _nets(arguments):
+    from .nets import run as nets
+    from .nets.report import compare_sample, write_report as write_nets_report
+
+    rows, record = nets.run(arguments.library, arguments.build, sample=arguments.sample)
+    if arguments.sample:
+        stale = compare_sample(record, arguments.committed)
+        if stale:
+            raise GistwireError(f"the sample's blocks differ from {arguments.committed}; run make nets:\n  "
+                                + "\n  ".join(stale))
+        print(f"nets: the sample's blocks agree with {arguments.committed}")
+    elif {kits.find_kit(name).key for name in arguments.library} != set(kits.KITS):
+        print(f"nets: {arguments.report} covers both twins, so a run of fewer does not write it")
+    else:
+        write_nets_report(arguments.report, rows, record)
+        print(f"nets: wrote {arguments.report}")
+
+
 def main(argv=None):
     parser = _parser()
     arguments = parser.parse_args(argv)
@@ -137,6 +172,8 @@ def main(argv=None):
                          arguments.profile, arguments.tests, arguments.run)
         elif arguments.command == "layer-rc":
             _layer_rc(arguments)
+        elif arguments.command == "nets":
+            _nets(arguments)
         elif arguments.command == "rewrite":
             rewrite(arguments.out, arguments.build)
         elif arguments.command == "netlist":

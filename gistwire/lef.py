@@ -26,3 +26,20 @@ def cell_areas(path, names):
             raise LefError(f"MACRO {name} in {path} has no SIZE line")
         areas[name] = float(size.group(1)) * float(size.group(2))
     return areas
+
+
+_MACRO = re.compile(r"^MACRO\s+(\S+)\s*$(.*?)^END\s+\1\s*$", re.MULTILINE | re.DOTALL)
+
+
+def macro_areas(path):
+    """Area in um2 of every MACRO with a SIZE line, in one pass over the file."""
+    if not path.is_file():
+        raise LefError(f"cell LEF {path} is missing")
+    areas = {}
+    for match in _MACRO.finditer(path.read_text()):
+        size = _SIZE.search(match.group(2))
+        if size is not None:
+            areas[match.group(1)] = float(size.group(1)) * float(size.group(2))
+    if not areas:
+        raise LefError(f"cell LEF {path} has no MACRO with a SIZE line")
+    return areas

@@ -2,23 +2,23 @@
 
 gistwire builds reference timing models for the open sky130 standard-cell libraries sky130_fd_sc_hd and sky130_fd_sc_hdll. Each cell is characterised in ngspice from the kit's own transistor netlist, and one Liberty file is written per library and corner, `lib/gistwire_<library>__<corner>.lib`. Every number in those files comes from our own simulations. Only the header (units, thresholds, slew derate, operating conditions and `voltage_map`) is read from the kit Liberty of the same library and corner.
 
-Per-layer resistance and capacitance of the sky130 metal stack are fitted to Magic extraction of wires we draw, and written as `set_layer_rc` lines for OpenROAD in `rc/sky130_nom.tcl`. Wire loads fitted to routed nets and the path check follow in later steps. What is not built yet is listed in `signoff/pending`.
+Per-layer resistance and capacitance of the sky130 metal stack are fitted to Magic extraction of wires we draw, and written as `set_layer_rc` lines for OpenROAD in `rc/sky130_nom.tcl`. Three small designs of our own are then synthesised, placed and globally routed on both twins with that file, and every net is tabulated for the wire-load fit (`reports/net_stats.md`). The wire loads and the path check follow in later steps. What is not built yet is listed in `signoff/pending`.
 
 ## Set-up
 
 A fresh machine is set up and checked with two commands:
 
 ```
-make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, then fit the layer RC into rc/
-make check    # unit and ngspice tests, the layer RC sample, the CI sample rebuild, our own checks on it, and both signoff runs
+make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, fit the layer RC into rc/, then place and route the net-statistics designs
+make check    # unit and ngspice tests, the layer RC and net-statistics samples, the CI sample rebuild, our own checks on it, and both signoff runs
 ```
 
 Every target that runs Python first imports numpy, pytest and klayout, and installs them with pip only when that import fails, so nothing has to be run before `make lib`. The kits and the flow scripts are read where they are installed, from two environment variables:
 
 | Variable | Points at | Read from it |
 | --- | --- | --- |
-| `PDK_ROOT` | the folder holding `sky130A` and `sky130_fd_sc_hdll` | the hd kit Liberty, SPICE netlist and Verilog under `sky130A/libs.ref`, the device models of `sky130A/libs.tech/combined`, and the hdll kit Liberty (`nldm/`), CDL, cell LEF and Verilog |
-| `FLOW_HOME` | the OpenROAD flow scripts | `platforms/sky130hd/lef`, which holds the hd cell LEF (`sky130_fd_sc_hd_merged.lef`) and the technology LEF (`sky130_fd_sc_hd.tlef`), and `platforms/sky130hd/setRC.tcl`, which the layer RC report compares with |
+| `PDK_ROOT` | the folder holding `sky130A` and `sky130_fd_sc_hdll` | the hd kit Liberty, SPICE netlist and Verilog cell models under `sky130A/libs.ref`, the device models of `sky130A/libs.tech/combined`, and the hdll kit Liberty (`nldm/`), CDL, cell LEF and Verilog |
+| `FLOW_HOME` | the OpenROAD flow scripts | `platforms/sky130hd/lef`, which holds the hd cell LEF (`sky130_fd_sc_hd_merged.lef`) and the technology LEF (`sky130_fd_sc_hd.tlef`), `platforms/sky130hd/setRC.tcl`, which the layer RC report compares with, and the platform's `pdn.tcl` and `make_tracks.tcl`, which net statistics source |
 
 The layer RC step also reads, under `PDK_ROOT`, the kit's Magic start-up file and tech file (`sky130A/libs.tech/magic`) and its KLayout layer map (`sky130A/libs.tech/klayout/tech/sky130A.map`).
 
@@ -55,10 +55,12 @@ Only a build of every built cell of a library and corner writes into `lib/` and 
 | --- | --- |
 | ngspice 45 | every transient of the characterisation and of the tests |
 | `signoff` | the project's sign-off: `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` |
-| OpenSTA (`sta`) and Yosys | read by `signoff` to judge the written Liberty |
+| OpenSTA (`sta`) and Yosys | read by `signoff` to judge the written Liberty; OpenSTA also reads every net of the net-statistics blocks |
 | Magic 8.3 | extraction of the layer RC structures, with the kit's `sky130A.magicrc` |
 | KLayout's Python package (`klayout`) | drawing the layer RC structures |
-| OpenROAD | reading `rc/sky130_nom.tcl` back with `report_layer_rc` |
+| OpenROAD | reading `rc/sky130_nom.tcl` back with `report_layer_rc`, and placing and globally routing the net-statistics blocks |
+| Yosys with ABC | synthesis of the net-statistics designs against the kit Liberty |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the designs' testbenches, on the RTL and on each mapped netlist |
 | Python 3.11 with numpy and pytest | the package and its tests |
 | GNU make | the two set-up commands |
 
@@ -189,11 +191,72 @@ The report compares every coefficient with the Magic tech file, the technology L
 
 The ss and ff RC corners (Magic styles hrhc and lrlc, with resistance scaled to the corner temperature) are not built yet and stand in `signoff/pending`. The check planned for them, met1 at ff_100C_1v95 against the kit's `sky130_fd_pr__res_generic_m1` simulated at 100 C, cannot hold as written, because the kit's ff model section keeps nominal metal resistance (0.124 ohm/sq) where Magic's lrlc style has 0.105 ohm/sq, and ngspice-45 ignores the model's `tref=30` and scales from 27 C (ngspice runs of the kit's resistor models during this change).
 
+## Net statistics
+
+Three designs of our own in `rtl/` are synthesised against each twin at tt_025C_1v80, placed and globally routed, and read back net by net. `mac` and `uart_fifo` are the training designs of the wire-load fit, and `crc_alu` is held out, with three sizes so that every area class of the wire loads is selected by a held-out block.
+
+| Design | Role | Sizes | Contents |
+| --- | --- | --- | --- |
+| `mac` | training | 8, 16 and 24 bit (`WIDTH`) | unsigned multiply-accumulate with registered operands, a 2·WIDTH+4 bit accumulator and a sticky overflow |
+| `uart_fifo` | training | 8, 16 and 32 deep (`DEPTH`) | 8N1 UART transmitter and receiver, each with a FIFO of that depth in flops |
+| `crc_alu` | held out | 16, 32 and 64 bit (`WIDTH`) | parallel CRC of one data word per cycle (CRC-16-CCITT, CRC-32, CRC-64-ECMA) and a registered eight-operation ALU |
+
+Every flop has the asynchronous reset `rst_n`, and `clk` is the only clock. Each design has a self-checking testbench in `tests/cases/tb_<design>.v` with its own behavioural model, a fixed seed and a fixed count of cycles, an asynchronous reset in mid-run and a floor on what it must see (for example overflows and FIFO overruns). `tests/test_rtl.py` runs it on the RTL of every size, and on copies with one output tied to a constant, which must fail. The step runs it again on each mapped netlist with the kit's functional cell models before placement, so a design that synthesises to almost nothing stops there.
+
+### Synthesis
+
+Yosys reads the design, sets its size, and stops on any wire without a driver (`check -assert`). It then synthesises and flattens it, maps the flops with `dfflibmap` and the logic with ABC against the kit Liberty (the hdll `.lib.gz` is unpacked into `build/kit/`), and ties each constant bit to its own `conb_1`. Ports are split into single bits before the last clean, because a flop's own wire otherwise keeps the name of a net that also drives an output bus, and the netlist joins the two with an `assign`. A Yosys error, a wire without a driver, a generic `$_` cell, a cell that is not a kit logic cell, or an `assign` stops the step naming the design, size and twin. The cells that are not for logic are passed to both mappers as `dont_use`, by group (`DONT_USE` in `gistwire/nets/synthesis.py`):
+
+| Group | Reason |
+| --- | --- |
+| tap, fill, decap and diode cells | no logic function |
+| `probe_p`, `probec_p` | metal on every layer for probing |
+| `lpflow_*`, and hdll's `inputiso*` and `isobufsrc*` | isolation, level shifting and keep-alive for multi-supply designs; ABC used `lpflow_isobufsrc_1` and `lpflow_inputiso1p_1` as AND gates without this |
+| `dlclkp`, `sdlclkp` | clock gates come from clock gating, not from mapped logic |
+| `clkbuf`, `clkinv`, `clkinvlp`, `clkdlybuf`, `clkmux2` | kept for clock trees |
+| `dlygate`, `dlymetal` | delay cells for hold fixing |
+| `sdf*`, `sedf*` | scan flops for test insertion |
+| `ebufn`, `einvn`, `einvp`, `muxb*` | tri-state drivers need a bus |
+| `macro_sparecell` | a group of unconnected spare gates |
+
+A cell whose Liberty area differs from its LEF size by more than 1%, or that has no LEF macro, is left out too. The hdll Liberty at tt gives 24 cells far less area than their layout (`nand2_12` has 3.75 um² against 32.5 um²), and ABC, which maps for area, put `nand2_12` and `nand2_16` all over the hdll blocks while the block area read low. Each run folder lists the cells left out, with the reason, in `dont_use.txt`.
+
+### Placement and global route
+
+`gistwire/nets/place_route.tcl` runs in OpenROAD on one thread per block, with blocks in parallel up to the core count, one run folder each under `build/nets/full/` (`build/nets/sample/` for the CI sample). It floorplans at 50% utilisation and aspect ratio 1, places tap cells every 14 um, and builds the power grid of the sky130hd platform's `pdn.tcl` (met1 rails along the rows, met4 and met5 straps), so that routing sees the rails it would couple to. It then runs `global_placement`, places the pins with `place_pins` on met2 and met3 after global placement so that port nets are as short as the placement allows, runs `detailed_placement`, sources `rc/sky130_nom.tcl`, and routes globally with the platform's layer adjustment of 0.2 (signals on met1 to met5, the clock on met3 to met5). `estimate_parasitics -global_routing -spef_file` writes the raw SPEF, and `report_wire_length -net * -global_route` the route length of every net. There is no resizing and no buffering, so the netlist stays as synthesised. Any `[ERROR` line, a non-zero overflow in the congestion report, or a missing output stops the step naming the block.
+
+hd uses the platform's LEF. hdll has no OpenROAD platform, so its cell LEF is the kit's (`sky130_fd_sc_hdll/lef`), and the technology LEF, tracks and power grid are the sky130hd ones, whose `unithd` site the hdll cells use. `global_placement` takes no seed in this OpenROAD. Two runs of one block on one thread give byte-identical SPEF, and a test holds that.
+
+### Whole SPEF
+
+The SPEF of `estimate_parasitics` leaves out of `*CAP` the half of each pin stub's capacitance that the estimator puts on the pin node, while each `*D_NET` total still counts it (OpenROAD issue 11482, "`estimate_parasitics -spef_file`: is the missing `*CAP` on pin nodes intended?"). OpenSTA reads only `*CAP`, so a 2-pin net of zero route length would read half its capacitance. We therefore write `whole.spef` beside the raw file. For each net the missing capacitance, its `*D_NET` total less its `*CAP` entries, is shared among its pin nodes in proportion to the resistance of the resistors that touch each pin node, which is the stub resistance and grows with the stub's length. The via resistance in each stub makes this split slightly more even than the estimator's own halves, while the net's total is exact. On a 2-pin net of an 8-bit `mac` placed during this change, the rule gave 0.737 and 0.746 fF where the stub lengths that the resistances imply give 0.729 and 0.754 fF. In the whole file the `*CAP` entries of every net must add up to its `*D_NET` total within 0.1%, or the step stops. OpenSTA reads only the whole file, here and in the steps that follow.
+
+### Per-net tables
+
+OpenSTA reads each block's netlist with its whole SPEF and reports every net with `report_net -digits 6` in fF. One row per net goes into `build/nets/full/nets.csv` (and the block's own folder):
+
+| Column | Meaning |
+| --- | --- |
+| `design`, `size`, `twin`, `role` | the block, and training or held out |
+| `kind` | `clock` for a net that reaches a register clock pin, `reset` for one that reaches an asynchronous pin, `port` for one that touches a top-level port, `signal` otherwise, in that order |
+| `driver_cell` | the driving cell, or `port` |
+| `fanout` | sink pins plus top-level output ports, OpenSTA's `Number of loads`, which is the count its wire-load lookup uses |
+| `length_um` | global-route length |
+| `wire_capacitance_fF` | OpenSTA's wire capacitance on the whole SPEF, which must equal the net's `*D_NET` total within 0.1% |
+| `resistance_ohm` | the sum of the net's `*RES` section, from our own reader of `*C_UNIT` and `*R_UNIT` |
+| `pin_capacitance_fF` | the greater of OpenSTA's rise and fall pin capacitance |
+| `block_area_um2` | the sum of the Liberty areas of the block's cells |
+
+A bus bit is spelled `baud\[0\]` in SPEF and the route report, `\baud[0] ` in Verilog and `baud[0]` in OpenSTA, so names are matched through one normalisation (`gistwire/nets/names.py`). A net of the netlist that is missing from the SPEF or the route report, or one that only they hold, stops the step. The tables are bulk results and stay in `build/`. `reports/net_stats.md` summarises them by fanout class and by block, for training and held-out nets apart, with port nets in, left out, and alone, and the clock and reset nets listed.
+
+`make lib` runs the whole step (`python3 -m gistwire nets`) after the layer RC and writes the report. `make check` runs the smallest size of each design on both twins (`nets-check`) and fails when a sample block's cells, nets, area, route length or wire capacitance differ from the committed report (counts exactly, sums by more than 0.1%).
+
 ## Repository
 
 | Path | Contents |
 | --- | --- |
-| `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer, under `checks/` our own pin-capacitance and constraint checks, and under `layer_rc/` the drawing, extraction and fit of the metal stack |
+| `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer, under `checks/` our own pin-capacitance and constraint checks, under `layer_rc/` the drawing, extraction and fit of the metal stack, and under `nets/` the synthesis, placement, route and net tables with their Tcl |
+| `rtl/` | the net-statistics designs `mac`, `uart_fifo` and `crc_alu` |
 | `lib/`, `lib/sample/` | written Liberty, first line naming its generator |
 | `rc/` | `set_layer_rc` lines for OpenROAD and the fitted layer coefficients, first line naming their generator |
 | `signoff/` | configurations, locked limits and `pending` |
