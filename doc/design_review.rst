@@ -343,8 +343,8 @@ R26 was found while the net statistics were built.
        passes. ``test_zero_length_net_gets_its_pin_halves_back`` in
        ``tests/test_nets_flow.py``: a zero-length 2-pin net of ``mac`` 8 on
        hd reads half its total in the raw file and all of it in the whole
-       file and in OpenSTA. In the run behind ``reports/net_stats.md`` the
-       whole files hold 15% more capacitance than the raw ones.
+       file and in OpenSTA. In the run behind ``reports/net_stats.md`` (commit
+       1be911f) the whole files hold 17% more capacitance than the raw ones.
    * - R20 (port nets)
      - One area class per block made each class stand on one design's port
        nets, where a held-out class read +98% at fanout 4.
