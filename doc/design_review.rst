@@ -332,15 +332,20 @@ R26 was found while the net statistics were built.
        zero route length reads half its capacitance. Both sides of the
        held-out gate would read the same file and could not see it.
      - high
-     - The step writes a whole SPEF beside the raw one, with each net's
-       missing capacitance shared among its pin nodes in proportion to their
-       stub resistance (``restore_pin_caps`` in ``gistwire/nets/spef.py``).
-       Every net's ``*CAP`` entries must then add up to its ``*D_NET`` total
-       within 0.1%, and OpenSTA reads only that file.
+     - The step writes a whole SPEF beside the raw one, in which each pin
+       node gets back half of its own stub, from the stub length and layer
+       that the estimator prints at debug level ``EST est_rc`` 1 and the
+       layer's capacitance in ``rc/sky130_nom.tcl`` (``pin_shares`` in
+       ``gistwire/nets/spef.py``). Every net's ``*CAP`` entries must then add
+       up to its ``*D_NET`` total within 0.1%, and OpenSTA reads only that
+       file.
      - ``tests/test_spef.py``: a case file with the halves missing
-       (``tests/cases/spef_pin_halves.txt``) gets them back by the rule, and
-       a net 0.11% off its total fails in either direction while 0.09%
-       passes. ``test_zero_length_net_gets_its_pin_halves_back`` in
+       (``tests/cases/spef_pin_halves.txt``) gets them back by the rule,
+       printed halves just outside the limit fail in either direction, and a
+       net 0.11% off its total fails in either direction while 0.09%
+       passes. ``test_every_pin_node_gets_its_own_stub_half`` in
+       ``tests/test_nets_flow.py`` holds every pin node of ``mac`` 8 on hd to
+       its stub. ``test_zero_length_net_gets_its_pin_halves_back`` in
        ``tests/test_nets_flow.py``: a zero-length 2-pin net of ``mac`` 8 on
        hd reads half its total in the raw file and all of it in the whole
        file and in OpenSTA. In the run behind ``reports/net_stats.md`` (commit

@@ -5,7 +5,7 @@ import pytest
 
 from gistwire.errors import GistwireError
 from gistwire.kits import KITS, KitError
-from gistwire.nets import readout, report, synthesis
+from gistwire.nets import estimator, readout, report, synthesis
 from gistwire.nets.designs import Block, all_blocks
 from gistwire.nets.place_route import PlaceRouteError, read_lengths
 from gistwire.nets.readout import ReadoutError, parse_report_net
@@ -255,3 +255,59 @@ def test_check_netlist(tmp_path):
         synthesis.check_netlist(BLOCK, path, allowed)
     with pytest.raises(synthesis.SynthesisError, match="wrote no netlist"):
         synthesis.check_netlist(BLOCK, tmp_path / "none.v", allowed)
+
+
+# ESTIMATOR DEBUG LINES
+ESTIMATOR_LOG = (CASES / "nets_estimator_log.txt").read_text()
+LAYERS = ["li1", "met1", "met2"]
+PER_UM = {"li1": 1e-18, "met1": 2e-16, "met2": 3e-16}
+
+
+def test_stub_halves_by_layer():
+    halves = estimator.stub_halves(ESTIMATOR_LOG, LAYERS, PER_UM)
+    assert set(halves) == {"_000_", "acc[0]"}
+    assert halves["_000_"] == pytest.approx({("_714_", "D"): 3.78e-16, ("_675_", "Y"): 5.94e-16}, rel=1e-12, abs=0)
+    assert halves["acc[0]"][(None, "acc[0]")] == pytest.approx(10.06 * 1.5e-16, rel=1e-12, abs=0)
+    assert halves["acc[0]"][("_619_", "B_N")] == pytest.approx(1.72e-16, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("3.78u layer=2 r=0.003", "3.78u lyr=2 r=0.003", "unread estimator line"),
+    ("10.06u layer=3", "10.06u layer=4", "routing layer 4, which has no capacitance"),
+    ("[DEBUG EST-est_rc] net acc\\[0\\]\n", "", "a second stub to pin _675_/Y|connects"),
+    ("[DEBUG EST-est_rc] net _000_\n", "", "before any net"),
+])
+def test_stub_halves_garbled(old, new, message):
+    assert old in ESTIMATOR_LOG
+    text = ESTIMATOR_LOG.replace(old, new, 1)
+    if "net acc" in old:
+        text = text.replace("acc\\[0\\]:2 -> _694_/Q", "acc\\[0\\]:2 -> _675_/Y", 1)
+    with pytest.raises(estimator.EstimatorError, match=message):
+        estimator.stub_halves(text, LAYERS, PER_UM)
+    with pytest.raises(estimator.EstimatorError, match="no estimator debug line"):
+        estimator.stub_halves("[INFO GRT-0018] Total wirelength: 11316 um\n", LAYERS, PER_UM)
+
+
+def test_layers_and_capacitance_of_the_stack(tmp_path):
+    layers = estimator.routing_layers(KITS["hd"].tech_lef_path)
+    assert layers == ["li1", "met1", "met2", "met3", "met4", "met5"]
+    per_um = estimator.layer_capacitance(Path(__file__).parents[1] / "rc" / "sky130_nom.tcl")
+    assert set(per_um) == set(layers)
+    assert estimator.resolution({"met1": 2e-16, "met2": 3e-16}) == pytest.approx(3e-16 * 0.0025, rel=1e-12, abs=0)
+    (tmp_path / "empty.tcl").write_text("# nothing\n")
+    with pytest.raises(estimator.EstimatorError, match="no set_layer_rc line"):
+        estimator.layer_capacitance(tmp_path / "empty.tcl")
+    (tmp_path / "cut.lef").write_text("LAYER mcon\n  TYPE CUT ;\nEND mcon\n")
+    with pytest.raises(estimator.EstimatorError, match="no routing layer"):
+        estimator.routing_layers(tmp_path / "cut.lef")
+
+
+def test_fanout_table_keeps_nets_without_a_load():
+    row = NetRow("mac", 8, "hd", "training", "signal", "_9_", "inv_1", 0, 13.8, 3.0, 50.0, 0.0, 100.0)
+    lines = report._fanout_table([row, NetRow(**dict(row.__dict__, net="_8_", fanout=1))])
+    assert lines[2].startswith("| 0 (no load) | 1 |") and lines[3].startswith("| 1 | 1 |")
+
+
+def test_names_that_collide_stop_the_table():
+    with pytest.raises(TableError, match="both read as acc\\[3\\]"):
+        net_rows(BLOCK, _sta_block(), _spef_nets(), dict(LENGTHS, **{"acc[3]": 27.6}))

@@ -10,7 +10,7 @@ from types import SimpleNamespace
 import pytest
 
 from gistwire import kits
-from gistwire.nets import place_route, readout, spef, synthesis
+from gistwire.nets import estimator as estimator_lines, place_route, readout, spef, synthesis
 from gistwire.nets.designs import Block
 from gistwire.nets.names import normalise
 from gistwire.nets.place_route import PlaceRouteError, check_log, place_and_route, read_lengths
@@ -88,7 +88,11 @@ def mac(tmp_path_factory, build):
         runs.append(run)
 
     first = runs[0]
-    whole = spef.write_whole_spef(first / "raw.spef", first / "whole.spef")
+    capacitance = estimator_lines.layer_capacitance(place_route.RC_FILE)
+    halves = estimator_lines.stub_halves((first / "openroad.log").read_text(),
+                                         estimator_lines.routing_layers(block.kit.tech_lef_path), capacitance)
+    whole = spef.write_whole_spef(first / "raw.spef", first / "whole.spef", halves,
+                                  estimator_lines.resolution(capacitance))
     sta_block = readout.read_back(liberty, netlist, block.design, first / "whole.spef", first)
     lengths = read_lengths(first / "lengths.txt")
     rows = net_rows(block, sta_block, spef.match_nets(sta_block.nets, whole), lengths)
@@ -149,22 +153,11 @@ def _estimator_nets(log):
 
 @pytest.fixture(scope="module")
 def estimator(mac):
-    folder = mac.folder / "debug"
-    folder.mkdir()
-    script = place_route.run_script(mac.block, mac.netlist, mac.liberty, folder)
-    assert script.count("\nsource ") == 1
-    path = folder / "run.tcl"
-    path.write_text(script.replace("\nsource ", "\nset_debug_level EST est_rc 1\nsource ", 1))
-
-    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(path)], capture_output=True,
-                            text=True, cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    check_log(mac.block, log, result.returncode, folder)
-    assert (folder / "raw.spef").read_bytes() == (mac.runs[0] / "raw.spef").read_bytes()
-    return _estimator_nets(log)
+    return _estimator_nets((mac.runs[0] / "openroad.log").read_text())
 
 
 def test_estimator_layers_are_routing_layers(mac, estimator):
+    assert tuple(estimator_lines.routing_layers(mac.block.kit.tech_lef_path)) == LAYERS
     layers, vias = _rc_file()
     assert set(estimator) == set(mac.raw)
     for net in estimator.values():
@@ -196,6 +189,22 @@ def test_routed_net_against_a_hand_calculation(mac, estimator):
     sta = mac.rows[chosen].wire_capacitance_fF
     assert abs(total - hand) <= HAND_LIMIT * hand, (chosen, hand, total)
     assert abs(sta - hand) <= HAND_LIMIT * hand, (chosen, hand, sta)
+
+
+def test_every_pin_node_gets_its_own_stub_half(mac, estimator):
+    layers, _ = _rc_file()
+    checked = 0
+    for name, net in estimator.items():
+        caps = {normalise(node): value for node, _, value in mac.whole[name].caps}
+        for pin, length, layer, _, _ in net["stubs"]:
+            node = normalise(pin.replace("/", ":"))
+            half = length * layers[LAYERS[layer - 1]][1] * 1e-12 / 2
+            resolution = 0.005 * layers[LAYERS[layer - 1]][1] * 1e-12 / 2
+            if half == 0:
+                continue
+            assert abs(caps[node] - half) <= 0.001 * mac.whole[name].total + 2 * resolution, (name, pin)
+            checked += 1
+    assert checked > 500
 
 
 def test_zero_length_net_gets_its_pin_halves_back(mac):
@@ -236,6 +245,19 @@ def test_fanout_counts_sink_pins_and_output_port(tmp_path, build):
 
 # THE DONT_USE LIST
 
+# cells of each kit named by hand, one or more of every group that the kit has
+LEFT_OUT = {
+    "hd": {"decap_3", "diode_2", "lpflow_decapkapwr_3", "probe_p_8", "probec_p_8", "lpflow_isobufsrc_1",
+           "lpflow_inputiso1p_1", "dlclkp_1", "sdlclkp_1", "clkbuf_4", "clkinv_1", "clkinvlp_2", "clkdlybuf4s15_1",
+           "dlygate4sd1_1", "dlymetal6s2s_1", "sdfrtp_1", "sedfxtp_1", "ebufn_1", "einvn_0", "einvp_1",
+           "macro_sparecell"},
+    "hdll": {"decap_3", "diode_2", "probe_p_8", "probec_p_8", "inputiso1p_1", "isobufsrc_1", "sdlclkp_1",
+             "clkbuf_4", "clkinv_1", "clkinvlp_2", "clkmux2_1", "dlygate4sd1_1", "sdfrtp_1", "sedfxbp_1",
+             "ebufn_1", "einvn_1", "einvp_1", "muxb4to1_1"},
+}
+KEPT = {twin: {"inv_1", "inv_2", "nand2_1", "a21oi_2", "mux2_1", "dfrtp_1", "dfstp_1", "conb_1", "xor2_1", "buf_8"}
+        for twin in ("hd", "hdll")}
+
 @pytest.fixture(scope="module")
 def dont_use_blocks(tmp_path_factory, build):
     blocks = {}
@@ -262,7 +284,9 @@ def test_dont_use_finds_every_group_in_each_kit(dont_use_blocks):
     for twin, case in dont_use_blocks.items():
         kit = case.block.kit
         excluded = synthesis.dont_use(kit, case.cells)
-        assert {cell for cell, _ in excluded} == _excluded_by_pattern(kit, case.cells)
+        names = {cell[len(kit.prefix):] for cell, _ in excluded}
+        assert KEPT[twin].isdisjoint(names)
+        assert LEFT_OUT[twin] <= names
         for reason, patterns in synthesis.DONT_USE.items():
             if not [cell for cell, group in excluded if group == reason]:
                 empty.add((twin, patterns))

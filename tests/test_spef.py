@@ -1,8 +1,9 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from gistwire.nets.spef import SpefError, check_whole, match_nets, read_spef, restore_pin_caps, write_whole_spef
+from gistwire.nets.spef import SpefError, check_whole, match_nets, read_spef, pin_shares, write_whole_spef
 
 CASES = Path(__file__).parent / "cases"
 THREE = CASES / "spef_three_resistors.txt"
@@ -64,25 +65,51 @@ def test_missing_capacitance_unit_fails(tmp_path):
 
 # RESTORATION
 
-def test_pin_nodes_get_their_shares_back(tmp_path):
+FEMTO = 1e-15
+
+# the estimator's pin halves of the case file, which add up to what each net's *CAP lacks
+HALVES_PRINTED = {"_000_": {("_1_", "Y"): 1.2 * FEMTO, ("_2_", "A"): 0.8 * FEMTO},
+                  "_001_": {("_3_", "Y"): 1.0 * FEMTO, ("_4_", "A"): 2.5 * FEMTO, ("_5_", "B"): 0.5 * FEMTO}}
+
+
+def test_pin_nodes_get_their_own_halves_back(tmp_path):
     with pytest.raises(SpefError, match="_000_"):
         check_whole(read_spef(HALVES))
-    added = restore_pin_caps(read_spef(HALVES))
-    assert added["_000_"] == pytest.approx(0.002e-12, rel=1e-6, abs=0)
-    assert added["_001_"] == pytest.approx(0.004e-12, rel=1e-6, abs=0)
 
     path = tmp_path / "whole.spef"
-    whole = write_whole_spef(HALVES, path)
+    whole = write_whole_spef(HALVES, path, HALVES_PRINTED)
     check_whole(whole)
     assert path.read_text().splitlines()[1].startswith("// whole SPEF written by gistwire.nets.spef")
     caps = {name: {node: value for node, _, value in net.caps} for name, net in whole.nets.items()}
-    shares = {"_1_:Y": 0.002e-12 * 15 / 25, "_2_:A": 0.002e-12 * 10 / 25,
-              "_3_:Y": 0.004e-12 * 12 / 60, "_4_:A": 0.004e-12 * 18 / 60, "_5_:B": 0.004e-12 * 30 / 60}
-    for pin, share in shares.items():
-        net = "_000_" if pin in ("_1_:Y", "_2_:A") else "_001_"
-        assert caps[net][pin] == pytest.approx(share, rel=1e-6, abs=0)
+    expected = {("_000_", "_1_:Y"): 1.2, ("_000_", "_2_:A"): 0.8, ("_001_", "_3_:Y"): 1.0,
+                ("_001_", "_4_:A"): 2.5, ("_001_", "_5_:B"): 0.5}
+    for (net, pin), femtofarads in expected.items():
+        assert caps[net][pin] == pytest.approx(femtofarads * FEMTO, rel=1e-5, abs=0)
     for net in whole.nets.values():
         assert net.capacitance == pytest.approx(net.total, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("scale, passes", [(1.0024, True), (1 / 1.0024, True), (1.0026, False), (1 / 1.0026, False)])
+def test_printed_halves_must_account_for_the_missing_capacitance(scale, passes):
+    # _001_ lacks 4 fF of a 10 fF total, so 0.1% of the total is 0.01 fF, or 0.25% of what it lacks
+    printed = {net: dict(pins) for net, pins in HALVES_PRINTED.items()}
+    printed["_001_"] = {pin: value * scale for pin, value in printed["_001_"].items()}
+    if passes:
+        shares = pin_shares(read_spef(HALVES), printed)
+        assert math.fsum(shares["_001_"].values()) == pytest.approx(4 * FEMTO, rel=1e-9, abs=0)
+        assert shares["_001_"]["_4_:A"] == pytest.approx(2.5 * FEMTO, rel=1e-9, abs=0)
+    else:
+        with pytest.raises(SpefError, match="net _001_ lacks"):
+            pin_shares(read_spef(HALVES), printed)
+
+
+def test_printed_halves_must_name_the_net_and_its_pins():
+    spef = read_spef(HALVES)
+    with pytest.raises(SpefError, match="net _001_ lacks .* printed no stub"):
+        pin_shares(spef, {"_000_": HALVES_PRINTED["_000_"]})
+    other = dict(HALVES_PRINTED, _000_={("_1_", "Y"): 1.2 * FEMTO, ("_9_", "A"): 0.8 * FEMTO})
+    with pytest.raises(SpefError, match="net _000_ connects"):
+        pin_shares(spef, other)
 
 
 @pytest.mark.parametrize("difference, passes", [(0.0011, False), (0.0009, True), (-0.0011, False), (-0.0009, True)])
@@ -99,9 +126,9 @@ def test_check_whole_limit(tmp_path, difference, passes):
 def test_capacitance_over_the_total_fails_restoration(tmp_path):
     over = _variant(tmp_path, THREE, " 2.5e0\n", f" {5.5 * 1.0011 - 1.25:.6f}\n")
     with pytest.raises(SpefError, match=r"net baud\\\[0\\\] has"):
-        restore_pin_caps(read_spef(over))
+        pin_shares(read_spef(over), {})
     under = _variant(tmp_path, THREE, " 2.5e0\n", f" {5.5 * 1.0009 - 1.25:.6f}\n")
-    assert restore_pin_caps(read_spef(under)) == {"baud\\[0\\]": 0.0}
+    assert pin_shares(read_spef(under), {}) == {}
 
 
 # NETLIST NAMES
@@ -113,3 +140,8 @@ def test_match_nets_names_the_odd_ones():
         match_nets(["_000_", "_001_", "_002_"], spef)
     with pytest.raises(SpefError, match="SPEF nets not in the netlist: _001_"):
         match_nets(["_000_"], spef)
+
+
+def test_match_nets_refuses_two_netlist_spellings_of_one_net():
+    with pytest.raises(SpefError, match="netlist nets _000_ and \\\\_000_  both read as _000_"):
+        match_nets(["_000_", "\\_000_ ", "_001_"], read_spef(HALVES))

@@ -28,6 +28,10 @@ source $rc_file
 set_global_routing_layer_adjustment met1-met5 0.2
 set_routing_layers -signal met1-met5 -clock met3-met5
 global_route -verbose
+
+# the estimator's debug lines give each pin stub's length and layer, which the whole SPEF needs
+set_debug_level EST est_rc 1
 estimate_parasitics -global_routing -spef_file $raw_spef
+set_debug_level EST est_rc 0
 report_wire_length -net * -global_route -file $lengths
 puts "gistwire: done"

@@ -13,6 +13,8 @@ SAMPLE_LIMIT = 0.001
 
 
 def fanout_label(low, high):
+    if high == 0:
+        return "0 (no load)"
     if high is None:
         return f"{low} and over"
     return str(low) if low == high else f"{low} to {high}"
@@ -28,8 +30,9 @@ def fanout_class(fanout):
 def _fanout_table(rows):
     lines = ["| Fanout | Nets | Median length (um) | Median wire C (fF) | Median R (ohm) | C per um (fF/um) |",
              "| --- | --- | --- | --- | --- | --- |"]
-    for low, high in FANOUT_CLASSES:
-        members = [row for row in rows if fanout_class(row.fanout) == (low, high)]
+    # a net without a load falls in no class of the gate, so it gets a row of its own
+    for low, high in ((0, 0),) + FANOUT_CLASSES:
+        members = [row for row in rows if (fanout_class(row.fanout) or (0, 0)) == (low, high)]
         if not members:
             continue
         length = sum(row.length_um for row in members)
@@ -145,6 +148,6 @@ def compare_sample(record, committed_path):
                 stale.append(f"{block['block']} {key}: committed {old[key]}, fresh {block[key]}")
         for key in ("area_um2", "length_um", "wire_capacitance_fF"):
             fresh = block[key]
-            if abs(old[key] - fresh) > max(SAMPLE_LIMIT * abs(fresh), 0.05):
+            if abs(old[key] - fresh) > SAMPLE_LIMIT * abs(fresh):
                 stale.append(f"{block['block']} {key}: committed {old[key]}, fresh {fresh:.6g}")
     return stale

@@ -9,9 +9,9 @@ from ..build import source_commit
 from ..errors import GistwireError
 from ..kits import check_environment
 from ..spice.runner import worker_count
-from . import readout, spef
+from . import estimator, readout, spef
 from .designs import all_blocks
-from .place_route import place_and_route, read_lengths
+from .place_route import RC_FILE, place_and_route, read_lengths
 from .simulate import run_testbench
 from .synthesis import kit_liberty, synthesise
 from .table import net_rows, read_rows, write_rows
@@ -30,7 +30,11 @@ def build_block(block, folder, build):
 
     started = time.monotonic()
     raw = spef.read_spef(folder / "raw.spef")
-    whole = spef.write_whole_spef(folder / "raw.spef", folder / "whole.spef")
+    capacitance = estimator.layer_capacitance(RC_FILE)
+    halves = estimator.stub_halves((folder / "openroad.log").read_text(),
+                                   estimator.routing_layers(block.kit.tech_lef_path), capacitance)
+    whole = spef.write_whole_spef(folder / "raw.spef", folder / "whole.spef", halves,
+                                  estimator.resolution(capacitance))
     sta_block = readout.read_back(liberty, netlist, block.design, folder / "whole.spef", folder)
     spef_nets = spef.match_nets(sta_block.nets, whole)
     rows = net_rows(block, sta_block, spef_nets, read_lengths(folder / "lengths.txt"))
@@ -80,6 +84,8 @@ def run(twins, build="build", sample=False):
     folder.mkdir(parents=True, exist_ok=True)
     tools = versions()
     workers = min(worker_count(), len(blocks))
+    for kit in {block.kit for block in blocks}:
+        kit_liberty(kit, build)
 
     # every block runs to its end, and the first failure in block order stops the step
     results, failures = {}, []
@@ -90,6 +96,8 @@ def run(twins, build="build", sample=False):
                 results[block] = future.result()
             except GistwireError as error:
                 failures.append(error)
+            except OSError as error:
+                failures.append(GistwireError(f"{block.name}: {error}"))
     if failures:
         raise failures[0] if len(failures) == 1 else GistwireError(
             f"{len(failures)} blocks failed:\n  " + "\n  ".join(str(error) for error in failures))

@@ -264,42 +264,40 @@ def read_spef(path):
 # RESTORATION
 
 # The estimator puts half of each pin stub's capacitance on the pin node, and the SPEF writer leaves pin nodes out
-# of *CAP while the *D_NET total keeps them. Share the missing capacitance among the net's pin nodes in proportion
-# to the resistance that touches each one, which is the stub resistance; equally where no stub has resistance.
-def _pin_shares(spef):
+# of *CAP while the *D_NET total keeps them. Each pin node gets back the half of its own stub that the estimator
+# printed (halves), scaled so that the net's shares add up to exactly what its *CAP lacks. Before that scaling the
+# printed halves must account for the missing capacitance within STUB_LIMIT of the net's total, plus the printing
+# resolution of each stub's length (resolution, F per pin).
+STUB_LIMIT = 0.001
+
+
+def pin_shares(spef, halves, resolution=0.0):
+    """Capacitance in F to add per net and pin node; halves maps normalised net names to {pin key: F}."""
     shares = {}
     for net in spef.nets.values():
         missing = net.total - net.capacitance
         if -missing > OVER_TOTAL * net.total:
             raise SpefError(f"{spef.path}: net {net.name} has {net.capacitance:.6g} F in *CAP, more than its "
                             f"*D_NET total of {net.total:.6g} F")
-        if missing <= SETTLED * net.total or missing < SMALLEST:
-            continue
-
+        stubs = halves.get(names.normalise(net.name))
         pins = list(dict.fromkeys(pin for _, pin, _ in net.connections))
-        if not pins:
-            raise SpefError(f"{spef.path}: net {net.name} lacks {missing:.6g} F of its total and has no pin nodes")
-        stubs = {pin: math.fsum(value for one, two, value in net.resistors if pin in (one, two)) for pin in pins}
-        whole = math.fsum(stubs.values())
-        if whole > 0:
-            shares[net.name] = {pin: missing * stubs[pin] / whole for pin in pins}
-        else:
-            shares[net.name] = {pin: missing / len(pins) for pin in pins}
+        if stubs is None:
+            if missing > SETTLED * net.total and missing >= SMALLEST:
+                raise SpefError(f"{spef.path}: net {net.name} lacks {missing:.6g} F and the estimator printed no "
+                                f"stub of it")
+            continue
+        keys = {pin: names.pin_name(pin, spef.delimiter) for pin in pins}
+        if set(keys.values()) != set(stubs):
+            raise SpefError(f"{spef.path}: net {net.name} connects {sorted(map(str, keys.values()))} but the "
+                            f"estimator printed stubs to {sorted(map(str, stubs))}")
+        printed = math.fsum(stubs.values())
+        if abs(printed - max(missing, 0.0)) > STUB_LIMIT * net.total + resolution * len(pins):
+            raise SpefError(f"{spef.path}: net {net.name} lacks {missing:.6g} F but its stubs' pin halves add up to "
+                            f"{printed:.6g} F")
+        if printed <= 0 or missing <= SETTLED * net.total or missing < SMALLEST:
+            continue
+        shares[net.name] = {pin: missing * stubs[keys[pin]] / printed for pin in pins}
     return shares
-
-
-def restore_pin_caps(spef):
-    shares = _pin_shares(spef)
-    for name, pins in shares.items():
-        caps = spef.nets[name].caps
-        for pin, amount in pins.items():
-            grounded = [k for k, (node, other, _) in enumerate(caps) if node == pin and other is None]
-            if grounded:
-                node, other, value = caps[grounded[0]]
-                caps[grounded[0]] = (node, other, value + amount)
-            else:
-                caps.append((pin, None, amount))
-    return {name: math.fsum(shares.get(name, {}).values()) for name in spef.nets}
 
 
 # WHOLE SPEF
@@ -308,10 +306,10 @@ def _number_text(value, c_unit):
     return f"{value / c_unit:.6g}"
 
 
-def write_whole_spef(raw_path, whole_path):
+def write_whole_spef(raw_path, whole_path, halves, resolution=0.0):
     raw_path, whole_path = Path(raw_path), Path(whole_path)
     spef = read_spef(raw_path)
-    shares = _pin_shares(spef)
+    shares = pin_shares(spef, halves, resolution)
     lines = raw_path.read_text().splitlines(keepends=True)
     lines = [line if line.endswith("\n") else line + "\n" for line in lines]
     replaced = {}
@@ -385,7 +383,12 @@ def check_whole(spef, limit=0.001):
 # NETLIST NAMES
 
 def match_nets(netlist_names, spef):
-    wanted = dict.fromkeys(names.normalise(name) for name in netlist_names)
+    wanted = {}
+    for name in netlist_names:
+        key = names.normalise(name)
+        if key in wanted:
+            raise SpefError(f"{spef.path}: netlist nets {wanted[key]} and {name} both read as {key}")
+        wanted[key] = name
     found = {}
     for net in spef.nets.values():
         key = names.normalise(net.name)

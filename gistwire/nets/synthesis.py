@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import tempfile
 import time
 from pathlib import Path
 
@@ -50,10 +51,11 @@ def kit_liberty(kit, build):
     target = (Path(build) / "kit" / source.name[:-len(".gz")]).resolve()
     if not target.is_file() or target.stat().st_mtime < source.stat().st_mtime:
         target.parent.mkdir(parents=True, exist_ok=True)
-        partial = target.with_suffix(".partial")
-        with gzip.open(source, "rb") as packed, open(partial, "wb") as unpacked:
-            shutil.copyfileobj(packed, unpacked)
-        partial.replace(target)
+        # a file of this process's own, renamed into place whole, so a reader never sees half of it
+        with tempfile.NamedTemporaryFile(dir=target.parent, prefix=target.name, delete=False) as unpacked:
+            with gzip.open(source, "rb") as packed:
+                shutil.copyfileobj(packed, unpacked)
+        Path(unpacked.name).replace(target)
     return target
 
 

@@ -47,6 +47,12 @@ def kind(net, clock_pins, async_pins):
 
 def net_rows(block, sta_block, spef_nets, lengths):
     """One row per net; every net must be in the SPEF and the route report, and agree with its total."""
+    spelled = {}
+    for name in lengths:
+        if normalise(name) in spelled:
+            raise TableError(f"{block.name}: route report nets {spelled[normalise(name)]} and {name} both read as "
+                             f"{normalise(name)}")
+        spelled[normalise(name)] = name
     lengths = {normalise(name): value for name, value in lengths.items()}
     rows = []
     missing = []

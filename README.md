@@ -201,7 +201,7 @@ Three designs of our own in `rtl/` are synthesised against each twin at tt_025C_
 | `uart_fifo` | training | 8, 16 and 32 deep (`DEPTH`) | 8N1 UART transmitter and receiver, each with a FIFO of that depth in flops |
 | `crc_alu` | held out | 16, 32 and 64 bit (`WIDTH`) | parallel CRC of one data word per cycle (CRC-16-CCITT, CRC-32, CRC-64-ECMA) and a registered eight-operation ALU |
 
-Every flop has the asynchronous reset `rst_n`, and `clk` is the only clock. Each design has a self-checking testbench in `tests/cases/tb_<design>.v` with its own behavioural model, a fixed seed and a fixed count of cycles, an asynchronous reset in mid-run and a floor on what it must see (for example overflows and FIFO overruns). `tests/test_rtl.py` runs it on the RTL of every size, and on copies with one output tied to a constant, which must fail. The step runs it again on each mapped netlist with the kit's functional cell models before placement, so a design that synthesises to almost nothing stops there.
+Every flop has the asynchronous reset `rst_n`, and `clk` is the only clock. Each design has a self-checking testbench in `tests/cases/tb_<design>.v` with its own behavioural model, a fixed seed and a fixed count of cycles, an asynchronous reset in mid-run and a floor on what it must see (for example overflows and FIFO overruns). `tests/test_rtl.py` runs it on the RTL of every size, and on copies with one output tied to a constant, which must fail. The step runs it again on each mapped netlist with the kit's functional cell models before placement, so a design that synthesises to almost nothing stops there. That copy of the netlist is written just before the ports are split into single bits (below), so it keeps the buses that the testbench connects to.
 
 ### Synthesis
 
@@ -229,7 +229,7 @@ hd uses the platform's LEF. hdll has no OpenROAD platform, so its cell LEF is th
 
 ### Whole SPEF
 
-The SPEF of `estimate_parasitics` leaves out of `*CAP` the half of each pin stub's capacitance that the estimator puts on the pin node, while each `*D_NET` total still counts it (OpenROAD issue 11482, "`estimate_parasitics -spef_file`: is the missing `*CAP` on pin nodes intended?"). OpenSTA reads only `*CAP`, so a 2-pin net of zero route length would read half its capacitance. We therefore write `whole.spef` beside the raw file. For each net the missing capacitance, its `*D_NET` total less its `*CAP` entries, is shared among its pin nodes in proportion to the resistance of the resistors that touch each pin node, which is the stub resistance and grows with the stub's length. The via resistance in each stub makes this split slightly more even than the estimator's own halves, while the net's total is exact. On a 2-pin net of an 8-bit `mac` placed during this change, the rule gave 0.737 and 0.746 fF where the stub lengths that the resistances imply give 0.729 and 0.754 fF. In the whole file the `*CAP` entries of every net must add up to its `*D_NET` total within 0.1%, or the step stops. OpenSTA reads only the whole file, here and in the steps that follow.
+The SPEF of `estimate_parasitics` leaves out of `*CAP` the half of each pin stub's capacitance that the estimator puts on the pin node, while each `*D_NET` total still counts it (OpenROAD issue 11482, "`estimate_parasitics -spef_file`: is the missing `*CAP` on pin nodes intended?"). OpenSTA reads only `*CAP`, so a 2-pin net of zero route length would read half its capacitance. We therefore write `whole.spef` beside the raw file, and each pin node gets back the half of its own stub that the estimator left on it. `place_route.tcl` sets the debug level `EST est_rc` to 1 around `estimate_parasitics`, which then prints every stub with its length (to 0.01 um) and routing layer. A pin node's half is that length times the layer's capacitance per um in `rc/sky130_nom.tcl`, over 2. The halves of a net must account for what its `*CAP` lacks within 0.1% of the net's total plus the rounding of the printed lengths, and are then scaled to that amount exactly (`pin_shares` in `gistwire/nets/spef.py`). A net whose halves do not, or whose pins and stubs differ, stops the step. The layer matters: in a run of `crc_alu` 64 on hd during this change, 10,770 of 10,899 cell-pin stubs were on met1 behind an `mcon` and the rest on met1 or met2 without one, while the port stubs lay on met2 and met3. A first rule that split the missing capacitance by stub resistance put more than 25% too much or too little on 41% of the 1351 pins of `mac` 8 on hd, against the halves the estimator printed. In the whole file the `*CAP` entries of every net must add up to its `*D_NET` total within 0.1%, or the step stops. OpenSTA reads only the whole file, here and in the steps that follow.
 
 ### Per-net tables
 
@@ -247,7 +247,7 @@ OpenSTA reads each block's netlist with its whole SPEF and reports every net wit
 | `pin_capacitance_fF` | the greater of OpenSTA's rise and fall pin capacitance |
 | `block_area_um2` | the sum of the Liberty areas of the block's cells |
 
-A bus bit is spelled `baud\[0\]` in SPEF and the route report, `\baud[0] ` in Verilog and `baud[0]` in OpenSTA, so names are matched through one normalisation (`gistwire/nets/names.py`). A net of the netlist that is missing from the SPEF or the route report, or one that only they hold, stops the step. The tables are bulk results and stay in `build/`. `reports/net_stats.md` summarises them by fanout class and by block, for training and held-out nets apart, with port nets in, left out, and alone, and the clock and reset nets listed.
+A bus bit is spelled `baud\[0\]` in SPEF and the route report, `\baud[0] ` in Verilog and `baud[0]` in OpenSTA, so names are matched through one normalisation (`gistwire/nets/names.py`). A net that OpenSTA reads from the netlist but that the SPEF or the route report lacks, a net that only they hold, and two spellings that normalise to one name each stop the step. The tables are bulk results and stay in `build/`. `reports/net_stats.md` summarises them by fanout class and by block, for training and held-out nets apart, with port nets in, left out, and alone, and the clock and reset nets listed.
 
 `make lib` runs the whole step (`python3 -m gistwire nets`) after the layer RC and writes the report. `make check` runs the smallest size of each design on both twins (`nets-check`) and fails when a sample block's cells, nets, area, route length or wire capacitance differ from the committed report (counts exactly, sums by more than 0.1%).
 
