@@ -1,3 +1,4 @@
+import csv
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -9,7 +10,7 @@ from gistwire.nets import estimator, readout, report, synthesis
 from gistwire.nets.designs import Block, all_blocks
 from gistwire.nets.place_route import PlaceRouteError, read_lengths
 from gistwire.nets.readout import ReadoutError, parse_report_net
-from gistwire.nets.table import NetRow, TableError, kind, net_rows, read_rows, write_rows
+from gistwire.nets.table import COLUMNS, NetRow, TableError, kind, net_rows, write_rows
 
 CASES = Path(__file__).parent / "cases"
 REPORT_NET = (CASES / "nets_report_net.txt").read_text()
@@ -113,18 +114,14 @@ def test_net_rows_route_report_must_match():
         net_rows(BLOCK, _sta_block(), _spef_nets(), dict(LENGTHS, extra=1.0))
 
 
-def test_rows_round_trip_and_garbled_table(tmp_path):
+def test_rows_are_written_with_six_digits(tmp_path):
     rows = net_rows(BLOCK, _sta_block(), _spef_nets(), LENGTHS)
     write_rows(tmp_path / "nets.csv", rows)
-    back = read_rows(tmp_path / "nets.csv")
-    assert [(row.net, row.fanout, row.wire_capacitance_fF) for row in back] == \
-        [(row.net, row.fanout, float(f"{row.wire_capacitance_fF:.6g}")) for row in rows]
-    text = (tmp_path / "nets.csv").read_text()
-    (tmp_path / "bad.csv").write_text(text.replace(",4,", ",four,", 1))
-    with pytest.raises(TableError, match="bad.csv:3"):
-        read_rows(tmp_path / "bad.csv")
-    with pytest.raises(TableError, match="no per-net table"):
-        read_rows(tmp_path / "missing.csv")
+    with open(tmp_path / "nets.csv", newline="") as stream:
+        written = list(csv.DictReader(stream))
+    assert list(written[0]) == COLUMNS
+    assert [(row["net"], row["kind"], row["fanout"], row["wire_capacitance_fF"]) for row in written] == \
+        [("_000_", "signal", "1", "1.48345"), ("acc[3]", "port", "4", "8.325"), ("clk", "clock", "2", "4")]
 
 
 # ROUTE LENGTHS
@@ -134,6 +131,9 @@ def test_lengths_read_and_garbled(tmp_path):
     assert read_lengths(path) == {"_000_": 0.0, "acc\\[3\\]": 27.6}
     path.write_text("tool net total_wl #pins \ngrt: _000_ zero 2\n")
     with pytest.raises(PlaceRouteError, match="lengths.txt:2"):
+        read_lengths(path)
+    path.write_text("tool net total_wl #pins \ngrt: _000_ 0 2\ngrt: _000_ 13.8 2\n")
+    with pytest.raises(PlaceRouteError, match="lengths.txt:3: net _000_ is reported twice"):
         read_lengths(path)
     path.write_text("net length\n")
     with pytest.raises(PlaceRouteError, match="not a report_wire_length table"):

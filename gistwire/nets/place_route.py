@@ -100,6 +100,8 @@ def read_lengths(path):
         match = LENGTH_PATTERN.match(line)
         if not match:
             raise PlaceRouteError(f"{path}:{number}: unreadable line {line!r}")
+        if match.group(1) in lengths:
+            raise PlaceRouteError(f"{path}:{number}: net {match.group(1)} is reported twice")
         try:
             lengths[match.group(1)] = float(match.group(2))
         except ValueError:

@@ -14,7 +14,7 @@ from .designs import all_blocks
 from .place_route import RC_FILE, place_and_route, read_lengths
 from .simulate import run_testbench
 from .synthesis import kit_liberty, synthesise
-from .table import net_rows, read_rows, write_rows
+from .table import net_rows, write_rows
 
 
 def build_block(block, folder, build):
@@ -87,7 +87,7 @@ def run(twins, build="build", sample=False):
     for kit in {block.kit for block in blocks}:
         kit_liberty(kit, build)
 
-    # every block runs to its end, and the first failure in block order stops the step
+    # every block runs to its end, and any failure stops the step naming each failed block
     results, failures = {}, []
     with ThreadPoolExecutor(workers) as pool:
         futures = {block: pool.submit(build_block, block, folder / block.name, build) for block in blocks}
@@ -116,10 +116,3 @@ def run(twins, build="build", sample=False):
     print(f"nets: {len(blocks)} blocks in {record['step_s']:.1f} s on {workers} workers; wrote {folder / 'nets.csv'}")
     return rows, record
 
-
-def load(build="build", kind="full"):
-    folder = Path(build) / "nets" / kind
-    record_path = folder / "record.json"
-    if not record_path.is_file():
-        raise GistwireError(f"{record_path}: no net statistics record; run python3 -m gistwire nets first")
-    return read_rows(folder / "nets.csv"), json.loads(record_path.read_text())

@@ -94,26 +94,3 @@ def write_rows(path, rows):
                 values[column] = f"{values[column]:.6g}"
             writer.writerow(values)
 
-
-CONVERT = {"size": int, "fanout": int, "length_um": float, "wire_capacitance_fF": float, "resistance_ohm": float,
-           "pin_capacitance_fF": float, "block_area_um2": float}
-
-
-def read_rows(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no per-net table")
-    rows = []
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        if reader.fieldnames != COLUMNS:
-            raise TableError(f"{path}: columns {reader.fieldnames} are not {COLUMNS}")
-        for number, record in enumerate(reader, 2):
-            try:
-                values = {column: CONVERT.get(column, str)(record[column]) for column in COLUMNS}
-            except (TypeError, ValueError) as error:
-                raise TableError(f"{path}:{number}: {error}") from None
-            rows.append(NetRow(**values))
-    if not rows:
-        raise TableError(f"{path}: no net")
-    return rows

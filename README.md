@@ -193,7 +193,7 @@ The ss and ff RC corners (Magic styles hrhc and lrlc, with resistance scaled to 
 
 ## Net statistics
 
-Three designs of our own in `rtl/` are synthesised against each twin at tt_025C_1v80, placed and globally routed, and read back net by net. `mac` and `uart_fifo` are the training designs of the wire-load fit, and `crc_alu` is held out, with three sizes so that every area class of the wire loads is selected by a held-out block.
+Three designs of our own in `rtl/` are synthesised against each twin at tt_025C_1v80, placed and globally routed, and read back net by net. `mac` and `uart_fifo` are the training designs of the wire-load fit. `crc_alu` is the held-out design, whose nets the fit of the next step must not read, and it has three sizes so that each area class of the wire loads can be gated on one of its blocks (R24).
 
 | Design | Role | Sizes | Contents |
 | --- | --- | --- | --- |
@@ -249,7 +249,7 @@ OpenSTA reads each block's netlist with its whole SPEF and reports every net wit
 
 A bus bit is spelled `baud\[0\]` in SPEF and the route report, `\baud[0] ` in Verilog and `baud[0]` in OpenSTA, so names are matched through one normalisation (`gistwire/nets/names.py`). A net that OpenSTA reads from the netlist but that the SPEF or the route report lacks, a net that only they hold, and two spellings that normalise to one name each stop the step. The tables are bulk results and stay in `build/`. `reports/net_stats.md` summarises them by fanout class and by block, for training and held-out nets apart, with port nets in, left out, and alone, and the clock and reset nets listed.
 
-`make lib` runs the whole step (`python3 -m gistwire nets`) after the layer RC and writes the report. The run behind `reports/net_stats.md` (commit e2b93e9) took 92 s for the 18 blocks on 8 workers of the development machine, where the gate-level testbench of the largest `crc_alu` took 29 s and its placement and route 5 s. `make check` runs the smallest size of each design on both twins (`nets-check`) and fails when a sample block's cells, nets, area, route length or wire capacitance differ from the committed report (counts exactly, sums by more than 0.1%).
+`make lib` runs the whole step (`python3 -m gistwire nets`) after the layer RC and writes the report. The run behind `reports/net_stats.md` (commit e2b93e9) took 92 s for the 18 blocks on 8 workers of the development machine, where the gate-level testbench of the largest `crc_alu` on hd took 26 s and its placement and route 6 s. `make check` runs the smallest size of each design on both twins (`nets-check`) and fails when a sample block's cells, nets, area, route length or wire capacitance differ from the committed report (counts exactly, sums by more than 0.1%).
 
 ## Repository
 
