@@ -10,7 +10,8 @@ from types import SimpleNamespace
 import pytest
 
 from gistwire import kits
-from gistwire.nets import estimator as estimator_lines, place_route, readout, spef, synthesis
+from gistwire.errors import GistwireError
+from gistwire.nets import estimator as estimator_lines, place_route, readout, run, spef, synthesis
 from gistwire.nets.designs import Block
 from gistwire.nets.names import normalise
 from gistwire.nets.place_route import PlaceRouteError, check_log, place_and_route, read_lengths
@@ -78,7 +79,7 @@ def build(tmp_path_factory):
 def mac(tmp_path_factory, build):
     block = Block("mac", 8, "hd")
     folder = tmp_path_factory.mktemp("mac")
-    netlist = synthesise(block, folder, build)[0]
+    netlist, simulation, _ = synthesise(block, folder, build)
     liberty = kit_liberty(block.kit, build)
     runs = []
     for name in ("first", "second"):
@@ -97,11 +98,23 @@ def mac(tmp_path_factory, build):
     lengths = read_lengths(first / "lengths.txt")
     rows = net_rows(block, sta_block, spef.match_nets(sta_block.nets, whole), lengths)
     return SimpleNamespace(
-        block=block, folder=folder, netlist=netlist, liberty=liberty, runs=runs,
+        block=block, folder=folder, netlist=netlist, simulation=simulation, liberty=liberty, runs=runs,
         raw={normalise(name): net for name, net in spef.read_spef(first / "raw.spef").nets.items()},
         whole={normalise(name): net for name, net in whole.nets.items()},
         rows={normalise(row.net): row for row in rows},
         lengths={normalise(name): value for name, value in lengths.items()})
+
+
+def test_gate_level_testbench_on_the_mapped_netlist(mac, tmp_path):
+    assert run.gate_level(mac.block, mac.simulation, tmp_path / "good") > 0
+
+    # the flop that drives acc[0] drives a wire of its own, so the port floats
+    text = mac.simulation.read_text()
+    assert text.count(".Q(acc[0])") == 1
+    broken = tmp_path / "broken.v"
+    broken.write_text(text.replace(".Q(acc[0])", ".Q(loose)", 1))
+    with pytest.raises(GistwireError, match="FAIL mac 8"):
+        run.gate_level(mac.block, broken, tmp_path / "broken")
 
 
 def test_place_and_route_is_deterministic(mac):
