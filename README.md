@@ -232,7 +232,7 @@ hd uses the platform's LEF. hdll has no OpenROAD platform, so its cell LEF is th
 
 ### Whole SPEF
 
-The SPEF of `estimate_parasitics` leaves out of `*CAP` the half of each pin stub's capacitance that the estimator puts on the pin node, while each `*D_NET` total still counts it (OpenROAD issue 11482, "`estimate_parasitics -spef_file`: is the missing `*CAP` on pin nodes intended?"). OpenSTA reads only `*CAP`, so a 2-pin net of zero route length would read half its capacitance. We therefore write `whole.spef` beside the raw file, and each pin node gets back the half of its own stub that the estimator left on it. `place_route.tcl` sets the debug level `EST est_rc` to 1 around `estimate_parasitics`, which then prints every stub with its length (to 0.01 um) and routing layer. A pin node's half is that length times the layer's capacitance per um in `rc/sky130_nom.tcl`, over 2. The halves of a net must account for what its `*CAP` lacks within 0.1% of the net's total plus the rounding of the printed lengths, and are then scaled to that amount exactly (`pin_shares` in `gistwire/nets/spef.py`). A net whose halves do not, or whose pins and stubs differ, stops the step. The layer matters: in a run of `crc_alu` 64 on hd during this change, 10,770 of 10,899 cell-pin stubs were on met1 behind an `mcon` and the rest on met1 or met2 without one, while the port stubs lay on met2 and met3. A first rule that split the missing capacitance by stub resistance put more than 25% too much or too little on 41% of the 1351 pins of `mac` 8 on hd, against the halves the estimator printed. In the whole file the `*CAP` entries of every net must add up to its `*D_NET` total within 0.1%, or the step stops. OpenSTA reads only the whole file, here and in the steps that follow.
+The SPEF of `estimate_parasitics` leaves out of `*CAP` the half of each pin stub's capacitance that the estimator puts on the pin node, while each `*D_NET` total still counts it (OpenROAD issue 11482, "`estimate_parasitics -spef_file`: is the missing `*CAP` on pin nodes intended?"). OpenSTA reads only `*CAP`, so a 2-pin net of zero route length would read half its capacitance. We therefore write `whole.spef` beside the raw file, and each pin node gets back the half of its own stub that the estimator left on it. `place_route.tcl` sets the debug level `EST est_rc` to 1 around `estimate_parasitics`, which then prints every stub with its length (to 0.01 um) and routing layer. A pin node's half is that length times the layer's capacitance per um in `rc/sky130_nom.tcl`, over 2. The halves of a net must account for what its `*CAP` lacks within 0.1% of the net's total plus the rounding of the printed lengths, and are then scaled to that amount exactly (`pin_shares` in `gistwire/nets/spef.py`). A net whose halves do not, or whose pins and stubs differ, stops the step. The layer matters: in a run of `crc_alu` 64 on hd during this change, 10,770 of 10,899 cell-pin stubs were on met1 behind an `mcon`, 79 on met2 behind a `via` and 50 on met1 without a via, while the port stubs lay on met2 and met3. A first rule that split the missing capacitance by stub resistance put more than 25% too much or too little on 41% of the 1351 pins of `mac` 8 on hd, against the halves the estimator printed. In the whole file the `*CAP` entries of every net must add up to its `*D_NET` total within 0.1%, or the step stops. OpenSTA reads only the whole file, here and in the steps that follow.
 
 ### Per-net tables
 
