@@ -391,7 +391,8 @@ R26 was found while the net statistics were built.
        LEF, and the 6 to 16 drive sizes of ``nand2``, ``and2``, ``or2``,
        ``a21o``, ``nor4``, ``mux2``, ``clkbuf`` and ``clkinv`` likewise. ABC
        maps for area, so it put ``nand2_12`` and ``nand2_16`` all over the
-       hdll blocks (914 of them in ``mac`` 24), and the block area that a
+       hdll blocks (914 of them in ``mac`` 24 in a run before the fix), and
+       the block area that a
        wire-load selection is keyed by read low.
      - high
      - A cell whose Liberty area differs from its LEF size by more than 1%,

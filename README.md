@@ -214,7 +214,7 @@ Yosys reads the design, sets its size, and stops on any wire without a driver (`
 | --- | --- |
 | tap, fill, decap and diode cells | no logic function |
 | `probe_p`, `probec_p` | metal on every layer for probing |
-| `lpflow_*`, and hdll's `inputiso*` and `isobufsrc*` | isolation, level shifting and keep-alive for multi-supply designs; ABC used `lpflow_isobufsrc_1` and `lpflow_inputiso1p_1` as AND gates without this |
+| `lpflow_*`, and hdll's `inputiso*` and `isobufsrc*` | isolation, level shifting and keep-alive for multi-supply designs; without this, ABC used `lpflow_isobufsrc_1` and `lpflow_inputiso1p_1` as AND gates in an 8-bit multiply-accumulate synthesised during this change |
 | `dlclkp`, `sdlclkp` | clock gates come from clock gating, not from mapped logic |
 | `clkbuf`, `clkinv`, `clkinvlp`, `clkdlybuf`, `clkmux2` | kept for clock trees |
 | `dlygate`, `dlymetal` | delay cells for hold fixing |
@@ -222,7 +222,7 @@ Yosys reads the design, sets its size, and stops on any wire without a driver (`
 | `ebufn`, `einvn`, `einvp`, `muxb*` | tri-state drivers need a bus |
 | `macro_sparecell` | a group of unconnected spare gates |
 
-A cell whose Liberty area differs from its LEF size by more than 1%, or that has no LEF macro, is left out too. The hdll Liberty at tt gives 24 cells far less area than their layout (`nand2_12` has 3.75 um² against 32.5 um²), and ABC, which maps for area, put `nand2_12` and `nand2_16` all over the hdll blocks while the block area read low. Each run folder lists the cells left out, with the reason, in `dont_use.txt`.
+A cell whose Liberty area differs from its LEF size by more than 1%, or that has no LEF macro, is left out too. The hdll Liberty at tt gives 24 cells far less area than their layout (`nand2_12` has 3.75 um² against 32.5 um²), and ABC, which maps for area, put `nand2_12` and `nand2_16` all over the hdll blocks while the block area read low (914 of them in `mac` 24, in a run before this rule). Each run folder lists the cells left out, with the reason, in `dont_use.txt`.
 
 ### Placement and global route
 
