@@ -2,7 +2,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kits
-from ..errors import GistwireError
 
 RTL = Path(__file__).resolve().parents[2] / "rtl"
 
@@ -53,8 +52,3 @@ def all_blocks(twins, sample=False):
                 blocks.append(Block(design, size, twin))
     return blocks
 
-
-def find_design(name):
-    if name not in DESIGNS:
-        raise GistwireError(f"unknown design {name!r}; known designs: {', '.join(DESIGNS)}")
-    return name

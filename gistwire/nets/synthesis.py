@@ -1,10 +1,12 @@
 import fnmatch
+import functools
 import gzip
 import os
 import re
 import shutil
 import subprocess
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -105,6 +107,24 @@ def area_mismatches(cells, lef_areas):
     return excluded
 
 
+_logic_lock = threading.Lock()
+
+
+def logic_cells(kit, liberty):
+    """The Liberty's cells and those left out of mapping, with the reason, read once per kit and file."""
+    with _logic_lock:
+        return _logic_cells(kit, str(liberty))
+
+
+@functools.lru_cache(maxsize=None)
+def _logic_cells(kit, liberty):
+    cells = liberty_cells(liberty)
+    excluded = dont_use(kit, cells)
+    grouped = {cell for cell, _ in excluded}
+    excluded += [item for item in area_mismatches(cells, macro_areas(kit.cell_lef_path)) if item[0] not in grouped]
+    return cells, excluded
+
+
 # Ports are split into single bits before the last clean. Otherwise a flop's own wire keeps the
 # name of a net that also drives an output bus, and the netlist joins the two with an assign.
 def yosys_script(block, liberty, excluded, netlist, simulation):
@@ -141,11 +161,7 @@ def synthesise(block, folder, build):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     liberty = kit_liberty(block.kit, build)
-    cells = liberty_cells(liberty)
-    excluded = dont_use(block.kit, cells)
-    grouped = {cell for cell, _ in excluded}
-    excluded += [item for item in area_mismatches(cells, macro_areas(block.kit.cell_lef_path))
-                 if item[0] not in grouped]
+    cells, excluded = logic_cells(block.kit, liberty)
     (folder / "dont_use.txt").write_text("".join(f"{cell} {reason}\n" for cell, reason in excluded))
     netlist = folder / "netlist.v"
     simulation = folder / "simulation.v"
