@@ -5,7 +5,7 @@ from collections import Counter, defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
-from .report import ReportError
+from .errors import ReportError
 
 NO_DECK = "no deck running"
 

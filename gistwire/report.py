@@ -5,13 +5,10 @@ import tomllib
 from pathlib import Path
 
 from . import kits
-from .errors import GistwireError
+from .errors import ReportError
+from .profile import ci_time_section
 
 GENERATOR = "gistwire.report (python3 -m gistwire report)"
-
-
-class ReportError(GistwireError):
-    pass
 
 
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
@@ -163,9 +160,6 @@ def write_report(characterisation, signoff_dir, path, profile=None, tests=None, 
         raise ReportError(f"{characterisation}: no entry {error}") from None
 
     if all(given):
-        # imported here, because gistwire.profile takes ReportError from this module
-        from .profile import ci_time_section
-
         text = text.replace(" and signoff's reports; do not edit.",
                             f", signoff's reports, {profile} and {tests}; do not edit.", 1)
         text += "\n" + ci_time_section(profile, tests, run)

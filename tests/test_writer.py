@@ -7,7 +7,8 @@ from gistwire.cells import cell_spec
 from gistwire.characterise.combinational import Arc, CellResult
 from gistwire.characterise.constraints import Constraint
 from gistwire.liberty.header import read_header
-from gistwire.liberty.writer import liberty_text, number, write_liberty
+from gistwire.liberty.numbers import number
+from gistwire.liberty.writer import liberty_text, write_liberty
 
 CASES = Path(__file__).parent / "cases"
 

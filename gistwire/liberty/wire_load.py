@@ -5,7 +5,7 @@ from pathlib import Path
 from ..wire_load.model import SelectionRow, WireLoad, WireLoadError, WireLoads
 from .header import (_CAPACITANCE_UNITS, _capacitive_load_unit, _float_token, _open_text, _Parser, _string_token,
                      _tokens, _unit_scale)
-from .writer import number
+from .numbers import number
 
 MODES = ("top", "enclosed", "segmented")
 

@@ -3,18 +3,14 @@ from pathlib import Path
 
 from ..characterise.combinational import TABLES
 from ..cells import SUPPLIES, is_sequential
+from .numbers import number
+from .wire_load import wire_load_lines
 
 TEMPLATE = "gistwire_delay"
 CONSTRAINT_TEMPLATE = "gistwire_constraint"
 PULSE_TEMPLATE = "gistwire_pulse"
 WIRE_LOAD_GENERATOR = "gistwire.wire_load"
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
-
-
-def number(value):
-    """Six significant digits, with no exponent where a plain number is as short."""
-    text = f"{value:.6g}"
-    return "0" if text == "-0" else text
 
 
 def library_name(kit, corner):
@@ -191,8 +187,6 @@ def liberty_text(header, name, corner_name, results, areas, generator, wire_load
     lines = []
     _header(lines, header, name, corner_name, generator, wire_loads)
     if wire_loads is not None:
-        # imported here because wire_load takes number() from this module
-        from .wire_load import wire_load_lines
         lines += wire_load_lines(wire_loads, header)
     for result in results:
         _cell(lines, result, areas[result.name], header)
