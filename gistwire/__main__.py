@@ -193,6 +193,12 @@ def _wire_load(arguments):
     folders = [build_dir / "lib" / "sample"] if arguments.sample else [Path(arguments.out), Path(arguments.sample_out)]
     targets = {kit.key: [folder / f"{library_name(kit, corner)}.lib" for folder in folders] for kit in twins}
     record = wire_load.run([kit.key for kit in twins], build_dir, targets)
+    for twin, part in record["twins"].items():
+        for score in part["cross_validation"]:
+            error = score["median_absolute_error"]
+            print(f"wire-load {twin} cross-validation ({score['form']}) {part['forms'][score['form']]}: "
+                  f"{score['passed']} of {score['scored']} classes pass, median absolute error "
+                  f"{'none' if error is None else f'{error:.1%}'}" + (", written" if score["form"] == part["form"] else ""))
     print(text_histogram(record))
     for twin, part in record["twins"].items():
         for result in part["gates"]:

@@ -190,8 +190,10 @@ def test_committed_report_missing_or_garbled(tmp_path):
 
 # DESIGNS AND SYNTHESIS CHECKS
 def test_sample_blocks_are_the_smallest_sizes():
-    assert [block.name for block in all_blocks(["hd"], sample=True)] == ["mac_8_hd", "uart_fifo_8_hd", "crc_alu_16_hd"]
-    assert len(all_blocks(["sky130_fd_sc_hd", "sky130hdll"])) == 18
+    assert [block.name for block in all_blocks(["hd"], sample=True)] == [
+        "mac_8_hd", "uart_fifo_8_hd", "spi_ctrl_6_hd", "regfile_8_hd", "mix_round_48_hd", "crc_alu_16_hd",
+        "sort_net_3_hd"]
+    assert len(all_blocks(["sky130_fd_sc_hd", "sky130hdll"])) == 42
     with pytest.raises(KitError, match="known: hd"):
         all_blocks(["nokit"])
 

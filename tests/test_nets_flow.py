@@ -434,3 +434,41 @@ def test_log_without_congestion_report_fails(tmp_path):
 def test_error_exit_fails(tmp_path):
     with pytest.raises(PlaceRouteError, match=r"exit 1"):
         check_log(Block("mac", 8, "hd"), CLEAN_LOG, 1, tmp_path)
+
+
+# NEW DESIGNS ON THEIR MAPPED NETLISTS
+NEW_DESIGNS = ("spi_ctrl", "regfile", "mix_round", "sort_net")
+
+
+def flop_driven_output(netlist):
+    """An output port bit that a flop's Q pin drives directly, and its count of such connections."""
+    text = Path(netlist).read_text()
+    outputs = {match[3].lstrip("\\") for match in synthesis.PORT_PATTERN.findall(text) if match[0] == "output"}
+    for match in re.finditer(r"\.Q\(\s*([^()\s]+?)\s*\)", text):
+        name = match.group(1).lstrip("\\")
+        if name.split("[")[0] in outputs:
+            return match.group(0), text.count(match.group(0))
+    raise AssertionError(f"{netlist}: no output port is driven by a flop's Q pin")
+
+
+@pytest.mark.parametrize("design", NEW_DESIGNS)
+def test_new_design_bench_fails_with_an_output_port_left_floating(design, tmp_path):
+    from gistwire.nets.designs import DESIGNS
+
+    size = DESIGNS[design][2][0]
+    block = Block(design, size, "hd")
+    _, simulation, _ = synthesise(block, tmp_path / "synthesis", tmp_path / "build")
+    assert run.gate_level(block, simulation, tmp_path / "good") > 0
+
+    connection, count = flop_driven_output(simulation)
+    assert count == 1
+    broken = tmp_path / "broken.v"
+    broken.write_text(simulation.read_text().replace(connection, ".Q(loose)", 1))
+    with pytest.raises(GistwireError, match=f"FAIL {design} {size}"):
+        run.gate_level(block, broken, tmp_path / "broken")
+
+
+def test_a_missing_design_file_stops_synthesis_naming_it(tmp_path):
+    block = CaseBlock("absent", 8, "hd", tmp_path / "absent.v")
+    with pytest.raises(SynthesisError, match=r"^absent 8 on hd: design file .*absent.v is missing"):
+        synthesise(block, tmp_path / "synthesis", tmp_path / "build")

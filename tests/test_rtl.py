@@ -9,8 +9,10 @@ from gistwire.nets.simulate import run_testbench
 RTL = Path(__file__).resolve().parents[1] / "rtl"
 CASES = Path(__file__).parent / "cases"
 
-SIZES = {"mac": (8, 16, 24), "uart_fifo": (8, 16, 32), "crc_alu": (16, 32, 64)}
-MIN_CHECKS = {"mac": 6000, "uart_fifo": 80000, "crc_alu": 6000}   # one per output per cycle at the default CYCLES
+SIZES = {"mac": (8, 16, 24), "uart_fifo": (8, 16, 32), "crc_alu": (16, 32, 64), "regfile": (8, 26, 56),
+         "spi_ctrl": (6, 28, 64), "mix_round": (48, 128, 256), "sort_net": (3, 8, 16)}
+MIN_CHECKS = {"mac": 6000, "uart_fifo": 80000, "crc_alu": 6000, "regfile": 4000,
+              "spi_ctrl": 36000, "mix_round": 6000, "sort_net": 1200}   # one per output per cycle
 
 
 def sources(design, rtl=None):
@@ -42,7 +44,8 @@ def test_sources_relative_to_the_caller(tmp_path, monkeypatch):
 
 # The RTL stands in for a netlist here: under GATE_LEVEL the bench leaves the DUT at
 # its default size, so only the default size passes.
-@pytest.mark.parametrize("design,size", [("mac", 8), ("uart_fifo", 16), ("crc_alu", 32)])
+@pytest.mark.parametrize("design,size", [("mac", 8), ("uart_fifo", 16), ("crc_alu", 32), ("regfile", 26),
+                                                 ("spi_ctrl", 28), ("mix_round", 128), ("sort_net", 8)])
 def test_gate_level_bench_at_the_default_size(design, size, tmp_path):
     assert run_testbench(design, size, sources(design), tmp_path, defines=["GATE_LEVEL"]) >= MIN_CHECKS[design]
 
@@ -66,6 +69,14 @@ def test_cycles_and_seed_reach_the_testbench(tmp_path):
     ("uart_fifo", 16, "rx_overrun", "1'b0"),
     ("crc_alu", 16, "crc", "{WIDTH{1'b1}}"),
     ("crc_alu", 32, "carry", "1'b0"),
+    ("regfile", 8, "read_data_a", "8'd0"),
+    ("regfile", 56, "read_data_b", "8'hff"),
+    ("spi_ctrl", 6, "mosi", "1'b0"),
+    ("spi_ctrl", 28, "rx_data", "8'd0"),
+    ("mix_round", 48, "valid", "1'b1"),
+    ("mix_round", 256, "round_count", "4'd0"),
+    ("sort_net", 3, "sorted", "{BITS{1'b0}}"),
+    ("sort_net", 16, "valid_out", "1'b0"),
 ])
 def test_an_output_tied_to_a_constant_fails(design, size, port, value, tmp_path):
     copy = tmp_path / f"{design}.v"

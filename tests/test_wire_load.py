@@ -115,8 +115,13 @@ def test_area_outside_the_rows_fails(area):
 
 
 # FANOUT_LENGTH, SLOPE, CAPACITANCE AND RESISTANCE
+def training_net(fanout, capacitance_fF, length_um=10.0, resistance_ohm=50.0, name="n", design="mac", size=8):
+    return NetRow(design, size, "hd", "training", "signal", name, "sky130_fd_sc_hd__inv_2", fanout, length_um,
+                  capacitance_fF, resistance_ohm, 2.0, 3500.0)
+
+
 def rows_at(counts, capacitance=lambda fanout, index: 2.0 + fanout + 0.01 * index):
-    return [net(fanout, capacitance(fanout, index), name=f"n{fanout}_{index}")
+    return [training_net(fanout, capacitance(fanout, index), name=f"n{fanout}_{index}")
             for fanout, number in counts.items() for index in range(number)]
 
 
@@ -132,9 +137,9 @@ def test_gap_in_fanout_gives_no_entry():
 
 
 def test_ratio_of_sums_and_median_entry_by_hand():
-    rows = [net(1, 3.0, length_um=0.0, resistance_ohm=30.0)] * 5 + [net(1, 5.0, length_um=20.0,
+    rows = [training_net(1, 3.0, length_um=0.0, resistance_ohm=30.0)] * 5 + [training_net(1, 5.0, length_um=20.0,
                                                                          resistance_ohm=90.0)] * 6
-    rows += [net(2, 8.0, length_um=30.0, resistance_ohm=70.0)] * 10
+    rows += [training_net(2, 8.0, length_um=30.0, resistance_ohm=70.0)] * 10
     fitted = fit.fit_group("g", rows, 0.15)
     capacitance = (5 * 3.0 + 6 * 5.0 + 10 * 8.0) * 1e-15 / (6 * 20.0 + 10 * 30.0)
     assert fitted.group.capacitance * 1e15 == pytest.approx(capacitance * 1e15, rel=1e-12)
@@ -150,7 +155,7 @@ def test_slope_is_least_squares_over_the_upper_half():
     for fanout in (1, 2, 3, 4):
         for index in range(10):
             length = 30.0 if fanout == 1 else 3.0 * fanout + (index - 4.5) * 0.1
-            rows.append(net(fanout, length * capacitance * 1e15, length_um=length))
+            rows.append(training_net(fanout, length * capacitance * 1e15, length_um=length))
     fitted = fit.fit_group("g", rows, 0.15)
     assert fitted.slope_nets == 30
     assert fitted.group.slope == pytest.approx(3.0, rel=1e-9)
@@ -167,7 +172,7 @@ def test_slope_from_one_fanout_is_not_written():
 
 @pytest.mark.parametrize("change", [{"wire_capacitance_fF": 0.0}, {"resistance_ohm": 0.0}])
 def test_class_without_wire_capacitance_or_resistance_stops_the_fit(change):
-    rows = [net(fanout, 0.0 if "wire_capacitance_fF" in change else 3.0,
+    rows = [training_net(fanout, 0.0 if "wire_capacitance_fF" in change else 3.0,
                 resistance_ohm=change.get("resistance_ohm", 50.0), name=f"n{fanout}_{index}")
             for fanout in (1, 2) for index in range(12)]
     with pytest.raises(WireLoadError, match="every net needs a wire capacitance"):
@@ -176,7 +181,7 @@ def test_class_without_wire_capacitance_or_resistance_stops_the_fit(change):
 
 def test_net_with_no_load_stops_the_fit():
     with pytest.raises(WireLoadError, match="nets with no load cannot be fitted: lonely"):
-        fit.fit_group("g", rows_at({1: 10}) + [net(0, 2.0, name="lonely")], 0.15)
+        fit.fit_group("g", rows_at({1: 10}) + [training_net(0, 2.0, name="lonely")], 0.15)
 
 
 def test_class_with_no_entry_is_listed_with_its_counts():

@@ -6,7 +6,7 @@ import pytest
 from gistwire.cells import cell_spec
 from gistwire.characterise.combinational import Arc, CellResult
 from gistwire.characterise.constraints import Constraint
-from gistwire.liberty.header import read_header
+from gistwire.liberty.header import read_header, read_statements
 from gistwire.liberty.numbers import number
 from gistwire.liberty.writer import liberty_text, write_liberty
 
@@ -43,7 +43,7 @@ def test_values_are_written_in_the_header_units():
 
 
 def test_rows_follow_the_first_index():
-    block = re.search(r'cell_rise \("gistwire_delay"\) \{(.*?)\}', text(), re.S).group(1)
+    block = re.search(r'cell_rise \("gistwire_delay_1"\) \{(.*?)\}', text(), re.S).group(1)
     rows = re.findall(r'"([^"]*)"', block.split("values")[1])
     assert rows == ["0.01, 0.02", "0.03, 0.04"]
 
@@ -125,11 +125,95 @@ def test_constraints_sit_on_their_constrained_pin_with_rows_by_related_slew():
     written = flop_text()
     data = pin_block(written, "D")
     assert 'related_pin : "CLK";' in data and "timing_type : setup_rising;" in data
-    block = re.search(r'rise_constraint \("gistwire_constraint"\) \{(.*?)\}', data, re.S).group(1)
+    block = re.search(r'rise_constraint \("gistwire_constraint_1"\) \{(.*?)\}', data, re.S).group(1)
     assert 'index_1 ("0.005, 0.1, 1.5");' in block and 'index_2 ("0.005, 0.1, 1.5");' in block
     assert re.findall(r'"([^"]*)"', block.split("values")[1]) == ["0.01, 0.02, 0.03", "0.04, 0.05, 0.06",
                                                                   "0.07, 0.08, 0.09"]
-    pulse = re.search(r'rise_constraint \("gistwire_pulse"\) \{(.*?)\}', pin_block(written, "CLK"), re.S).group(1)
+    pulse = re.search(r'rise_constraint \("gistwire_pulse_1"\) \{(.*?)\}', pin_block(written, "CLK"), re.S).group(1)
     assert 'values ("0.1, 0.2, 0.3");' in pulse and "index_2" not in pulse
     assert "removal_rising" not in written
     assert "variable_2 : constrained_pin_transition;" in written
+
+
+# TEMPLATES
+def buffer(index_1, index_2):
+    """A buf_8 whose four tables share one index set."""
+    arc = Arc("A", "positive_unate", index_1, index_2)
+    rows = [[1e-11 * (i + j + 1) for j in range(len(index_2))] for i in range(len(index_1))]
+    arc.tables = {name: rows for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    return CellResult(twin="buf_8", name="sky130_fd_sc_hd__buf_8", spec=cell_spec("buf_8"), max_capacitance=2.5e-13,
+                      arcs=[arc], rise_capacitance={"A": 4e-15}, fall_capacitance={"A": 5e-15},
+                      capacitance_states={})
+
+
+def library_text(results):
+    header = read_header(CASES / "header_good.lib")
+    areas = {"sky130_fd_sc_hd__inv_2": 3.7536, "sky130_fd_sc_hd__buf_8": 16.2656,
+             "sky130_fd_sc_hd__dfrtp_1": 25.024}
+    return liberty_text(header, "gistwire_test__tt_025C_1v80", "tt_025C_1v80", results, areas, "tests")
+
+
+def parsed(folder, written):
+    """Templates by name, and (cell, table, template, indices) of every table, read back from the text."""
+    path = folder / "written.lib"
+    path.write_text(written)
+
+    def fields(group):
+        return {item.name: item.values[0].text.strip('"') for item in group.body if item.kind != "group"}
+
+    def tables(group, cell):
+        for item in group.body or []:
+            if item.kind != "group":
+                continue
+            if any(child.name == "values" for child in item.body):
+                indices = {name: value for name, value in fields(item).items() if name.startswith("index_")}
+                yield cell, item.name, item.values[0].text.strip('"'), indices
+            else:
+                yield from tables(item, cell)
+
+    library = read_statements(path)
+    templates = {group.values[0].text.strip('"'): fields(group) for group in library.body
+                 if group.name == "lu_table_template"}
+    found = [table for group in library.body if group.name == "cell"
+             for table in tables(group, group.values[0].text.strip('"'))]
+    return templates, found
+
+
+def test_two_index_sets_get_two_templates_with_exactly_those_indices(tmp_path):
+    templates, tables = parsed(tmp_path, library_text([inverter(), buffer([5e-12, 5e-11, 5e-10], [1e-15, 2e-14])]))
+    delay = {"variable_1": "input_net_transition", "variable_2": "total_output_net_capacitance"}
+    assert templates == {
+        "gistwire_delay_1": {**delay, "index_1": "0.005, 0.1", "index_2": "1, 10"},
+        "gistwire_delay_2": {**delay, "index_1": "0.005, 0.05, 0.5", "index_2": "1, 20"},
+    }
+    assert {(cell, template) for cell, _, template, _ in tables} == {
+        ("sky130_fd_sc_hd__inv_2", "gistwire_delay_1"), ("sky130_fd_sc_hd__buf_8", "gistwire_delay_2")}
+
+
+def test_templates_are_numbered_in_order_of_first_use(tmp_path):
+    templates, tables = parsed(tmp_path, library_text([buffer([5e-12, 5e-11, 5e-10], [1e-15, 2e-14]), inverter()]))
+    assert templates["gistwire_delay_1"]["index_1"] == "0.005, 0.05, 0.5"
+    assert templates["gistwire_delay_2"]["index_1"] == "0.005, 0.1"
+    assert library_text([inverter(), flop()]) == library_text([inverter(), flop()])
+
+
+def test_tables_of_one_index_set_share_a_template(tmp_path):
+    templates, tables = parsed(tmp_path, library_text([inverter(), buffer([5e-12, 1e-10], [1e-15, 1e-14])]))
+    assert list(templates) == ["gistwire_delay_1"]
+    assert len(tables) == 8 and {template for _, _, template, _ in tables} == {"gistwire_delay_1"}
+
+
+def test_each_table_names_a_template_that_holds_its_indices(tmp_path):
+    results = [inverter(), flop(), buffer([5e-12, 5e-11, 5e-10], [1e-15, 2e-14])]
+    templates, tables = parsed(tmp_path, library_text(results))
+    assert {template for _, _, template, _ in tables} == set(templates)
+    for cell, table, template, indices in tables:
+        held = {name: value for name, value in templates[template].items() if name.startswith("index_")}
+        assert held == indices, (cell, table, template)
+        variables = [value for name, value in sorted(templates[template].items()) if name.startswith("variable_")]
+        assert len(variables) == len(indices), (cell, table, template)
+    kinds = {template: [value for name, value in sorted(fields.items()) if name.startswith("variable_")]
+             for template, fields in templates.items()}
+    assert kinds["gistwire_constraint_1"] == ["related_pin_transition", "constrained_pin_transition"]
+    assert kinds["gistwire_pulse_1"] == ["related_pin_transition"]
+    assert '"1, 2"' not in library_text(results)

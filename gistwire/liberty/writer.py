@@ -6,11 +6,15 @@ from ..cells import SUPPLIES, is_sequential
 from .numbers import number
 from .wire_load import wire_load_lines
 
-TEMPLATE = "gistwire_delay"
-CONSTRAINT_TEMPLATE = "gistwire_constraint"
-PULSE_TEMPLATE = "gistwire_pulse"
 WIRE_LOAD_GENERATOR = "gistwire.wire_load"
 PG_TYPES = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+
+
+TEMPLATE_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("related_pin_transition", "constrained_pin_transition"),
+    "pulse": ("related_pin_transition",),
+}
 
 
 def library_name(kit, corner):
@@ -21,12 +25,44 @@ def _quoted_list(values, scale):
     return '"' + ", ".join(number(value / scale) for value in values) + '"'
 
 
-def _table(lines, indent, arc, table, header):
+# TABLE TEMPLATES
+class Templates:
+    """One lu_table_template per kind and printed index set, named gistwire_<kind>_<n> in order of first use.
+
+    ABC's Liberty reader asserts that every table has as many points as its template, so a shared
+    placeholder template cannot stand in for tables of different sizes."""
+
+    def __init__(self):
+        self.names = {}     # (kind, printed indices) -> name
+
+    def name(self, kind, *indices):
+        key = (kind, indices)
+        if key not in self.names:
+            count = sum(1 for other, _ in self.names if other == kind)
+            self.names[key] = f"gistwire_{kind}_{count + 1}"
+        return self.names[key]
+
+    def lines(self):
+        lines = []
+        for kind, variables in TEMPLATE_VARIABLES.items():
+            for (other, indices), name in self.names.items():
+                if other != kind:
+                    continue
+                lines.append(f'  lu_table_template ("{name}") {{')
+                lines += [f"    variable_{n} : {variable};" for n, variable in enumerate(variables, 1)]
+                lines += [f"    index_{n} ({index});" for n, index in enumerate(indices, 1)]
+                lines.append("  }")
+        return lines
+
+
+def _table(lines, indent, arc, table, header, templates):
     time_scale = header.time_scale
     pad = " " * indent
-    lines.append(f'{pad}{table} ("{TEMPLATE}") {{')
-    lines.append(f"{pad}  index_1 ({_quoted_list(arc.index_1, time_scale)});")
-    lines.append(f"{pad}  index_2 ({_quoted_list(arc.index_2, header.capacitance_scale)});")
+    index_1 = _quoted_list(arc.index_1, time_scale)
+    index_2 = _quoted_list(arc.index_2, header.capacitance_scale)
+    lines.append(f'{pad}{table} ("{templates.name("delay", index_1, index_2)}") {{')
+    lines.append(f"{pad}  index_1 ({index_1});")
+    lines.append(f"{pad}  index_2 ({index_2});")
     rows = [_quoted_list(row, time_scale) for row in arc.tables[table]]
     separator = ", \\\n" + pad + "          "
     lines.append(f"{pad}  values ({separator.join(rows)});")
@@ -76,27 +112,9 @@ def _header(lines, header, name, corner_name, generator, wire_loads=None):
     ]
     for supply, voltage in header.voltage_map.items():
         lines.append(f'  voltage_map ("{supply}", {number(voltage)});')
-    lines += [
-        f'  lu_table_template ("{TEMPLATE}") {{',
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        '    index_1 ("1, 2");',
-        '    index_2 ("1, 2");',
-        "  }",
-        f'  lu_table_template ("{CONSTRAINT_TEMPLATE}") {{',
-        "    variable_1 : related_pin_transition;",
-        "    variable_2 : constrained_pin_transition;",
-        '    index_1 ("1, 2");',
-        '    index_2 ("1, 2");',
-        "  }",
-        f'  lu_table_template ("{PULSE_TEMPLATE}") {{',
-        "    variable_1 : related_pin_transition;",
-        '    index_1 ("1, 2");',
-        "  }",
-    ]
 
 
-def _constraint(lines, constraint, header):
+def _constraint(lines, constraint, header, templates):
     """One setup, hold, recovery, removal or min_pulse_width group on its constrained pin."""
     time_scale = header.time_scale
     lines += [
@@ -104,28 +122,30 @@ def _constraint(lines, constraint, header):
         f'        related_pin : "{constraint.related_pin}";',
         f"        timing_type : {constraint.timing_type};",
     ]
+    index_1 = _quoted_list(constraint.index_1, time_scale)
     for table, values in constraint.tables.items():
         if constraint.index_2 is None:
             lines += [
-                f'        {table} ("{PULSE_TEMPLATE}") {{',
-                f"          index_1 ({_quoted_list(constraint.index_1, time_scale)});",
+                f'        {table} ("{templates.name("pulse", index_1)}") {{',
+                f"          index_1 ({index_1});",
                 f"          values ({_quoted_list(values, time_scale)});",
                 "        }",
             ]
             continue
+        index_2 = _quoted_list(constraint.index_2, time_scale)
         rows = [_quoted_list(row, time_scale) for row in values]
         separator = ", \\\n" + " " * 18
         lines += [
-            f'        {table} ("{CONSTRAINT_TEMPLATE}") {{',
-            f"          index_1 ({_quoted_list(constraint.index_1, time_scale)});",
-            f"          index_2 ({_quoted_list(constraint.index_2, time_scale)});",
+            f'        {table} ("{templates.name("constraint", index_1, index_2)}") {{',
+            f"          index_1 ({index_1});",
+            f"          index_2 ({index_2});",
             f"          values ({separator.join(rows)});",
             "        }",
         ]
     lines.append("      }")
 
 
-def _cell(lines, result, area, header):
+def _cell(lines, result, area, header, templates):
     spec = result.spec
     cap = header.capacitance_scale
     lines += [f'  cell ("{result.name}") {{', f"    area : {number(area)};"]
@@ -159,7 +179,7 @@ def _cell(lines, result, area, header):
         ]
         for constraint in result.constraints:
             if constraint.pin == pin and constraint.tables:
-                _constraint(lines, constraint, header)
+                _constraint(lines, constraint, header, templates)
         lines.append("    }")
     lines += [
         f'    pin ("{spec.output}") {{',
@@ -178,7 +198,7 @@ def _cell(lines, result, area, header):
         ]
         for table in TABLES:
             if table in arc.tables:
-                _table(lines, 8, arc, table, header)
+                _table(lines, 8, arc, table, header, templates)
         lines.append("      }")
     lines += ["    }", "  }"]
 
@@ -186,10 +206,17 @@ def _cell(lines, result, area, header):
 def liberty_text(header, name, corner_name, results, areas, generator, wire_loads=None):
     lines = []
     _header(lines, header, name, corner_name, generator, wire_loads)
+
+    # cells first, so that the templates they name can go in the header
+    templates = Templates()
+    cells = []
+    for result in results:
+        _cell(cells, result, areas[result.name], header, templates)
+
+    lines += templates.lines()
     if wire_loads is not None:
         lines += wire_load_lines(wire_loads, header)
-    for result in results:
-        _cell(lines, result, areas[result.name], header)
+    lines += cells
     lines.append("}")
     return "\n".join(lines) + "\n"
 

@@ -9,7 +9,11 @@ RTL = Path(__file__).resolve().parents[2] / "rtl"
 DESIGNS = {
     "mac": ("training", "WIDTH", (8, 16, 24)),
     "uart_fifo": ("training", "DEPTH", (8, 16, 32)),
+    "spi_ctrl": ("training", "REGISTERS", (6, 28, 64)),
+    "regfile": ("training", "DEPTH", (8, 26, 56)),
+    "mix_round": ("training", "WIDTH", (48, 128, 256)),
     "crc_alu": ("held out", "WIDTH", (16, 32, 64)),
+    "sort_net": ("held out", "WIDTH", (3, 8, 16)),
 }
 
 CORNER = "tt_025C_1v80"

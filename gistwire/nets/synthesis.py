@@ -158,6 +158,8 @@ def yosys_script(block, liberty, excluded, netlist, simulation):
 def synthesise(block, folder, build):
     """Yosys and ABC against the kit Liberty; returns the netlist, its copy with whole ports for the
     testbench, and Yosys's wall time."""
+    if not block.source.is_file():
+        raise SynthesisError(f"{block.design} {block.size} on {block.twin}: design file {block.source} is missing")
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     liberty = kit_liberty(block.kit, build)

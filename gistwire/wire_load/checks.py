@@ -41,7 +41,7 @@ class Fit:
     library: str
     bounds: list            # um2
     groups: dict            # name -> WireLoad, fitted groups only
-    medians: dict           # name -> {fanout: median wire capacitance in F}
+    entries: dict           # name -> {fanout: fitted wire capacitance in F}
     parts: dict             # role -> Part
 
 
@@ -59,18 +59,18 @@ def _part(entry, fitted, role):
 
 
 def _fit(twin, entry):
-    groups, medians = {}, {}
+    groups, entries = {}, {}
     for item in entry["groups"]:
         if "capacitance_F_per_um" not in item:
             continue
         group = group_from_record(item)
         groups[group.name] = group
-        medians[group.name] = {int(point["fanout"]): float(point["median_F"]) for point in item["entries"]}
+        entries[group.name] = {int(point["fanout"]): float(point["capacitance_F"]) for point in item["entries"]}
     parts = {role: _part(entry[role], groups, role) for role in ROLES}
     bounds = [float(bound) for bound in entry["bounds_um2"]]
     if len(bounds) < 2 or not all(math.isfinite(bound) for bound in bounds):
         raise ValueError(f"bounds {bounds} are not finite class bounds")
-    return Fit(twin, str(entry["library"]), bounds, groups, medians, parts)
+    return Fit(twin, str(entry["library"]), bounds, groups, entries, parts)
 
 
 def read_record(path):
@@ -517,10 +517,10 @@ def _check_nets(report, library, fit, measurement):
             expected = evaluate.length(fitted, 1) * fitted.resistance
             report.compare("resistance_dcalc", name, f"{group.name} fanout 1", wire.resistance, expected, "ohm",
                            "OpenSTA Rpi", "fanout_length(1) x fitted resistance")
-            for fanout, median in sorted(fit.medians[group.name].items()):
+            for fanout, value in sorted(fit.entries[group.name].items()):
                 report.compare("fanout_length_dcalc", name, f"{group.name} fanout {fanout}",
-                               measurement.nets[group.name, fanout].capacitance, median, "F", "OpenSTA",
-                               "fitted median")
+                               measurement.nets[group.name, fanout].capacitance, value, "F", "OpenSTA",
+                               "fitted entry")
         for fanout in lookup_fanouts(group):
             report.compare("fanout_length_lookup", name, f"{group.name} fanout {fanout}",
                            measurement.nets[group.name, fanout].capacitance, evaluate.capacitance(group, fanout),
@@ -559,7 +559,7 @@ def check_library(path, fits, role, build, report):
     fanouts = {}
     for group in loads.groups:
         chosen = {1, *lookup_fanouts(group)}
-        chosen |= set(fit.medians.get(group.name, {}))
+        chosen |= set(fit.entries.get(group.name, {}))
         fanouts[group.name] = sorted(chosen)
     probes = probe_areas(part.rows) if part.rows else []
     folder = Path(build) / RUN_FOLDER / library.name / _slug(path)

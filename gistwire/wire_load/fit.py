@@ -1,20 +1,22 @@
 import math
-import statistics
 from collections import defaultdict
 from dataclasses import dataclass, field
 
 import numpy
 
+from ..nets.designs import DESIGNS
 from ..nets.estimator import NET, PREFIX, SEGMENT
 from ..nets.names import normalise
-from .model import WireLoad, WireLoadError
+from . import forms
+from .forms import ENTRY_NETS
+from .gate import repoint
+from .model import WireLoad, WireLoadError, WireLoads
 from .select import rows_for
 
 CLASS_COUNT = 3
 GROUP_NAMES = {2: ("gistwire_small", "gistwire_large"),
                3: ("gistwire_small", "gistwire_medium", "gistwire_large")}
 FIT_KINDS = ("signal", "port")
-ENTRY_NETS = 10         # training nets behind a fanout_length entry
 SLOPE_NETS = 10         # nets behind the slope
 END_FACTOR = 10         # the last row ends at this times the largest training area
 
@@ -31,13 +33,6 @@ class BlockArea:
 
 
 @dataclass
-class Entry:
-    fanout: int
-    nets: int
-    median: float       # F
-
-
-@dataclass
 class FittedGroup:
     """A class's fit: the group when every count is met, otherwise the reason it is not written."""
     name: str
@@ -48,6 +43,8 @@ class FittedGroup:
     entries: list = field(default_factory=list)
     slope_nets: int = 0
     reason: str | None = None
+    form: str = "a"
+    surface: forms.Surface | None = None
 
 
 # AREA CLASSES
@@ -109,49 +106,144 @@ def held_out_map(bounds, held_out):
 
 # GROUP FIT
 
-def fit_group(name, rows, area_per_um):
-    """capacitance and resistance per um, fanout_length, slope and area of one class's nets.
+def check_training(rows):
+    """Stop on any net of a held-out design, naming its block."""
+    for row in rows:
+        if row.role != "training" or DESIGNS.get(row.design, ("training",))[0] != "training":
+            raise WireLoadError(f"held-out block {row.design} {row.size} {row.twin} in the fit's input "
+                                f"(net {row.net})")
 
-    rows are the class's signal and port nets. An entry stands only at a fanout with ENTRY_NETS
-    nets, and the slope needs SLOPE_NETS nets at fanouts of at least half the last entry."""
+
+def fit_group(name, rows, area_per_um, form="a", surface=None, class_area=None):
+    """capacitance and resistance per um, fanout_length, slope and area of one class's nets by one form.
+
+    rows are the class's signal and port nets. Forms (a) to (c) stand an entry only at a fanout with
+    ENTRY_NETS nets and take the slope over the nets from half the last entry on. Forms (d) and (e)
+    write the power law at every fanout up to the last entry of (b), with its own slope there; (e)
+    takes the twin's surface, evaluated at class_area."""
+    if form not in forms.FORMS:
+        raise WireLoadError(f"form {form!r} is not one of {', '.join(forms.FORMS)}")
+    check_training(rows)
     unloaded = [row.net for row in rows if row.fanout < 1]
     if unloaded:
         raise WireLoadError(f"group {name}: nets with no load cannot be fitted: {', '.join(unloaded[:5])}")
     counts = dict(sorted(_count(row.fanout for row in rows).items()))
-    fitted = FittedGroup(name, [], len(rows), counts)
+    fitted = FittedGroup(name, [], len(rows), counts, form=form)
     length = sum(row.length_um for row in rows)
     if not rows or not length > 0:
         fitted.reason = f"{len(rows)} nets with {length:g} um of global route"
         return fitted
-    capacitance = sum(row.wire_capacitance_fF for row in rows) * 1e-15 / length
-    resistance = sum(row.resistance_ohm for row in rows) / length
+    capacitance = forms.design_ratio(rows, lambda row: row.wire_capacitance_fF * 1e-15)
+    resistance = forms.design_ratio(rows, lambda row: row.resistance_ohm)
     if not (math.isfinite(capacitance) and capacitance > 0 and math.isfinite(resistance) and resistance > 0):
         raise WireLoadError(f"group {name}: {capacitance * 1e15:g} fF/um and {resistance:g} ohm/um from "
                             f"{len(rows)} nets and {length:g} um; every net needs a wire capacitance, a "
                             f"resistance and a finite length")
 
-    by_fanout = defaultdict(list)
-    for row in rows:
-        by_fanout[row.fanout].append(row.wire_capacitance_fF * 1e-15)
-    fitted.entries = [Entry(fanout, len(values), statistics.median(values))
-                      for fanout, values in sorted(by_fanout.items()) if len(values) >= ENTRY_NETS]
-    if not fitted.entries:
-        fitted.reason = f"no fanout has {ENTRY_NETS} nets (counts {_counts_text(counts)})"
+    # ENTRIES
+    try:
+        if form == "a":
+            fitted.entries = forms.pooled_entries(rows)
+        else:
+            fitted.entries = forms.weighted_entries(rows)
+        if form == "c":
+            fitted.entries = forms.pooled_violators(fitted.entries)
+        if not fitted.entries:
+            needs = f"{ENTRY_NETS} nets" + ("" if form == "a" else f" from {forms.ENTRY_DESIGNS} designs")
+            fitted.reason = f"no fanout has {needs} (counts {_counts_text(counts)})"
+            return fitted
+        if form in ("d", "e"):
+            last = fitted.entries[-1].fanout
+            if form == "d":
+                surface = forms.power_law(fitted.entries, f"group {name}")
+                class_area = 1.0
+            elif surface is None or class_area is None:
+                raise WireLoadError(f"group {name}: form (e) needs the twin's surface and the class area")
+            fitted.surface = surface
+            fitted.entries = forms.power_entries(rows, surface, class_area, last)
+    except WireLoadError as error:
+        if form not in ("d", "e"):
+            raise
+        fitted.reason = str(error)
         return fitted
 
+    # SLOPE
     last = fitted.entries[-1].fanout
-    tail = [row for row in rows if row.fanout >= last / 2]
-    fitted.slope_nets = len(tail)
-    if len(tail) < SLOPE_NETS or len({row.fanout for row in tail}) < 2:
-        fitted.reason = (f"{len(tail)} nets at fanouts {sorted({row.fanout for row in tail})} for the slope from "
-                         f"fanout {last / 2:g}; it needs {SLOPE_NETS} nets at two fanouts or more")
-        return fitted
-    slope = float(numpy.polyfit([row.fanout for row in tail],
-                                [row.wire_capacitance_fF * 1e-15 / capacitance for row in tail], 1)[0])
+    if form in ("d", "e"):
+        slope = surface.slope(last, class_area) / capacitance
+        fitted.slope_nets = sum(1 for row in rows if row.fanout >= last / 2)
+    else:
+        tail = [row for row in rows if row.fanout >= last / 2]
+        fitted.slope_nets = len(tail)
+        if len(tail) < SLOPE_NETS or len({row.fanout for row in tail}) < 2:
+            fitted.reason = (f"{len(tail)} nets at fanouts {sorted({row.fanout for row in tail})} for the slope "
+                             f"from fanout {last / 2:g}; it needs {SLOPE_NETS} nets at two fanouts or more")
+            return fitted
+        slope = float(numpy.polyfit([row.fanout for row in tail],
+                                    [row.wire_capacitance_fF * 1e-15 / capacitance for row in tail], 1)[0])
 
     fitted.group = WireLoad(name, capacitance, resistance, slope, area_per_um,
-                            tuple((entry.fanout, entry.median / capacitance) for entry in fitted.entries))
+                            tuple((entry.fanout, entry.capacitance / capacitance) for entry in fitted.entries))
     return fitted
+
+
+@dataclass
+class ClassFit:
+    """One form fitted to every area class of a set of training blocks."""
+    form: str
+    classes: list
+    bounds: list
+    groups: list            # FittedGroup per class
+    class_areas: dict       # group name -> um2
+    surface: forms.Surface | None = None
+
+
+def fit_classes(blocks, rows_by_block, form, layers, widths, count=CLASS_COUNT):
+    """Area classes of blocks and one group per class by form.
+
+    rows_by_block holds the signal and port nets of each (design, size), and layers the global-route
+    length per routing layer of those nets."""
+    classes, bounds = area_classes(blocks, count)
+    names = GROUP_NAMES[len(classes)]
+    class_areas = {name: geometric_mean([block.area for block in members]) for name, members in zip(names, classes)}
+    for block in blocks:
+        check_training(rows_by_block[block.design, block.size])
+
+    surface, surface_error = None, None
+    if form == "e":
+        points = defaultdict(list)
+        for block in blocks:
+            points[block.design] += forms.block_points(rows_by_block[block.design, block.size], block.area)
+        try:
+            surface = forms.power_surface(points)
+        except WireLoadError as error:
+            surface_error = str(error)
+
+    groups = []
+    for name, members in zip(names, classes):
+        class_rows = [row for block in members for row in rows_by_block[block.design, block.size]]
+        totals = defaultdict(float)
+        for block in members:
+            for layer, length in layers[block.design, block.size].items():
+                totals[layer] += length
+        if surface_error:
+            group = FittedGroup(name, [], len(class_rows), dict(sorted(_count(row.fanout for row in class_rows).items())),
+                                reason=surface_error, form=form)
+        else:
+            group = fit_group(name, class_rows, area_per_um(totals, widths), form, surface, class_areas[name])
+        group.blocks = [block.label for block in members]
+        groups.append(group)
+    return ClassFit(form, classes, bounds, groups, class_areas, surface)
+
+
+def candidate_loads(class_fit, selection):
+    """Every fitted group, with each unfitted class's row naming its nearest fitted group."""
+    names = [group.name for group in class_fit.groups]
+    made = [group.group for group in class_fit.groups if group.group is not None]
+    if not made:
+        return WireLoads((), None, (), None)
+    rows = repoint(rows_for(class_fit.bounds, names), [group.name for group in made], class_fit.class_areas)
+    return WireLoads(tuple(made), selection, rows, rows[0].group)
 
 
 def _count(values):

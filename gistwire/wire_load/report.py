@@ -4,10 +4,18 @@ from contextlib import contextmanager
 from pathlib import Path
 from statistics import median
 
+from .gate import FANOUT_CLASSES, class_label
 from .model import SelectionRow, WireLoadError, pending_key
 from .select import select
 
 GENERATOR = "python3 -m gistwire wire-load"
+
+# the run that first read each held-out design's gate errors, None where the present run is the first
+FIRST_READ = {
+    "crc_alu": ("55cf4a5", ", whose fit had the two training designs mac and uart_fifo and one form, before the "
+                "designs and forms of this fit were written"),
+    "sort_net": (None, ""),
+}
 FIGURE_NAME = "wire_load_errors_{twin}.png"
 
 # signed error bins; each edge belongs to the bin above it
@@ -20,8 +28,9 @@ FIGURE_INCHES = (8.0, 10.0)
 FIGURE_DPI = 100
 
 RECORD_KEYS = ("commit", "date", "nets", "limit", "twins")
-TWIN_KEYS = ("library", "classes", "bounds_um2", "held_out_by_class", "class_area_um2", "groups", "candidates",
-             "written", "gates", "baseline", "other_kinds")
+TWIN_KEYS = ("library", "form", "forms", "cross_validation", "designs", "classes", "bounds_um2",
+             "held_out_by_class", "class_area_um2", "groups", "candidates", "written", "gates", "baseline",
+             "other_kinds")
 
 
 # RECORD
@@ -232,7 +241,9 @@ def _classes_section(part):
 
 
 def _groups_section(part):
+    form = part["form"]
     lines = ["### Fitted groups", "",
+             f"The groups are written in form ({form}), {part['forms'][form]}.", "",
              "| Group | C (fF/um) | R (ohm/um) | Slope (um) | Area (um2/um) | Training nets | Slope nets | Fit |",
              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for group in part["groups"]:
@@ -243,10 +254,16 @@ def _groups_section(part):
         lines.append(f"| {group['name']} | {float(group['capacitance_F_per_um']) * 1e15:.4f} | "
                      f"{float(group['resistance_ohm_per_um']):.3f} | {float(group['slope_um']):.2f} | "
                      f"{float(group['area_um2_per_um']):.4f} | {group['nets']} | {group['slope_nets']} | fitted |")
-    lines += ["", "Each `fanout_length` entry stands on the training nets of its fanout, and its length is their "
-              "median wire capacitance over the group's capacitance per um.", "",
-              "| Group | Fanout | Nets | Median wire C (fF) | Length (um) |",
-              "| --- | --- | --- | --- | --- |"]
+    if part.get("surface"):
+        surface = part["surface"]
+        lines += ["", f"The twin's surface is C = {float(surface['scale_F']) * 1e15:.4g} fF x "
+                      f"f^{float(surface['fanout_exponent']):.4f} x A^{float(surface['area_exponent']):.4f}, with A in "
+                      f"um2, fitted to {surface['points']} block points."]
+    lines += ["", "Each entry's wire capacitance is the form's value at its fanout, and its length is that over the "
+              "group's capacitance per um. Nets and designs count the training nets of the class at that fanout, "
+              "and the weight is what those designs weigh together.", "",
+              "| Group | Fanout | Nets | Designs | Weight | Wire C (fF) | Length (um) |",
+              "| --- | --- | --- | --- | --- | --- | --- |"]
     for group in part["groups"]:
         if group.get("reason"):
             continue
@@ -255,8 +272,56 @@ def _groups_section(part):
             raise WireLoadError(f"fit record: {group['name']} has fanout_length at {sorted(lengths)} but entries "
                                 f"at {[entry['fanout'] for entry in group['entries']]}")
         for entry in group["entries"]:
-            lines.append(f"| {group['name']} | {entry['fanout']} | {entry['nets']} | "
-                         f"{float(entry['median_F']) * 1e15:.3f} | {lengths[int(entry['fanout'])]:.2f} |")
+            lines.append(f"| {group['name']} | {entry['fanout']} | {entry['nets']} | {entry['designs']} | "
+                         f"{float(entry['weight']):.2f} | {float(entry['capacitance_F']) * 1e15:.3f} | "
+                         f"{lengths[int(entry['fanout'])]:.2f} |")
+    return lines + [""]
+
+
+def _designs_section(part):
+    designs = part["designs"]
+    labels = [class_label(low, high) for low, high in FANOUT_CLASSES]
+    lines = ["### Designs", "",
+             "Median wire capacitance in fF of each design's signal and port nets per fanout class, over its "
+             "three sizes, with the count of nets behind it.", "",
+             "| Design | Role | " + " | ".join(f"Fanout {label}" for label in labels) + " |",
+             "| --- | --- | " + " | ".join("---" for _ in labels) + " |"]
+    for design, entry in designs.items():
+        cells = []
+        for label in labels:
+            found = entry["classes"].get(label)
+            cells.append(f"{float(found['median_fF']):.2f} ({found['nets']})" if found else "none")
+        lines.append(f"| {design} | {entry['role']} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def _fold_text(fold):
+    if fold["reason"]:
+        return f"not fitted: {fold['reason']}"
+    return ", ".join(f"{item['fanouts']} {_percent(item['median'])}" for item in fold["classes"])
+
+
+def _cross_validation_section(part, limit):
+    scores = part["cross_validation"]
+    lines = ["### Cross-validation", "",
+             f"Each form was fitted with one training design left out, and each block of that design was scored "
+             f"against the group its area selects, by the gate's merged fanout classes and its {limit:.0%} bound. "
+             f"The form with the most passing classes is written, then the one with the smaller median absolute "
+             f"error, then the earlier in the list. No held-out net is read here.", "",
+             "| Form | Passing classes | Classes | Median absolute error | Written |",
+             "| --- | --- | --- | --- | --- |"]
+    for score in scores:
+        error = score["median_absolute_error"]
+        lines.append(f"| ({score['form']}) {part['forms'][score['form']]} | {score['passed']} | {score['scored']} | "
+                     f"{'none' if error is None else f'{float(error):.1%}'} | "
+                     f"{'yes' if score['form'] == part['form'] else ''} |")
+    lines += ["", "| Form | Left out | Block | Group | Median error per merged fanout class |",
+              "| --- | --- | --- | --- | --- |"]
+    for score in scores:
+        for design, folds in score["folds"].items():
+            for fold in folds:
+                lines.append(f"| ({score['form']}) | {design} | {fold['block']} | {fold['group'] or 'none'} | "
+                             f"{_fold_text(fold)} |")
     return lines + [""]
 
 
@@ -416,6 +481,23 @@ def _run_section(record):
     return lines
 
 
+def _first_read_lines(record):
+    held_out = sorted({design for part in record["twins"].values() for design, entry in part["designs"].items()
+                       if entry["role"] == "held out"})
+    unknown = [design for design in held_out if design not in FIRST_READ]
+    if unknown:
+        raise WireLoadError(f"fit record: held-out design {', '.join(unknown)} has no first-read run in the report")
+    sentences = []
+    for design in held_out:
+        commit, note = FIRST_READ[design]
+        if commit is None:
+            sentences.append(f"The gate errors of `{design}` were first read by this run, at commit "
+                             f"{record['commit']}.")
+        else:
+            sentences.append(f"The gate errors of `{design}` were first read by the run at {commit}{note}.")
+    return " ".join(sentences)
+
+
 def report_text(record, run_line):
     check_record(record)
     with _reading("limit"):
@@ -425,12 +507,18 @@ def report_text(record, run_line):
              "# Wire-load models", "",
              run_line, "",
              "The training blocks of each twin are split by cell area into classes, and one wire_load group is "
-             "fitted to the signal and port nets of each class. The selection rows meet at the geometric mean of "
-             "the areas on either side. A group is written only when every merged fanout class of each held-out "
-             "block it is gated on passes, and the row of a group left out names the nearest passing group.", ""]
+             "fitted to the signal and port nets of each class, with every training design weighing alike. The "
+             "form of `fanout_length` is chosen from a fixed list by leave-one-design-out cross-validation on the "
+             "training designs alone. The selection rows meet at the geometric mean of the areas on either side. "
+             "A group is written only when every merged fanout class of each held-out block it is gated on "
+             "passes, and the row of a group left out names the nearest passing group.", ""]
+    with _reading("held-out designs"):
+        lines += [_first_read_lines(record), ""]
     for twin, part in record["twins"].items():
         with _reading(f"twin {twin}"):
             lines += [f"## {twin} ({part['library']})", ""]
+            lines += _designs_section(part)
+            lines += _cross_validation_section(part, limit)
             lines += _classes_section(part)
             lines += _groups_section(part)
             lines += _gate_section(part, limit)

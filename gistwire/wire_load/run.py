@@ -1,6 +1,7 @@
 import json
 import statistics
 import time
+from collections import defaultdict
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -14,7 +15,7 @@ from ..nets.estimator import routing_layers
 from ..nets.names import normalise
 from ..nets.synthesis import kit_liberty
 from ..nets.table import read_rows
-from . import fit, gate
+from . import crossval, fit, forms, gate
 from .evaluate import capacitance
 from .model import MODE, WireLoadError, WireLoads, group_record, pending_key
 from .select import select
@@ -44,49 +45,62 @@ def layer_widths(kit):
     return {index: lef[name].width for index, name in enumerate(layers, 1)}
 
 
-def class_area_per_um(kit, members, rows, nets_folder):
-    """Wire area per um of the layer mix of the class's fitted nets, from each block's estimator log."""
-    widths = layer_widths(kit)
-    totals = {}
-    for block in members:
-        fitted = {normalise(row.net) for row in rows if (row.design, row.size) == (block.design, block.size)}
-        log = Path(nets_folder) / block_name(block.design, block.size, kit.key) / "openroad.log"
+def block_layers(blocks, rows_by_block, twin, nets_folder):
+    """Global-route length per routing layer of each block's fitted nets, from the block's estimator log."""
+    layers = {}
+    for block in blocks:
+        fitted = {normalise(row.net) for row in rows_by_block[block.design, block.size]}
+        log = Path(nets_folder) / block_name(block.design, block.size, twin) / "openroad.log"
         if not log.is_file():
             raise WireLoadError(f"{log}: the block's OpenROAD log is missing; run the net statistics again")
-        for net, layers in fit.segment_lengths(log.read_text()).items():
+        totals = defaultdict(float)
+        for net, lengths in fit.segment_lengths(log.read_text()).items():
             if net in fitted:
-                for layer, length in layers.items():
-                    totals[layer] = totals.get(layer, 0.0) + length
-    return fit.area_per_um(totals, widths)
+                for layer, length in lengths.items():
+                    totals[layer] += length
+        layers[block.design, block.size] = dict(totals)
+    return layers
+
+
+def training_nets(rows, training):
+    """The signal and port nets of each training block, keyed by (design, size)."""
+    keys = {(block.design, block.size) for block in training}
+    by_block = {key: [] for key in keys}
+    for row in rows:
+        if (row.design, row.size) in keys and row.kind in fit.FIT_KINDS:
+            by_block[row.design, row.size].append(row)
+    return by_block
 
 
 def fit_twin(kit, rows, nets_folder):
-    """Area classes, one fitted group per class, and the held-out blocks each class row selects."""
+    """Cross-validation of every form on the training blocks, then the chosen form on all of them.
+
+    The held-out blocks are read for their areas alone, after the form is chosen, to map each class
+    row to the held-out blocks that it selects."""
     training = block_areas(rows, "training")
+    rows_by_block = training_nets(rows, training)
+    widths = layer_widths(kit)
+    layers = block_layers(training, rows_by_block, kit.key, nets_folder)
+    scores = crossval.cross_validate(training, rows_by_block, layers, widths)
+    chosen = crossval.choose(scores)
+    class_fit = fit.fit_classes(training, rows_by_block, chosen.form, layers, widths)
     held_out = block_areas(rows, "held out")
-    classes, bounds = fit.area_classes(training)
-    selected = fit.held_out_map(bounds, held_out)
-    names = fit.GROUP_NAMES[len(classes)]
-    fitted = []
-    for name, members in zip(names, classes):
-        keys = {(block.design, block.size) for block in members}
-        class_rows = [row for row in rows if (row.design, row.size) in keys and row.kind in fit.FIT_KINDS]
-        group = fit.fit_group(name, class_rows, class_area_per_um(kit, members, class_rows, nets_folder))
-        group.blocks = [block.label for block in members]
-        fitted.append(group)
-    class_areas = {name: fit.geometric_mean([block.area for block in members]) for name, members in zip(names, classes)}
-    return classes, bounds, selected, fitted, class_areas, held_out
+    selected = fit.held_out_map(class_fit.bounds, held_out)
+    return class_fit, selected, held_out, scores
 
 
-def candidate_loads(fitted, bounds, class_areas):
-    """Every fitted group, with each unfitted class's row naming its nearest fitted group."""
-    names = [group.name for group in fitted]
-    made = [group.group for group in fitted if group.group is not None]
-    if not made:
-        return WireLoads((), None, (), None)
-    rows = gate.repoint(fit.rows_for(bounds, names), [group.name for group in made], class_areas)
-    default = rows[0].group
-    return WireLoads(tuple(made), SELECTION, rows, default)
+def design_medians(rows):
+    """Median wire capacitance of each design's signal and port nets by fanout class, over its sizes."""
+    medians = {}
+    for row in rows:
+        if row.kind not in fit.FIT_KINDS:
+            continue
+        entry = medians.setdefault(row.design, {"role": row.role, "classes": defaultdict(list)})
+        entry["classes"][gate.class_label(*gate.fanout_class_of(row.fanout))].append(row.wire_capacitance_fF)
+    return {design: {"role": entry["role"],
+                     "classes": {label: {"nets": len(values), "median_fF": statistics.median(values)}
+                                 for label, values in entry["classes"].items()}}
+            for design, entry in sorted(medians.items())}
 
 
 def other_kinds(rows, wire_loads, held_out):
@@ -213,9 +227,10 @@ def run(twins, build="build", targets=None, nets_folder=None, pending=PENDING):
         paths = [Path(path) for path in targets[kit.key]]
 
         # FIT AND CANDIDATES
-        classes, bounds, selected, fitted, class_areas, held_out = fit_twin(kit, rows, nets_folder)
+        class_fit, selected, held_out, scores = fit_twin(kit, rows, nets_folder)
+        bounds, class_areas, fitted = class_fit.bounds, class_fit.class_areas, class_fit.groups
         candidates_path = folder / "candidates" / f"{name}.lib"
-        write_wire_loads(paths[0], build, candidate_loads(fitted, bounds, class_areas), out=candidates_path)
+        write_wire_loads(paths[0], build, fit.candidate_loads(class_fit, SELECTION), out=candidates_path)
         candidates = read_wire_loads(candidates_path)
         check_bounds(candidates, bounds, candidates_path)
 
@@ -243,14 +258,22 @@ def run(twins, build="build", targets=None, nets_folder=None, pending=PENDING):
 
         record["twins"][kit.key] = {
             "library": name,
+            "form": class_fit.form,
+            "forms": dict(forms.FORMS),
+            "cross_validation": [crossval.score_record(score) for score in scores],
+            "surface": None if class_fit.surface is None else {
+                "scale_F": class_fit.surface.scale, "fanout_exponent": class_fit.surface.fanout_exponent,
+                "area_exponent": class_fit.surface.area_exponent, "points": class_fit.surface.points},
+            "designs": design_medians(rows),
             "classes": [[{"design": block.design, "size": block.size, "area_um2": block.area} for block in members]
-                        for members in classes],
+                        for members in class_fit.classes],
             "bounds_um2": bounds,
             "held_out_by_class": [[block.label for block in blocks_in] for blocks_in in selected],
             "class_area_um2": class_areas,
             "groups": [{**(group_record(group.group) if group.group else {"name": group.name}),
                         "blocks": group.blocks, "nets": group.nets, "fanout_counts": group.counts,
-                        "entries": [{"fanout": entry.fanout, "nets": entry.nets, "median_F": entry.median}
+                        "entries": [{"fanout": entry.fanout, "nets": entry.nets, "designs": entry.designs,
+                                     "weight": entry.weight, "capacitance_F": entry.capacitance}
                                     for entry in group.entries],
                         "slope_nets": group.slope_nets, "reason": group.reason} for group in fitted],
             "candidates": {"groups": candidates.names, "rows": [[row.minimum, row.maximum, row.group]
