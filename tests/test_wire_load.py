@@ -29,8 +29,19 @@ def test_classes_pool_both_designs_with_geometric_bounds():
     assert [[block.label for block in members] for members in classes] == [
         ["mac 8", "uart_fifo 8"], ["mac 16", "uart_fifo 16"], ["mac 24", "uart_fifo 32"]]
     assert bounds[0] == 0 and bounds[-1] == 330000.0
-    assert bounds[1] == pytest.approx((3000 * 5000 * 10000 * 12000) ** 0.25)
-    assert bounds[2] == pytest.approx((10000 * 12000 * 30000 * 33000) ** 0.25)
+    assert bounds[1] == pytest.approx((5000 * 10000) ** 0.5)
+    assert bounds[2] == pytest.approx((12000 * 30000) ** 0.5)
+
+
+def test_a_wide_lower_class_keeps_its_largest_block_below_the_bound():
+    # a mean over all four blocks would put the bound at 5477, below uart_fifo 8
+    blocks = [fit.BlockArea("mac", 8, 1000.0), fit.BlockArea("uart_fifo", 8, 9000.0),
+              fit.BlockArea("mac", 16, 10000.0), fit.BlockArea("uart_fifo", 16, 12000.0)]
+    classes, bounds = fit.area_classes(blocks, count=2)
+    assert [[block.label for block in members] for members in classes] == [["mac 8", "uart_fifo 8"],
+                                                                           ["mac 16", "uart_fifo 16"]]
+    assert bounds[1] == pytest.approx((9000 * 10000) ** 0.5)
+    assert 9000 < bounds[1] < 10000
 
 
 def test_class_of_one_design_stops_the_fit():
@@ -41,8 +52,9 @@ def test_class_of_one_design_stops_the_fit():
 
 
 def test_block_outside_its_row_stops_the_fit():
+    # two blocks of one area on either side of a class bound put the bound on both
     blocks = [fit.BlockArea("mac", 8, 100.0), fit.BlockArea("uart_fifo", 8, 10000.0),
-              fit.BlockArea("mac", 16, 10001.0), fit.BlockArea("uart_fifo", 16, 10002.0)]
+              fit.BlockArea("uart_fifo", 16, 10000.0), fit.BlockArea("mac", 16, 10002.0)]
     with pytest.raises(WireLoadError, match="uart_fifo 8 .* lies outside its class row"):
         fit.area_classes(blocks, count=2)
 

@@ -56,8 +56,10 @@ def geometric_mean(values):
 def area_classes(blocks, count=CLASS_COUNT):
     """Training blocks split by area into count classes of equal size, and the row bounds between them.
 
-    Each bound is the geometric mean of the block areas of the two classes beside it, the first
-    row starts at 0 and the last ends at END_FACTOR times the largest training area."""
+    Each bound is the geometric mean of the largest area below it and the smallest above it, the first
+    row starts at 0 and the last ends at END_FACTOR times the largest training area. A mean over all the
+    blocks of the two classes can fall below the largest block of the lower class where that class
+    spreads wide (hd uart_fifo 8 at 7682 um2 beside four blocks under 4600 um2)."""
     if count not in GROUP_NAMES:
         raise WireLoadError(f"{count} area classes; the fit takes {' or '.join(map(str, GROUP_NAMES))}")
     blocks = sorted(blocks, key=lambda block: (block.area, block.design, block.size))
@@ -74,7 +76,7 @@ def area_classes(blocks, count=CLASS_COUNT):
             raise WireLoadError(f"area class {number} ({', '.join(block.label for block in members)}) does not pool "
                                 f"every training design ({', '.join(sorted(designs))})")
     bounds = [0.0]
-    bounds += [geometric_mean([block.area for block in lower + upper]) for lower, upper in zip(classes, classes[1:])]
+    bounds += [math.sqrt(lower[-1].area * upper[0].area) for lower, upper in zip(classes, classes[1:])]
     bounds.append(END_FACTOR * blocks[-1].area)
     rows = rows_for(bounds, GROUP_NAMES[count])
     for row, members in zip(rows, classes):
