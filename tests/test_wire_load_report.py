@@ -256,9 +256,10 @@ def test_report_holds_the_design_medians_and_the_cross_validation():
 def test_report_names_the_run_that_first_read_each_held_out_design(monkeypatch):
     text = report.report_text(small_record(), "run")
     assert "The gate errors of `crc_alu` were first read by the run at 55cf4a5" in text
-    assert "The gate errors of `sort_net` were first read by this run, at commit abc1234." in text
-    monkeypatch.setitem(report.FIRST_READ, "sort_net", ("1234abc", ""))
-    assert "`sort_net` were first read by the run at 1234abc." in report.report_text(small_record(), "run")
+    assert "The gate errors of `sort_net` were first read by the run at 5214efc, the first run of this fit." in text
+    monkeypatch.setitem(report.FIRST_READ, "sort_net", (None, ""))
+    assert "The gate errors of `sort_net` were first read by this run, at commit abc1234." in report.report_text(
+        small_record(), "run")
     monkeypatch.delitem(report.FIRST_READ, "sort_net")
     with pytest.raises(WireLoadError, match="sort_net has no first-read run"):
         report.report_text(small_record(), "run")

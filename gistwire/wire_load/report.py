@@ -14,7 +14,7 @@ GENERATOR = "python3 -m gistwire wire-load"
 FIRST_READ = {
     "crc_alu": ("55cf4a5", ", whose fit had the two training designs mac and uart_fifo and one form, before the "
                 "designs and forms of this fit were written"),
-    "sort_net": (None, ""),
+    "sort_net": ("5214efc", ", the first run of this fit"),
 }
 FIGURE_NAME = "wire_load_errors_{twin}.png"
 
