@@ -198,7 +198,7 @@ def _wire_load(arguments):
             error = score["median_absolute_error"]
             print(f"wire-load {twin} cross-validation ({score['form']}) {part['forms'][score['form']]}: "
                   f"{score['passed']} of {score['scored']} classes pass, median absolute error "
-                  f"{'none' if error is None else f'{error:.1%}'}" + (", written" if score["form"] == part["form"] else ""))
+                  f"{'none' if error is None else f'{error:.1%}'}" + (", chosen" if score["form"] == part["form"] else ""))
     print(text_histogram(record))
     for twin, part in record["twins"].items():
         for result in part["gates"]:

@@ -243,7 +243,7 @@ def _classes_section(part):
 def _groups_section(part):
     form = part["form"]
     lines = ["### Fitted groups", "",
-             f"The groups are written in form ({form}), {part['forms'][form]}.", "",
+             f"The groups are fitted in form ({form}), {part['forms'][form]}.", "",
              "| Group | C (fF/um) | R (ohm/um) | Slope (um) | Area (um2/um) | Training nets | Slope nets | Fit |",
              "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for group in part["groups"]:
@@ -306,9 +306,9 @@ def _cross_validation_section(part, limit):
     lines = ["### Cross-validation", "",
              f"Each form was fitted with one training design left out, and each block of that design was scored "
              f"against the group its area selects, by the gate's merged fanout classes and its {limit:.0%} bound. "
-             f"The form with the most passing classes is written, then the one with the smaller median absolute "
+             f"The form with the most passing classes is chosen, then the one with the smaller median absolute "
              f"error, then the earlier in the list. No held-out net is read here.", "",
-             "| Form | Passing classes | Classes | Median absolute error | Written |",
+             "| Form | Passing classes | Classes | Median absolute error | Chosen |",
              "| --- | --- | --- | --- | --- |"]
     for score in scores:
         error = score["median_absolute_error"]
@@ -509,7 +509,8 @@ def report_text(record, run_line):
              "The training blocks of each twin are split by cell area into classes, and one wire_load group is "
              "fitted to the signal and port nets of each class, with every training design weighing alike. The "
              "form of `fanout_length` is chosen from a fixed list by leave-one-design-out cross-validation on the "
-             "training designs alone. The selection rows meet at the geometric mean of the areas on either side. "
+             "training designs alone. Two selection rows meet at the geometric mean of the largest training area "
+             "below and the smallest above. "
              "A group is written only when every merged fanout class of each held-out block it is gated on "
              "passes, and the row of a group left out names the nearest passing group.", ""]
     with _reading("held-out designs"):
