@@ -8,7 +8,7 @@ TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$(
 SELECTION = $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
 .PHONY: lib cells rc rc-check nets nets-check wire-load wire-load-check sample netlist test unit-tests spice-tests signoff check whole-sample report python-packages \
-	pin-check constraint-check
+	pin-check constraint-check abc-check
 
 # pip runs only when numpy, pytest, klayout or matplotlib cannot be imported
 python-packages:
@@ -28,7 +28,7 @@ rc: python-packages
 rc-check: python-packages
 	@$(TIMED) layer-rc-sample $(PYTHON) -m gistwire layer-rc --sample
 
-# every size of the three designs on both twins, placed and globally routed with rc/: build/nets/full/ and reports/net_stats.md
+# every size of the seven designs on both twins, placed and globally routed with rc/: build/nets/full/ and reports/net_stats.md
 nets: python-packages rc
 	@$(TIMED) nets $(PYTHON) -m gistwire nets
 
@@ -36,11 +36,12 @@ nets: python-packages rc
 nets-check: python-packages
 	@$(TIMED) nets $(PYTHON) -m gistwire nets --check
 
-# wire-load groups fitted to build/nets/full and gated on the held-out blocks, written into lib/ and lib/sample/
+# wire-load forms scored by leave-one-design-out cross-validation on the training blocks, the chosen form
+# gated on the held-out blocks, and the passing groups written into lib/ and lib/sample/
 wire-load: python-packages
 	@$(TIMED) wire-load $(PYTHON) -m gistwire wire-load
 
-# the same fit and gate into the rebuilt sample, then our own checks on the candidate and written groups
+# the same cross-validation, fit and gate into the rebuilt sample, then our own checks on the candidate and written groups
 wire-load-check: python-packages
 	@$(TIMED) wire-load $(PYTHON) -m gistwire wire-load --sample
 	@$(TIMED) wire-load-checks $(PYTHON) -m gistwire.wire_load.checks --role candidates build/wire_load/candidates/*.lib
@@ -77,7 +78,14 @@ constraint-check: python-packages
 
 # signoff compares lib/sample with build/lib/sample, so check always rebuilds the whole sample.
 # Run it without -j, as spice-tests has to follow sample to read the settle models just built.
-check: whole-sample unit-tests rc-check nets-check sample wire-load-check spice-tests pin-check constraint-check signoff
+check: whole-sample unit-tests rc-check nets-check sample wire-load-check abc-check spice-tests pin-check constraint-check signoff
+
+# Yosys and ABC map rtl/mac.v with each written Liberty. A file without a two-input gate cannot be mapped
+# (exit 2), which passes here only while signoff/pending lists it.
+ABC_FILES = lib/*.lib lib/sample/*.lib build/lib/sample/*.lib build/wire_load/candidates/*.lib
+abc-check: python-packages
+	@$(TIMED) abc-mapping bash -c '$(PYTHON) -m gistwire.checks.abc_mapping $(ABC_FILES); status=$$?; \
+	test $$status -eq 0 || { test $$status -eq 2 && grep -q "^gistwire:abc_mapping_sample " signoff/pending; }'
 
 whole-sample:
 	@$(if $(LIBRARY)$(CORNER)$(CELLS),echo "make check rebuilds the whole CI sample and takes no LIBRARY or CORNER or CELLS" >&2; exit 1)

@@ -21,9 +21,13 @@ the row names the entry of ``signoff/pending`` that holds it.
      - high
      - Every library we write also carries ``nand2_1`` (``BUILT_CELLS`` in
        ``gistwire/kits.py``).
-     - The Yosys mapping of ``pathcheck.v`` with each written Liberty, which
-       fails on any ``$_`` cell, is not built yet. It stands in
-       ``gistwire:file_reading`` and ``gistwire:path_check``.
+     - ``make abc-check`` maps ``rtl/mac.v`` with Yosys and ABC against each
+       written Liberty and fails on any ABC error or ``$_`` cell
+       (``tests/test_abc_mapping.py``). The sample's three cells hold no
+       two-input gate, so only ABC's Liberty reader runs on them, which
+       stands in ``gistwire:abc_mapping_sample``. The mapping of
+       ``pathcheck.v`` stands in ``gistwire:file_reading`` and
+       ``gistwire:path_check``.
    * - R2
      - ``write_path_spice`` stops with error 1605 on the cell netlists,
        because sky130 device lines carry parameters after the model name. It
@@ -456,3 +460,84 @@ built.
      - ``test_area_mismatches_both_ways`` in ``tests/test_nets.py``: 1.1%
        above and below the LEF size is left out, 0.9% is kept. In the run
        behind ``reports/net_stats.md`` the hd kit has no such cell.
+
+Findings at the fourth turn
+---------------------------
+
+The first wire-load fit had run and missed its gate, which gave R27. A reader
+of the changed plan then ran the net statistics of the 18 blocks of that time,
+Yosys and OpenSTA on ``crc_alu`` with our written libraries, and one ngspice
+chain, and found R28 to R32. R29 and R32 belong to the path check and are not
+built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R27
+     - Every wire-load group of both twins missed the 25% gate on ``crc_alu``
+       at fanout 4 and above in the run at 55cf4a5 (-32% at fanout 4 to
+       +110% at 8 to 15), while fanouts 1 to 3 passed. Each class stood on
+       two blocks, and every group's fanout-8 entry was almost wholly the
+       FIFO's 39 to 55 fF nets.
+     - high
+     - Four more designs of other kinds (``spi_ctrl``, ``regfile`` and
+       ``mix_round`` for training, ``sort_net`` held out), each design
+       weighed alike, and a ``fanout_length`` form chosen from the fixed list
+       ``FORMS`` in ``gistwire/wire_load/forms.py`` by leave-one-design-out
+       cross-validation on the training designs alone
+       (``gistwire/wire_load/crossval.py``).
+     - ``reports/wire_load.md`` from the run at 056ed67 holds the
+       cross-validation table and the gate on both held-out designs.
+       ``sort_net``'s errors were first read by the run at 5214efc, with the
+       same forms, bounds and gate. Form (b) was chosen on both twins (65 of
+       84 fold classes pass on hd, 61 of 84 on hdll). Every group still misses
+       on a held-out block at fanout 4 or above, so none is written, and each
+       stands in ``signoff/pending`` with its errors. The fix therefore does
+       not close R27.
+   * - R28
+     - ``abc -liberty`` on either written library aborted in
+       ``Scl_LibertyScanTable`` (status 6), because every
+       ``lu_table_template`` carried a placeholder ``index_1 ("1, 2")`` while
+       each table has 10 to 19 points.
+     - high
+     - The writer emits one template per kind and distinct index set, with
+       exactly those indices (``Templates`` in
+       ``gistwire/liberty/writer.py``).
+     - ``test_two_index_sets_get_two_templates_with_exactly_those_indices``
+       and ``test_each_table_names_a_template_that_holds_its_indices`` in
+       ``tests/test_writer.py``.
+       ``test_the_placeholder_templates_of_r28_fail`` and
+       ``test_the_written_library_maps_with_no_generic_cell`` in
+       ``tests/test_abc_mapping.py``. ``make abc-check`` in CI on ``lib/``,
+       the rebuilt sample and the candidates.
+   * - R30
+     - Form (c) as first written put entries at fanouts with no nets, which
+       is R18 again.
+     - high
+     - Form (c) pools adjacent violators among the entries of (b) only and
+       adds none, so gaps are left to OpenSTA's interpolation and ``slope``
+       (``pooled_violators`` in ``gistwire/wire_load/forms.py``).
+     - ``test_a_gap_and_a_violator_give_no_entry_in_the_gap``,
+       ``test_a_spike_is_pooled_into_a_non_decreasing_table_by_hand`` and
+       ``test_opensta_between_entries_and_past_the_last_equals_our_evaluator``
+       in ``tests/test_wire_load_forms.py``.
+   * - R31
+     - Weighting each design by one over its count of nets lets one net
+       decide an entry, ties at half the weight with an even number of
+       designs, and equals the plain median where one design alone has nets.
+     - medium
+     - A design with n nets at a fanout weighs min(n, 10)/10, spread evenly
+       over its nets. An entry needs at least 10 nets from at least three
+       designs, and a tie at half the weight takes the midpoint
+       (``net_weights`` and ``weighted_median`` in
+       ``gistwire/wire_load/forms.py``).
+     - ``test_one_net_far_above_weighs_a_tenth_by_hand``,
+       ``test_two_designs_with_disjoint_ranges_meet_at_the_midpoint_by_hand``
+       and ``test_three_designs_of_100_40_and_10_nets_give_one_entry_in_any_order``
+       in ``tests/test_wire_load_forms.py``.

@@ -72,7 +72,7 @@ def test_every_group_passing_is_written_with_its_selection(tmp_path, step):
     written = read_wire_loads(liberty)
     assert written.names == ["gistwire_small", "gistwire_medium", "gistwire_large"]
     assert [row.group for row in written.rows] == written.names and written.default == "gistwire_small"
-    assert written.rows[1].minimum == pytest.approx((3000 * 5000 * 10000 * 12000) ** 0.25, rel=1e-5)
+    assert written.rows[1].minimum == pytest.approx((5000 * 10000) ** 0.5, rel=1e-5)
     small = written.group("gistwire_small")
     assert small.capacitance * 1e15 == pytest.approx(0.2, rel=1e-5)
     assert written.group("gistwire_medium").capacitance * 1e15 == pytest.approx(0.2, rel=1e-5)

@@ -2,7 +2,7 @@
 
 gistwire builds reference timing models for the open sky130 standard-cell libraries sky130_fd_sc_hd and sky130_fd_sc_hdll. Each cell is characterised in ngspice from the kit's own transistor netlist, and one Liberty file is written per library and corner, `lib/gistwire_<library>__<corner>.lib`. Every number in those files comes from our own simulations. Only the header (units, thresholds, slew derate, operating conditions and `voltage_map`) is read from the kit Liberty of the same library and corner.
 
-Per-layer resistance and capacitance of the sky130 metal stack are fitted to Magic extraction of wires we draw, and written as `set_layer_rc` lines for OpenROAD in `rc/sky130_nom.tcl`. Three small designs of our own are then synthesised, placed and globally routed on both twins with that file, and every net is tabulated (`reports/net_stats.md`). Wire-load groups are fitted to the nets of the two training designs and gated on the third (`reports/wire_load.md`), and only the groups that pass are written into the Liberty files. The path check follows in a later step. What is not built yet, and every group left out, is listed in `signoff/pending`.
+Per-layer resistance and capacitance of the sky130 metal stack are fitted to Magic extraction of wires we draw, and written as `set_layer_rc` lines for OpenROAD in `rc/sky130_nom.tcl`. Seven small designs of our own are then synthesised, placed and globally routed on both twins with that file, and every net is tabulated (`reports/net_stats.md`). Wire-load groups are fitted to the nets of the five training designs, in a form chosen by cross-validation among them, and gated on the two held-out designs (`reports/wire_load.md`), and only the groups that pass are written into the Liberty files. The path check follows in a later step. What is not built yet, and every group left out, is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -10,7 +10,7 @@ A fresh machine is set up and checked with two commands:
 
 ```
 make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, fit the layer RC into rc/, place and route the net-statistics designs, then fit, gate and write the wire loads
-make check    # unit and ngspice tests, the layer RC sample, every net-statistics block, the CI sample rebuild with its wire loads, our own checks on it, and both signoff runs
+make check    # unit and ngspice tests, the layer RC sample, every net-statistics block, the CI sample rebuild with its wire loads, our own checks on it, the ABC mapping, and both signoff runs
 ```
 
 Every target that runs Python first imports numpy, pytest, klayout and matplotlib, and installs them with pip only when that import fails, so nothing has to be run before `make lib`. The kits and the flow scripts are read where they are installed, from two environment variables:
@@ -63,7 +63,7 @@ Only a build of every built cell of a library and corner writes into `lib/` and 
 | Magic 8.3 | extraction of the layer RC structures, with the kit's `sky130A.magicrc` |
 | KLayout's Python package (`klayout`) | drawing the layer RC structures |
 | OpenROAD | reading `rc/sky130_nom.tcl` back with `report_layer_rc`, and placing and globally routing the net-statistics blocks |
-| Yosys with ABC | synthesis of the net-statistics designs against the kit Liberty |
+| Yosys with ABC | synthesis of the net-statistics designs against the kit Liberty, and the mapping of `rtl/mac.v` against each written Liberty |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the designs' testbenches, on the RTL and on each mapped netlist |
 | Python 3.11 with numpy, matplotlib and pytest | the package, the wire-load histograms and the tests |
 | GNU make | the two set-up commands |
@@ -161,10 +161,11 @@ The build at 4860ff7 with this search (`python3 -m gistwire lib` on 4 cores, the
 
 ### Own checks and planted fault
 
-`make check` runs two checks of our own on the rebuilt sample, after it is written.
+`make check` runs three checks of our own on the written Liberty.
 
 | Target | Checks | Fails when |
 | --- | --- | --- |
+| `abc-check` | Yosys's `dfflibmap` and `abc -liberty` map `rtl/mac.v` at 8 bits with each Liberty of `lib/`, `lib/sample/`, the rebuilt sample and the wire-load candidates alone (`python3 -m gistwire.checks.abc_mapping`) | ABC or Yosys reports an error or aborts, a `$_` cell or a cell from outside the file is left, or the design maps to no cell. A file with no two-input gate cannot be mapped, so only ABC's Liberty reader runs on it, and the target passes only while `signoff/pending` lists that as `gistwire:abc_mapping_sample` |
 | `pin-check` | every `rise_capacitance` and `fall_capacitance` against a deck of its own, which integrates the current of a 0 V source in series with the pin over the same ramp, with the same slew, load and states | any pin misses by more than 1%, or a deck, pin or attribute is missing |
 | `constraint-check` | each constraint table of `dfrtp_1` at its middle point, by a deck of its own with PWL inputs: the flop must capture at the written value and fail 30% short of it | either trial goes the wrong way, or a deck or table is missing |
 
@@ -197,13 +198,17 @@ The ss and ff RC corners (Magic styles hrhc and lrlc, with resistance scaled to 
 
 ## Net statistics
 
-Three designs of our own in `rtl/` are synthesised against each twin at tt_025C_1v80, placed and globally routed, and read back net by net. `mac` and `uart_fifo` are the training designs of the wire-load fit. `crc_alu` is the held-out design, whose nets the fit of the next step must not read, and it has three sizes so that each area class of the wire loads can be gated on one of its blocks (R24).
+Seven designs of our own in `rtl/` are synthesised against each twin at tt_025C_1v80, placed and globally routed, and read back net by net, each at three sizes whose block areas run from about 3,900 to 27,000 um2. The five training designs are those of the wire-load fit. `crc_alu` and `sort_net` are held out, so no fit, form choice or class bound reads their nets, and each has three sizes so that every area class of the wire loads is gated on a block of each (R24). Their roles are set in `DESIGNS` in `gistwire/nets/designs.py`, and `sort_net` was named held out there in the commit that added it (376126a), before any fit ran on it.
 
 | Design | Role | Sizes | Contents |
 | --- | --- | --- | --- |
 | `mac` | training | 8, 16 and 24 bit (`WIDTH`) | unsigned multiply-accumulate with registered operands, a 2·WIDTH+4 bit accumulator and a sticky overflow |
 | `uart_fifo` | training | 8, 16 and 32 deep (`DEPTH`) | 8N1 UART transmitter and receiver, each with a FIFO of that depth in flops |
+| `spi_ctrl` | training | 6, 28 and 64 registers (`REGISTERS`) | SPI master state machine with a command decoder (load, write, read, peek) and a bank of byte registers in flops |
+| `regfile` | training | 8, 26 and 56 words (`DEPTH`) | byte register file in flops with one write port and two registered read ports |
+| `mix_round` | training | 48, 128 and 256 bit (`WIDTH`) | one round per cycle of a 4-bit S-box layer and an XOR mixing layer under a round key, ten rounds per loaded state |
 | `crc_alu` | held out | 16, 32 and 64 bit (`WIDTH`) | parallel CRC of one data word per cycle (CRC-16-CCITT, CRC-32, CRC-64-ECMA) and a registered eight-operation ALU |
+| `sort_net` | held out | 3, 8 and 16 bit elements (`WIDTH`) | bitonic sorting network of eight elements, registered at its input, before its last merge and at its output |
 
 Every flop has the asynchronous reset `rst_n`, and `clk` is the only clock. Each design has a self-checking testbench in `tests/cases/tb_<design>.v` with its own behavioural model, a fixed seed and a fixed count of cycles, an asynchronous reset in mid-run and a floor on what it must see (for example overflows and FIFO overruns). `tests/test_rtl.py` runs it on the RTL of every size, and on copies with one output tied to a constant, which must fail. The step runs it again on each mapped netlist with the kit's functional cell models before placement, so a design that synthesises to almost nothing stops there. That copy of the netlist is written just before the ports are split into single bits (below), so it keeps the buses that the testbench connects to.
 
@@ -253,25 +258,39 @@ OpenSTA reads each block's netlist with its whole SPEF and reports every net wit
 
 A bus bit is spelled `baud\[0\]` in SPEF and the route report, `\baud[0] ` in Verilog and `baud[0]` in OpenSTA, so names are matched through one normalisation (`gistwire/nets/names.py`). A net that OpenSTA reads from the netlist but that the SPEF or the route report lacks, a net that only they hold, and two spellings that normalise to one name each stop the step. The tables are bulk results and stay in `build/`. `reports/net_stats.md` summarises them by fanout class and by block, for training and held-out nets apart, with port nets in, left out, and alone, and the clock and reset nets listed.
 
-`make lib` runs the whole step (`python3 -m gistwire nets`) after the layer RC and writes the report. The run behind `reports/net_stats.md` (commit e2b93e9) took 92 s for the 18 blocks on 8 workers of the development machine, where the gate-level testbench of the largest `crc_alu` on hd took 26 s and its placement and route 6 s. `make check` runs every block of both twins (`nets-check`, `python3 -m gistwire nets --check`), because the wire-load fit and gate need them all, and fails when a block's cells, nets, area, route length or wire capacitance differ from the committed report (counts exactly, sums by more than 0.1%). On cores 0 and 1 of the development machine the 18 blocks took 115 s at commit 77e488b. `python3 -m gistwire nets --sample` still runs the smallest size of each design alone.
+`make lib` runs the whole step (`python3 -m gistwire nets`) after the layer RC and writes the report. The run behind `reports/net_stats.md` (commit 376126a) took 203 s for the 42 blocks on 4 workers of the development machine (cores 0 to 3, while a characterisation ran on cores 4 to 7). `make check` runs every block of both twins (`nets-check`, `python3 -m gistwire nets --check`), because the wire-load fit and gate need them all, and fails when a block's cells, nets, area, route length or wire capacitance differ from the committed report (counts exactly, sums by more than 0.1%). On cores 0 and 1 of the development machine the 18 blocks took 115 s at commit 77e488b. `python3 -m gistwire nets --sample` still runs the smallest size of each design alone.
 
 ## Wire loads
 
-`python3 -m gistwire wire-load` fits one `wire_load` group per area class of the training blocks, gates every group on the held-out `crc_alu` blocks, and writes the groups that pass into the Liberty files of both twins at tt_025C_1v80. It reads only `build/nets/full/nets.csv` and each block's OpenROAD log, so it takes a few seconds. `make lib` runs it after the net statistics, into `lib/` and `lib/sample/`, and writes `reports/wire_load.md`.
+`python3 -m gistwire wire-load` fits one `wire_load` group per area class of the training blocks, gates every group on the held-out `crc_alu` and `sort_net` blocks, and writes the groups that pass into the Liberty files of both twins at tt_025C_1v80. It reads only `build/nets/full/nets.csv` and each block's OpenROAD log, so it takes under a minute. `make lib` runs it after the net statistics, into `lib/` and `lib/sample/`, and writes `reports/wire_load.md`.
 
 ### Fit
 
-The six training blocks of a twin are sorted by cell area and split into three classes of two. Each class must hold both training designs, and on both twins the classes pair the sizes in order (`mac` 8 with `uart_fifo` 8, `mac` 16 with `uart_fifo` 16, and `mac` 24 with `uart_fifo` 32). A selection row runs from the geometric mean of the block areas of its class and the class below to that of its class and the class above. The first row starts at 0 and the last ends at 10 times the largest training area. Every class must be selected by one held-out block or more, or the fit stops and names the areas. On both twins each `crc_alu` size falls in its own class.
+The 15 training blocks of a twin are sorted by cell area and split into three classes of five, and each class must hold every training design. On both twins each class takes one size of each design, smallest with smallest. A selection row runs from the geometric mean of the largest block area of the class below and the smallest of its own class, to the same mean at the class above. The first row starts at 0 and the last ends at 10 times the largest training area. Every class must be selected by one held-out block or more, or the fit stops and names the areas. On both twins each class selects one size of `crc_alu` and one of `sort_net`, smallest with smallest.
 
-Each group is fitted to the signal and port nets of its class. Clock and reset nets are left out of the fit and the gate and are reported as a class of their own.
+Each group is fitted to the signal and port nets of its class, and every training design weighs alike. Clock and reset nets are left out of the fit and the gate and are reported as a class of their own.
 
 | Attribute | Fitted as |
 | --- | --- |
-| `capacitance` | total whole-SPEF wire capacitance over total global-route length, in `capacitive_load_unit` per um |
-| `resistance` | total SPEF resistance over total global-route length, in `pulling_resistance_unit` per um |
-| `fanout_length` | the median wire capacitance of the class's nets of that fanout over `capacitance`, only at fanouts with at least 10 nets |
-| `slope` | the least-squares slope of each net's wire capacitance over `capacitance` against fanout, over the nets whose fanout is at least half the last entry |
+| `capacitance` | the mean over the class's designs of each design's total whole-SPEF wire capacitance over its total global-route length, in `capacitive_load_unit` per um |
+| `resistance` | the same mean of each design's total SPEF resistance over its total global-route length, in `pulling_resistance_unit` per um |
+| `fanout_length` | the chosen form's wire capacitance at each fanout over `capacitance` |
+| `slope` | for forms (a) to (c), the least-squares slope of each net's wire capacitance over `capacitance` against fanout, over the nets whose fanout is at least half the last entry; for (d) and (e), the form's own slope at the last entry |
 | `area` | the width of each routing layer weighted by the length of the global-route segments on it, which the estimator prints in the block's log |
+
+The forms of `fanout_length` are fixed in `FORMS` in `gistwire/wire_load/forms.py`, in this order, which also breaks a tie:
+
+| Form | Entry at a fanout |
+| --- | --- |
+| (a) | the pooled median of the class's nets, where at least 10 nets have that fanout |
+| (b) | the design-weighted median, where at least 10 nets of at least three designs have that fanout |
+| (c) | the entries of (b) made non-decreasing by pooling adjacent violators, with no entry where (b) has none (R30) |
+| (d) | C = a·f^b per class, fitted to the entries of (b) in log space |
+| (e) | one surface C = a·f^b·A^c per twin over every training block, taken at the class's area |
+
+In the design-weighted median a design with n nets at a fanout weighs min(n, 10)/10 in all, spread evenly over its nets, and a tie at exactly half the weight takes the midpoint of the two values beside it (R31). A design with no net at a fanout has no weight there. Forms (d) and (e) fail with the reason when an exponent comes out at zero or below or fewer than three fanouts have entries, and their entries then stand at every fanout up to the last entry of (b).
+
+Every form is scored by leave-one-design-out cross-validation on the training blocks alone (`gistwire/wire_load/crossval.py`). For each form and training design, the groups are fitted without that design, each of its blocks takes the group that its area selects, and its merged fanout classes are scored by the gate's rule below. The form with the most passing classes over all folds is chosen, then the one with the smaller median absolute error, then the earlier in the list. A fold that cannot be fitted scores its classes as misses. The held-out blocks are read only after the form is chosen, for their areas and then for the gate. A held-out block in a fit's input stops the fit with its name.
 
 The last entry's own nets always make up 10 slope nets, so a slope fails only when every such net has one fanout. A class that cannot be fitted is listed with its counts and nothing is filled in. Every value is held in SI units and converted to the header's units by the writer (`gistwire/liberty/wire_load.py`), with six significant digits.
 
@@ -279,9 +298,9 @@ The last entry's own nets always make up 10 slope nets, so a slope fails only wh
 
 The group that a held-out block's area selects predicts each of its signal and port nets from the net's fanout, by OpenSTA's lookup rules (`gistwire/wire_load/evaluate.py`, after `Wireload::findWireload` in OpenSTA's `liberty/Wireload.cc`). The prediction is compared with the net's wire capacitance in its whole SPEF as OpenSTA reads it. Fanout classes are 1, 2, 3, 4, 5 to 7, 8 to 15, and 16 and over, and a class with fewer than 10 nets is merged into the class below before anything is measured. The median signed error of every class must lie within 25%. Every median is also given without port nets, and the resistance error per class is reported with no bound.
 
-The gate reads the groups back from a candidate Liberty that holds every fitted group (`build/wire_load/candidates/`), so it measures what the writer wrote. A group that misses in any class is left out of the written library and stands in `signoff/pending` as `gistwire:wire_load:<twin>/<group>` with its errors, and the step stops when that list and the gate disagree, in a key or in a figure. The row of a group left out names the nearest passing group by class area, which is then gated on that row's block, and `default_wire_load` names the passing group nearest the smallest class, so the selection stays contiguous and OpenSTA reads it without warning 1142. The candidate rows must read back with the fitted bounds. The written files are read back and gated again, and a written group that misses stops the step, as does a group that no held-out block selects. A median without port nets is given where at least 10 such nets are left in the class. The kit's own default group (`Small`) is measured the same way on the same nets. The step prints a text histogram of the per-net errors by twin and fanout class and saves the same as `build/wire_load/wire_load_errors_<twin>.png`.
+The gate reads the groups back from a candidate Liberty that holds every fitted group (`build/wire_load/candidates/`), so it measures what the writer wrote. A group that misses in any class is left out of the written library and stands in `signoff/pending` as `gistwire:wire_load:<twin>/<group>` with its errors, and the step stops when that list and the gate disagree, in a key or in a figure. The row of a group left out names the nearest passing group by class area, which is then gated on that row's blocks, and `default_wire_load` names the passing group nearest the smallest class, so the selection stays contiguous and OpenSTA reads it without warning 1142. The candidate rows must read back with the fitted bounds. The written files are read back and gated again, and a written group that misses stops the step, as does a group that no held-out block selects. A median without port nets is given where at least 10 such nets are left in the class. The kit's own default group (`Small`) is measured the same way on the same nets. The step prints a text histogram of the per-net errors by twin and fanout class and saves the same as `build/wire_load/wire_load_errors_<twin>.png`.
 
-In the run behind `reports/wire_load.md` (commit 55cf4a5, on the net statistics of the run at e2b93e9) every group of both twins misses, so the written libraries carry only `default_wire_load_mode : top` and no group, selection or default. Fanouts 1 to 3 pass in every block and twin, with medians from -24% to +9%. Every miss lies at fanout 4 or above, and the largest are in the classes of fanout 8 to 15 (+63% to +110%). There every group's entry at fanout 8 stands almost wholly on `uart_fifo` nets (36 to 136 nets per class, medians of 39 to 55 fF), while the `crc_alu` nets of fanout 8 to 15 have medians of 35 to 37 fF (signal) and 24 to 27 fF (port), pooled over the three sizes. The kit's `Small` group reads 89% to 97% low on every class.
+In the run behind `reports/wire_load.md` (commit 056ed67, on the net statistics of the run at 376126a) the cross-validation chose form (b) on both twins, with 65 of 84 fold classes passing on hd and 61 of 84 on hdll. Forms (a) and (c) came within one to seven classes of it, and the power laws (d) and (e) passed 41 to 47. Every group of both twins still misses on a held-out block, so the written libraries carry only `default_wire_load_mode : top` and no group, selection or default. Fanouts 1 to 3 pass in every held-out block and twin. The misses lie at fanout 4 and above, where the held-out designs run both ways: hd fanout 8 to 15 reads +47% to +83% high on `crc_alu` 32 and 64 and `sort_net` 8 and 16, fanout 16 and over +103% to +105% high on `sort_net` 8 and 16, and fanouts 4 to 7 read up to 35% low on the medium and large blocks. `sort_net` 3 passes every class on both twins, and the hdll small group, which passes on `crc_alu` 16 and `sort_net` 3, is dropped when it stands in for the medium and large groups on the rows they leave. The gate errors of `crc_alu` were first read at 55cf4a5 and those of `sort_net` by the run at 5214efc, whose forms, bounds and gate are those of this run. The kit's `Small` group reads 89% to 97% low on every class.
 
 ### Selection
 
@@ -324,7 +343,7 @@ Every wire capacitance that `report_dcalc` shows must be above zero. A file with
 | Path | Contents |
 | --- | --- |
 | `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer, under `checks/` our own pin-capacitance and constraint checks, under `layer_rc/` the drawing, extraction and fit of the metal stack, under `nets/` the synthesis, placement, route and net tables with their Tcl, and under `wire_load/` the wire-load fit, gate, checks and report |
-| `rtl/` | the net-statistics designs `mac`, `uart_fifo` and `crc_alu` |
+| `rtl/` | the net-statistics designs `mac`, `uart_fifo`, `spi_ctrl`, `regfile`, `mix_round`, `crc_alu` and `sort_net` |
 | `lib/`, `lib/sample/` | written Liberty, first line naming its generators, and `lib/gistwire_wire_load.tcl`, the selection procedure for OpenSTA |
 | `rc/` | `set_layer_rc` lines for OpenROAD and the fitted layer coefficients, first line naming their generator |
 | `signoff/` | configurations, locked limits and `pending` |
