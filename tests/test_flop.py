@@ -44,7 +44,7 @@ def clock_arc():
     body = body[body.index('related_pin : "CLK";\n        timing_sense'):]
     tables = {}
     for name, index_1, index_2, values in re.findall(
-            r'(\w+) \("gistwire_delay"\) \{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);',
+            r'(\w+) \("gistwire_delay_\d+"\) \{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);',
             body[:body.index("\n      }\n")], re.S):
         tables[name] = [numbers(row, 1e-9) for row in re.findall(r'"([^"]+)"', values)]
         axes = (numbers(index_1, 1e-9), numbers(index_2, 1e-12))

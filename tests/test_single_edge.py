@@ -51,7 +51,7 @@ def written_arc(library, cell, pin):
 
     tables = {}
     for name, index_1, index_2, values in re.findall(
-            r'(\w+) \("gistwire_delay"\) \{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);',
+            r'(\w+) \("gistwire_delay_\d+"\) \{\s*index_1 \("([^"]+)"\);\s*index_2 \("([^"]+)"\);\s*values \((.*?)\);',
             body, re.S):
         rows = re.findall(r'"([^"]+)"', values)
         tables[name] = [numbers(row, time_scale) for row in rows]

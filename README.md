@@ -198,7 +198,7 @@ The ss and ff RC corners (Magic styles hrhc and lrlc, with resistance scaled to 
 
 ## Net statistics
 
-Seven designs of our own in `rtl/` are synthesised against each twin at tt_025C_1v80, placed and globally routed, and read back net by net, each at three sizes whose block areas run from about 3,900 to 27,000 um2. The five training designs are those of the wire-load fit. `crc_alu` and `sort_net` are held out, so no fit, form choice or class bound reads their nets, and each has three sizes so that every area class of the wire loads is gated on a block of each (R24). Their roles are set in `DESIGNS` in `gistwire/nets/designs.py`, and `sort_net` was named held out there in the commit that added it (376126a), before any fit ran on it.
+Seven designs of our own in `rtl/` are synthesised against each twin at tt_025C_1v80, placed and globally routed, and read back net by net, each at three sizes whose block areas run from 3,600 to 27,500 um2 (net statistics at 376126a). The five training designs are those of the wire-load fit. `crc_alu` and `sort_net` are held out, so no fit, form choice or class bound reads their nets, and each has three sizes so that every area class of the wire loads is gated on a block of each (R24). Their roles are set in `DESIGNS` in `gistwire/nets/designs.py`, and `sort_net` was named held out there in the commit that added it (376126a), before any fit ran on it.
 
 | Design | Role | Sizes | Contents |
 | --- | --- | --- | --- |
