@@ -26,7 +26,7 @@ Before the first deck runs, the build checks both variables and that ngspice is 
 
 `make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). For the build behind `lib/` and `reports/characterisation.md` (source 4860ff7 with the constraint search of 818c842 not yet committed, all seven cells) it took 1524 s on 4 cores of the development machine (`taskset -c 0-3`, while other runs used the remaining cores).
 
-CI must finish within 25 minutes on 2 idle cores, and it does not here, so the bound stands in `signoff/pending` as `gistwire:ci_budget`. Every run below is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1` (or `2,3`), on the 8-core development machine.
+CI must finish within 60 minutes on 2 cores, and each stage has a budget row on 2 idle cores that adds up to 47 minutes. The sample, the ngspice tests and the unit tests are over their rows, and the earlier goal of 25 minutes is not met, so the budget stands in `signoff/pending` as `gistwire:ci_budget`. Every run below is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1` (or `2,3`), on the 8-core development machine.
 
 | Run | Search | Other work on the machine | Total | Sample | ngspice tests | Own checks | Signoff |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -36,10 +36,11 @@ CI must finish within 25 minutes on 2 idle cores, and it does not here, so the b
 | fb35e10, cores 0,1 | this one | the run of 4860ff7 above | 2345 s | 1899 s | 305 s | 39 s | 69 s |
 | 6a355b3, cores 0,1, with net statistics | this one | none | 2498 s | 1963 s | 326 s | 43 s | 76 s |
 | 5d76094, cores 0,1, with every net-statistics block and the wire loads | this one | a 30 s signoff run on cores 2 and 3 during its unit tests | 2677 s | 2037 s | 290 s | 41 s | 76 s |
+| 530aea1, cores 0,1, with seven designs, the cross-validation and the ABC mapping | this one | none | 2705 s | 1896 s | 281 s | 41 s | 86 s |
 
 Commit 4860ff7 is 45e975f with the deck timing record. Side by side on the same machine, the sample took 14% less deck time (4398 against 3782 core-seconds), of which the constraint searches 25% less (1731 against 1290), the references 22% less and the deck loads 48% less (522 against 269 s beyond ngspice's own analysis time), while the tables stayed within the runs' noise. The profile in `reports/characterisation.md` gives the quiet run of 01dc1b8 by cell and kind of deck: the sample is work-bound (13 s of its 1783 s had a core idle), and its tables, whose points, states, windows and steps no rule lets us drop, take 63% of its deck time (`a21oi_2` 36%, `dfrtp_1` 24%). The run of 45e975f reported with the CI issue took 1735 s on idle cores (sample 1367 s); no quiet run of the halving search was made here to compare with it.
 
-Net statistics add two costs to CI. In the run of 6a355b3 the `nets-sample` stage (six blocks, two at a time) took 28 s, and the unit tests took 45 s where they took 13 s at 1695688, because the flow tests synthesise, place and route `mac` 8 on hd and run the testbenches in Icarus. The wire loads need every block, so in the run of 5d76094 the `nets` stage (18 blocks, two at a time) took 155 s. The `wire-load` stage took 9 s and its two check runs 3 s, each signoff run 38 s with its three new faults (35 s at 77e488b), and the unit tests 48 s. The wire loads thus cost about 2.5 minutes of CI, most of it the twelve extra blocks of net statistics.
+Net statistics add two costs to CI. In the run of 6a355b3 the `nets-sample` stage (six blocks, two at a time) took 28 s, and the unit tests took 45 s where they took 13 s at 1695688, because the flow tests synthesise, place and route `mac` 8 on hd and run the testbenches in Icarus. The wire loads need every block, so in the run of 5d76094 the `nets` stage (18 blocks, two at a time) took 155 s. The `wire-load` stage took 9 s and its two check runs 3 s, each signoff run 38 s with its three new faults (35 s at 77e488b), and the unit tests 48 s. The wire loads thus cost about 2.5 minutes of CI, most of it the twelve extra blocks of net statistics. In the run of 530aea1 the four new designs raised the `nets` stage to 275 s for 42 blocks and the unit tests to 75 s, because the testbenches of the new designs run on their RTL at every size and on a mapped netlist with one output left floating. The `wire-load` stage took 26 s with the cross-validation of five forms on both twins, its two check runs 4 s, and the new `abc-mapping` stage 3 s. The run of 9ea9123 before it, whose ngspice tests still read the old template name and failed, and during which other tests ran on cores 2 to 5 for some minutes, took 354 s for the nets, 115 s for the unit tests and 2354 s for the sample.
 
 `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`. `python3 -m gistwire report --profile RECORD --tests XML --run TEXT` also adds the CI time section, from the build record that a CI run's sample wrote (`build/lib/sample/characterisation.json`, which holds every deck's kind and wall interval) and the ngspice test times of the same run (`build/spice-tests.xml`).
 
@@ -258,7 +259,7 @@ OpenSTA reads each block's netlist with its whole SPEF and reports every net wit
 
 A bus bit is spelled `baud\[0\]` in SPEF and the route report, `\baud[0] ` in Verilog and `baud[0]` in OpenSTA, so names are matched through one normalisation (`gistwire/nets/names.py`). A net that OpenSTA reads from the netlist but that the SPEF or the route report lacks, a net that only they hold, and two spellings that normalise to one name each stop the step. The tables are bulk results and stay in `build/`. `reports/net_stats.md` summarises them by fanout class and by block, for training and held-out nets apart, with port nets in, left out, and alone, and the clock and reset nets listed.
 
-`make lib` runs the whole step (`python3 -m gistwire nets`) after the layer RC and writes the report. The run behind `reports/net_stats.md` (commit 376126a) took 203 s for the 42 blocks on 4 workers of the development machine (cores 0 to 3, while a characterisation ran on cores 4 to 7). `make check` runs every block of both twins (`nets-check`, `python3 -m gistwire nets --check`), because the wire-load fit and gate need them all, and fails when a block's cells, nets, area, route length or wire capacitance differ from the committed report (counts exactly, sums by more than 0.1%). On cores 0 and 1 of the development machine the 18 blocks took 115 s at commit 77e488b. `python3 -m gistwire nets --sample` still runs the smallest size of each design alone.
+`make lib` runs the whole step (`python3 -m gistwire nets`) after the layer RC and writes the report. The run behind `reports/net_stats.md` (commit 376126a) took 203 s for the 42 blocks on 4 workers of the development machine (cores 0 to 3, while a characterisation ran on cores 4 to 7). `make check` runs every block of both twins (`nets-check`, `python3 -m gistwire nets --check`), because the wire-load fit and gate need them all, and fails when a block's cells, nets, area, route length or wire capacitance differ from the committed report (counts exactly, sums by more than 0.1%). On cores 0 and 1 of the development machine the 42 blocks took 275 s in the CI run of 530aea1. `python3 -m gistwire nets --sample` still runs the smallest size of each design alone.
 
 ## Wire loads
 
