@@ -198,7 +198,9 @@ UNEVEN = '''rise_constraint ("gistwire_constraint") {
 
 
 def uneven_setup(text, swapped=False):
-    text = re.sub(r'rise_constraint \("gistwire_constraint"\) \{.*?\}', lambda _: UNEVEN, text, count=1, flags=re.S)
+    text, count = re.subn(r'rise_constraint \("gistwire_constraint"\) \{.*?\}', lambda _: UNEVEN, text, count=1,
+                          flags=re.S)
+    assert count == 1, "the case library has no setup table to replace"
     if swapped:
         text = text.replace("variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;",
                             "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;")
