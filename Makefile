@@ -7,7 +7,7 @@ TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$(
 # LIBRARY, CORNER and CELLS narrow lib and sample, for example make lib LIBRARY=hd CELLS="inv_2 buf_8"
 SELECTION = $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
-.PHONY: lib cells rc rc-check nets nets-check wire-load wire-load-check sample netlist test unit-tests spice-tests signoff check whole-sample report python-packages \
+.PHONY: lib cells rc rc-check nets nets-check wire-load wire-load-check routed-nets sample netlist test unit-tests spice-tests signoff check whole-sample report python-packages \
 	pin-check constraint-check abc-check
 
 # pip runs only when numpy, pytest, klayout or matplotlib cannot be imported
@@ -15,7 +15,7 @@ python-packages:
 	@$(PYTHON) -c "import numpy, pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install numpy pytest klayout matplotlib
 
 # the steps run in this order, each reading what the one before wrote, so run it without -j
-lib: cells rc nets wire-load
+lib: cells rc nets wire-load routed-nets
 
 cells: python-packages
 	@$(TIMED) lib $(PYTHON) -m gistwire lib $(SELECTION)
@@ -46,6 +46,11 @@ wire-load-check: python-packages
 	@$(TIMED) wire-load $(PYTHON) -m gistwire wire-load --sample
 	@$(TIMED) wire-load-checks $(PYTHON) -m gistwire.wire_load.checks --role candidates build/wire_load/candidates/*.lib
 	@$(TIMED) wire-load-checks $(PYTHON) -m gistwire.wire_load.checks --role written build/lib/sample/*.lib
+
+# the smallest uart_fifo and crc_alu of each twin detail-routed after their global route and extracted by Magic
+# over the cells' layouts, against the estimate and the wire loads: build/routed/ and reports/routed_nets.md
+routed-nets: python-packages
+	@$(TIMED) routed-nets $(PYTHON) -m gistwire routed-nets
 
 sample: python-packages
 	@$(TIMED) sample $(PYTHON) -m gistwire sample $(SELECTION)

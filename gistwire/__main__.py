@@ -97,13 +97,26 @@ def _parser():
                            help="report written by a run of both twins without --sample; default reports/wire_load.md")
     wire_load.add_argument("--build", default="build", metavar="BUILD",
                            help="folder holding nets/full/, results/ and the step's wire_load/; default build")
+    routed = commands.add_parser(
+        "routed-nets", help="detail-route and extract one training and one held-out block per twin and compare "
+                            "their nets with the global-route estimate and the wire loads",
+        description="Detail-route the smallest uart_fifo (training) and crc_alu (held out) block of each twin "
+                    "after the global route of the net statistics, extract them with Magic over the cells' own "
+                    "layouts, and compare every net's wire capacitance with the whole SPEF of the global route "
+                    "and with the wire-load group that the selector picks among BUILD/wire_load/candidates/. "
+                    "Writes BUILD/routed/ and the report. The study sets no bound and writes no model.")
+    routed.add_argument("--report", default="reports/routed_nets.md", metavar="FILE",
+                        help="report written by a run of both twins; default reports/routed_nets.md")
+    routed.add_argument("--build", default="build", metavar="BUILD",
+                        help="folder holding nets/full/ and wire_load/candidates/, and the study's routed/; "
+                             "default build")
     report = commands.add_parser(
         "report", help="write reports/characterisation.md from the last full build",
         description="Write the characterisation report from the build record and signoff's reports. With "
                     "--profile, --tests and --run it ends with a CI time section: where one build's wall time "
                     "went, deck by deck, and the time of every ngspice test.")
 
-    for command in (lib, sample, netlist, nets, wire_load):
+    for command in (lib, sample, netlist, nets, wire_load, routed):
         command.add_argument(
             "--library", nargs="+", default=libraries, metavar="NAME",
             help="libraries, each as twin key (hd), library name (sky130_fd_sc_hd) or signoff kit name "
@@ -225,6 +238,24 @@ def _wire_load(arguments):
     print(f"wire-load: wrote {arguments.report}")
 
 
+def _routed_nets(arguments):
+    twins = [kits.find_kit(name).key for name in arguments.library]
+
+    from .routed import run as routed
+    from .routed.report import write_report as write_routed_report
+
+    _, record = routed.run(twins, arguments.build)
+    for twin, part in record["twins"].items():
+        fit = part["fit"]
+        print(f"routed {twin}: Magic = {fit['a']:.4f} x estimate + {fit['b_fF']:.4f} fF x pins on {fit['nets']} "
+              f"training nets")
+    if set(twins) != set(kits.KITS):
+        print(f"routed: {arguments.report} covers both twins, so a run of fewer does not write it")
+        return
+    write_routed_report(arguments.report, record)
+    print(f"routed: wrote {arguments.report}")
+
+
 def main(argv=None):
     parser = _parser()
     arguments = parser.parse_args(argv)
@@ -243,6 +274,8 @@ def main(argv=None):
             _nets(arguments)
         elif arguments.command == "wire-load":
             _wire_load(arguments)
+        elif arguments.command == "routed-nets":
+            _routed_nets(arguments)
         elif arguments.command == "rewrite":
             rewrite(arguments.out, arguments.build)
         elif arguments.command == "netlist":

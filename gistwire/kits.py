@@ -57,6 +57,13 @@ class Kit:
         return flow_home() / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
 
     @property
+    def cell_gds_path(self):
+        """The cells' layouts, which Magic reads under a routed block (R23)."""
+        if self.key == "hd":
+            return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+        return pdk_root() / "sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds"
+
+    @property
     def verilog_path(self):
         if self.key == "hd":
             return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v"
