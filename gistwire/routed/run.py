@@ -78,7 +78,7 @@ def compare_block(block, folder, nets_folder, build):
         nets.append(compare.NetComparison(block.name, block.twin, block.role, row.net, row.kind, row.fanout,
                                           row.fanout + 1, row.wire_capacitance_fF,
                                           capacitance(group, row.fanout) * 1e15, wire.total * 1e15))
-    straight_nets = straight.straight_nets(block.name, folder / "routed.def", magic, block.kit.tech_lef_path)
+    straight_nets = straight.straight_nets(block.name, folder / "routed.def", magic)
     summary = {
         "block": block.name, "design": block.design, "size": block.size, "twin": block.twin, "role": block.role,
         "cells": len(ext.uses), "area_um2": area, "nets": len(rows), "violations": routed.violations,
@@ -184,7 +184,10 @@ def run(twins, build="build", nets_folder=None):
 
     nets = [net for block in blocks for net in results[block][0]]
     write_nets(folder / "nets.csv", nets)
-    nets_record = json.loads((nets_folder / "record.json").read_text()) if (nets_folder / "record.json").is_file() else {}
+    try:
+        nets_record = json.loads((nets_folder / "record.json").read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise StudyError(f"{nets_folder / 'record.json'}: no readable record of the net statistics ({error})") from None
     record = {
         "commit": source_commit(), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "tools": tools, "nets_commit": nets_record.get("commit"), "end_iteration": END_ITERATION,

@@ -79,7 +79,7 @@ def read_def_nets(path):
     return nets, int(units.group(1))
 
 
-def straight_nets(block, def_path, magic, tech_lef=None, table_path=RC_TABLE):
+def straight_nets(block, def_path, magic, table_path=RC_TABLE):
     """Every straight two-pin net of the block with Magic's figure and the two hand figures."""
     table = read_csv(table_path)
     nets, units = read_def_nets(def_path)
