@@ -461,6 +461,75 @@ built.
        above and below the LEF size is left out, 0.9% is kept. In the run
        behind ``reports/net_stats.md`` the hd kit has no such cell.
 
+Routed nets against Magic (third turn)
+--------------------------------------
+
+R21 to R23 came from a detail-routed block of about 500 cells that we did not
+write, extracted by Magic and OpenRCX, and from the reader's stand-in blocks.
+They are answered by a study of our own blocks, which measures and sets no
+bound (``python3 -m gistwire routed-nets``, ``gistwire/routed/``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The written layer RC taken through ``estimate_parasitics
+       -global_routing`` read a per-net median 61% above Magic's extraction
+       of the same block's detailed routing (80% at fanout 1). The held-out
+       wire-load gate cannot see this, because both of its sides are
+       global-route estimates.
+     - high
+     - The smallest ``uart_fifo`` (training) and ``crc_alu`` (held out)
+       block of each twin are detail-routed after the global route that the
+       net statistics measured, extracted by Magic, and compared net by net
+       with the whole SPEF and with the wire-load group that the selector
+       picks, per fanout class of the gate, with and without port nets.
+     - ``reports/routed_nets.md`` from the run at cf064f3: the estimate reads
+       1.38 to 1.99 times Magic at the median per class on both twins, and the
+       wire loads 1.34 to 2.40. ``gistwire:routed_net_extraction`` stays in
+       ``signoff/pending`` with these figures.
+   * - R22
+     - One scale of every layer's capacitance cannot bring every fanout class
+       within 25% of Magic, because a pin stub to the GCell centre is a fixed
+       length per pin.
+     - high
+     - No routed-net factor is written. The study fits Magic = a x estimate
+       + b x pins by least squares on relative error over each twin's
+       training block and reports what the held-out block's classes read
+       after it (``fit_pins`` in ``gistwire/routed/compare.py``).
+     - ``test_fit_gives_back_known_terms``,
+       ``test_fit_minimises_the_relative_error`` and
+       ``test_fit_with_too_few_nets_fails`` in ``tests/test_routed.py``. The
+       fit's figures are in ``reports/routed_nets.md`` ("A term per pin").
+   * - R23
+     - Magic reading a DEF without its components sees no cell layout and no
+       rails, so a routing-only reference is biased low: a met1 wire over a
+       row of abutted cells read 64% more with the cells.
+     - high
+     - Magic reads the kit's cell GDS under the routed DEF and extracts
+       hierarchically, and a net's wire capacitance is what the top-level
+       extraction adds to it, couplings to cell nodes and rails in full
+       (``gistwire/routed/ext.py``). A flattened copy of each block is
+       extracted as a second reading, whose totals less the cells' own pin
+       capacitance must agree at the median within 1%.
+     - ``tests/test_routed_magic.py``: two parallel wires of our own against
+       the tech file's sidewall, area and fringe values, and one wire over
+       10 abutted ``a21oi_2``, which reads more with the cells than alone.
+       The planned comparison of that difference with the li1 area under the
+       wire fails and stays in as an expected failure: Magic adds 4746 aF
+       where the li1 area gives 192 aF, because the rails and the fringe onto
+       li1 and poly dominate, and a wire that touches no cell keeps its
+       unshielded capacitance to substrate in the hierarchical reading. It
+       stands in ``signoff/pending`` as ``gistwire:routed_row_case``. In the
+       run at cf064f3 the flat reading agrees at the median of every block
+       (ratios of sums 1.0004 to 1.0061).
+
 Findings at the fourth turn
 ---------------------------
 

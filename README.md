@@ -2,14 +2,14 @@
 
 gistwire builds reference timing models for the open sky130 standard-cell libraries sky130_fd_sc_hd and sky130_fd_sc_hdll. Each cell is characterised in ngspice from the kit's own transistor netlist, and one Liberty file is written per library and corner, `lib/gistwire_<library>__<corner>.lib`. Every number in those files comes from our own simulations. Only the header (units, thresholds, slew derate, operating conditions and `voltage_map`) is read from the kit Liberty of the same library and corner.
 
-Per-layer resistance and capacitance of the sky130 metal stack are fitted to Magic extraction of wires we draw, and written as `set_layer_rc` lines for OpenROAD in `rc/sky130_nom.tcl`. Seven small designs of our own are then synthesised, placed and globally routed on both twins with that file, and every net is tabulated (`reports/net_stats.md`). Wire-load groups are fitted to the nets of the five training designs, in a form chosen by cross-validation among them, and gated on the two held-out designs (`reports/wire_load.md`), and only the groups that pass are written into the Liberty files. The path check follows in a later step. What is not built yet, and every group left out, is listed in `signoff/pending`.
+Per-layer resistance and capacitance of the sky130 metal stack are fitted to Magic extraction of wires we draw, and written as `set_layer_rc` lines for OpenROAD in `rc/sky130_nom.tcl`. Seven small designs of our own are then synthesised, placed and globally routed on both twins with that file, and every net is tabulated (`reports/net_stats.md`). Wire-load groups are fitted to the nets of the five training designs, in a form chosen by cross-validation among them, and gated on the two held-out designs (`reports/wire_load.md`), and only the groups that pass are written into the Liberty files. A study detail-routes one training and one held-out block of each twin and compares every net's estimate and wire load with Magic's extraction (`reports/routed_nets.md`). The path check follows in a later step. What is not built yet, and every group left out, is listed in `signoff/pending`.
 
 ## Set-up
 
 A fresh machine is set up and checked with two commands:
 
 ```
-make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, fit the layer RC into rc/, place and route the net-statistics designs, then fit, gate and write the wire loads
+make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, fit the layer RC into rc/, place and route the net-statistics designs, fit, gate and write the wire loads, then detail-route four blocks and compare them with Magic
 make check    # unit and ngspice tests, the layer RC sample, every net-statistics block, the CI sample rebuild with its wire loads, our own checks on it, the ABC mapping, and both signoff runs
 ```
 
@@ -20,7 +20,7 @@ Every target that runs Python first imports numpy, pytest, klayout and matplotli
 | `PDK_ROOT` | the folder holding `sky130A` and `sky130_fd_sc_hdll` | the hd kit Liberty, SPICE netlist and Verilog cell models under `sky130A/libs.ref`, the device models of `sky130A/libs.tech/combined`, and the hdll kit Liberty (`nldm/`), CDL, cell LEF and Verilog |
 | `FLOW_HOME` | the OpenROAD flow scripts | `platforms/sky130hd/lef`, which holds the hd cell LEF (`sky130_fd_sc_hd_merged.lef`) and the technology LEF (`sky130_fd_sc_hd.tlef`), `platforms/sky130hd/setRC.tcl`, which the layer RC report compares with, and the platform's `pdn.tcl` and `make_tracks.tcl`, which net statistics source |
 
-The layer RC step also reads, under `PDK_ROOT`, the kit's Magic start-up file and tech file (`sky130A/libs.tech/magic`) and its KLayout layer map (`sky130A/libs.tech/klayout/tech/sky130A.map`).
+The layer RC step also reads, under `PDK_ROOT`, the kit's Magic start-up file and tech file (`sky130A/libs.tech/magic`) and its KLayout layer map (`sky130A/libs.tech/klayout/tech/sky130A.map`). The routed-net study reads the cells' layouts there too (`sky130A/libs.ref/sky130_fd_sc_hd/gds` and `sky130_fd_sc_hdll/gds`).
 
 Before the first deck runs, the build checks both variables and that ngspice is on the path, reads the kit header, model section, netlist and cell LEF areas of every library, corner and cell asked for, and writes a probe file into each output folder. The kit header must agree with its corner, as set out under Kits and cells. Any failure stops the command with one line naming the file and the problem.
 
@@ -62,9 +62,9 @@ Only a build of every built cell of a library and corner writes into `lib/` and 
 | ngspice 45 | every transient of the characterisation and of the tests |
 | `signoff` | the project's sign-off: `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` |
 | OpenSTA (`sta`) and Yosys | read by `signoff` to judge the written Liberty; OpenSTA also reads every net of the net-statistics blocks, and the wire-load checks read its `report_dcalc` |
-| Magic 8.3 | extraction of the layer RC structures, with the kit's `sky130A.magicrc` |
+| Magic 8.3 | extraction of the layer RC structures and of the routed-net study's blocks over the kit's cell GDS, with the kit's `sky130A.magicrc` |
 | KLayout's Python package (`klayout`) | drawing the layer RC structures |
-| OpenROAD | reading `rc/sky130_nom.tcl` back with `report_layer_rc`, and placing and globally routing the net-statistics blocks |
+| OpenROAD | reading `rc/sky130_nom.tcl` back with `report_layer_rc`, placing and globally routing the net-statistics blocks, and detail-routing the routed-net study's blocks |
 | Yosys with ABC | synthesis of the net-statistics designs against the kit Liberty, and the mapping of `rtl/mac.v` against each written Liberty |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the designs' testbenches, on the RTL and on each mapped netlist |
 | Python 3.11 with numpy, matplotlib and pytest | the package, the wire-load histograms and the tests |
@@ -340,11 +340,24 @@ OpenSTA 3.1 applies one wire-load group to every net of a design, whatever the m
 
 Every wire capacitance that `report_dcalc` shows must be above zero. A file with no group passes only when the fit record says that no group is written for its twin. Three planted faults in `tests/faults/` are `[[fault]]` entries of both signoff configurations, each built by `python3 -m gistwire rewrite --out build/wire_load/candidates`: resistance written in ohms where the header asks for kilo-ohms (the written value reads 1000 times the fit), `fanout_length` written one fanout high, and the bounds of the first selection row exchanged.
 
+## Routed nets against Magic
+
+`python3 -m gistwire routed-nets`, which `make lib` runs after the wire loads, measures how far the global-route estimate and the wire loads lie from Magic's extraction of detailed routing (R21 to R23 in `doc/design_review.rst`). It takes the smallest `uart_fifo` (training) and `crc_alu` (held out) block of each twin and writes `reports/routed_nets.md`. It sets no bound and writes no model.
+
+- Each block is placed and globally routed again by the net statistics' own script, and its raw SPEF must equal theirs byte for byte, so the detailed route starts from the global route that the wire loads were fitted to. `detailed_route` then runs on one thread for at most 64 iterations with the power grid in place, and the DEF goes into `build/routed/<block>/`. A block that fails stops the study naming it. The violations left, the route length per layer and the router's time are recorded.
+- Magic reads the technology LEF for its vias, the kit's cell GDS and the routed DEF with its nets as labels, and extracts hierarchically with coupling on and resistance off. A net's wire capacitance is what the top-level `.ext` file adds to it: its node lines, the capacitance changes of the merge lines that join it to the cells' pins, and every coupling from it to another node, in full. The cells' own pin capacitance stays in their own files, because Liberty carries it. Pieces of one net that the top level joins only through a cell, or only by their name, are one net, as `ext2spice` takes them. A net that Magic does not give back, two nets that Magic merges, or an unreadable line stops the study.
+- A flattened copy of each block is extracted too. Its net totals less the cells' own pin capacitance must agree with the hierarchical reading at the median within 1% on every block, or the study stops. A wire that touches no cell keeps its unshielded capacitance to substrate in the hierarchical reading (the row case of `tests/test_routed_magic.py`: 2740 aF on the wire's node line with the cells and without, against 92 aF in a flat extraction). Every routed net reaches a pin, and the flat check holds the reading on the blocks.
+- Per block, fanout class of the wire-load gate and twin, the report gives the median ratio to Magic of the estimate (OpenSTA on the whole SPEF) and of the wire-load group that our selector picks among the candidates, with the interquartile range and the ratio of sums, with and without port nets. It fits Magic = a x estimate + b x pins per twin on the training block by least squares on relative error and shows the held-out block's classes after it. It also holds every straight two-pin net to the fitted layer coefficients, alone and between two neighbours at minimum spacing.
+
+In the run behind the report (commit cf064f3, 438 s on 4 workers of the development machine with nothing else running), every block was routed with no violation left after 4 or 5 iterations, in 154 to 283 s of detailed routing, and Magic took 82 to 121 s per block and 12 to 19 s for its flat copy. The global-route estimate reads 1.38 to 1.99 times Magic at the median per fanout class on both twins and both roles, most at fanout 1 (1.73 to 1.99) and least at 8 and over (1.38 to 1.47). The largest class median is 1.41 times the smallest on hd and 1.45 times on hdll, a narrower spread than the 3.18 against 1.80 of R22's stand-in. The candidate wire loads that the selector picks read 1.34 to 2.40 times Magic. The pin fit gives Magic = 0.326 x estimate + 0.142 fF per pin on hd and 0.355 x estimate + 0.105 fF per pin on hdll. After it the held-out block reads 0.57 to 0.78 times Magic per class on hd and 0.53 to 0.77 on hdll, because a least-squares fit on relative error leans low where the ratios spread this widely. No correction is built on these figures yet, so `gistwire:routed_net_extraction` stays in `signoff/pending` with them. The flat reading agrees with the hierarchical one at the median of every block to within 0.001%, with ratios of sums of 1.0004 to 1.0061. Over the 2284 nets of the four blocks, the worst single net is the port net `data[0]` of `crc_alu` 16 on hdll at 1.35.
+
+The unit tests of the study (`tests/test_routed.py`, `tests/test_routed_magic.py`) run in `make check` and add about 8 s to the unit-test stage. They hold the `.ext` reader to a hand-summed file and to two parallel wires of our own against the tech file's values, the flat check just past 1% on both sides, the pin fit to known terms, the route log, the straight-net hand figures, the longest straight net of each training block as the study recorded it (`tests/cases/routed_straight_nets.csv`), and `nokit`. The comparison of one wire over a row of `a21oi_2` with the li1 area under it fails (Magic adds 24.7 times the li1 area's 192 aF) and stays in as an expected failure and as `gistwire:routed_row_case` in `signoff/pending`.
+
 ## Repository
 
 | Path | Contents |
 | --- | --- |
-| `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer, under `checks/` our own pin-capacitance and constraint checks, under `layer_rc/` the drawing, extraction and fit of the metal stack, under `nets/` the synthesis, placement, route and net tables with their Tcl, and under `wire_load/` the wire-load fit, gate, checks and report |
+| `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer, under `checks/` our own pin-capacitance and constraint checks, under `layer_rc/` the drawing, extraction and fit of the metal stack, under `nets/` the synthesis, placement, route and net tables with their Tcl, under `wire_load/` the wire-load fit, gate, checks and report, and under `routed/` the routed-net study |
 | `rtl/` | the net-statistics designs `mac`, `uart_fifo`, `spi_ctrl`, `regfile`, `mix_round`, `crc_alu` and `sort_net` |
 | `lib/`, `lib/sample/` | written Liberty, first line naming its generators, and `lib/gistwire_wire_load.tcl`, the selection procedure for OpenSTA |
 | `rc/` | `set_layer_rc` lines for OpenROAD and the fitted layer coefficients, first line naming their generator |
