@@ -63,10 +63,32 @@ def gate_level(block, simulation, folder):
                          defines=("GATE_LEVEL", "FUNCTIONAL", "UNIT_DELAY=#1"))
 
 
-def versions():
+TOOLS = (("yosys", ["yosys", "-V"]), ("openroad", ["openroad", "-version"]), ("sta", ["sta", "-version"]))
+
+
+def each_block(blocks, work, workers):
+    """work(block) for every block on a pool of workers; block -> result.
+
+    Every block runs to its end, and any failure then stops the step naming each failed block."""
+    results, failures = {}, []
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {block: pool.submit(work, block) for block in blocks}
+        for block, future in futures.items():
+            try:
+                results[block] = future.result()
+            except GistwireError as error:
+                failures.append(error)
+            except OSError as error:
+                failures.append(GistwireError(f"{block.name}: {error}"))
+    if failures:
+        raise failures[0] if len(failures) == 1 else GistwireError(
+            f"{len(failures)} blocks failed:\n  " + "\n  ".join(str(error) for error in failures))
+    return results
+
+
+def versions(tools=TOOLS):
     found = {}
-    for tool, command in (("yosys", ["yosys", "-V"]), ("openroad", ["openroad", "-version"]),
-                          ("sta", ["sta", "-version"])):
+    for tool, command in tools:
         result = subprocess.run(command, capture_output=True, text=True)
         lines = (result.stdout + result.stderr).strip().splitlines()
         if result.returncode != 0 or not lines:
@@ -87,20 +109,7 @@ def run(twins, build="build", sample=False):
     for kit in {block.kit for block in blocks}:
         kit_liberty(kit, build)
 
-    # every block runs to its end, and any failure stops the step naming each failed block
-    results, failures = {}, []
-    with ThreadPoolExecutor(workers) as pool:
-        futures = {block: pool.submit(build_block, block, folder / block.name, build) for block in blocks}
-        for block, future in futures.items():
-            try:
-                results[block] = future.result()
-            except GistwireError as error:
-                failures.append(error)
-            except OSError as error:
-                failures.append(GistwireError(f"{block.name}: {error}"))
-    if failures:
-        raise failures[0] if len(failures) == 1 else GistwireError(
-            f"{len(failures)} blocks failed:\n  " + "\n  ".join(str(error) for error in failures))
+    results = each_block(blocks, lambda block: build_block(block, folder / block.name, build), workers)
 
     rows = [row for block in blocks for row in results[block][0]]
     write_rows(folder / "nets.csv", rows)

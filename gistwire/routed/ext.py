@@ -13,7 +13,6 @@ between one of its names and a name outside it, each counted in full.
 """
 
 import math
-import re
 import shlex
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -1,8 +1,6 @@
 import csv
 import json
-import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, fields
 from datetime import datetime, timezone
 from pathlib import Path
@@ -14,6 +12,7 @@ from ..liberty.wire_load import read_wire_loads
 from ..liberty.writer import library_name
 from ..nets.designs import CORNER, DESIGNS, Block
 from ..nets.names import normalise
+from ..nets.run import each_block, versions
 from ..nets.synthesis import kit_liberty
 from ..nets.table import read_rows
 from ..spice.runner import worker_count
@@ -25,6 +24,8 @@ from .magic import extract_block
 from .route import END_ITERATION, detail_route
 
 CASE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "routed_straight_nets.csv"
+
+TOOLS = (("openroad", ["openroad", "-version"]), ("magic", ["magic", "--version"]))
 
 # one training and one held-out design, each at its smallest size
 STUDY_DESIGNS = ("uart_fifo", "crc_alu")
@@ -115,17 +116,6 @@ def flat_less_pins(flat, hierarchical, names, folder):
     return totals
 
 
-def versions():
-    found = {}
-    for tool, command in (("openroad", ["openroad", "-version"]), ("magic", ["magic", "--version"])):
-        result = subprocess.run(command, capture_output=True, text=True)
-        lines = (result.stdout + result.stderr).strip().splitlines()
-        if result.returncode != 0 or not lines:
-            raise StudyError(f"{tool} is not on the path or does not print its version")
-        found[tool] = lines[0].strip()
-    return found
-
-
 def write_nets(path, nets):
     with open(path, "w", newline="") as stream:
         writer = csv.DictWriter(stream, [field.name for field in fields(compare.NetComparison)])
@@ -163,31 +153,18 @@ def run(twins, build="build", nets_folder=None):
     blocks = study_blocks(twins)
     folder = build / "routed"
     folder.mkdir(parents=True, exist_ok=True)
-    tools = versions()
-    for kit in {block.kit for block in blocks}:
-        kit_liberty(kit, build)
-
-    # every block runs to its end, and any failure stops the study naming each failed block
-    results, failures = {}, []
-    with ThreadPoolExecutor(min(worker_count(), len(blocks))) as pool:
-        futures = {block: pool.submit(compare_block, block, folder / block.name, nets_folder, build) for block in blocks}
-        for block, future in futures.items():
-            try:
-                results[block] = future.result()
-            except GistwireError as error:
-                failures.append(error)
-            except OSError as error:
-                failures.append(GistwireError(f"{block.name}: {error}"))
-    if failures:
-        raise failures[0] if len(failures) == 1 else StudyError(
-            f"{len(failures)} blocks failed:\n  " + "\n  ".join(str(error) for error in failures))
-
-    nets = [net for block in blocks for net in results[block][0]]
-    write_nets(folder / "nets.csv", nets)
     try:
         nets_record = json.loads((nets_folder / "record.json").read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise StudyError(f"{nets_folder / 'record.json'}: no readable record of the net statistics ({error})") from None
+    tools = versions(TOOLS)
+    for kit in {block.kit for block in blocks}:
+        kit_liberty(kit, build)
+
+    results = each_block(blocks, lambda block: compare_block(block, folder / block.name, nets_folder, build),
+                         min(worker_count(), len(blocks)))
+    nets = [net for block in blocks for net in results[block][0]]
+    write_nets(folder / "nets.csv", nets)
     record = {
         "commit": source_commit(), "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
         "tools": tools, "nets_commit": nets_record.get("commit"), "end_iteration": END_ITERATION,
