@@ -7,7 +7,6 @@ top-level node carries its name. Coupling is on and resistance is off."""
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 from ..errors import GistwireError
@@ -52,11 +51,9 @@ def run_magic(folder, script, name):
     folder = Path(folder)
     (folder / "magic.tcl").write_text(script)
     environment = dict(os.environ, PDK_ROOT=str(pdk_root()))
-    started = time.monotonic()
     with open(folder / "magic.log", "w") as log, open(os.devnull) as nothing:
         completed = subprocess.run([magic_binary(), "-dnull", "-noconsole", "-rcfile", str(magicrc()), "magic.tcl"],
                                    cwd=folder, stdin=nothing, stdout=log, stderr=subprocess.STDOUT, env=environment)
-    seconds = time.monotonic() - started
     text = (folder / "magic.log").read_text(errors="replace")
     unread = [line for line in text.splitlines() if READ_ERROR.match(line)]
     if unread:
@@ -69,7 +66,7 @@ def run_magic(folder, script, name):
                          f"see {folder / 'magic.log'}")
     if completed.returncode != 0:
         raise MagicError(f"{name}: Magic exited with status {completed.returncode}; see {folder / 'magic.log'}")
-    return (int(marks[1][1]) - int(marks[0][1])) / 1000 if marks else seconds
+    return (int(marks[1][1]) - int(marks[0][1])) / 1000
 
 
 def extract_block(name, cell_gds, tech_lef, def_path, top, folder, flat=False):

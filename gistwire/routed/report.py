@@ -32,7 +32,7 @@ def _label(block):
 def _blocks_section(record):
     layers = list(record["blocks"][0]["detailed_um"])
     lines = ["## Blocks", "",
-             "| Block | Role | Cells | Area (um2) | Nets | Violations left | Iterations | Detailed route (s) | "
+             "| Block | Role | Instances, taps included | Area (um2) | Nets | Violations left | Iterations | Detailed route (s) | "
              "OpenROAD in all (s) | Magic (s) | Wire-load group |",
              "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for block in record["blocks"]:
@@ -55,7 +55,8 @@ def _parts_section(record):
     lines = ["## Where Magic puts a net's capacitance", "",
              "Sums over every net of the block, in fF. The substrate part is the routing's node lines and the "
              "adjustment is the change that the top level's merge lines make where routing meets a cell. "
-             "Couplings to nets hold the rails, and couplings to cells are to nodes that only a cell holds.", "",
+             "Couplings to nets hold the rails, and couplings to cells are to nodes that only a cell holds. A net "
+             "in pieces has more than one node line at the top level, joined through a cell or by its name.", "",
              "| Block | Substrate | Merge adjustment | To nets and rails | To cell nodes | Total | Nets in pieces |",
              "| --- | --- | --- | --- | --- | --- | --- |"]
     for block in record["blocks"]:

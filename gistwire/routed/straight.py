@@ -74,7 +74,7 @@ def read_def_nets(path):
             y2 = y1 if y2 == "*" else y2
             wires.append((layer, int(x1), int(y1), int(x2), int(y2)))
         vias = VIA.findall("ROUTED" + routing) if routing else []
-        pins = [pin for pin in PIN.findall(connections.split("+")[0])]
+        pins = PIN.findall(connections.split("+")[0])
         nets[normalise(name)] = (pins, wires, vias)
     return nets, int(units.group(1))
 
