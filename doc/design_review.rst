@@ -490,7 +490,7 @@ bound (``python3 -m gistwire routed-nets``, ``gistwire/routed/``).
        net statistics measured, extracted by Magic, and compared net by net
        with the whole SPEF and with the wire-load group that the selector
        picks, per fanout class of the gate, with and without port nets.
-     - ``reports/routed_nets.md`` from the run at cf064f3: the estimate reads
+     - ``reports/routed_nets.md`` from the run at a693d79: the estimate reads
        1.38 to 1.99 times Magic at the median per class on both twins, and the
        wire loads 1.34 to 2.40. ``gistwire:routed_net_extraction`` stays in
        ``signoff/pending`` with these figures.
@@ -527,7 +527,7 @@ bound (``python3 -m gistwire routed-nets``, ``gistwire/routed/``).
        li1 and poly dominate, and a wire that touches no cell keeps its
        unshielded capacitance to substrate in the hierarchical reading. It
        stands in ``signoff/pending`` as ``gistwire:routed_row_case``. In the
-       run at cf064f3 the flat reading agrees at the median of every block
+       run at a693d79 the flat reading agrees at the median of every block
        (ratios of sums 1.0004 to 1.0061).
 
 Findings at the fourth turn

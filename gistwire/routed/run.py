@@ -178,7 +178,7 @@ def run(twins, build="build", nets_folder=None):
               for summary in record["blocks"] if summary["role"] == "training"]
     straight.write_case(CASE, chosen, f"commit {record['commit']}, {record['date']}")
     for summary in record["blocks"]:
-        print(f"routed {summary['block']}: {summary['cells']} cells, {summary['violations']} violations after "
+        print(f"routed {summary['block']}: {summary['cells']} instances, {summary['violations']} violations after "
               f"{summary['iterations']} iterations, detailed route {summary['route_s']:.0f} s, "
               f"Magic {summary['magic_s']:.0f} s")
     print(f"routed: {len(blocks)} blocks in {record['step_s']:.0f} s; wrote {folder / 'nets.csv'}")
