@@ -467,7 +467,8 @@ Routed nets against Magic (third turn)
 R21 to R23 came from a detail-routed block of about 500 cells that we did not
 write, extracted by Magic and OpenRCX, and from the reader's stand-in blocks.
 They are answered by a study of our own blocks, which measures and sets no
-bound (``python3 -m gistwire routed-nets``, ``gistwire/routed/``).
+bound on the estimate or the wire loads (``python3 -m gistwire routed-nets``,
+``gistwire/routed/``).
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +507,10 @@ bound (``python3 -m gistwire routed-nets``, ``gistwire/routed/``).
      - ``test_fit_gives_back_known_terms``,
        ``test_fit_minimises_the_relative_error`` and
        ``test_fit_with_too_few_nets_fails`` in ``tests/test_routed.py``. The
-       fit's figures are in ``reports/routed_nets.md`` ("A term per pin").
+       fit's figures are in ``reports/routed_nets.md`` ("A term per pin"). In
+       the run at a693d79 the largest class median of the estimate is 1.41
+       times the smallest on hd and 1.45 times on hdll, a narrower spread
+       than the stand-in's.
    * - R23
      - Magic reading a DEF without its components sees no cell layout and no
        rails, so a routing-only reference is biased low: a met1 wire over a
@@ -523,9 +527,10 @@ bound (``python3 -m gistwire routed-nets``, ``gistwire/routed/``).
        10 abutted ``a21oi_2``, which reads more with the cells than alone.
        The planned comparison of that difference with the li1 area under the
        wire fails and stays in as an expected failure: Magic adds 4746 aF
-       where the li1 area gives 192 aF, because the rails and the fringe onto
-       li1 and poly dominate, and a wire that touches no cell keeps its
-       unshielded capacitance to substrate in the hierarchical reading. It
+       where the li1 area gives 192 aF. 2375 aF of it goes to the rails beside
+       the wire and most of the rest to li1 and poly nodes, and a wire that
+       touches no cell keeps its unshielded capacitance to substrate in the
+       hierarchical reading. It
        stands in ``signoff/pending`` as ``gistwire:routed_row_case``. In the
        run at a693d79 the flat reading agrees at the median of every block
        (ratios of sums 1.0004 to 1.0061).

@@ -342,7 +342,7 @@ Every wire capacitance that `report_dcalc` shows must be above zero. A file with
 
 ## Routed nets against Magic
 
-`python3 -m gistwire routed-nets`, which `make lib` runs after the wire loads, measures how far the global-route estimate and the wire loads lie from Magic's extraction of detailed routing (R21 to R23 in `doc/design_review.rst`). It takes the smallest `uart_fifo` (training) and `crc_alu` (held out) block of each twin and writes `reports/routed_nets.md`. It sets no bound and writes no model.
+`python3 -m gistwire routed-nets`, which `make lib` runs after the wire loads, measures how far the global-route estimate and the wire loads lie from Magic's extraction of detailed routing (R21 to R23 in `doc/design_review.rst`). It takes the smallest `uart_fifo` (training) and `crc_alu` (held out) block of each twin and writes `reports/routed_nets.md`. It sets no bound on the estimate or the wire loads and writes no model.
 
 - Each block is placed and globally routed again by the net statistics' own script, and its raw SPEF must equal theirs byte for byte, so the detailed route starts from the global route that the wire loads were fitted to. `detailed_route` then runs on one thread for at most 64 iterations with the power grid in place, and the DEF goes into `build/routed/<block>/`. A block that fails stops the study naming it. The violations left, the route length per layer and the router's time are recorded.
 - Magic reads the technology LEF for its vias, the kit's cell GDS and the routed DEF with its nets as labels, and extracts hierarchically with coupling on and resistance off. A net's wire capacitance is what the top-level `.ext` file adds to it: its node lines, the capacitance changes of the merge lines that join it to the cells' pins, and every coupling from it to another node, in full. The cells' own pin capacitance stays in their own files, because Liberty carries it. Pieces of one net that the top level joins only through a cell, or only by their name, are one net, as `ext2spice` takes them. A net that Magic does not give back, two nets that Magic merges, or an unreadable line stops the study.
