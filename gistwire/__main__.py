@@ -104,7 +104,7 @@ def _parser():
                     "after the global route of the net statistics, extract them with Magic over the cells' own "
                     "layouts, and compare every net's wire capacitance with the whole SPEF of the global route "
                     "and with the wire-load group that the selector picks among BUILD/wire_load/candidates/. "
-                    "Writes BUILD/routed/ and the report. The study sets no bound and writes no model.")
+                    "Writes BUILD/routed/ and the report. The study sets no bound on the estimate or the wire loads and writes no model; it stops when a flat extraction disagrees with the hierarchical one by more than 1% at the median of a block.")
     routed.add_argument("--report", default="reports/routed_nets.md", metavar="FILE",
                         help="report written by a run of both twins; default reports/routed_nets.md")
     routed.add_argument("--build", default="build", metavar="BUILD",

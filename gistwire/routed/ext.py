@@ -5,7 +5,8 @@ capacitance to substrate (node lines, in attofarads at cscale 1), every coupling
 routing or an interaction between cells (cap lines, one per pair of nodes), and the connections of
 routing nodes to the cells' pin nodes (merge lines), each with the change of capacitance that the
 interaction brings. The cells' own files hold each pin's capacitance in the cell alone, which
-Liberty carries, so they are not read.
+Liberty carries, so the wire capacitance leaves them out; only the flat second reading below reads
+them, to take the pins off a flat total.
 
 A net is the set of names that merge lines join. Its wire capacitance is the sum of the node
 capacitance of its top-level nodes, the capacitance changes of its merge lines, and every cap line
@@ -38,7 +39,6 @@ class ExtFile:
     pieces: dict = field(default_factory=dict)      # top-level node name -> node lines that carry it
     caps: list = field(default_factory=list)        # (name, name, F)
     merges: list = field(default_factory=list)      # (name, name, F change)
-    substrate: str | None = None
     uses: dict = field(default_factory=dict)        # instance -> cell
 
 
@@ -99,8 +99,6 @@ def read_ext(path):
             value = _number(fields[3], path, number, line) * scale * 1e-18
             ext.nodes[fields[1]] = ext.nodes.get(fields[1], 0.0) + value
             ext.pieces[fields[1]] = ext.pieces.get(fields[1], 0) + 1
-        elif keyword == "substrate":
-            ext.substrate = fields[1]
         elif keyword == "cap":
             ext.caps.append((fields[1], fields[2], _number(fields[3], path, number, line) * scale * 1e-18))
         elif keyword == "merge":

@@ -346,12 +346,12 @@ Every wire capacitance that `report_dcalc` shows must be above zero. A file with
 
 - Each block is placed and globally routed again by the net statistics' own script, and its raw SPEF must equal theirs byte for byte, so the detailed route starts from the global route that the wire loads were fitted to. `detailed_route` then runs on one thread for at most 64 iterations with the power grid in place, and the DEF goes into `build/routed/<block>/`. A block that fails stops the study naming it. The violations left, the route length per layer and the router's time are recorded.
 - Magic reads the technology LEF for its vias, the kit's cell GDS and the routed DEF with its nets as labels, and extracts hierarchically with coupling on and resistance off. A net's wire capacitance is what the top-level `.ext` file adds to it: its node lines, the capacitance changes of the merge lines that join it to the cells' pins, and every coupling from it to another node, in full. The cells' own pin capacitance stays in their own files, because Liberty carries it. Pieces of one net that the top level joins only through a cell, or only by their name, are one net, as `ext2spice` takes them. A net that Magic does not give back, two nets that Magic merges, or an unreadable line stops the study.
-- A flattened copy of each block is extracted too. Its net totals less the cells' own pin capacitance must agree with the hierarchical reading at the median within 1% on every block, or the study stops. A wire that touches no cell keeps its unshielded capacitance to substrate in the hierarchical reading (the row case of `tests/test_routed_magic.py`: 2740 aF on the wire's node line with the cells and without, against 92 aF in a flat extraction). Every routed net reaches a pin, and the flat check holds the reading on the blocks.
+- A flattened copy of each block is extracted too. Its net totals less the cells' own pin capacitance must agree with the hierarchical reading at the median within 1% on every block, or the study stops. A wire that touches no cell keeps its unshielded capacitance to substrate in the hierarchical reading (in the Magic runs of the row case of `tests/test_routed_magic.py` while it was written: 2740 aF on the wire's node line with the cells and without, against 92 aF in a flat extraction). Every routed net reaches a pin, and the flat check holds the reading on the blocks.
 - Per block, fanout class of the wire-load gate and twin, the report gives the median ratio to Magic of the estimate (OpenSTA on the whole SPEF) and of the wire-load group that our selector picks among the candidates, with the interquartile range and the ratio of sums, with and without port nets. It fits Magic = a x estimate + b x pins per twin on the training block by least squares on relative error and shows the held-out block's classes after it. It also holds every straight two-pin net to the fitted layer coefficients, alone and between two neighbours at minimum spacing.
 
 In the run behind the report (commit a693d79, 377 s on 4 workers of the development machine, while a CI run that an earlier stop had not ended may still have held cores 0 and 1), every block was routed with no violation left after 4 or 5 iterations, in 152 to 276 s of detailed routing, and Magic took 66 to 98 s per block and 10 to 18 s for its flat copy. The global-route estimate reads 1.38 to 1.99 times Magic at the median per fanout class on both twins and both roles, most at fanout 1 (1.73 to 1.99) and least at 8 and over (1.38 to 1.47). The largest class median is 1.41 times the smallest on hd and 1.45 times on hdll, a narrower spread than the 3.18 against 1.80 of R22's stand-in. The candidate wire loads that the selector picks read 1.34 to 2.40 times Magic. The pin fit gives Magic = 0.326 x estimate + 0.142 fF per pin on hd and 0.355 x estimate + 0.105 fF per pin on hdll. After it the held-out block reads 0.57 to 0.78 times Magic per class on hd and 0.53 to 0.77 on hdll, because a least-squares fit on relative error leans low where the ratios spread this widely. No correction is built on these figures yet, so `gistwire:routed_net_extraction` stays in `signoff/pending` with them. The flat reading agrees with the hierarchical one at the median of every block to within 0.001%, with ratios of sums of 1.0004 to 1.0061. Over the 2284 nets of the four blocks, the worst single net is the port net `data[0]` of `crc_alu` 16 on hdll at 1.35.
 
-The unit tests of the study (`tests/test_routed.py`, `tests/test_routed_magic.py`) run in `make check` and add about 8 s to the unit-test stage. They hold the `.ext` reader to a hand-summed file and to two parallel wires of our own against the tech file's values, the flat check just past 1% on both sides, the pin fit to known terms, the route log, the straight-net hand figures, the longest straight net of each training block as the study recorded it (`tests/cases/routed_straight_nets.csv`), and `nokit`. The comparison of one wire over a row of `a21oi_2` with the li1 area under it fails (Magic adds 24.7 times the li1 area's 192 aF) and stays in as an expected failure and as `gistwire:routed_row_case` in `signoff/pending`.
+The unit tests of the study (`tests/test_routed.py`, `tests/test_routed_magic.py`) run in `make check`. Alone they took 8.1 s on the development machine (working tree of a693d79), and the unit-test stage of the CI run of 562b445 took 114 s. They hold the `.ext` reader to a hand-summed file and to two parallel wires of our own against the tech file's values, the flat check just past 1% on both sides, the pin fit to known terms, the route log, the straight-net hand figures, the longest straight net of each training block as the study recorded it (`tests/cases/routed_straight_nets.csv`), and `nokit`. The comparison of one wire over a row of `a21oi_2` with the li1 area under it fails (Magic adds 24.7 times the li1 area's 192 aF) and stays in as an expected failure and as `gistwire:routed_row_case` in `signoff/pending`.
 
 ## Repository
 
