@@ -7,18 +7,20 @@ TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$(
 # LIBRARY, CORNER and CELLS narrow lib and sample, for example make lib LIBRARY=hd CELLS="inv_2 buf_8"
 SELECTION = $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
-.PHONY: lib cells rc rc-check nets nets-check wire-load wire-load-check routed-nets sample netlist test unit-tests spice-tests signoff check whole-sample report python-packages \
-	pin-check constraint-check abc-check
+.PHONY: lib cells rc rc-check nets nets-check wire-load wire-load-check routed-nets paths path-check sample netlist test unit-tests \
+	spice-tests signoff check whole-sample report python-packages pin-check constraint-check abc-check
 
 # pip runs only when numpy, pytest, klayout or matplotlib cannot be imported
 python-packages:
 	@$(PYTHON) -c "import numpy, pytest, klayout.db, matplotlib" 2>/dev/null || $(PYTHON) -m pip install numpy pytest klayout matplotlib
 
 # the steps run in this order, each reading what the one before wrote, so run it without -j
-lib: cells rc nets wire-load routed-nets
+lib: cells rc nets wire-load routed-nets paths
 
+# a full build also records the side state behind every table entry in lib/states/, which the path replay reads
 cells: python-packages
 	@$(TIMED) lib $(PYTHON) -m gistwire lib $(SELECTION)
+	@$(if $(CELLS)$(CORNER),,$(TIMED) path-states $(PYTHON) -m gistwire path-states $(if $(LIBRARY),--library $(LIBRARY)))
 
 # layer RC of the sky130 stack, which both twins share: rc/ and reports/layer_rc.md
 rc: python-packages
@@ -52,6 +54,15 @@ wire-load-check: python-packages
 routed-nets: python-packages
 	@$(TIMED) routed-nets $(PYTHON) -m gistwire routed-nets
 
+# pathcheck.v and crc_alu 16 and 64 mapped with lib/ alone, and the kit-mapped crc_alu blocks, timed in OpenSTA and
+# their worst paths replayed in ngspice: build/paths/ and reports/path_check.md
+paths: python-packages
+	@$(TIMED) paths $(PYTHON) -m gistwire path-check --lib-run
+
+# the CI part: pathcheck.v and crc_alu 16 on both twins, every path within 10% of ngspice
+path-check: python-packages
+	@$(TIMED) path-check $(PYTHON) -m gistwire path-check
+
 sample: python-packages
 	@$(TIMED) sample $(PYTHON) -m gistwire sample $(SELECTION)
 
@@ -83,7 +94,8 @@ constraint-check: python-packages
 
 # signoff compares lib/sample with build/lib/sample, so check always rebuilds the whole sample.
 # Run it without -j, as spice-tests has to follow sample to read the settle models just built.
-check: whole-sample unit-tests rc-check nets-check sample wire-load-check abc-check spice-tests pin-check constraint-check signoff
+check: whole-sample unit-tests rc-check nets-check sample wire-load-check abc-check path-check spice-tests pin-check \
+	constraint-check signoff
 
 # Yosys and ABC map rtl/mac.v with each written Liberty. A file without a two-input gate cannot be mapped
 # (exit 2), which passes here only while signoff/pending lists it.

@@ -110,13 +110,36 @@ def _parser():
     routed.add_argument("--build", default="build", metavar="BUILD",
                         help="folder holding nets/full/ and wire_load/candidates/, and the study's routed/; "
                              "default build")
+    path_states = commands.add_parser(
+        "path-states", help="write the side-state record of lib/ from the last full build",
+        description="Write, per library, the side state behind every delay-table entry of the last full build "
+                    "(BUILD/run/<corner>/<cell>/states.json) into a small committed record, which the path "
+                    "replay reads where no full build has run.")
+    path_states.add_argument("--out", default="lib/states", metavar="FOLDER",
+                             help="folder for the records; default lib/states")
+    path_states.add_argument("--build", default="build", metavar="BUILD",
+                             help="folder whose run/ holds the states.json files; default build")
+    path_check = commands.add_parser(
+        "path-check", help="time whole paths of lib/ with OpenSTA and replay the worst in ngspice",
+        description="Map pathcheck.v and the held-out crc_alu 16 with the written library alone, place, repair "
+                    "with buf_8 and globally route them, and time them in OpenSTA with the whole SPEF and with "
+                    "the selected wire-load group. The 5 worst setup paths of each block are replayed in ngspice "
+                    "against the cells' transistor netlists and must agree within 10%. --lib-run adds crc_alu "
+                    "64 and the kit-mapped crc_alu blocks of the net statistics, which carry no bound.")
+    path_check.add_argument("--lib-run", action="store_true",
+                            help="also replay crc_alu 64 and the kit-mapped blocks, as make lib does")
+    path_check.add_argument("--report", default="reports/path_check.md", metavar="FILE",
+                            help="report written by a --lib-run of both twins; default reports/path_check.md")
+    path_check.add_argument("--build", default="build", metavar="BUILD",
+                            help="folder holding netlist/, models/, wire_load/candidates/ and nets/full/, and the "
+                                 "step's paths/; default build")
     report = commands.add_parser(
         "report", help="write reports/characterisation.md from the last full build",
         description="Write the characterisation report from the build record and signoff's reports. With "
                     "--profile, --tests and --run it ends with a CI time section: where one build's wall time "
                     "went, deck by deck, and the time of every ngspice test.")
 
-    for command in (lib, sample, netlist, nets, wire_load, routed):
+    for command in (lib, sample, netlist, nets, wire_load, routed, path_states, path_check):
         command.add_argument(
             "--library", nargs="+", default=libraries, metavar="NAME",
             help="libraries, each as twin key (hd), library name (sky130_fd_sc_hd) or signoff kit name "
@@ -256,6 +279,27 @@ def _routed_nets(arguments):
     print(f"routed: wrote {arguments.report}")
 
 
+def _path_states(arguments):
+    from .paths.run import CORNER, write_states
+
+    for kit in [kits.find_kit(name) for name in arguments.library]:
+        print(f"path-states: wrote {write_states(kit, CORNER, arguments.build, arguments.out)}")
+
+
+def _path_check(arguments):
+    twins = [kits.find_kit(name).key for name in arguments.library]
+
+    from .paths import run as paths
+    from .paths.report import write_report as write_path_report
+
+    record = paths.run(twins, arguments.build, lib_run=arguments.lib_run)
+    if not arguments.lib_run or set(twins) != set(kits.KITS):
+        print(f"paths: {arguments.report} is written by a --lib-run of both twins only")
+        return
+    write_path_report(arguments.report, record)
+    print(f"paths: wrote {arguments.report}")
+
+
 def main(argv=None):
     parser = _parser()
     arguments = parser.parse_args(argv)
@@ -276,6 +320,10 @@ def main(argv=None):
             _wire_load(arguments)
         elif arguments.command == "routed-nets":
             _routed_nets(arguments)
+        elif arguments.command == "path-states":
+            _path_states(arguments)
+        elif arguments.command == "path-check":
+            _path_check(arguments)
         elif arguments.command == "rewrite":
             rewrite(arguments.out, arguments.build)
         elif arguments.command == "netlist":

@@ -7,6 +7,7 @@ from ..errors import GistwireError
 from .designs import DESIGNS
 
 SIZE_PARAMETER = {design: parameter for design, (_, parameter, _) in DESIGNS.items()}
+SIZE_PARAMETER["pathcheck"] = "WIDTH"     # the path check's own design
 
 RESULT_LINE = re.compile(r"^(PASS|FAIL)\b.*$", re.MULTILINE)
 
