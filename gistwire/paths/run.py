@@ -209,8 +209,10 @@ def check_limits(name, result):
 
 
 # ONE BLOCK
-def check_block(block, folder, build):
-    """Mapping, testbench, repair, route, both OpenSTA sessions and the decks of one own-library block."""
+def check_block(block, folder, build, deck_netlist):
+    """Mapping, testbench, repair, route, both OpenSTA sessions and the decks of one own-library block.
+
+    deck_netlist is the SPICE netlist of the library's cells, written once before the blocks run."""
     folder = Path(folder).resolve()
     started = time.monotonic()
     mapped, simulation = flow.map_block(block, folder)
@@ -218,7 +220,6 @@ def check_block(block, folder, build):
     netlist, spef, buffers, place_seconds = flow.place_route(block, mapped, folder)
 
     kit = block.kit
-    deck_netlist = Path(netlist_for(kit, build)).resolve()
     ports = replay.write_port_subckts(deck_netlist, [kit.cell_name(twin) for twin in kits.BUILT_CELLS],
                                       folder / "ports.spice")
     (folder / "no_models.spice").write_text("* the replay includes the corner's models itself\n")
@@ -347,7 +348,10 @@ def run(twins, build="build", lib_run=False):
     workers = min(worker_count(), len(own) + len(kit_blocks))
 
     # flows, each block with its OpenSTA sessions and decks
-    results = each_block(own + kit_blocks, lambda block: (check_block if block in own else check_kit_block)(
+    # The deck netlists are written here, once, because blocks of one twin would write the same file at once.
+    netlists = {twin: Path(netlist_for(kits.find_kit(twin), build)).resolve() for twin in twins}
+    results = each_block(own + kit_blocks, lambda block: check_block(
+        block, folder / block.name, build, netlists[block.twin]) if block in own else check_kit_block(
         block, folder / block.name, build), workers)
 
     # replays
