@@ -25,9 +25,13 @@ the row names the entry of ``signoff/pending`` that holds it.
        written Liberty and fails on any ABC error or ``$_`` cell
        (``tests/test_abc_mapping.py``). The sample's three cells hold no
        two-input gate, so only ABC's Liberty reader runs on them, which
-       stands in ``gistwire:abc_mapping_sample``. The mapping of
-       ``pathcheck.v`` stands in ``gistwire:file_reading`` and
-       ``gistwire:path_check``.
+       stands in ``gistwire:abc_mapping_sample``. ``make path-check`` maps
+       ``rtl/pathcheck.v`` with each library of ``lib/`` and fails on a
+       ``$_`` cell or a pin tied to a constant
+       (``test_pathcheck_maps_to_the_six_logic_cells_of_the_written_library``
+       and ``test_gate_level_testbench_passes_on_the_mapped_pathcheck`` in
+       ``tests/test_path_flow.py``). The same mapping with every Liberty we
+       write stands in ``gistwire:file_reading``.
    * - R2
      - ``write_path_spice`` stops with error 1605 on the cell netlists,
        because sky130 device lines carry parameters after the model name. It
@@ -35,11 +39,13 @@ the row names the entry of ``signoff/pending`` that holds it.
      - high
      - The writer emits ``voltage_map`` and ``pg_pin`` groups for VPWR, VGND,
        VPB and VNB on every cell (``gistwire/liberty/writer.py``).
-       ``write_path_spice`` will read port-only subcircuits while the replay
-       deck includes the full netlist.
-     - Signoff's Liberty check reads the written files. The port-only
-       subcircuits and a ``write_path_spice`` run on one hd and one hdll path
-       wait in ``gistwire:path_check``.
+       ``write_path_spice`` reads port-only subcircuits and the replay deck
+       includes the full netlist (``write_port_subckts`` in
+       ``gistwire/paths/replay.py``).
+     - ``test_write_path_spice_writes_a_gate_for_each_stage`` and
+       ``test_ngspice_runs_each_written_deck_with_the_full_netlist`` in
+       ``tests/test_path_flow.py``, on one hd and one hdll path, and every
+       replay of ``make path-check``.
    * - R3
      - A wire-load resistance check against the layer mix within 1% fails on
        a clean build. An 8-bit mac on hdll gives 2.52 ohm/um from SPEF
@@ -203,11 +209,18 @@ the row names the entry of ``signoff/pending`` that holds it.
        with A1=A2=0.
      - medium
      - Each table entry takes the slowest side state, and the state behind
-       every entry is written to the run folder as ``states.json``. The replay
-       will set each stage's side inputs from it.
+       every entry is written to the run folder as ``states.json``. ``make
+       lib`` records them for ``lib/`` in ``lib/states/``, and the replay sets
+       each stage's side inputs to the state of its nearest table entry. Where
+       a non-unate arc's slowest state needs the other input edge
+       (``mux2_1`` S), the replay takes the one state that makes the path's
+       edge and the report counts the stage as turned.
      - ``test_side_state_pick_takes_the_slower_in_both_orders`` in
-       ``tests/test_refine.py``. The replay through ``a21oi_2`` B1 with each
-       of the three side states is pending as ``gistwire:path_check``.
+       ``tests/test_refine.py``.
+       ``test_the_recorded_side_state_replays_as_the_slowest_of_the_three``
+       in ``tests/test_path_replay.py`` replays a path through ``a21oi_2`` B1
+       with each of the three states forced and with the record's choice, on
+       both twins. ``tests/test_path_check.py`` covers the turned stages.
    * - R14
      - The deck from ``write_path_spice`` ties ``RESET_B`` of the launching
        ``dfrtp_1`` to 0 V, so Q stays at 5 nV through three clock edges and
@@ -216,17 +229,21 @@ the row names the entry of ``signoff/pending`` that holds it.
      - high
      - The replay drives every clear and preset pin to its inactive level,
        taken from the Liberty ``clear`` and ``preset`` expressions.
-     - A ``dfrtp_1`` to ``inv_2`` to ``dfrtp_1`` chain in both twins against
-       a hand-written transient of the same cells. Pending as
-       ``gistwire:path_check``.
+     - ``test_the_chain_replay_agrees_with_the_hand_written_deck`` in
+       ``tests/test_path_replay.py``: a ``dfrtp_1`` to ``inv_2`` to
+       ``dfrtp_1`` chain in both twins within 1% of a hand-written transient
+       of the same cells (``tests/cases/path_chain_hand_hd.sp`` and
+       ``path_chain_hand_hdll.sp``), which resets its flop with a pulse where
+       the replay presets the stored state.
    * - R15
      - The deck's own ``.tran 1e-13`` takes 6 min 43 s for a three-stage path,
        where a 1 ps step gives the same 194 ps in 22 s. Twenty paths would not
        fit the budget.
      - medium
      - The replay sets a 1 ps step and fails when a measure finds no edge.
-     - The same chain at both steps must agree within 0.5%, and a deck with
-       the flop held in reset must fail. Pending as ``gistwire:path_check``.
+     - ``test_a_tenth_of_the_step_moves_the_chain_replay_by_under_half_a_percent``
+       and ``test_a_launching_flop_held_in_reset_fails_the_replay`` in
+       ``tests/test_path_replay.py``.
 
 Second review
 -------------
@@ -541,8 +558,7 @@ Findings at the fourth turn
 The first wire-load fit had run and missed its gate, which gave R27. A reader
 of the changed plan then ran the net statistics of the 18 blocks of that time,
 Yosys and OpenSTA on ``crc_alu`` with our written libraries, and one ngspice
-chain, and found R28 to R32. R29 and R32 belong to the path check and are not
-built yet.
+chain, and found R28 to R32. R29 and R32 belong to the path check.
 
 .. list-table::
    :header-rows: 1
@@ -615,3 +631,32 @@ built yet.
        ``test_two_designs_with_disjoint_ranges_meet_at_the_midpoint_by_hand``
        and ``test_three_designs_of_100_40_and_10_nets_give_one_entry_in_any_order``
        in ``tests/test_wire_load_forms.py``.
+   * - R29
+     - The budget does not close: 42 blocks of net statistics take 362 to
+       452 s on 2 cores, and the worst 64-bit own-library ``crc_alu`` path
+       has 70 stages, so its replays cost 25 s to several minutes each.
+     - high
+     - CI replays ``pathcheck.v`` and ``crc_alu`` 16 only (``make
+       path-check``). The 64-bit size and the kit-mapped blocks run in ``make
+       lib`` (``make paths``). A replay stops at 1.25 times OpenSTA's delay
+       past the clock edge, because a later endpoint misses the 10% bound
+       anyway.
+     - ``.ci/run`` prints each replay's time and the stage's time; the
+       README's CI table names the measured run.
+   * - R32
+     - The own-library ``crc_alu`` paths leave the tables: an unbuffered
+       ``crc_init`` inverter drives 169 pins, 0.34 pF against a
+       ``max_capacitance`` of 0.28 pF.
+     - medium
+     - The path-check blocks alone are mapped with ``abc -D`` and repaired by
+       ``repair_design`` with ``buf_8``, after placement and again on the
+       global route, with a 20% margin on both limits, and
+       ``report_check_types -max_capacitance -max_slew -violators`` must be
+       empty before any replay (``check_limits`` in
+       ``gistwire/paths/run.py``).
+     - ``test_repaired_pathcheck_has_no_pin_past_its_limits`` and
+       ``test_an_unrepaired_pathcheck_32_stops_before_any_replay`` in
+       ``tests/test_path_flow.py``. The planned case on an unrepaired
+       ``crc_alu`` 16 misses, because our mapping of it stays inside both
+       limits (worst 0.0763 of 0.1001 pF on hdll), and stands in
+       ``gistwire:path_unrepaired_crc_alu``.

@@ -2,15 +2,15 @@
 
 gistwire builds reference timing models for the open sky130 standard-cell libraries sky130_fd_sc_hd and sky130_fd_sc_hdll. Each cell is characterised in ngspice from the kit's own transistor netlist, and one Liberty file is written per library and corner, `lib/gistwire_<library>__<corner>.lib`. Every number in those files comes from our own simulations. Only the header (units, thresholds, slew derate, operating conditions and `voltage_map`) is read from the kit Liberty of the same library and corner.
 
-Per-layer resistance and capacitance of the sky130 metal stack are fitted to Magic extraction of wires we draw, and written as `set_layer_rc` lines for OpenROAD in `rc/sky130_nom.tcl`. Seven small designs of our own are then synthesised, placed and globally routed on both twins with that file, and every net is tabulated (`reports/net_stats.md`). Wire-load groups are fitted to the nets of the five training designs, in a form chosen by cross-validation among them, and gated on the two held-out designs (`reports/wire_load.md`), and only the groups that pass are written into the Liberty files. A study detail-routes one training and one held-out block of each twin and compares every net's estimate and wire load with Magic's extraction (`reports/routed_nets.md`). The path check follows in a later step. What is not built yet, and every group left out, is listed in `signoff/pending`.
+Per-layer resistance and capacitance of the sky130 metal stack are fitted to Magic extraction of wires we draw, and written as `set_layer_rc` lines for OpenROAD in `rc/sky130_nom.tcl`. Seven small designs of our own are then synthesised, placed and globally routed on both twins with that file, and every net is tabulated (`reports/net_stats.md`). Wire-load groups are fitted to the nets of the five training designs, in a form chosen by cross-validation among them, and gated on the two held-out designs (`reports/wire_load.md`), and only the groups that pass are written into the Liberty files. A study detail-routes one training and one held-out block of each twin and compares every net's estimate and wire load with Magic's extraction (`reports/routed_nets.md`). The path check maps a pipelined design of our own and a held-out design with the written library alone, times them in OpenSTA with the whole SPEF and with the wire-load group, and replays their worst paths in ngspice against the cells' transistor netlists (`reports/path_check.md`). What is not built yet, and every group left out, is listed in `signoff/pending`.
 
 ## Set-up
 
 A fresh machine is set up and checked with two commands:
 
 ```
-make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, fit the layer RC into rc/, place and route the net-statistics designs, fit, gate and write the wire loads, then detail-route four blocks and compare them with Magic
-make check    # unit and ngspice tests, the layer RC sample, every net-statistics block, the CI sample rebuild with its wire loads, our own checks on it, the ABC mapping, and both signoff runs
+make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, fit the layer RC into rc/, place and route the net-statistics designs, fit, gate and write the wire loads, detail-route four blocks and compare them with Magic, then replay the worst paths of six blocks per twin
+make check    # unit and ngspice tests, the layer RC sample, every net-statistics block, the CI sample rebuild with its wire loads, our own checks on it, the ABC mapping, the path check of two blocks per twin, and both signoff runs
 ```
 
 Every target that runs Python first imports numpy, pytest, klayout and matplotlib, and installs them with pip only when that import fails, so nothing has to be run before `make lib`. The kits and the flow scripts are read where they are installed, from two environment variables:
@@ -59,13 +59,13 @@ Only a build of every built cell of a library and corner writes into `lib/` and 
 
 | Tool | Used for |
 | --- | --- |
-| ngspice 45 | every transient of the characterisation and of the tests |
+| ngspice 45 | every transient of the characterisation, of the path replays and of the tests |
 | `signoff` | the project's sign-off: `signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` |
-| OpenSTA (`sta`) and Yosys | read by `signoff` to judge the written Liberty; OpenSTA also reads every net of the net-statistics blocks, and the wire-load checks read its `report_dcalc` |
+| OpenSTA (`sta`) and Yosys | read by `signoff` to judge the written Liberty; OpenSTA also reads every net of the net-statistics blocks, the wire-load checks read its `report_dcalc`, and the path check times its blocks and writes their path decks with `write_path_spice` |
 | Magic 8.3 | extraction of the layer RC structures and of the routed-net study's blocks over the kit's cell GDS, with the kit's `sky130A.magicrc` |
 | KLayout's Python package (`klayout`) | drawing the layer RC structures |
-| OpenROAD | reading `rc/sky130_nom.tcl` back with `report_layer_rc`, placing and globally routing the net-statistics blocks, and detail-routing the routed-net study's blocks |
-| Yosys with ABC | synthesis of the net-statistics designs against the kit Liberty, and the mapping of `rtl/mac.v` against each written Liberty |
+| OpenROAD | reading `rc/sky130_nom.tcl` back with `report_layer_rc`, placing and globally routing the net-statistics and path-check blocks, repairing the path-check blocks with `buf_8`, and detail-routing the routed-net study's blocks |
+| Yosys with ABC | synthesis of the net-statistics designs against the kit Liberty, the mapping of `rtl/mac.v` against each written Liberty, and the mapping of the path-check blocks with `lib/` alone |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the designs' testbenches, on the RTL and on each mapped netlist |
 | Python 3.11 with numpy, matplotlib and pytest | the package, the wire-load histograms and the tests |
 | GNU make | the two set-up commands |
@@ -357,9 +357,9 @@ The unit tests of the study (`tests/test_routed.py`, `tests/test_routed_magic.py
 
 | Path | Contents |
 | --- | --- |
-| `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer, under `checks/` our own pin-capacitance and constraint checks, under `layer_rc/` the drawing, extraction and fit of the metal stack, under `nets/` the synthesis, placement, route and net tables with their Tcl, under `wire_load/` the wire-load fit, gate, checks and report, and under `routed/` the routed-net study |
-| `rtl/` | the net-statistics designs `mac`, `uart_fifo`, `spi_ctrl`, `regfile`, `mix_round`, `crc_alu` and `sort_net` |
-| `lib/`, `lib/sample/` | written Liberty, first line naming its generators, and `lib/gistwire_wire_load.tcl`, the selection procedure for OpenSTA |
+| `gistwire/` | the package: kit table, header reader, netlists, deck templates and runner, characterisation, Liberty writer, under `checks/` our own pin-capacitance and constraint checks, under `layer_rc/` the drawing, extraction and fit of the metal stack, under `nets/` the synthesis, placement, route and net tables with their Tcl, under `wire_load/` the wire-load fit, gate, checks and report, under `routed/` the routed-net study, and under `paths/` the path check with its Tcl |
+| `rtl/` | the net-statistics designs `mac`, `uart_fifo`, `spi_ctrl`, `regfile`, `mix_round`, `crc_alu` and `sort_net`, and the path check's own `pathcheck` |
+| `lib/`, `lib/sample/` | written Liberty, first line naming its generators, `lib/gistwire_wire_load.tcl`, the selection procedure for OpenSTA, and `lib/states/`, the side state behind every delay-table entry of `lib/`, which `make lib` writes for the path replay |
 | `rc/` | `set_layer_rc` lines for OpenROAD and the fitted layer coefficients, first line naming their generator |
 | `signoff/` | configurations, locked limits and `pending` |
 | `tests/` | tests, with `cases/` for inputs we write and `faults/` for planted bugs |
