@@ -22,9 +22,10 @@ def platform():
     return kits.flow_home() / "platforms" / "sky130hd"
 
 
-def run_script(block, netlist, liberty, folder):
+def script_values(block, netlist, liberty, folder):
+    """The variables that a block's run.tcl sets before it sources the flow's Tcl."""
     kit = block.kit
-    values = {
+    return {
         "tech_lef": kit.tech_lef_path,
         "cell_lef": kit.cell_lef_path,
         "liberty": liberty,
@@ -39,20 +40,25 @@ def run_script(block, netlist, liberty, folder):
         "raw_spef": Path(folder) / "raw.spef",
         "lengths": Path(folder) / "lengths.txt",
     }
+
+
+def run_script(values, tcl=TCL):
     lines = [f"set {name} {{{value}}}" for name, value in values.items()]
-    return "\n".join(lines + [f"source {{{TCL}}}", ""])
+    return "\n".join(lines + [f"source {{{tcl}}}", ""])
 
 
-def place_and_route(block, netlist, liberty, folder):
-    """OpenROAD on one thread; returns the wall time. Any error line, overflow or missing output stops."""
+def run_openroad(block, script_text, folder, outputs):
+    """OpenROAD on one thread on a block's run.tcl; returns the wall time and the log.
+
+    Any error line, overflow, early stop or missing output file stops."""
     folder = Path(folder)
-    for name in ("raw.spef", "lengths.txt", "openroad.log"):
+    for name in outputs + ("openroad.log",):
         (folder / name).unlink(missing_ok=True)
     for path in (block.kit.tech_lef_path, block.kit.cell_lef_path, RC_FILE):
         if not Path(path).is_file():
             raise PlaceRouteError(f"{block.name}: {path} is missing")
     script = folder / "run.tcl"
-    script.write_text(run_script(block, netlist, liberty, folder))
+    script.write_text(script_text)
 
     started = time.monotonic()
     result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], capture_output=True,
@@ -61,9 +67,16 @@ def place_and_route(block, netlist, liberty, folder):
     log = result.stdout + result.stderr
     (folder / "openroad.log").write_text(log)
     check_log(block, log, result.returncode, folder)
-    for name in ("raw.spef", "lengths.txt"):
+    for name in outputs:
         if not (folder / name).is_file() or (folder / name).stat().st_size == 0:
             raise PlaceRouteError(f"{block.name}: OpenROAD wrote no {name}; see {folder / 'openroad.log'}")
+    return seconds, log
+
+
+def place_and_route(block, netlist, liberty, folder):
+    """OpenROAD on one thread; returns the wall time. Any error line, overflow or missing output stops."""
+    text = run_script(script_values(block, netlist, liberty, folder))
+    seconds, _ = run_openroad(block, text, folder, ("raw.spef", "lengths.txt"))
     return seconds
 
 

@@ -172,27 +172,33 @@ def synthesise(block, folder, build):
     script = folder / "synth.ys"
     script.write_text(yosys_script(block, liberty, excluded, netlist, simulation))
 
-    # Yosys's abc can hang where TERM is dumb and TMPDIR is long
-    environment = dict(os.environ, TMPDIR="/tmp")
-    started = time.monotonic()
-    result = subprocess.run(["yosys", "-q", "-l", str(folder / "synth.log"), str(script)],
-                            capture_output=True, text=True, cwd=folder, env=environment)
-    seconds = time.monotonic() - started
-    log = (folder / "synth.log").read_text(errors="replace") if (folder / "synth.log").is_file() else ""
-    errors = [line for line in (log + result.stderr).splitlines() if re.search(r"\bERROR:", line)]
-    undriven = re.findall(r"^Warning: Wire \S+?\.\\?(.+?) is used but has no driver\.$", log, re.M)
-    if undriven:
-        raise SynthesisError(f"{block.design} {block.size} on {block.twin}: wires without a driver: "
-                             f"{', '.join(undriven[:10])}; see {folder / 'synth.log'}")
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else (result.stderr.strip().splitlines() or ["no message"])[-1]
-        raise SynthesisError(f"{block.design} {block.size} on {block.twin}: Yosys failed "
-                             f"(exit {result.returncode}): {detail}; see {folder / 'synth.log'}")
+    seconds = run_yosys(f"{block.design} {block.size} on {block.twin}", script, folder / "synth.log")
     removed = {cell for cell, _ in excluded}
     check_netlist(block, netlist, {cell: info["outputs"] for cell, info in cells.items() if cell not in removed})
     if not simulation.is_file():
         raise SynthesisError(f"{block.design} {block.size} on {block.twin}: Yosys wrote no {simulation}")
     return netlist, simulation, seconds
+
+
+def run_yosys(where, script, log_path, error=SynthesisError):
+    """Yosys on one script in its own folder; returns the wall time. An error line or a wire without
+    a driver raises error, naming where."""
+    script, log_path = Path(script), Path(log_path)
+    # Yosys's abc can hang where TERM is dumb and TMPDIR is long
+    environment = dict(os.environ, TMPDIR="/tmp")
+    started = time.monotonic()
+    result = subprocess.run(["yosys", "-q", "-l", str(log_path), str(script)],
+                            capture_output=True, text=True, cwd=script.parent, env=environment)
+    seconds = time.monotonic() - started
+    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    errors = [line for line in (log + result.stderr).splitlines() if re.search(r"\bERROR:", line)]
+    undriven = re.findall(r"^Warning: Wire \S+?\.\\?(.+?) is used but has no driver\.$", log, re.M)
+    if undriven:
+        raise error(f"{where}: wires without a driver: {', '.join(undriven[:10])}; see {log_path}")
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else (result.stderr.strip().splitlines() or ["no message"])[-1]
+        raise error(f"{where}: Yosys failed (exit {result.returncode}): {detail}; see {log_path}")
+    return seconds
 
 
 INSTANCE_PATTERN = re.compile(r"^\s*(\\?\S+)\s+(\\?\S+)\s*\((.*?)\);", re.M | re.S)

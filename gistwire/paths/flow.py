@@ -1,22 +1,18 @@
-import os
 import re
-import subprocess
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import kits
 from ..errors import GistwireError
 from ..nets import estimator, spef
-from ..nets.place_route import RC_FILE, check_log, platform
+from ..nets.place_route import RC_FILE, run_openroad, run_script, script_values
 from ..nets.simulate import run_testbench
-from ..nets.synthesis import INSTANCE_PATTERN, KEYWORDS, check_netlist, liberty_cells
+from ..nets.synthesis import INSTANCE_PATTERN, KEYWORDS, check_netlist, liberty_cells, run_yosys
 
 RTL = Path(__file__).resolve().parents[2] / "rtl"
 TESTBENCHES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 TCL = Path(__file__).with_name("place_route.tcl")
 
-CLOCK_PORT = "clk"
 PERIOD_NS = 10.0
 CLOCK_SLEW_NS = 0.1     # the ideal clock's transition, an index inside every table
 REPAIR_MARGIN = 20      # percent kept below max_capacitance and max_transition by repair_design
@@ -101,13 +97,7 @@ def map_block(block, folder):
         path.unlink(missing_ok=True)
     script = folder / "map.ys"
     script.write_text(yosys_script(block, netlist, simulation, PERIOD_NS * 1000))
-    result = subprocess.run(["yosys", "-q", "-l", str(folder / "map.log"), str(script)], capture_output=True,
-                            text=True, cwd=folder, env=dict(os.environ, TMPDIR="/tmp"))
-    log = (folder / "map.log").read_text(errors="replace") if (folder / "map.log").is_file() else ""
-    errors = [line for line in (log + result.stderr).splitlines() if re.search(r"\bERROR:", line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0] if errors else (result.stderr.strip().splitlines() or ["no message"])[-1]
-        raise FlowError(f"{block.name}: Yosys failed (exit {result.returncode}): {detail}; see {folder / 'map.log'}")
+    run_yosys(block.name, script, folder / "map.log", FlowError)
     cells = liberty_cells(block.liberty)
     check_netlist(block, netlist, {cell: info["outputs"] for cell, info in cells.items()})
     check_constants(block, netlist)
@@ -141,52 +131,20 @@ def gate_level(block, simulation, folder):
 
 
 # PLACEMENT, REPAIR AND GLOBAL ROUTE
-def run_script(block, netlist, folder):
-    kit = block.kit
-    values = {
-        "tech_lef": kit.tech_lef_path,
-        "cell_lef": kit.cell_lef_path,
-        "liberty": Path(block.liberty).resolve(),
-        "netlist": netlist,
-        "top": block.design,
-        "clock_port": CLOCK_PORT,
-        "period": PERIOD_NS,
-        "clock_slew": CLOCK_SLEW_NS,
-        "margin": REPAIR_MARGIN,
-        "buffer_cell": kit.cell_name(BUFFER),
-        "site": "unithd",
-        "tap_cell": kit.prefix + "tapvpwrvgnd_1",
-        "tracks": platform() / "make_tracks.tcl",
-        "pdn": platform() / "pdn.tcl",
-        "rc_file": RC_FILE,
-        "raw_spef": Path(folder) / "raw.spef",
-        "repaired": Path(folder) / "repaired.v",
-    }
-    lines = [f"set {name} {{{value}}}" for name, value in values.items()]
-    return "\n".join(lines + [f"source {{{TCL}}}", ""])
+def run_values(block, netlist, folder):
+    values = script_values(block, netlist, Path(block.liberty).resolve(), folder)
+    del values["lengths"]
+    values.update({"period": PERIOD_NS, "clock_slew": CLOCK_SLEW_NS, "margin": REPAIR_MARGIN,
+                   "buffer_cell": block.kit.cell_name(BUFFER), "repaired": Path(folder) / "repaired.v"})
+    return values
 
 
 def place_route(block, netlist, folder):
     """OpenROAD on one thread; returns the repaired netlist, the whole SPEF, the buffer count and the time."""
     folder = Path(folder).resolve()
-    for name in ("raw.spef", "whole.spef", "repaired.v", "openroad.log"):
-        (folder / name).unlink(missing_ok=True)
-    for path in (block.kit.tech_lef_path, block.kit.cell_lef_path, RC_FILE):
-        if not Path(path).is_file():
-            raise FlowError(f"{block.name}: {path} is missing")
-    script = folder / "run.tcl"
-    script.write_text(run_script(block, netlist, folder))
-
-    started = time.monotonic()
-    result = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], capture_output=True,
-                            text=True, cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    seconds = time.monotonic() - started
-    log = result.stdout + result.stderr
-    (folder / "openroad.log").write_text(log)
-    check_log(block, log, result.returncode, folder)
-    for name in ("raw.spef", "repaired.v"):
-        if not (folder / name).is_file() or (folder / name).stat().st_size == 0:
-            raise FlowError(f"{block.name}: OpenROAD wrote no {name}; see {folder / 'openroad.log'}")
+    (folder / "whole.spef").unlink(missing_ok=True)
+    seconds, log = run_openroad(block, run_script(run_values(block, netlist, folder), TCL), folder,
+                                ("raw.spef", "repaired.v"))
     buffers = re.findall(r"^gistwire: buffers (\d+)$", log, re.M)
     if len(buffers) != 1:
         raise FlowError(f"{block.name}: OpenROAD printed no buffer count; see {folder / 'openroad.log'}")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..errors import GistwireError
 from ..nets.estimator import routing_layers
-from ..nets.place_route import check_log, run_script
+from ..nets.place_route import check_log, run_script, script_values
 from ..wire_load.fit import segment_lengths
 
 TCL = Path(__file__).with_name("detail_route.tcl")
@@ -45,7 +45,7 @@ def script(block, netlist, liberty, folder):
         "routed_def": folder / "routed.def",
     }
     lines = [f"set {name} {{{value}}}" for name, value in values.items()]
-    return run_script(block, netlist, liberty, folder) + "\n".join(lines + [f"source {{{TCL}}}", ""])
+    return run_script(script_values(block, netlist, liberty, folder)) + "\n".join(lines + [f"source {{{TCL}}}", ""])
 
 
 def read_log(block, log, layers):
