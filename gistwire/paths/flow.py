@@ -14,14 +14,14 @@ TESTBENCHES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 TCL = Path(__file__).with_name("place_route.tcl")
 
 PERIOD_NS = 10.0
-CLOCK_SLEW_NS = 0.1     # the ideal clock's transition, an index inside every table
+CLOCK_SLEW_NS = 0.1     # the ideal clock's transition, inside every table's slew range
 REPAIR_MARGIN = 20      # percent kept below max_capacitance and max_transition by repair_design
 BUFFER = "buf_8"
 
-# own-library designs and sizes: the path check's design and the held-out crc_alu
+# role and size parameter of the path check's own design and the held-out crc_alu
 DESIGNS = {
-    "pathcheck": ("own", "WIDTH", (32,)),
-    "crc_alu": ("held out", "WIDTH", (16, 64)),
+    "pathcheck": ("own", "WIDTH"),
+    "crc_alu": ("held out", "WIDTH"),
 }
 
 
@@ -55,6 +55,7 @@ class PathBlock:
 
 # MAPPING
 # Reset-to-one flops become dfrtp_1 between inverters, because the library has no other flop.
+# Modules kept apart through ABC, such as pathcheck's inverters, are flattened after it.
 def yosys_script(block, netlist, simulation, delay_ps):
     liberty = Path(block.liberty).resolve()
     parameter = DESIGNS[block.design][1]
@@ -107,10 +108,10 @@ def map_block(block, folder):
 def check_constants(block, netlist):
     """No cell pin may be tied to a constant, because the library has no tie cell."""
     text = Path(netlist).read_text()
-    tied = [body for cell, _, body in INSTANCE_PATTERN.findall(text)
-            if cell not in KEYWORDS and re.search(r"\(\s*\d*'[bh][01xz]+\s*\)", body)]
+    tied = sum(len(re.findall(r"\(\s*\d*'[bh][01xz]+\s*\)", body))
+               for cell, _, body in INSTANCE_PATTERN.findall(text) if cell not in KEYWORDS)
     if tied:
-        raise FlowError(f"{block.name}: the mapped netlist ties {len(tied)} cell pins to a constant, and the "
+        raise FlowError(f"{block.name}: the mapped netlist ties {tied} cell pins to a constant, and the "
                         f"library has no tie cell")
 
 
