@@ -25,7 +25,7 @@ VDD = 1.8
 # CAPTURES AND FIXTURES
 # path_chain.v               dfrtp_1 ff0 -> inv_2 u1 -> a21oi_2 u2 -> dfrtp_1 ff1, with dfrtp_1 ff2 a load on u1/Y
 # path_chain_ports.spice     replay.write_port_subckts of the hd kit SPICE for those three cells
-# path_chain_sta.log         the log of sta.run(LIB, path_chain.v, "chain", path_count=1, no SPEF and no wire-load
+# path_chain_sta.txt         the log of sta.run(LIB, path_chain.v, "chain", path_count=1, no SPEF and no wire-load
 #                            group, decks, subckts=path_chain_ports.spice, arcs u1 A Y and u2 A1 Y), OpenSTA 3.1.0
 # path_chain_deck.sp         path1_1.sp of that run, its model include made relative
 # path_limits_violated.txt   report_check_types -max_capacitance -max_slew -violators of path_chain.v with
@@ -35,7 +35,7 @@ VDD = 1.8
 # path_states_inv_2_small.json     a made-up states.json of inv_2: state A on a 3 by 3 grid
 CHAIN = CASES / "path_chain.v"
 PORTS = CASES / "path_chain_ports.spice"
-CHAIN_LOG = CASES / "path_chain_sta.log"
+CHAIN_LOG = CASES / "path_chain_sta.txt"
 DECK = CASES / "path_chain_deck.sp"
 LIMITS = CASES / "path_limits_violated.txt"
 DCALC_PI = CASES / "path_dcalc_inv_2_pi.txt"
