@@ -46,7 +46,7 @@ class Replay:
 @dataclass
 class Measured:
     delay: float        # ns, launching clock pin to endpoint
-    before: float       # V, the endpoint just before the second clock edge
+    before: float       # V, the endpoint at the launching clock edge
     seconds: float
 
 
@@ -81,16 +81,23 @@ def write_port_subckts(netlist, cells, path):
     return path
 
 
-# LIBERTY CLEAR AND PRESET
+# LIBERTY CELLS
+def cell_bodies(liberty):
+    """(cell, text of its group) of every cell of a Liberty file."""
+    text = Path(liberty).read_text()
+    starts = list(re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)\s*\{', text, re.M))
+    if not starts:
+        raise ReplayError(f"{liberty}: no cell")
+    return [(match.group(1), text[match.end():following.start() if following else len(text)])
+            for match, following in zip(starts, starts[1:] + [None])]
+
+
 def flop_pins(liberty):
     """Flop cell -> (clock pin, data pin, {clear or preset pin: inactive level}) from the Liberty ff groups.
 
     A clock or next state that is not one pin gives None, and such a flop cannot launch a replayed path."""
-    text = Path(liberty).read_text()
-    starts = list(re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)\s*\{', text, re.M))
     found = {}
-    for match, following in zip(starts, starts[1:] + [None]):
-        body = text[match.end():following.start() if following else len(text)]
+    for cell, body in cell_bodies(liberty):
         group = re.search(r"\bff\s*\([^)]*\)\s*\{(.*?)\}", body, re.S)
         if not group:
             continue
@@ -98,13 +105,11 @@ def flop_pins(liberty):
         inactive = {}
         for kind in ("clear", "preset"):
             if kind in attributes:
-                pin, level = _inactive(attributes[kind], match.group(1), kind)
+                pin, level = _inactive(attributes[kind], cell, kind)
                 inactive[pin] = level
         clock = re.fullmatch(r"\s*(\w+)\s*", attributes.get("clocked_on", ""))
         data = re.fullmatch(r"\s*(\w+)\s*", attributes.get("next_state", ""))
-        found[match.group(1)] = (clock and clock.group(1), data and data.group(1), inactive)
-    if not starts:
-        raise ReplayError(f"{liberty}: no cell")
+        found[cell] = (clock and clock.group(1), data and data.group(1), inactive)
     return found
 
 
@@ -121,18 +126,15 @@ def _inactive(expression, cell, kind):
 
 def output_functions(liberty):
     """Cell -> {output pin: function} from the Liberty's output pin groups."""
-    text = Path(liberty).read_text()
-    starts = list(re.finditer(r'^\s*cell\s*\(\s*"?(\w+)"?\s*\)\s*\{', text, re.M))
     found = {}
-    for match, following in zip(starts, starts[1:] + [None]):
-        body = text[match.end():following.start() if following else len(text)]
+    for cell, body in cell_bodies(liberty):
         functions = {}
         for pin in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{(.*?)(?=\bpin\s*\(|\btiming\s*\(|\Z)', body, re.S):
             if re.search(r'\bdirection\s*:\s*"?output"?\s*;', pin.group(2)):
                 function = re.search(r'\bfunction\s*:\s*"([^"]*)"\s*;', pin.group(2))
                 if function:
                     functions[pin.group(1)] = function.group(1)
-        found[match.group(1)] = functions
+        found[cell] = functions
     return found
 
 
