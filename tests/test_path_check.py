@@ -156,6 +156,17 @@ def test_a_log_out_of_shape_fails(change, message):
         sta.parse_log(change(CHAIN_LOG.read_text()), "chain")
 
 
+def test_a_log_without_its_path_report_or_an_arc_fails():
+    log = CHAIN_LOG.read_text()
+    whole = sta.parse_log(log, "chain")
+    assert sta.check_complete(whole, 1, [("u1", "A", "Y")], "chain") is whole
+    without_path = log[:log.index("gistwire: path 1")] + log[log.index("gistwire: end path 1") + 21:]
+    with pytest.raises(StaError, match="chain: 0 register-to-register paths, not 1"):
+        sta.check_complete(sta.parse_log(without_path, "chain"), 1, [], "chain")
+    with pytest.raises(StaError, match="chain: report_dcalc printed nothing for u2 B1 Y"):
+        sta.check_complete(whole, 1, [("u2", "B1", "Y")], "chain")
+
+
 def test_limits_read_one_slew_and_one_capacitance_violation():
     lines = between(LIMITS.read_text(), "gistwire: limits", "gistwire: end limits").splitlines()
     assert sta.parse_limits(lines, "limits") == [("max slew", "ff1/Q", 1.50, 3.15),

@@ -117,11 +117,16 @@ def run(liberty, netlist, top, folder, spef=None, wire_load=None, arcs=(), path_
         raise StaError(f"{top}: OpenSTA stopped (exit {result.returncode}): {detail}; see {log_path}")
     parsed = parse_log(log, str(log_path))
     parsed.log = log_path
+    return check_complete(parsed, path_count, arcs, log_path)
+
+
+def check_complete(parsed, path_count, arcs, source):
+    """Every path and every arc asked for must be in the log."""
     if len(parsed.paths) != path_count:
-        raise StaError(f"{log_path}: {len(parsed.paths)} register-to-register paths, not {path_count}")
+        raise StaError(f"{source}: {len(parsed.paths)} register-to-register paths, not {path_count}")
     missing = [arc for arc in arcs if tuple(arc) not in parsed.dcalc]
     if missing:
-        raise StaError(f"{log_path}: report_dcalc printed nothing for {' '.join(missing[0])}")
+        raise StaError(f"{source}: report_dcalc printed nothing for {' '.join(missing[0])}")
     return parsed
 
 
