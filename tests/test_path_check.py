@@ -388,22 +388,29 @@ def test_no_node_name_holds_a_slash(record, pins):
                 assert "/" not in line, line
 
 
-def test_without_states_the_deck_keeps_its_side_levels_and_clocks_twice(pins):
-    replayed = build(flipped_deck(), chain_path(), None, pins)
+def test_without_states_the_deck_keeps_its_side_levels_and_presets_the_flop_output(pins):
+    replayed = build(DECK.read_text(), chain_path(), None, pins)
     levels = sources(replayed.deck)
-    assert (levels["u2_A2"], levels["u2_B1"]) == ("0.000", "1.800")
+    assert (levels["u2_A2"], levels["u2_B1"]) == ("1.8", "0")
+    assert replayed.turned == ()
     assert levels["ff0_RESET_B"] == "1.8"
-    assert not any(line.startswith(".nodeset") for line in replayed.deck.splitlines())
-
+    # ff0/Q falls on the path, so Q starts at the supply and D holds 0 through the one clock edge
+    assert levels["ff0_D"] == "0"
+    assert [line for line in replayed.deck.splitlines() if line.startswith(".nodeset")] == [
+        ".nodeset v(ff0_q)=1.8"]
     clock = pwl(levels["ff0_CLK"])
     rises = [(start, end) for (start, low), (end, high) in zip(clock, clock[1:]) if low == 0 and high == VDD]
-    assert len(rises) == 2
-    assert replayed.edge == pytest.approx(rises[1][0], rel=1e-5)
-    assert "meas tran clock_edge when v(ff0_CLK)=0.9 rise=2" in replayed.deck.splitlines()
-    # ff0/Q falls on the path, so D stores 1 at the first edge and falls to 0 before the second
-    data = pwl(levels["ff0_D"])
-    assert [volts for _, volts in data] == [VDD, VDD, 0]
-    assert rises[0][1] < data[1][0] < data[2][0] < rises[1][0]
+    assert len(rises) == 1
+    assert replayed.edge == pytest.approx(rises[0][0], rel=1e-5)
+    assert "meas tran clock_edge when v(ff0_CLK)=0.9 rise=1" in replayed.deck.splitlines()
+
+
+def test_without_states_a_written_side_level_that_blocks_the_path_is_turned(pins):
+    # A2 at 0 or B1 at 1 holds Y of a21oi_2 low, so only A2=1 and B1=0 let A1 through
+    replayed = build(flipped_deck(), chain_path(), None, pins)
+    levels = sources(replayed.deck)
+    assert (levels["u2_A2"], levels["u2_B1"]) == ("1.8", "0")
+    assert replayed.turned == ("u2",)
 
 
 def test_a_cell_without_a_subcircuit_fails(tmp_path, record):

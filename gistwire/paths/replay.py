@@ -239,9 +239,10 @@ def build(deck_text, path, pins, states, models, netlist, vdd, temperature, cloc
 
     pins maps every cell to CellPins, and models is (parameter lines, model files) of the corner.
     slew_scale turns a Liberty slew into the 0 to 100% ramp time. With a side-state record, each
-    stage takes the slowest state of its table entry and the launching flop starts from its stored
-    state at one clock edge. Without one (states None), the side pins keep the levels that
-    write_path_spice set, and a first clock edge stores the opposite of the launched value."""
+    stage takes the slowest state of its table entry and the launching flop starts from the stored
+    state of its own. Without one (states None), the side pins keep the levels that write_path_spice
+    set, and the launching flop's output is preset to the opposite of the launched value. Either way
+    a side state that does not make the path's edge is turned to the one that does."""
     lines = deck_text.splitlines()
     instances, bodies = _stages(lines)
     cells = {words[-1] for body in bodies.values() for words in (line.split() for line in body)
@@ -271,43 +272,35 @@ def build(deck_text, path, pins, states, models, netlist, vdd, temperature, cloc
     if flop.clock != launch.source.port or flop.data is None:
         raise ReplayError(f"{title}: {launch.cell} is not launched from its clock pin {flop.clock}")
 
-    # clock edges
+    # clock edge and stored state
     # An endpoint more than 25% late misses the 10% bound anyway, and its measure then fails.
     ramp = clock_slew_ns * 1e-9 * slew_scale
     span = max(path.delay * 1e-9, 0.2e-9)
     launched = 1 if launch.sink.edge == "rise" else 0
-    presets, data = {}, None
+    edge = 0.2e-9
+    stop = edge + ramp + 1.25 * span + 0.2e-9
     if states is not None:
-        label, levels = side_states.side_levels(states, launch.cell, launch.source.port, launch.sink.edge,
-                                                launch.source.slew, launch.sink.load)
+        label, launch_levels = side_states.side_levels(states, launch.cell, launch.source.port, launch.sink.edge,
+                                                       launch.source.slew, launch.sink.load)
         state = side_states.parse_label(label, states.cells[launch.cell].inputs)
-        if state.stored != 1 - launched or levels.get(flop.data) != launched:
+        if state.stored != 1 - launched or launch_levels.get(flop.data) != launched:
             raise ReplayError(f"{title}: state {label} of {launch.cell} does not launch a {launch.sink.edge} at "
                               f"its output")
-        edges = (0.2e-9,)
-        launch_levels, presets = levels, state.presets
-        waveform = f"0 0 {edges[0]:.6g} 0 {edges[0] + ramp:.6g} {vdd:g}"
+        presets = {f"{node(f'{kept[0][0][0]}.x{launch.instance}')}.{name}": level
+                   for name, level in state.presets.items()}
     else:
-        label = "as written"
-        edges = (0.2e-9, 0.2e-9 + ramp + 2 * span + 1e-9)
-        change = (edges[0] + edges[1]) / 2
-        launch_levels = None
-        data = (flop.data, launched, change, ramp)
-        waveform = (f"0 0 {edges[0]:.6g} 0 {edges[0] + ramp:.6g} {vdd:g} {change:.6g} {vdd:g} "
-                    f"{change + ramp:.6g} 0 {edges[1]:.6g} 0 {edges[1] + ramp:.6g} {vdd:g}")
-    edge = edges[-1]
-    stop = edge + ramp + 1.25 * span + 0.2e-9
+        # without a record the output node alone is preset, and the flop's slave latch follows it
+        label, launch_levels = "as written", {flop.data: launched}
+        presets = {node(kept[0][0][2]): vdd * (1 - launched)}
 
     out = [f"* gistwire path replay: {title}", ".param " + " ".join(models[0])]
     out += [f'.include "{model}"' for model in models[1]]
     out += [f'.include "{netlist}"', f".temp {temperature:g}", f".option seed={SEED}", ""]
 
     clock_node = node(kept[0][0][1])
-    out += ["* LAUNCHING CLOCK", f"vlaunch {clock_node} 0 pwl({waveform})", ""]
-    if presets:
-        inner = node(f"{kept[0][0][0]}.x{launch.instance}".lower())
-        out += ["* STORED STATE"] + [f".nodeset v({inner}.{name.lower()})={level:g}"
-                                      for name, level in sorted(presets.items())] + [""]
+    out += ["* LAUNCHING CLOCK", f"vlaunch {clock_node} 0 pwl(0 0 {edge:.6g} 0 {edge + ramp:.6g} {vdd:g})", ""]
+    out += ["* STORED STATE"] + [f".nodeset v({name.lower()})={level:g}" for name, level in sorted(presets.items())]
+    out.append("")
 
     out.append("* STAGES")
     out += [" ".join(node(word) if k and k < len(words) - 1 else word for k, word in enumerate(words))
@@ -344,20 +337,22 @@ def build(deck_text, path, pins, states, models, netlist, vdd, temperature, cloc
         if (input_pin, output_pin) != (stage.source.port, stage.sink.port):
             raise ReplayError(f"{title}: stage {instance} is {input_pin} to {output_pin} in the deck and "
                               f"{stage.source.port} to {stage.sink.port} in the path")
-        wanted = launch_levels if position == 0 else None
-        if position and states is not None:
-            label, wanted = side_states.side_levels(states, cell, input_pin, stage.sink.edge, stage.source.slew,
-                                                    stage.sink.load)
+        wanted = launch_levels
+        if position:
+            if states is not None:
+                label, wanted = side_states.side_levels(states, cell, input_pin, stage.sink.edge,
+                                                        stage.source.slew, stage.sink.load)
+            else:
+                label, wanted = "as written", _written_levels(bodies[words[-1]], instance, pins[cell], vdd)
             wanted, turn = _sensitised(pins[cell], output_pin, input_pin, stage, wanted, title, label)
             if turn:
                 turned.append(instance)
-        out += _body(bodies[words[-1]], instance, wanted, pins, vdd, title, label,
-                     data if position == 0 else None)
+        out += _body(bodies[words[-1]], instance, wanted, pins, vdd, title, label)
 
     control = [
         ".control", "set num_threads=1", f"set rndseed={SEED}",
         f"tran {step_ps:g}p {stop:.6g} 0 {step_ps:g}p",
-        f"meas tran clock_edge when v({clock_node})={vdd / 2:g} rise={len(edges)}",
+        f"meas tran clock_edge when v({clock_node})={vdd / 2:g} rise=1",
         f"meas tran end_edge when v({end_node})={vdd / 2:g} {path.end_pin.edge}=1 td={edge:.6g}",
         f"meas tran before find v({end_node}) at={edge:.6g}",
         'echo "GW clock_edge=$&clock_edge end_edge=$&end_edge before=$&before"',
@@ -365,11 +360,24 @@ def build(deck_text, path, pins, states, models, netlist, vdd, temperature, cloc
     return Replay("\n".join(out + [""] + control), edge, stop, path.end_pin.edge, vdd, tuple(turned))
 
 
+def _written_levels(body, gate_instance, cell, vdd):
+    """The side-pin levels that write_path_spice tied on the stage's gate, clear and preset pins aside."""
+    levels = {}
+    for line in body:
+        words = line.split()
+        if len(words) == 4 and words[0][:1].lower() == "v" and words[1].rsplit("/", 1)[0] == gate_instance:
+            port = words[1].rsplit("/", 1)[1]
+            if port not in SUPPLIES and port not in cell.inactive:
+                levels[port] = int(float(words[3]) > vdd / 2)
+    return levels
+
+
 def _sensitised(cell, output_pin, input_pin, stage, wanted, title, label):
-    """The recorded side levels, or where they need the other input edge the one set that makes the path's edge.
+    """The given side levels, or where they do not make the path's edge the one set that does.
 
     A non-unate arc's table holds the slower of its two senses, and the slower may be the sense
-    that the path does not take, as at mux2_1 S."""
+    that the path does not take, as at mux2_1 S. write_path_spice, for its part, ties the other
+    input of a kit xor2_1 or xnor2_1 on the path to the level of the other sense."""
     function = (cell.functions or {}).get(output_pin)
     if function is None:
         raise ReplayError(f"{title}: the Liberty gives no function of {output_pin} of {stage.cell}")
@@ -389,10 +397,9 @@ def _sensitised(cell, output_pin, input_pin, stage, wanted, title, label):
     return choices[0], True
 
 
-def _body(body, gate_instance, wanted, pins, vdd, title, label, data=None):
+def _body(body, gate_instance, wanted, pins, vdd, title, label):
     """One stage subcircuit with node names cleaned, every clear and preset pin inactive, and the gate's
-    side pins at the wanted levels, or as written when wanted is None. data is (pin, launched level,
-    change time, ramp) of a launching flop whose input changes between two clock edges."""
+    side pins at the wanted levels."""
     out, cell_of, seen = [], {}, set()
     for line in body:
         words = line.split()
@@ -417,13 +424,7 @@ def _body(body, gate_instance, wanted, pins, vdd, title, label, data=None):
                 pass
             elif port in pins[cell].inactive:
                 value = f"{vdd * pins[cell].inactive[port]:g}"
-            elif instance == gate_instance and data and port == data[0]:
-                _, level, change, ramp = data
-                out.append(f"{words[0]} {node(words[1])} 0 pwl(0 {vdd * (1 - level):g} {change:.6g} "
-                           f"{vdd * (1 - level):g} {change + ramp:.6g} {vdd * level:g})")
-                seen.add(port)
-                continue
-            elif instance == gate_instance and wanted is not None:
+            elif instance == gate_instance:
                 if port not in wanted:
                     raise ReplayError(f"{title}: state {label} sets no level on side pin {port} of {instance}")
                 value = f"{vdd * wanted[port]:g}"
@@ -438,11 +439,9 @@ def _body(body, gate_instance, wanted, pins, vdd, title, label, data=None):
             continue
         raise ReplayError(f"{title}: unread deck line {line.strip()!r}")
     inactive = pins[cell_of[gate_instance]].inactive if gate_instance in cell_of else {}
-    unset = sorted(set(wanted or ()) - seen - set(inactive))
+    unset = sorted(set(wanted) - seen - set(inactive))
     if unset:
         raise ReplayError(f"{title}: the deck ties no source to side pin {unset[0]} of {gate_instance}")
-    if data and data[0] not in seen:
-        raise ReplayError(f"{title}: the deck ties no source to {data[0]} of {gate_instance}")
     return out
 
 

@@ -12,16 +12,19 @@ def _cells_on(row):
 
 
 def _blocks_section(record):
-    lines = ["| Block | Role | Cells | buf_8 added | Area (um2) | Testbench checks | Wire-load group | Flow (s) |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+    lines = ["| Block | Role | Cells | buf_8 added | Area (um2) | Testbench checks | Wire-load group | "
+             "Pins past limits | Flow (s) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for block in record["blocks"]:
+        past = len({pin for _, pin, _, _ in block["violators"]})
         if block["role"] == "kit":
-            lines.append(f"| {block['block']} | kit-mapped | {block['cells']} kinds | none | | | | "
+            lines.append(f"| {block['block']} | kit-mapped | {block['cells']} kinds | none | | | | {past} | "
                          f"{block['flow_s']:.0f} |")
             continue
         group = block["group"] + (" (candidate)" if block["group_origin"] == "candidate" else "")
         lines.append(f"| {block['block']} | {block['role']} | {block['cells']} | {block['buffers']} | "
-                     f"{block['area_um2']:.0f} | {block['testbench_checks']} | {group} | {block['flow_s']:.0f} |")
+                     f"{block['area_um2']:.0f} | {block['testbench_checks']} | {group} | {past} | "
+                     f"{block['flow_s']:.0f} |")
     return lines
 
 
@@ -113,8 +116,11 @@ def write_report(path, record):
             "",
             "The kit-mapped `crc_alu` blocks of the net statistics, timed with the kit's Liberty and the same "
             "whole SPEF, and replayed with the side states that `write_path_spice` picks, a first clock edge "
-            "storing the opposite value in the launching flop. These figures judge the kit's tables and carry no "
-            "bound.",
+            "storing the opposite value in the launching flop. `write_path_spice` ties the other input of an "
+            "`xor2_1` or `xnor2_1` on the path to the level of the other sense, so such a stage is turned to the "
+            "one state that makes the path's edge. The net statistics leave these blocks unrepaired, and the "
+            "blocks table counts their pins past the kit's limits, so some stages are read past the kit's "
+            "tables. These figures judge the kit's tables and carry no bound.",
             "",
             *_paths_section(kit),
             "",

@@ -24,7 +24,7 @@ LIB = ROOT / "lib"
 PATH_COUNT = 5
 CHECK_BLOCKS = (("pathcheck", 32), ("crc_alu", 16))
 LIB_BLOCKS = (("crc_alu", 64),)
-KIT_BLOCKS = (("crc_alu", 16), ("crc_alu", 64))
+KIT_BLOCKS = (("crc_alu", 16),)
 TOOLS = NET_TOOLS + (("ngspice", ["ngspice", "-v"]),)
 
 
