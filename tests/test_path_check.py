@@ -14,6 +14,7 @@ from gistwire.liberty.wire_load import read_wire_loads
 from gistwire.paths import replay, run, sta, states
 from gistwire.paths.flow import CLOCK_SLEW_NS
 from gistwire.paths.replay import ReplayError
+from gistwire.paths.report import write_report
 from gistwire.paths.run import PathCheckError
 from gistwire.paths.sta import StaError
 
@@ -698,3 +699,38 @@ def test_an_unknown_library_fails_and_lists_the_known(command, tmp_path, capsys)
     error = capsys.readouterr().err
     assert "'nokit'" in error and "sky130_fd_sc_hd" in error and "sky130_fd_sc_hdll" in error
     assert list(tmp_path.iterdir()) == []
+
+
+# REPORT
+def report_record(errors):
+    stages = [{"instance": "ff0", "cell": FLOP, "from": "CLK", "to": "Q", "edge": "rise", "slew_ns": 0.1,
+               "load_pF": 0.002, "arrival_ns": 0.3}]
+    rows = [{"block": "pathcheck_32_hd", "design": "pathcheck", "size": 32, "twin": "hd", "role": "own",
+             "path": index, "start": "ff0/CLK", "end": f"ff{index}/D", "end_edge": "rise", "stages": stages,
+             "sta_ns": 1.0 + error, "spice_ns": 1.0, "error": error, "turned": [], "replay_s": 3.0}
+            for index, error in enumerate(errors, 1)]
+    rows.append(dict(rows[0], block="crc_alu_16_hd_kit", role="kit", error=0.5, sta_ns=1.5))
+    blocks = [{"block": "pathcheck_32_hd", "design": "pathcheck", "size": 32, "twin": "hd", "role": "own",
+               "cells": 700, "flow_s": 6.0, "violators": [], "testbench_checks": 4004, "buffers": 2,
+               "area_um2": 7000.0, "group": "gistwire_small", "group_origin": "candidate", "wire_load_paths": [],
+               "dcalc": [{"instance": "u1", "cell": INV, "from": "A", "to": "Y", "input_edge": "rise",
+                          "output_edge": "fall", "spef_delay_ns": 0.1, "wire_load_delay_ns": 0.11,
+                          "spef_wire_pF": 0.002, "wire_load_wire_pF": 0.003, "spef_slew_ns": 0.05,
+                          "wire_load_slew_ns": 0.06}]},
+              {"block": "crc_alu_16_hd_kit", "design": "crc_alu", "size": 16, "twin": "hd", "role": "kit",
+               "cells": 40, "flow_s": 2.0, "violators": [["max slew", "u9/Y", 1.5, 2.0]]}]
+    return {"commit": "0000000", "date": "2026-01-01 00:00 UTC", "workers": 2, "lib_run": True, "bound": 0.1,
+            "step_ps": 1.0, "clock_slew_ns": 0.1, "period_ns": 10.0, "blocks": blocks, "rows": rows,
+            "replay_s": 30.0, "step_s": 40.0,
+            "tools": {"yosys": "Yosys 0.69", "openroad": "26Q2", "sta": "3.1.0", "ngspice": "ngspice-45"}}
+
+
+@pytest.mark.parametrize("errors", [(0.031, -0.052), (-0.052, 0.031)])
+def test_the_report_names_the_worst_path_of_our_library_in_either_order(errors, tmp_path):
+    text = write_report(tmp_path / "path_check.md", report_record(errors)).read_text()
+    worst = errors.index(-0.052) + 1
+    assert f"Worst error -5.20% (pathcheck_32_hd path {worst}), against the bound of 10%." in text
+    # the kit-mapped row, at +50%, is reported apart and never taken for our worst
+    assert "| crc_alu_16_hd_kit | 1 |" in text.split("## The kit's path error")[1]
+    assert "gistwire_small (candidate)" in text
+    assert "| u1 | inv_2 | A to Y | rise to fall | 0.1000 | 0.1100 | +10.0% | 2.00 | 3.00 |" in text
