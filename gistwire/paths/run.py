@@ -315,16 +315,17 @@ def _stage_record(stage):
 def _dcalc_record(result):
     rows = []
     for arc in result["arcs"]:
-        for routed, estimated in zip(result["spef"].dcalc[arc], result["wire_load"].dcalc[arc]):
-            if (routed.input_edge, routed.output_edge) != (estimated.input_edge, estimated.output_edge):
-                raise PathCheckError(f"{result['block'].name}: report_dcalc edges of {' '.join(arc)} differ between "
-                                     f"the SPEF and wire-load sessions")
+        routed_edges, estimated_edges = result["spef"].dcalc[arc], result["wire_load"].dcalc[arc]
+        edges = [(edge.input_edge, edge.output_edge) for edge in routed_edges]
+        if edges != [(edge.input_edge, edge.output_edge) for edge in estimated_edges]:
+            raise PathCheckError(f"{result['block'].name}: report_dcalc edges of {' '.join(arc)} differ between "
+                                 f"the SPEF and wire-load sessions")
+        for routed, estimated in zip(routed_edges, estimated_edges):
             rows.append({"instance": arc[0], "cell": result["instances"][arc[0]], "from": arc[1], "to": arc[2],
-                         "input_edge": routed.input_edge,
-                         "output_edge": routed.output_edge, "spef_delay_ns": routed.delay,
-                         "wire_load_delay_ns": estimated.delay, "spef_wire_pF": routed.wire,
-                         "wire_load_wire_pF": estimated.wire, "spef_slew_ns": routed.slew,
-                         "wire_load_slew_ns": estimated.slew})
+                         "input_edge": routed.input_edge, "output_edge": routed.output_edge,
+                         "spef_delay_ns": routed.delay, "wire_load_delay_ns": estimated.delay,
+                         "spef_wire_pF": routed.wire, "wire_load_wire_pF": estimated.wire,
+                         "spef_slew_ns": routed.slew, "wire_load_slew_ns": estimated.slew})
     return rows
 
 
