@@ -1,5 +1,6 @@
 import json
 import re
+import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -25,7 +26,6 @@ PATH_COUNT = 5
 CHECK_BLOCKS = (("pathcheck", 32), ("crc_alu", 16))
 LIB_BLOCKS = (("crc_alu", 64),)
 KIT_BLOCKS = (("crc_alu", 16),)
-TOOLS = NET_TOOLS + (("ngspice", ["ngspice", "-v"]),)
 
 
 class PathCheckError(GistwireError):
@@ -52,6 +52,17 @@ class KitBlock:
         return kits.find_kit(self.twin)
 
     role = "kit"
+
+
+def tool_versions():
+    """The flow's tools as the net statistics name them, and ngspice, whose first line is a banner."""
+    found = versions(NET_TOOLS)
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    version = re.search(r"\bngspice-[\w.]+", result.stdout + result.stderr)
+    if result.returncode != 0 or not version:
+        raise PathCheckError("ngspice is not on the path or does not print its version")
+    found["ngspice"] = version.group(0)
+    return found
 
 
 def written_library(kit):
@@ -332,7 +343,7 @@ def _dcalc_record(result):
 def run(twins, build="build", lib_run=False):
     kits.check_environment()
     started = time.monotonic()
-    tools = versions(TOOLS)
+    tools = tool_versions()
     twins = [kits.find_kit(twin).key for twin in twins]
     own = [PathBlock(design, size, twin, written_library(kits.find_kit(twin)))
            for twin in twins for design, size in CHECK_BLOCKS + (LIB_BLOCKS if lib_run else ())]
