@@ -637,10 +637,11 @@ chain, and found R28 to R32. R29 and R32 belong to the path check.
        has 70 stages, so its replays cost 25 s to several minutes each.
      - high
      - CI replays ``pathcheck.v`` and ``crc_alu`` 16 only (``make
-       path-check``). The 64-bit size and the kit-mapped blocks run in ``make
-       lib`` (``make paths``). A replay stops at 1.25 times OpenSTA's delay
-       past the clock edge, because a later endpoint misses the 10% bound
-       anyway.
+       path-check``). The 64-bit size and the kit-mapped ``crc_alu`` 16 run
+       in ``make lib`` (``make paths``). A replay stops at 1.25 times
+       OpenSTA's delay past the clock edge, because a later endpoint misses
+       the 10% bound anyway. The kit-mapped 64-bit block, whose worst paths
+       run 27 to 31 ns through unbuffered nets, is not replayed.
      - ``.ci/run`` prints each replay's time and the stage's time; the
        README's CI table names the measured run.
    * - R32

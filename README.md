@@ -9,7 +9,7 @@ Per-layer resistance and capacitance of the sky130 metal stack are fitted to Mag
 A fresh machine is set up and checked with two commands:
 
 ```
-make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, fit the layer RC into rc/, place and route the net-statistics designs, fit, gate and write the wire loads, detail-route four blocks and compare them with Magic, then replay the worst paths of six blocks per twin
+make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, fit the layer RC into rc/, place and route the net-statistics designs, fit, gate and write the wire loads, detail-route four blocks and compare them with Magic, then replay the worst paths of four blocks per twin
 make check    # unit and ngspice tests, the layer RC sample, every net-statistics block, the CI sample rebuild with its wire loads, our own checks on it, the ABC mapping, the path check of two blocks per twin, and both signoff runs
 ```
 
@@ -352,6 +352,23 @@ Every wire capacitance that `report_dcalc` shows must be above zero. A file with
 In the run behind the report (commit a693d79, 377 s on 4 workers of the development machine, while a CI run that an earlier stop had not ended may still have held cores 0 and 1), every block was routed with no violation left after 4 or 5 iterations, in 152 to 276 s of detailed routing, and Magic took 66 to 98 s per block and 10 to 18 s for its flat copy. The global-route estimate reads 1.38 to 1.99 times Magic at the median per fanout class on both twins and both roles, most at fanout 1 (1.73 to 1.99) and least at 8 and over (1.38 to 1.47). The largest class median is 1.41 times the smallest on hd and 1.45 times on hdll, a narrower spread than the 3.18 against 1.80 of R22's stand-in. The candidate wire loads that the selector picks read 1.34 to 2.40 times Magic. The pin fit gives Magic = 0.326 x estimate + 0.142 fF per pin on hd and 0.355 x estimate + 0.105 fF per pin on hdll. After it the held-out block reads 0.57 to 0.78 times Magic per class on hd and 0.53 to 0.77 on hdll, because a least-squares fit on relative error leans low where the ratios spread this widely. No correction is built on these figures yet, so `gistwire:routed_net_extraction` stays in `signoff/pending` with them. The flat reading agrees with the hierarchical one at the median of every block to within 0.001%, with ratios of sums of 1.0004 to 1.0061. Over the 2284 nets of the four blocks, the worst single net is the port net `data[0]` of `crc_alu` 16 on hdll at 1.35.
 
 The unit tests of the study (`tests/test_routed.py`, `tests/test_routed_magic.py`) run in `make check`. Alone they took 8.1 s on the development machine (working tree of a693d79), and the unit-test stage of the CI run of 562b445 took 114 s. They hold the `.ext` reader to a hand-summed file and to two parallel wires of our own against the tech file's values, the flat check just past 1% on both sides, the pin fit to known terms, the route log, the straight-net hand figures, the longest straight net of each training block as the study recorded it (`tests/cases/routed_straight_nets.csv`), and `nokit`. The comparison of one wire over a row of `a21oi_2` with the li1 area under it fails (Magic adds 24.7 times the li1 area's 192 aF) and stays in as an expected failure and as `gistwire:routed_row_case` in `signoff/pending`.
+
+## Path check
+
+`python3 -m gistwire path-check` times whole paths through our Liberty and our SPEF and replays the worst of them in ngspice against the cells' transistor netlists. `make check` runs it on `rtl/pathcheck.v` and the held-out `crc_alu` 16 of both twins, and every replayed path must agree with OpenSTA within 10%. `make lib` adds `crc_alu` 64 and the kit-mapped `crc_alu` 16 of the net statistics (`python3 -m gistwire path-check --lib-run`), which writes `reports/path_check.md`.
+
+- `rtl/pathcheck.v` is a four-stage pipeline of our own whose logic maps onto every cell of the library: a select register that drives a mux per bit, and-or-invert gates through each input, three- and two-input nands, a ripple across the word through nand, and-or-invert and mux forms, and a chain of four inverters kept apart through ABC. Every flop resets to zero asynchronously and no constant is driven, because the library has one flop and no tie cell. Its testbench (`tests/cases/tb_pathcheck.v`) checks both outputs every cycle against a model of its own, on the RTL and on each mapped netlist.
+- Each block is mapped by Yosys and ABC with the written library alone (`dfflegalize`, `dfflibmap`, `abc -liberty -D 10000`), so `crc_alu`'s reset-to-one flops become `dfrtp_1` between inverters, and the mapping fails on a generic cell or a pin tied to a constant. It is placed as the net statistics place, repaired by `repair_design` with `buf_8` after placement and again on the global route with a 20% margin on both limits, and given the whole SPEF of the net statistics' estimator. `report_check_types -max_capacitance -max_slew -violators` must then be empty, or the block stops before any replay (R32).
+- OpenSTA times the block with an ideal 10 ns clock of 0.1 ns transition and takes the 5 worst register-to-register setup paths, one per endpoint. The same session runs `report_dcalc` on every arc of each cell at its first instance in `pathcheck.v`, and a second session without the SPEF does it again with the wire-load group that our selector picks for the block's area. No group is written into `lib/` yet, so the group comes from the candidates of the wire-load step (`build/wire_load/candidates/`), copied into the written library, and every edge must show a wire capacitance above zero.
+- `write_path_spice` writes each path's deck against port-only copies of the subcircuits (R2). The replay includes the corner's device models and the full netlist, drives the launching clock pin with the clock's ramp, starts the launching flop from its stored state, sets each stage's side inputs to the slowest state recorded for its nearest table entry, holds every clear and preset pin inactive, adds the capturing flop's input, which the deck leaves out, and steps at most 1 ps. The delay runs from the launching clock pin to the endpoint at 50% of the supply. A measure that finds no edge, or an endpoint that is not at its starting rail at the clock edge, fails the replay.
+- The side states come from `lib/states/`, which `make lib` writes from the full characterisation's run folders (`python3 -m gistwire path-states`), because CI builds only the sample. The check stops when the record's indices differ from the Liberty's. A non-unate arc's table holds the slower of its two senses, and at `mux2_1` S the slower can be the sense that the path does not take. Such a stage is replayed with the one side state that makes the path's edge, and the report counts it as turned.
+- The kit-mapped blocks are timed with the kit's Liberty and the same whole SPEF, and replayed with the side states that `write_path_spice` picks, the launching flop's output preset to the opposite of the launched value. `write_path_spice` ties the other input of an `xor2_1` or `xnor2_1` on the path to the level of the other sense, so such a stage is turned to the one state that makes the path's edge. The net statistics leave these blocks unrepaired, so some of their stages are read past the kit's tables. Their error judges the kit's tables and carries no bound. The kit-mapped `crc_alu` 64, whose worst paths run 27 to 31 ns, is not replayed, because each replay would take hours.
+
+In the run behind the report (commit 86d684a, `python3 -m gistwire path-check --lib-run` on 8 workers of the development machine with nothing else running, 2613 s of which the replays took 2508 s, the 64-bit ones 19 to 22 minutes each), every path of our library agreed with ngspice within 10%. The worst error was +5.72% (`crc_alu` 16 on hd, path 5, one turned `mux2_1` stage). The `pathcheck` paths read +1.86% to +2.61% over 14 and 15 stages, `crc_alu` 16 read -2.01% to +5.72% over 10 to 15 stages, and `crc_alu` 64 read +2.33% to +4.47% over 68 stages (19.1 to 20.5 ns). OpenSTA was slower than the replay on 34 of the 40 paths. The kit-mapped `crc_alu` 16 read +18.5% to +28.3% against its replay, where 23 (hd) and 37 (hdll) pins of the unrepaired blocks stand past the kit's limits. `repair_design` added 2 and 5 `buf_8` to `pathcheck`, none to `crc_alu` 16, and 30 and 109 to `crc_alu` 64. In `report_dcalc`, the candidate wire-load group read the arcs of `pathcheck` from -11.9% to +31.7% against the SPEF on both twins. The two differences past 20% are at hd `nand3_1` C, where the wire-load session's input slew differs.
+
+The held-out `crc_alu` paths were first replayed by uncommitted development runs on top of cd93195 on 2026-12-21, while the replay was written. In one of them, path 4 of `crc_alu` 16 on hd found no edge, which showed the turned `mux2_1` stage. The bound is the specification's 10%, and no setting of the replay was chosen on the held-out errors.
+
+The tests run in `make check`. `tests/test_path_check.py` holds the report readers, the replay deck, the 10% bound on both sides, the side-state turn and the report, without a simulator. `tests/test_path_states.py` holds the side-state record. `tests/test_path_flow.py` holds the mapping, testbench, repair and `write_path_spice` of both twins (R1, R2, R32), and `tests/test_path_replay.py` holds the ngspice tests (R13 to R15). The R32 case on an unrepaired `crc_alu` 16 misses, because our mapping of it stays inside both limits (worst load 0.0763 of 0.1001 pF on hdll). It stays in as an expected failure and as `gistwire:path_unrepaired_crc_alu` in `signoff/pending`.
 
 ## Repository
 
