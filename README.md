@@ -38,10 +38,12 @@ CI must finish within 60 minutes on 2 cores, and each stage has a budget row on 
 | 5d76094, cores 0,1, with every net-statistics block and the wire loads | this one | a 30 s signoff run on cores 2 and 3 during its unit tests | 2677 s | 2037 s | 290 s | 41 s | 76 s |
 | 530aea1, cores 0,1, with seven designs, the cross-validation and the ABC mapping | this one | none | 2705 s | 1896 s | 281 s | 41 s | 86 s |
 | 623ff43, cores 0,1, the same stages | this one | none | 3090 s | 2175 s | 300 s | 36 s | 72 s |
+| 33bd1da, cores 0,1, with the path check | this one | the path check's `make lib` part on cores 2 to 7 | 3027 s | 1796 s | 330 s | 41 s | 89 s |
+| b15c5bc, cores 0,1, the same stages | this one | none | 2943 s | 1800 s | 329 s | 46 s | 90 s |
 
 Commit 4860ff7 is 45e975f with the deck timing record. Side by side on the same machine, the sample took 14% less deck time (4398 against 3782 core-seconds), of which the constraint searches 25% less (1731 against 1290), the references 22% less and the deck loads 48% less (522 against 269 s beyond ngspice's own analysis time), while the tables stayed within the runs' noise. The profile in `reports/characterisation.md` gives the quiet run of 01dc1b8 by cell and kind of deck: the sample is work-bound (13 s of its 1783 s had a core idle), and its tables, whose points, states, windows and steps no rule lets us drop, take 63% of its deck time (`a21oi_2` 36%, `dfrtp_1` 24%). The run of 45e975f reported with the CI issue took 1735 s on idle cores (sample 1367 s); no quiet run of the halving search was made here to compare with it.
 
-Net statistics add two costs to CI. In the run of 6a355b3 the `nets-sample` stage (six blocks, two at a time) took 28 s, and the unit tests took 45 s where they took 13 s at 1695688, because the flow tests synthesise, place and route `mac` 8 on hd and run the testbenches in Icarus. The wire loads need every block, so in the run of 5d76094 the `nets` stage (18 blocks, two at a time) took 155 s. The `wire-load` stage took 9 s and its two check runs 3 s, each signoff run 38 s with its three new faults (35 s at 77e488b), and the unit tests 48 s. The wire loads thus cost about 2.5 minutes of CI, most of it the twelve extra blocks of net statistics. In the run of 530aea1 the four new designs raised the `nets` stage to 275 s for 42 blocks and the unit tests to 75 s, because the testbenches of the new designs run on their RTL at every size and on a mapped netlist with one output left floating. The `wire-load` stage took 26 s with the cross-validation of five forms on both twins, its two check runs 4 s, and the new `abc-mapping` stage 3 s. The run of 623ff43, whose code is that of 530aea1, took 14% longer on the same idle cores (nets 351 s, unit tests 97 s), so the 47 minutes are not met in every run. The run of 9ea9123 before them, whose ngspice tests still read the old template name and failed, and during which other tests ran on cores 2 to 5 for some minutes, took 354 s for the nets, 115 s for the unit tests and 2354 s for the sample.
+Net statistics add two costs to CI. In the run of 6a355b3 the `nets-sample` stage (six blocks, two at a time) took 28 s, and the unit tests took 45 s where they took 13 s at 1695688, because the flow tests synthesise, place and route `mac` 8 on hd and run the testbenches in Icarus. The wire loads need every block, so in the run of 5d76094 the `nets` stage (18 blocks, two at a time) took 155 s. The `wire-load` stage took 9 s and its two check runs 3 s, each signoff run 38 s with its three new faults (35 s at 77e488b), and the unit tests 48 s. The wire loads thus cost about 2.5 minutes of CI, most of it the twelve extra blocks of net statistics. In the run of 530aea1 the four new designs raised the `nets` stage to 275 s for 42 blocks and the unit tests to 75 s, because the testbenches of the new designs run on their RTL at every size and on a mapped netlist with one output left floating. The `wire-load` stage took 26 s with the cross-validation of five forms on both twins, its two check runs 4 s, and the new `abc-mapping` stage 3 s. The run of 623ff43, whose code is that of 530aea1, took 14% longer on the same idle cores (nets 351 s, unit tests 97 s), so the 47 minutes are not met in every run. The path check adds a `path-check` stage, which took 200 s in the run of b15c5bc (234 s at 33bd1da beside the `make lib` part), within its 6-minute row, of which its 20 replays took 184 s. Its tests raised the unit-test stage to 121 s (144 s at 33bd1da) and the ngspice tests by about 30 s. The run of 9ea9123 before them, whose ngspice tests still read the old template name and failed, and during which other tests ran on cores 2 to 5 for some minutes, took 354 s for the nets, 115 s for the unit tests and 2354 s for the sample.
 
 `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`. `python3 -m gistwire report --profile RECORD --tests XML --run TEXT` also adds the CI time section, from the build record that a CI run's sample wrote (`build/lib/sample/characterisation.json`, which holds every deck's kind and wall interval) and the ngspice test times of the same run (`build/spice-tests.xml`).
 
