@@ -8,7 +8,7 @@ TIMED = bash -c 'start=$$SECONDS; "$${@:2}"; status=$$?; echo "== stage $$1: $$(
 SELECTION = $(if $(LIBRARY),--library $(LIBRARY)) $(if $(CORNER),--corner $(CORNER)) $(if $(CELLS),--cells $(CELLS))
 
 .PHONY: lib cells rc rc-check nets nets-check wire-load wire-load-check routed-nets paths path-check sample netlist test unit-tests \
-	spice-tests signoff check whole-sample report python-packages pin-check constraint-check abc-check
+	spice-tests signoff check whole-sample report python-packages pin-check constraint-check constraint-lookup abc-check
 
 # pip runs only when numpy, pytest, klayout or matplotlib cannot be imported
 python-packages:
@@ -92,10 +92,14 @@ pin-check: python-packages
 constraint-check: python-packages
 	@$(TIMED) constraint-check $(PYTHON) -m gistwire.checks.constraints build/lib/sample/*.lib --build build
 
+# each constraint table of lib/ between its grid points: bilinear lookup within 5% or 2 ps of ngspice
+constraint-lookup: python-packages
+	@$(TIMED) constraint-lookup $(PYTHON) -m gistwire.checks.constraint_lookup lib/*.lib --build build
+
 # signoff compares lib/sample with build/lib/sample, so check always rebuilds the whole sample.
 # Run it without -j, as spice-tests has to follow sample to read the settle models just built.
 check: whole-sample unit-tests rc-check nets-check sample wire-load-check abc-check path-check spice-tests pin-check \
-	constraint-check signoff
+	constraint-check constraint-lookup signoff
 
 # Yosys and ABC map rtl/mac.v with each written Liberty. A file without a two-input gate cannot be mapped
 # (exit 2), which passes here only while signoff/pending lists it.

@@ -538,10 +538,16 @@ class Plan:
     checks: dict            # key -> (node, V) before the first edge
     vdd: float
     text: str = ""
+    measured: dict = None   # step and delay of a reference already simulated, which this deck then skips
 
     @property
     def context(self):
         return self.row.context(self.state.label)
+
+    @property
+    def expected(self):
+        """Names of every capture the log must report."""
+        return (*(REFERENCES if self.measured is None else ()), *self.trials)
 
 
 def _output_levels(header, vdd, expect):
@@ -581,6 +587,10 @@ def control_lines(plan, header, spec):
     reference = plan.reference
     ramp_step = min(reference.shortest_ramp / STEPS_PER_EDGE, MAX_STEP)
     pilot_stop = reference.last_end + PILOT_TAIL
+    if plan.measured is not None:
+        lines = [f'set gw_step = "{_number(plan.measured["step"])}"',
+                 f'set gw_delay = "{_number(plan.measured["delay"])}"']
+        return lines + trial_lines(plan, header, output)
 
     # PILOT REFERENCE
     # Figures pass from one transient to the next as shell variables, because each tran opens a new
@@ -611,8 +621,13 @@ def control_lines(plan, header, spec):
         'set gw_delay = "$&delay"',
         'echo "GW point trial=reference delay=$&delay slew=$&slew final=$&q_final step=$gw_step stop=$gw_stop"',
     ]
+    return lines + trial_lines(plan, header, output)
 
-    # TRIALS
+
+def trial_lines(plan, header, output):
+    """Each trial with its own PWL, timed against the reference delay in gw_delay."""
+    vdd = plan.vdd
+    lines = []
     for name, (_, placed) in plan.trials.items():
         # a quiet trial fails by a flip away from the level it keeps, so that is the crossing looked for
         toward = 1 - placed.stimulus.expect if placed.stimulus.quiet else placed.stimulus.expect
@@ -643,8 +658,12 @@ def control_lines(plan, header, spec):
     return lines
 
 
-def build_plan(library, row, state, netlist, models, ports, folder, trials):
-    """Deck of one row in one state; trials map a name to the value it is simulated at."""
+def build_plan(library, row, state, netlist, models, ports, folder, trials, measured=None):
+    """Deck of one row in one state; trials map a name to the value it is simulated at.
+
+    With measured (step and delay of an earlier deck's reference capture at the same point and
+    state), the deck runs the trials alone.
+    """
     spec = SEQUENTIAL[row.twin]
     header = library.header
     vdd = library.corner.vdd
@@ -667,7 +686,7 @@ def build_plan(library, row, state, netlist, models, ports, folder, trials):
         checks[f"node{position}"] = (f"v(xdut.{node.lower()})", level)
 
     plan = Plan(row, state, folder, reference, {name: (value, placed(value)) for name, value in trials.items()},
-                checks, vdd)
+                checks, vdd, measured=measured)
     params, includes = models
     plan.text = DECK.format(
         context=plan.context,
@@ -755,7 +774,7 @@ def read_log(plan, output="", returncode=0):
     log = plan.folder / "deck.log"
     if not log.is_file():
         raise CheckError(f"{plan.context}: ngspice wrote no log {log} (exit {returncode}): {output.strip()[-300:]}")
-    results = parse_log(log.read_text() + "\n" + output, plan.context, (*REFERENCES, *plan.trials),
+    results = parse_log(log.read_text() + "\n" + output, plan.context, plan.expected,
                         plan.checks, STATE_FRACTION * plan.vdd, log)
     if returncode != 0:
         raise CheckError(f"{plan.context}: ngspice exited with {returncode}; see {log}")
@@ -793,9 +812,9 @@ def describe(figures, reference_time, deadline_, quiet):
 
 def judge_plan(plan, results):
     """Verdict of every trial of one deck, once the reference capture has been checked."""
-    reference = results["reference"]
+    reference = plan.measured or results["reference"]
     expect = plan.reference.stimulus.expect
-    if abs(reference["final"] - plan.vdd * expect) > HOLD_FRACTION * plan.vdd:
+    if plan.measured is None and abs(reference["final"] - plan.vdd * expect) > HOLD_FRACTION * plan.vdd:
         raise CheckError(f"{plan.context} trial reference: the long capture ends at {reference['final']:.4g} V, "
                          f"not within {100 * HOLD_FRACTION:g}% of {plan.vdd * expect:.4g} V")
     verdicts = {}

@@ -1,0 +1,320 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from gistwire import kits
+from gistwire.checks import constraint_lookup, constraints
+from gistwire.checks.constraint_lookup import (BOUND_SECONDS, RESOLUTION, Probe, allowed, check, decide, error_of,
+                                               lookup, main, probes_of)
+from gistwire.checks.constraints import Point, Row, Verdict, read_library
+
+CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
+PS = 1e-12
+SETUP_RISE = ("setup_rising", "D", "rise_constraint")
+RESET_PULSE = ("min_pulse_width", "RESET_B", "fall_constraint")
+
+needs_spice = pytest.mark.skipif(not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None,
+                                 reason="needs the kits and ngspice")
+
+
+def case_liberty(folder, edit=None, name="dfrtp_1.lib"):
+    text = (CASES / "constraint_dfrtp_1.lib").read_text().replace("@CLK_HIGH@", "0.72")
+    if edit is not None:
+        text = edit(text)
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def probes_by_table(path, only=None):
+    found = {}
+    for probe in probes_of(read_library(path), only):
+        key = (probe.row.table.group, probe.row.table.pin, probe.row.table.table)
+        found.setdefault(key, []).append(probe)
+    return found
+
+
+# BOUND
+@pytest.mark.parametrize("table, direct, inside", [
+    # 5% governs above 40 ps
+    (100 * PS, 100 * PS / 1.05 + 0.001 * PS, True), (100 * PS, 100 * PS / 1.05 - 0.01 * PS, False),
+    (100 * PS, 100 * PS / 0.95 - 0.001 * PS, True), (100 * PS, 100 * PS / 0.95 + 0.01 * PS, False),
+    (-60 * PS, -60 * PS / 0.95 + 0.001 * PS, True), (-60 * PS, -60 * PS / 0.95 - 0.01 * PS, False),
+    (-60 * PS, -60 * PS / 1.05 - 0.001 * PS, True), (-60 * PS, -60 * PS / 1.05 + 0.01 * PS, False),
+    # 2 ps governs below it
+    (10 * PS, 8.001 * PS, True), (10 * PS, 7.99 * PS, False), (10 * PS, 11.999 * PS, True), (10 * PS, 12.01 * PS, False),
+    (0.0, -1.999 * PS, True), (0.0, 2.01 * PS, False),
+])
+def test_the_allowed_range_holds_exactly_the_direct_values_within_five_percent_or_two_ps(table, direct, inside):
+    low, high = allowed(table)
+    assert (low < direct <= high) is inside
+    assert (abs(table - direct) <= max(0.05 * abs(direct), BOUND_SECONDS)) is inside
+
+
+def test_the_error_is_signed_against_the_direct_value():
+    assert error_of(83.45 * PS, 113.2 * PS) == pytest.approx((-29.75 * PS, -26.281), rel=1e-4)
+    assert error_of(-13.3 * PS, 11.7 * PS)[1] == pytest.approx(-213.68, rel=1e-4)
+
+
+# LOOKUP
+def by_hand(x0, x1, y0, y1, q00, q10, q01, q11, x, y):
+    u, v = (x - x0) / (x1 - x0), (y - y0) / (y1 - y0)
+    return q00 * (1 - u) * (1 - v) + q10 * u * (1 - v) + q01 * (1 - u) * v + q11 * u * v
+
+
+SLEWS = (5 * PS, 86.6025 * PS, 1500 * PS)
+
+
+def test_lookup_between_grid_points_in_both_axes_and_in_the_last_interval(tmp_path):
+    found = probes_by_table(case_liberty(tmp_path), {SETUP_RISE})
+    values = {(probe.row.point.related_slew, probe.row.point.constrained_slew): probe.value
+              for probe in found[SETUP_RISE]}
+    low, middle, high = SLEWS
+    # first interval of index_1 and last of index_2, whose corners are 0.112, 0.122, 0.113 and 0.123 ns
+    assert values[25 * PS, 400 * PS] == pytest.approx(
+        by_hand(low, middle, middle, high, 0.112e-9, 0.122e-9, 0.113e-9, 0.123e-9, 25 * PS, 400 * PS))
+    # last interval of both axes, whose corners are 0.122, 0.132, 0.123 and 0.133 ns
+    assert values[800 * PS, 800 * PS] == pytest.approx(
+        by_hand(middle, high, middle, high, 0.122e-9, 0.132e-9, 0.123e-9, 0.133e-9, 800 * PS, 800 * PS))
+    assert values[400 * PS, 25 * PS] != pytest.approx(values[25 * PS, 400 * PS])
+
+
+def test_lookup_follows_the_template_when_its_variables_are_swapped(tmp_path):
+    swapped = case_liberty(tmp_path, lambda text: text.replace(
+        "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;",
+        "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;"))
+    plain = case_liberty(tmp_path, name="plain.lib")
+    first = {(probe.row.point.related_slew, probe.row.point.constrained_slew): probe.value
+             for probe in probes_by_table(swapped, {SETUP_RISE})[SETUP_RISE]}
+    second = {(probe.row.point.constrained_slew, probe.row.point.related_slew): probe.value
+              for probe in probes_by_table(plain, {SETUP_RISE})[SETUP_RISE]}
+    assert first == pytest.approx(second)
+
+
+def test_a_pulse_width_is_read_along_its_one_index(tmp_path):
+    found = {probe.row.point.related_slew: probe for probe in probes_by_table(case_liberty(tmp_path),
+                                                                             {RESET_PULSE})[RESET_PULSE]}
+    short, long = found[30 * PS], found[600 * PS]
+    assert short.value == pytest.approx(0.91e-9 + (30 * PS - SLEWS[0]) / (SLEWS[1] - SLEWS[0]) * 0.01e-9)
+    assert long.value == pytest.approx(0.92e-9 + (600 * PS - SLEWS[1]) / (SLEWS[2] - SLEWS[1]) * 0.01e-9)
+    assert len(short.row.states) == 2
+
+
+def test_a_point_on_the_grid_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(constraint_lookup, "SLEW_POINTS", ((SLEWS[1], SLEWS[2]), (SLEWS[1], 400 * PS)))
+    [on_grid, between] = probes_by_table(case_liberty(tmp_path), {SETUP_RISE})[SETUP_RISE]
+    assert on_grid.problems and on_grid.problems[0].endswith("86.6/1500 ps is a grid point of the table")
+    assert not between.problems
+
+
+def test_a_point_outside_the_table_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(constraint_lookup, "PULSE_POINTS", (2000 * PS,))
+    [outside] = probes_by_table(case_liberty(tmp_path), {RESET_PULSE})[RESET_PULSE]
+    assert outside.problems[0].endswith("2000 ps lies outside index_1")
+
+
+# MISSING OR GARBLED INPUT
+def test_a_missing_table_fails_at_every_point(tmp_path):
+    def without_setup_rise(text):
+        start = text.index('rise_constraint ("gistwire_constraint")')
+        return text[:start] + text[text.index("}", start) + 1:]
+
+    found = probes_by_table(case_liberty(tmp_path, without_setup_rise))
+    assert all(probe.problems and probe.problems[0].endswith("rise_constraint is missing from "
+                                                             f"{tmp_path / 'dfrtp_1.lib'}")
+               for probe in found[SETUP_RISE])
+    assert not any(probe.problems for probe in found["setup_rising", "D", "fall_constraint"])
+
+
+def test_a_garbled_table_fails(tmp_path, capsys, monkeypatch):
+    path = case_liberty(tmp_path, lambda text: text.replace('values ("0.91, 0.92, 0.93")', 'values ("0.91, x, 0.93")'))
+    found = probes_by_table(path, {RESET_PULSE})
+    assert all("holds a value that is not a number" in probe.problems[0] for probe in found[RESET_PULSE])
+    monkeypatch.setattr(constraint_lookup.kits, "check_environment", lambda: None)
+    assert main([str(path), "--build", str(tmp_path), "--table", "min_pulse_width/RESET_B/fall_constraint"]) == 1
+    output = capsys.readouterr().out
+    assert "holds a value that is not a number" in output and output.rstrip().endswith("constraint lookup: FAIL")
+
+
+def test_a_missing_file_or_a_library_without_a_flop_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(constraint_lookup.kits, "check_environment", lambda: None)
+    assert main([str(tmp_path / "none.lib"), "--build", str(tmp_path)]) == 1
+    assert f"FAIL {tmp_path / 'none.lib'}: Liberty file is missing" in capsys.readouterr().out
+    text = (CASES / "pin_capacitance_inv_2.lib").read_text()
+    for key in ("@CAPACITANCE@", "@RISE@", "@FALL@", "@MAX_CAPACITANCE@"):
+        text = text.replace(key, "0.004")
+    (tmp_path / "inv_2.lib").write_text(text)
+    assert main([str(tmp_path / "inv_2.lib"), "--build", str(tmp_path)]) == 1
+    assert "no flop to check" in capsys.readouterr().out
+
+
+def test_a_table_name_that_is_not_group_pin_table_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        main([str(case_liberty(tmp_path)), "--table", "setup_rising/D"])
+
+
+def test_a_check_that_cannot_run_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main([str(case_liberty(tmp_path)), "--build", str(tmp_path)]) == 1
+    assert "cannot run: PDK_ROOT is not set" in capsys.readouterr().err
+
+
+# DECIDING AND RESOLVING ON SYNTHETIC THRESHOLDS
+def synthetic_probe(table_value, pulse=False):
+    spec = constraints.SEQUENTIAL["dfrtp_1"]
+    key = RESET_PULSE if pulse else SETUP_RISE
+    table = next(table for table in constraints.tables(spec) if (table.group, table.pin, table.table) == key)
+    row = Row("sky130_fd_sc_hd__dfrtp_1", "dfrtp_1", table, Point(300 * PS, 300 * PS, table_value),
+              states=constraints.table_states(table, spec))
+    probe = Probe("case", row)
+    probe.low, probe.high = allowed(table_value)
+    return probe
+
+
+def thresholds(probe, *values):
+    """A simulate function under which each state passes at and above its own threshold."""
+    by_state = dict(zip((state.label for state in probe.row.states), values))
+    trials = []
+
+    def simulate(asks):
+        for asked, named in asks:
+            for value in named.values():
+                trials.append(value)
+                for state in asked.row.states:
+                    passed = value >= by_state[state.label]
+                    asked.verdicts.setdefault(value, {})[state.label] = Verdict(passed, "")
+    return simulate, trials
+
+
+@pytest.mark.parametrize("direct, within", [(100 * PS / 1.05 + 0.01 * PS, True), (100 * PS / 1.05 - 0.01 * PS, False),
+                                            (100 * PS / 0.95, True), (100 * PS / 0.95 + 0.01 * PS, False)])
+def test_two_trials_decide_a_point_just_inside_and_just_past_the_bound(direct, within):
+    probe = synthetic_probe(100 * PS)
+    simulate, trials = thresholds(probe, direct)
+    decide([probe], simulate, "none")
+    assert probe.within is within and probe.passed is within
+    assert trials == [probe.low, probe.high]
+
+
+@pytest.mark.parametrize("direct", [87.3 * PS, 113.2 * PS, 99.6 * PS])
+def test_a_resolved_point_brackets_its_direct_value(direct):
+    probe = synthetic_probe(100 * PS)
+    simulate, _ = thresholds(probe, direct)
+    decide([probe], simulate, "all")
+    failing, passing = probe.bracket
+    assert failing < direct <= passing and passing - failing <= RESOLUTION
+    assert not probe.problems
+
+
+def test_misses_alone_are_resolved_by_default():
+    inside, past = synthetic_probe(100 * PS), synthetic_probe(100 * PS)
+    simulate_inside, inside_trials = thresholds(inside, 99 * PS)
+    simulate_past, past_trials = thresholds(past, 130 * PS)
+
+    def simulate(asks):
+        simulate_inside([ask for ask in asks if ask[0] is inside])
+        simulate_past([ask for ask in asks if ask[0] is past])
+
+    decide([inside, past], simulate)
+    assert len(inside_trials) == 2 and len(past_trials) > 2
+    [message] = constraint_lookup.judge_probe(past)
+    error = float(re.search(r"error ([-+0-9.]+) ps", message).group(1))
+    assert -30.0 - RESOLUTION / PS <= error <= -30.0
+    assert message.endswith("past 5% or 2 ps")
+
+
+@pytest.mark.parametrize("first, second", [(410 * PS, 455 * PS), (455 * PS, 410 * PS)])
+def test_the_direct_value_of_two_states_is_the_larger_in_either_order(first, second):
+    probe = synthetic_probe(430 * PS, pulse=True)
+    assert len(probe.row.states) == 2
+    simulate, _ = thresholds(probe, first, second)
+    decide([probe], simulate, "all")
+    failing, passing = probe.bracket
+    assert failing < 455 * PS <= passing
+    assert not probe.within
+
+
+def test_a_point_that_passes_below_where_it_fails_is_refused():
+    probe = synthetic_probe(100 * PS)
+    state = probe.row.states[0].label
+
+    def simulate(asks):
+        for asked, named in asks:
+            for name, value in named.items():
+                asked.verdicts.setdefault(value, {})[state] = Verdict(name == "low", "")
+
+    decide([probe], simulate, "misses")
+    assert probe.problems and "passes at" in probe.problems[0] and "fails at the larger" in probe.problems[0]
+
+
+def test_a_point_that_fails_at_every_value_is_refused():
+    probe = synthetic_probe(100 * PS)
+    simulate, _ = thresholds(probe, 1.0)
+    decide([probe], simulate, "misses")
+    assert probe.problems and "fails at every value up to" in probe.problems[0]
+
+
+def test_an_unknown_resolve_mode_is_refused():
+    with pytest.raises(ValueError):
+        decide([synthetic_probe(100 * PS)], lambda asks: None, "some")
+
+
+# IN NGSPICE
+def ab91908(folder, twin):
+    """dfrtp_1 as lib/ held it at ab91908, with the header of the kit's corner."""
+    return FIXTURES / f"constraint_lookup_ab91908_{twin}.lib"
+
+
+@pytest.mark.spice
+@needs_spice
+def test_the_tables_of_ab91908_miss_between_their_grid_points(tmp_path):
+    tables = {SETUP_RISE, ("min_pulse_width", "CLK", "rise_constraint")}
+    report, failures, record = check([ab91908(tmp_path, "hd"), ab91908(tmp_path, "hdll")], tmp_path, tables)
+    by_point = {(entry["library"].split("_sc_")[1].split("__")[0], entry["group"], entry["pin"],
+                 round(entry["related_ps"]), round(entry["constrained_ps"])): entry for entry in record}
+    # the issue's first row: 83.5 ps in the table where D needs 113 ps
+    missed = by_point["hd", "setup_rising", "D", 25, 400]
+    assert not missed["passed"] and 112 < missed["passing_ps"] < 114.5 and missed["error_pct"] < -20
+    assert not by_point["hd", "min_pulse_width", "CLK", 600, 600]["passed"]
+    assert not by_point["hdll", "setup_rising", "D", 25, 400]["passed"]
+    assert not by_point["hdll", "min_pulse_width", "CLK", 600, 600]["passed"]
+    assert len(failures) >= 8 and "FAIL" in report
+
+
+# AGAINST A HAND-WRITTEN DECK
+def hold_hand_passes(folder, hold):
+    """Whether the hand deck's flop keeps the 1 on D when D falls this long after the clock crossing."""
+    params, includes = kits.model_section("tt_025C_1v80")
+    text = (CASES / "dfrtp_1_hold_hand.sp").read_text()
+    text = text.replace("@PDK_ROOT@", os.environ["PDK_ROOT"]).replace("@MODEL_PARAMS@", " ".join(params))
+    text = text.replace("@MODEL_INCLUDES@", "\n".join(f'.include "{path}"' for path in includes))
+    text = re.sub(r"^\.param hold=\S+", f".param hold={hold:.6e}", text, flags=re.M)
+    folder.mkdir(parents=True)
+    (folder / "hand.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    completed = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
+                               env=dict(os.environ, OMP_NUM_THREADS="1"))
+    figures = dict(re.findall(r"^(\w+)\s*=\s*([-0-9.eE+]+)", completed.stdout, flags=re.M))
+    assert {"before", "before_long", "edge", "delay", "final"} <= figures.keys(), completed.stdout[-2000:]
+    figures = {key: float(value) for key, value in figures.items()}
+    assert abs(figures["before"]) < 0.018 and abs(figures["before_long"]) < 0.018
+    return ("crossing" in figures and figures["crossing"] <= figures["edge"] + 1.1 * figures["delay"]
+            and abs(figures["final"] - 1.8) <= 0.18)
+
+
+@pytest.mark.spice
+@needs_spice
+def test_the_direct_hold_between_grid_points_agrees_with_a_hand_written_deck(tmp_path, monkeypatch):
+    # hd hold of a falling D at a 400 ps clock and a 25 ps D, where ab91908's table was 25 ps short
+    monkeypatch.setattr(constraint_lookup, "SLEW_POINTS", ((400 * PS, 25 * PS),))
+    _, _, [entry] = check([ab91908(tmp_path, "hd")], tmp_path, {("hold_rising", "D", "fall_constraint")}, "all")
+    failing, passing = entry["failing_ps"] * PS, entry["passing_ps"] * PS
+    assert 5 * PS < passing < 20 * PS
+    assert hold_hand_passes(tmp_path / "passing", passing + RESOLUTION)
+    assert not hold_hand_passes(tmp_path / "failing", failing - RESOLUTION)
