@@ -88,11 +88,12 @@ signoff: netlist
 pin-check: python-packages
 	@$(TIMED) pin-check $(PYTHON) -m gistwire.checks.pin_capacitance build/lib/sample/*.lib --build build
 
-# each constraint table of the rebuilt sample's flop at its middle point, in decks of the check's own
+# The sample carries no constraint groups, so both constraint checks judge the flop of lib/.
+# each constraint table at its middle point, in decks of the check's own
 constraint-check: python-packages
-	@$(TIMED) constraint-check $(PYTHON) -m gistwire.checks.constraints build/lib/sample/*.lib --build build
+	@$(TIMED) constraint-check $(PYTHON) -m gistwire.checks.constraints lib/*.lib --build build
 
-# each constraint table of lib/ between its grid points: bilinear lookup within 5% or 2 ps of ngspice
+# each constraint table between its grid points: bilinear lookup within 5% or 2 ps of ngspice
 constraint-lookup: python-packages
 	@$(TIMED) constraint-lookup $(PYTHON) -m gistwire.checks.constraint_lookup lib/*.lib --build build
 
@@ -111,6 +112,8 @@ abc-check: python-packages
 whole-sample:
 	@$(if $(LIBRARY)$(CORNER)$(CELLS),echo "make check rebuilds the whole CI sample and takes no LIBRARY or CORNER or CELLS" >&2; exit 1)
 
-# after make lib and make signoff: the figures of reports/characterisation.md
+# after make lib and make signoff: the figures of reports/characterisation.md, with the direct value at every
+# point of the constraint lookup check
 report: python-packages
+	$(PYTHON) -m gistwire.checks.constraint_lookup lib/*.lib --build build --resolve all --record build/constraint_lookup.json
 	$(PYTHON) -m gistwire report

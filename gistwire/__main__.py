@@ -135,7 +135,8 @@ def _parser():
                                  "step's paths/; default build")
     report = commands.add_parser(
         "report", help="write reports/characterisation.md from the last full build",
-        description="Write the characterisation report from the build record and signoff's reports. With "
+        description="Write the characterisation report from the build record, the constraint lookup record "
+                    "(BUILD/constraint_lookup.json, which make report writes) and signoff's reports. With "
                     "--profile, --tests and --run it ends with a CI time section: where one build's wall time "
                     "went, deck by deck, and the time of every ngspice test.")
 
@@ -311,7 +312,7 @@ def main(argv=None):
         if arguments.command == "report":
             build_dir = Path(arguments.build)
             write_report(build_dir / "characterisation.json", build_dir / "signoff", arguments.out,
-                         arguments.profile, arguments.tests, arguments.run)
+                         arguments.profile, arguments.tests, arguments.run, build_dir / "constraint_lookup.json")
         elif arguments.command == "layer-rc":
             _layer_rc(arguments)
         elif arguments.command == "nets":

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import pickle
@@ -120,13 +121,14 @@ def check_folder(folder):
         raise BuildError(f"{folder}: output folder cannot be written ({error.strerror or error})") from None
 
 
-def characterise(kit, corner, header, twins, build_dir, netlist, models, failed):
+def characterise(kit, corner, header, twins, build_dir, netlist, models, failed, constraints=True):
     conditions = Conditions(kit, corner, header, netlist.resolve(), Path(build_dir).resolve() / "run",
                             failed=failed, models=models)
 
     # a flop's constraint searches run beside its tables, because their rounds use few cores
     parts = [(twin, "tables") for twin in twins]
-    parts += [(twin, "constraints") for twin in twins if is_sequential(cell_spec(twin))]
+    if constraints:
+        parts += [(twin, "constraints") for twin in twins if is_sequential(cell_spec(twin))]
 
     def run(part):
         twin, kind = part
@@ -245,8 +247,8 @@ def summary(kit, corner, results):
         "bisection_steps": result.bisection_steps,
         "retried_decks": result.retried_decks,
         "constraints": [{"pin": group.pin, "related_pin": group.related_pin, "timing_type": group.timing_type,
-                         "index_1_s": group.index_1, "index_2_s": group.index_2, "tables_s": group.tables,
-                         "states": group.states, "brackets_s": group.brackets, "steps": group.steps}
+                         "indices_s": group.indices, "tables_s": group.tables, "states": group.states,
+                         "brackets_s": group.brackets, "steps": group.steps, "refinement": group.refinement}
                         for group in result.constraints],
         "constraint_misses": result.constraint_misses,
     } for result in results]
@@ -306,9 +308,11 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
     clear_deck_records()
     cpu_before = _cpu_seconds()
     failed = threading.Event()
+    # The sample carries no constraint groups: its refined tables would take CI far past its hour, so
+    # only a build of the library characterises them, and the own checks judge them in lib/.
     characterised = _parallel(lambda job: characterise(job[0], job[1], headers[job[0].key, job[1].name], twins,
                                                        build_dir, netlists[job[0].key], models[job[1].name],
-                                                       failed), jobs, failed)
+                                                       failed, constraints=out_dir is not None), jobs, failed)
     cpu = _cpu_seconds() - cpu_before
 
     # LIBERTY
@@ -320,7 +324,8 @@ def build(libraries, corner_names, twins, out_dir, sample_dir, build_dir, record
             left_out += write(kit, corner, header, results, areas[kit.key], out_dir / name, build_dir)
             written.append(out_dir / name)
         if sample_dir is not None:
-            sample = [result for result in results if result.twin in kits.SAMPLE_CELLS]
+            sample = [dataclasses.replace(result, constraints=[], constraint_misses=[]) for result in results
+                      if result.twin in kits.SAMPLE_CELLS]
             left_out += write(kit, corner, header, sample, areas[kit.key], sample_dir / name, build_dir)
             written.append(sample_dir / name)
         records += summary(kit, corner, results)

@@ -106,7 +106,7 @@ def _corners(values):
     return ", ".join(f"{value * 1e12:.4g}" for value in entries)
 
 
-def _constraint_lines(record):
+def _constraint_lines(record, lookup):
     flops = [cell for cell in record["cells"] if cell.get("constraints") or cell.get("constraint_misses")]
     if not flops:
         return []
@@ -114,28 +114,73 @@ def _constraint_lines(record):
         "",
         "## Constraints",
         "",
-        "Setup, hold, recovery, removal and pulse widths are found by a bracketing search on 3 by 3 tables "
-        "(`related_pin_transition` by `constrained_pin_transition`; pulse widths by the pin's own transition), "
-        "whose steps follow the lateness of each capture where it can be measured and halve the bracket "
-        "elsewhere. A point passes when Q reaches its new value within 110% of the clock-to-Q delay after a "
-        "long setup, and a removal passes only while Q keeps its reset value. The written value is the passing "
-        "end of a bracket below both 1 ps and 5% of its larger end. The table gives the first, middle and last "
-        "entry.",
+        "Setup, hold, recovery, removal and pulse widths are found by a bracketing search, whose steps follow "
+        "the lateness of each capture where it can be measured and halve the bracket elsewhere. A point passes "
+        "when Q reaches its new value within 110% of the clock-to-Q delay after a long setup, and a removal "
+        "passes only while Q keeps its reset value. The written value is the passing end of a bracket below both "
+        "1 ps and 5% of its larger end. Each table starts on 3 by 3 points (`related_pin_transition` by "
+        "`constrained_pin_transition`; pulse widths by the pin's own transition). The centre of every grid cell "
+        "is then tried at the two ends of the range of values within which bilinear lookup meets 3% or 1 ps, "
+        "and a cell that misses gains index points through its centre, along each axis whose bend explains the "
+        "miss. The table gives the size after the last round, the rounds of insertion, the cells that missed in "
+        "the first round, the centres tried in all, and the first, middle and last entry.",
         "",
-        "| Library | Cell | Pin | Group | Table | Entries (ps) |",
-        "| --- | --- | --- | --- | --- | --- |",
+        "| Library | Cell | Pin | Group | Table | Size | Rounds | First round misses | Centres | Entries (ps) |",
+        "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
     for cell in flops:
         for group in cell["constraints"]:
             for table, values in group["tables_s"].items():
+                refined = group["refinement"][table]
+                rows, columns = refined["size"]
+                first = refined["first_round"]
                 lines.append(f"| {cell['library']} | {cell['cell'].split('__')[1]} | {group['pin']} "
                              f"| {group['timing_type']} (related {group['related_pin']}) | {table} "
-                             f"| {_corners(values)} |")
+                             f"| {rows if columns == 1 else f'{rows} x {columns}'} | {refined['rounds']} "
+                             f"| {first['missed']} of {first['cells']} | {refined['centres']} | {_corners(values)} |")
         for miss in cell.get("constraint_misses", []):
             lines.append(f"| {cell['library']} | {cell['cell'].split('__')[1]} | | {miss['group']} | left out "
-                         f"| {'; '.join(miss['errors'])} |")
+                         f"| | | | | {'; '.join(miss['errors'])} |")
     retried = ", ".join(f"{cell.get('retried_decks', 0)} in {cell['library']}" for cell in flops)
     lines += ["", f"Constraint decks run again at a finer step after ngspice's timestep failed: {retried}."]
+    return lines + _lookup_lines(lookup)
+
+
+def _lookup_lines(entries):
+    """Worst point of every table in the constraint lookup check, ranked by its share of 5% or 2 ps."""
+    if not entries:
+        raise ReportError("the build holds a flop, so the report needs the constraint lookup record "
+                          "(python3 -m gistwire.checks.constraint_lookup --resolve all --record ...)")
+    lines = [
+        "",
+        "### Between grid points",
+        "",
+        "`python3 -m gistwire.checks.constraint_lookup --resolve all` simulates every constraint table at points "
+        "between its grid points in decks of its own, with PWL inputs and its own reference capture, and narrows "
+        "the direct value to a bracket of 0.5 ps. The error is the table's bilinear value less the passing end; "
+        "below zero is the unsafe side. The table gives the worst point of each table.",
+        "",
+        "| Library | Table | Points within 5% or 2 ps | Worst point (ps) | Table (ps) | ngspice (ps) | Error |",
+        "| --- | --- | --- | --- | --- | --- | --- |",
+    ]
+    tables = {}
+    for entry in entries:
+        tables.setdefault((entry["library"], entry["group"], entry["pin"], entry["table"]), []).append(entry)
+    for (library, group, pin, table), found in tables.items():
+        resolved = [entry for entry in found if entry["error_ps"] is not None]
+        if not resolved:
+            raise ReportError(f"constraint lookup record: {library} {group} {pin} {table} has no resolved point")
+
+        def share(entry):
+            return abs(entry["error_ps"]) / max(0.05 * abs(entry["passing_ps"]), 2.0)
+
+        worst = max(resolved, key=share)
+        point = (f"{worst['related_ps']:.4g}" if group == "min_pulse_width"
+                 else f"{worst['related_ps']:.4g}/{worst['constrained_ps']:.4g}")
+        lines.append(f"| {library.removeprefix('gistwire_')} | {group} on {pin}, {table} "
+                     f"| {sum(entry['passed'] for entry in found)} of {len(found)} | {point} "
+                     f"| {worst['table_ps']:.2f} | {worst['passing_ps']:.2f} "
+                     f"| {worst['error_ps']:+.2f} ps ({worst['error_pct']:+.1f}%) |")
     return lines
 
 
@@ -146,16 +191,18 @@ def _read_json(path):
         raise ReportError(f"{path}: not JSON ({error})") from None
 
 
-def write_report(characterisation, signoff_dir, path, profile=None, tests=None, run=None):
+def write_report(characterisation, signoff_dir, path, profile=None, tests=None, run=None, lookup=None):
     """Write the report; with a build record, pytest's JUnit XML of the ngspice tests and a run's
-    description, the CI time section is added at its end."""
+    description, the CI time section is added at its end. lookup is the record of the constraint
+    lookup check, which the report needs whenever the build holds a flop."""
     given = [value is not None for value in (profile, tests, run)]
     if any(given) and not all(given):
         raise ReportError("the CI time section needs the build record, the ngspice test XML and the run "
                           "description together")
     record = _read_json(characterisation)
+    entries = _read_json(lookup) if lookup is not None else []
     try:
-        text = _report_text(record, signoff_dir)
+        text = _report_text(record, signoff_dir, entries)
     except (KeyError, TypeError) as error:
         raise ReportError(f"{characterisation}: no entry {error}") from None
 
@@ -167,9 +214,10 @@ def write_report(characterisation, signoff_dir, path, profile=None, tests=None, 
     return path
 
 
-def _report_text(record, signoff_dir):
+def _report_text(record, signoff_dir, lookup):
     lines = [
-        f"<!-- Generated by {GENERATOR} from build/characterisation.json and signoff's reports; do not edit. -->",
+        f"<!-- Generated by {GENERATOR} from build/characterisation.json, build/constraint_lookup.json and "
+        "signoff's reports; do not edit. -->",
         "# Characterisation",
         "",
         f"The figures below come from one build, `{record['command']}` on {record['date']} at source "
@@ -232,7 +280,7 @@ def _report_text(record, signoff_dir):
             lines.append(f"| {kits.find_kit(library).library} | {'grid point' if place == 'grid' else 'between'} "
                          f"| {item} | {worst['text']} | {worst['error_ps']:+.2f} ps ({worst['error_pct']:+.2f}%) |")
 
-    lines += _constraint_lines(record)
+    lines += _constraint_lines(record, lookup)
 
     transients = sum(cell["transients"] for cell in record["cells"])
     analysis = sum(cell["analysis_s"] for cell in record["cells"])
@@ -249,7 +297,7 @@ def _report_text(record, signoff_dir):
         f"| {transients} | {record['cpu_s']:.0f} s | {analysis:.0f} s | {record['cpu_s'] / analysis:.2f} "
         f"| {record['wall_s']:.0f} s on {record['workers']} workers |",
         "",
-        "| Library | Cell | Transients | Of them constraint search steps | Analysis time |",
+        "| Library | Cell | Transients | Of them constraint trials | Analysis time |",
         "| --- | --- | --- | --- | --- |",
     ]
     for cell in record["cells"]:

@@ -9,7 +9,7 @@ from gistwire import build, kits
 from gistwire.__main__ import main
 from gistwire.cells import cell_spec
 from gistwire.characterise.combinational import TABLES, Arc, CellResult
-from gistwire.characterise.constraints import Counter
+from gistwire.characterise.constraints import Constraint, Counter
 from gistwire.liberty.header import HeaderError
 from gistwire.spice import runner
 
@@ -137,6 +137,32 @@ def test_a_build_of_every_built_cell_writes_lib(tmp_path, monkeypatch, decks):
     assert cells_of(tmp_path / "lib/sample" / HD_LIBRARY) == [f"sky130_fd_sc_hd__{twin}" for twin in kits.BUILT_CELLS
                                                               if twin in kits.SAMPLE_CELLS]
     assert not (tmp_path / "build/lib/partial").exists()
+
+
+def one_setup_table(conditions, spec):
+    slews = [5e-12, 1.5e-9]
+    group = Constraint("D", "CLK", "setup_rising", {"rise_constraint": [[1e-11, 2e-11], [3e-11, 4e-11]]},
+                       {"rise_constraint": (slews, slews)})
+    return [group], [], Counter()
+
+
+def test_the_flop_constraints_go_into_lib_and_not_into_the_sample(tmp_path, monkeypatch, decks):
+    monkeypatch.setattr(build, "characterise_cell", fake_cell)
+    monkeypatch.setattr(build, "characterise_constraints", one_setup_table)
+    assert main(lib_arguments(tmp_path)) == 0
+    assert "timing_type : setup_rising;" in (tmp_path / "lib" / HD_LIBRARY).read_text()
+    sample = (tmp_path / "lib/sample" / HD_LIBRARY).read_text()
+    assert "sky130_fd_sc_hd__dfrtp_1" in sample and "setup_rising" not in sample
+
+
+def test_a_sample_build_characterises_no_constraint(tmp_path, monkeypatch, decks):
+    def refused(conditions, spec):
+        raise AssertionError("a sample build characterised the flop's constraints")
+
+    monkeypatch.setattr(build, "characterise_cell", fake_cell)
+    monkeypatch.setattr(build, "characterise_constraints", refused)
+    assert main(["sample", "--library", "hd", "--out", str(tmp_path / "sample"), "--build", str(tmp_path / "build")]) == 0
+    assert "sky130_fd_sc_hd__dfrtp_1" in cells_of(tmp_path / "sample" / HD_LIBRARY)
 
 
 # ONE LINE PER ERROR

@@ -435,3 +435,133 @@ def test_a_sized_first_widening_needs_fewer_steps_and_finds_the_same_bracket():
     run_searches([sized], lambda asks: [(value >= 131 * PS, None) for _, value in asks])
     assert sized.bracket[0] < 131 * PS <= sized.bracket[1] and closed(*sized.bracket)
     assert sized.steps < plain.steps
+
+
+# REFINEMENT ON SYNTHETIC THRESHOLDS
+def refine_conditions(tmp_path):
+    conditions = round_conditions()
+    conditions.header.default_max_transition_s = 1.5e-9
+    conditions.run_dir = tmp_path
+    return conditions
+
+
+def asked(kind, placed):
+    """Value, related slew and constrained slew of a trial, read back from its edges."""
+    edges = placed.trial.edges
+    if kind.pulse:
+        return edges[1].middle - edges[0].middle, edges[0].slew, edges[0].slew
+    moved = next(edge for edge in edges if edge.pin == kind.pin)
+    related = next(edge for edge in edges if edge.pin == kind.related)
+    # a setup or recovery edge comes before the clock, a hold or removal edge after it
+    value = related.middle - moved.middle if edges[0] is moved else moved.middle - related.middle
+    return value, related.slew, moved.slew
+
+
+def synthetic(monkeypatch, labels, thresholds):
+    """Only the kinds named, each passing at and above its threshold(related, constrained, state position)."""
+    spec = cell_spec("dfrtp_1")
+    kinds = [kind for kind in constraints.kinds(spec) if kind.label in labels]
+    trials = []
+
+    def simulate(conditions, spec, folder, placed_by_lane, reference, stage, counter, kind_name=None):
+        results = {}
+        for lane, placed_list in placed_by_lane.items():
+            if reference:
+                results[lane] = [{"delay": 150 * PS, "slew": 20 * PS} for _ in placed_list]
+                continue
+            kind = next(kind for kind in kinds if kind.label == lane[0])
+            rows = []
+            for placed in placed_list:
+                value, related, constrained = asked(kind, placed)
+                trials.append((kind.label, lane[1], related, constrained, value))
+                rows.append({"passed": value >= thresholds[kind.label](related, constrained, lane[1])})
+            results[lane] = rows
+        return results
+
+    monkeypatch.setattr(constraints, "kinds", lambda spec: kinds)
+    monkeypatch.setattr(constraints, "_simulate", simulate)
+    monkeypatch.setattr(constraints, "judge", lambda conditions, placed, values: values["passed"])
+    monkeypatch.setattr(constraints, "figure", lambda conditions, placed, values: None)
+    return trials
+
+
+SETUP = "setup_rising_D_rise_constraint"
+CLK_HIGH = "min_pulse_width_CLK_rise_constraint"
+RESET_LOW = "min_pulse_width_RESET_B_fall_constraint"
+
+
+def built(tmp_path, label):
+    groups, left_out, counter = constraints.characterise_constraints(refine_conditions(tmp_path), cell_spec("dfrtp_1"))
+    tables = {(group.timing_type, group.pin, table): group for group in groups for table in group.tables}
+    return tables, left_out, counter
+
+
+def test_a_table_that_lookup_already_meets_gains_no_point(monkeypatch, tmp_path):
+    synthetic(monkeypatch, {SETUP}, {SETUP: lambda related, constrained, _: 40 * PS - 0.01 * related + 0.05 * constrained})
+    tables, left_out, counter = built(tmp_path, SETUP)
+    group = tables["setup_rising", "D", "rise_constraint"]
+    assert left_out == [] and group.refinement["rise_constraint"]["rounds"] == 0
+    assert [len(index) for index in group.indices["rise_constraint"]] == [3, 3]
+    assert group.refinement["rise_constraint"]["first_round"] == {"missed": 0, "cells": 4}
+    # a centre costs a trial at each end of its interval
+    assert counter.centre_trials == 8
+
+
+def test_a_bend_along_the_constrained_slew_alone_gains_points_on_that_axis_alone(monkeypatch, tmp_path):
+    def bent(related, constrained, _):
+        return 40 * PS - 0.01 * related + 60 * PS * math.sqrt(constrained / (100 * PS))
+
+    synthetic(monkeypatch, {SETUP}, {SETUP: bent})
+    tables, left_out, _ = built(tmp_path, SETUP)
+    group = tables["setup_rising", "D", "rise_constraint"]
+    index_1, index_2 = group.indices["rise_constraint"]
+    assert left_out == [] and len(index_1) == 3 and len(index_2) > 3
+    values = group.tables["rise_constraint"]
+    for x, y, _, _ in constraints.grid.centres(index_1, index_2):
+        # every written value is the passing end of its bracket, so lookup may lie up to 1 ps high
+        assert constraints.grid.centre_miss(constraints.grid.bilinear(index_1, index_2, values, x, y),
+                                            bent(x, y, 0)) is None
+
+
+def test_a_pulse_width_that_bends_gains_points_along_its_one_index(monkeypatch, tmp_path):
+    def width(slew, _, __):
+        return 80 * PS + 120 * PS * math.log10(1 + slew / (20 * PS))
+
+    synthetic(monkeypatch, {CLK_HIGH}, {CLK_HIGH: width})
+    tables, left_out, _ = built(tmp_path, CLK_HIGH)
+    group = tables["min_pulse_width", "CLK", "rise_constraint"]
+    index_1, index_2 = group.indices["rise_constraint"]
+    assert left_out == [] and index_2 is None and len(index_1) > 3
+    assert len(group.tables["rise_constraint"]) == len(index_1)
+
+
+@pytest.mark.parametrize("first, second", [(200 * PS, 260 * PS), (260 * PS, 200 * PS)])
+def test_a_pulse_width_of_two_states_holds_the_larger_in_either_order(monkeypatch, tmp_path, first, second):
+    synthetic(monkeypatch, {RESET_LOW}, {RESET_LOW: lambda related, constrained, position: (first, second)[position]})
+    tables, left_out, _ = built(tmp_path, RESET_LOW)
+    values = tables["min_pulse_width", "RESET_B", "fall_constraint"].tables["fall_constraint"]
+    assert left_out == [] and all(260 * PS <= value <= 261 * PS for value in values)
+
+
+def test_a_table_whose_centres_still_miss_after_the_last_round_is_left_out_with_its_error(monkeypatch, tmp_path):
+    # a step at 300 ps of the related slew that no number of rounds can follow
+    synthetic(monkeypatch, {SETUP}, {SETUP: lambda related, constrained, _: 40 * PS + (60 * PS if related > 300 * PS
+                                                                                       else 0.0)})
+    monkeypatch.setattr(constraints, "REFINE_ROUNDS", 2)
+    tables, left_out, _ = built(tmp_path, SETUP)
+    assert tables == {}
+    [miss] = left_out
+    assert miss["group"] == SETUP
+    assert all("still misses after 2 rounds" in error and "ps (" in error for error in miss["errors"])
+
+
+def test_new_points_start_near_the_parabola_through_their_neighbours(monkeypatch, tmp_path):
+    def bent(related, constrained, _):
+        return 40 * PS + 60 * PS * math.sqrt(constrained / (100 * PS))
+
+    trials = synthetic(monkeypatch, {SETUP}, {SETUP: bent})
+    tables, _, counter = built(tmp_path, SETUP)
+    index_1, index_2 = tables["setup_rising", "D", "rise_constraint"].indices["rise_constraint"]
+    searched = len(index_1) * len(index_2)
+    # the first grid takes its own searches; an inserted point closes in a handful of trials
+    assert counter.bisection_steps - counter.centre_trials < 9 * 12 + (searched - 9) * 6

@@ -89,10 +89,13 @@ def flop():
     clear = Arc("RESET_B", "positive_unate", [5e-12, 1e-10], [1e-15, 1e-14], "clear")
     clear.tables = {"cell_fall": [[1e-10, 2e-10], [3e-10, 4e-10]], "fall_transition": [[1e-11, 2e-11], [3e-11, 4e-11]]}
     slews = [5e-12, 1e-10, 1.5e-9]
-    setup = Constraint("D", "CLK", "setup_rising", slews, slews,
-                       {"rise_constraint": [[1e-11, 2e-11, 3e-11], [4e-11, 5e-11, 6e-11], [7e-11, 8e-11, 9e-11]]})
-    pulse = Constraint("CLK", "CLK", "min_pulse_width", slews, None, {"rise_constraint": [1e-10, 2e-10, 3e-10]})
-    empty = Constraint("RESET_B", "CLK", "removal_rising", slews, slews, {})
+    setup = Constraint("D", "CLK", "setup_rising",
+                       {"rise_constraint": [[1e-11, 2e-11, 3e-11], [4e-11, 5e-11, 6e-11], [7e-11, 8e-11, 9e-11]],
+                        "fall_constraint": [[1e-11, 2e-11], [3e-11, 4e-11]]},
+                       {"rise_constraint": (slews, slews), "fall_constraint": ([5e-12, 1.5e-9], [5e-12, 1.5e-9])})
+    pulse = Constraint("CLK", "CLK", "min_pulse_width", {"rise_constraint": [1e-10, 2e-10, 3e-10]},
+                       {"rise_constraint": (slews, None)})
+    empty = Constraint("RESET_B", "CLK", "removal_rising")
     pins = {pin: 2e-15 for pin in spec.inputs}
     return CellResult(twin="dfrtp_1", name="sky130_fd_sc_hd__dfrtp_1", spec=spec, max_capacitance=2.5e-13,
                       arcs=[clock, clear], rise_capacitance=pins, fall_capacitance=pins, capacitance_states={},
@@ -129,6 +132,9 @@ def test_constraints_sit_on_their_constrained_pin_with_rows_by_related_slew():
     assert 'index_1 ("0.005, 0.1, 1.5");' in block and 'index_2 ("0.005, 0.1, 1.5");' in block
     assert re.findall(r'"([^"]*)"', block.split("values")[1]) == ["0.01, 0.02, 0.03", "0.04, 0.05, 0.06",
                                                                   "0.07, 0.08, 0.09"]
+    # the fall table of the same group keeps an index of its own, under a template of its own
+    fall = re.search(r'fall_constraint \("gistwire_constraint_2"\) \{(.*?)\}', data, re.S).group(1)
+    assert 'index_1 ("0.005, 1.5");' in fall and 'index_2 ("0.005, 1.5");' in fall
     pulse = re.search(r'rise_constraint \("gistwire_pulse_1"\) \{(.*?)\}', pin_block(written, "CLK"), re.S).group(1)
     assert 'values ("0.1, 0.2, 0.3");' in pulse and "index_2" not in pulse
     assert "removal_rising" not in written

@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from ..cells import FlopState, latch_levels, subcircuit_ports
 from ..errors import GistwireError
 from ..spice.runner import DeckJob, run_jobs, template, worker_count
@@ -25,6 +27,9 @@ REACH_FRACTION = 0.9            # of the closing width, from an end the estimate
 MARGIN_FRACTION = 0.1           # of the closing width, least distance of a trial from either end
 NO_CROSSING = -1                # s, printed when Q never reaches the output threshold
 NEAR_FRACTION = 0.25            # of the margin: least delay Q adds to the reference for a usable figure
+REFINE_ROUNDS = 6               # rounds of centre checks and insertion on a constraint table
+START_FRACTION = 0.45           # of the closing width, each side of a predicted value
+LEAST_HALF = 0.05e-12           # s, least half-width of a bracket around a predicted value
 
 
 class BisectionError(GistwireError):
@@ -225,16 +230,22 @@ def run_points(points, simulate):
     Returns the searches by key.
     """
     searches, waiting, active = {}, list(points), []
+
+    def ready(entry):
+        return all(other in searches and searches[other].done for other in entry[1])
+
     while True:
         for entry in list(waiting):
-            key, before, start = entry
-            if all(other in searches and searches[other].done for other in before):
+            if ready(entry):
                 waiting.remove(entry)
-                searches[key] = start(searches)
-                active.append(searches[key])
+                searches[entry[0]] = entry[2](searches)
+                active.append(searches[entry[0]])
         asks = [(search, search.next()) for search in active]
         asks = [(search, value) for search, value in asks if value is not None]
         if not asks:
+            # a search that gave up in next() may have let a waiting point start
+            if any(ready(entry) for entry in waiting):
+                continue
             if waiting:
                 raise BisectionError(f"{len(waiting)} points wait for points that never start, first {waiting[0][0]}")
             return searches
@@ -624,22 +635,23 @@ def judge(conditions, placed, values):
 # CHARACTERISATION
 @dataclass
 class Constraint:
-    """One timing group on a constrained pin, as the writer prints it."""
+    """One timing group on a constrained pin, as the writer prints it; every key is a table name."""
     pin: str
     related_pin: str
     timing_type: str
-    index_1: list
-    index_2: list           # None for a pulse width
     tables: dict = field(default_factory=dict)
+    indices: dict = field(default_factory=dict)     # (index_1, index_2), index_2 None for a pulse width
     states: dict = field(default_factory=dict)
-    brackets: dict = field(default_factory=dict)    # same keys -> [failing, passing] of each entry's search
-    steps: dict = field(default_factory=dict)       # same keys -> simulations of each entry's search
+    brackets: dict = field(default_factory=dict)    # [failing, passing] of each entry's search
+    steps: dict = field(default_factory=dict)       # simulations of each entry's search
+    refinement: dict = field(default_factory=dict)  # rounds, size, centres checked and first-round misses
 
 
 @dataclass
 class Counter:
     transients: int = 0
     bisection_steps: int = 0
+    centre_trials: int = 0
     retried: int = 0            # decks run again at a finer step
     seconds: float = 0.0
     analysis_seconds: float = 0.0
@@ -651,7 +663,7 @@ class Counter:
         self.analysis_seconds += job.analysis_seconds
 
 
-def _simulate(conditions, spec, folder, placed_by_lane, reference, stage, counter):
+def _simulate(conditions, spec, folder, placed_by_lane, reference, stage, counter, kind=None):
     """Run every placed trial, in one deck per stored state; returns each lane's values in order.
 
     Trials that preset the same nodes to the same levels share a deck, because the
@@ -694,7 +706,7 @@ def _simulate(conditions, spec, folder, placed_by_lane, reference, stage, counte
                             points=[f"trial {index}" for index in range(len(placed_list))], context=title,
                             state_checks=checks, state_tolerance=SETTLED_FRACTION * conditions.vdd,
                             finer=finer, retries=RETRIES,
-                            kind="reference captures" if reference else "constraint search",
+                            kind=kind or ("reference captures" if reference else "constraint search"),
                             cell=conditions.kit.cell_name(spec.twin)))
     run_jobs(jobs, label=f"{spec.twin} {stage}", failed=conditions.failed, urgent=True)
     for job in jobs:
@@ -706,43 +718,136 @@ def _simulate(conditions, spec, folder, placed_by_lane, reference, stage, counte
             for lane, placed_list in placed_by_lane.items()}
 
 
+# REFINEMENT
+@dataclass
+class Grid:
+    """Index of one constraint table as it grows, with the verdict of every cell centre checked so far."""
+    kind: Kind
+    index_1: list
+    index_2: list                                   # None for a pulse width
+    checked: dict = field(default_factory=dict)     # cell corners -> whether lookup met the bound at its centre
+    rounds: int = 0
+    first_round: dict = None
+
+    def points(self):
+        if self.kind.pulse:
+            return [(slew, slew) for slew in self.index_1]
+        return [(related, constrained) for related in self.index_1 for constrained in self.index_2]
+
+    def cells(self):
+        """(corners, i, j, centre) of every cell; a pulse width's cells are the intervals of its index."""
+        if self.kind.pulse:
+            return [((low, high), i, 0, ((low + high) / 2,) * 2)
+                    for i, (low, high) in enumerate(zip(self.index_1, self.index_1[1:]))]
+        return [((self.index_1[i], self.index_1[i + 1], self.index_2[j], self.index_2[j + 1]), i, j, (x, y))
+                for x, y, i, j in grid.centres(self.index_1, self.index_2)]
+
+    def table(self, values):
+        """Rows along index_1 of the values at every point, or one row for a pulse width."""
+        if self.kind.pulse:
+            return [values[point] for point in self.points()]
+        return [[values[related, constrained] for constrained in self.index_2] for related in self.index_1]
+
+    def lookup(self, values, point):
+        if self.kind.pulse:
+            return float(np.interp(point[0], self.index_1, self.table(values)))
+        return grid.bilinear(self.index_1, self.index_2, self.table(values), *point)
+
+    def predict(self, values, point):
+        """A value at a new point from the parabolas through the nearest points of the index as it was."""
+        if self.kind.pulse:
+            return grid.quadratic(self.index_1, [0.0], [[value] for value in self.table(values)], point[0], 0.0)
+        return grid.quadratic(self.index_1, self.index_2, self.table(values), *point)
+
+    def insert(self, values, missed):
+        """Index points through the missed cells, along the axes whose bend explains each miss."""
+        if self.kind.pulse:
+            self.index_1 = sorted(set(self.index_1) | {(self.index_1[i] + self.index_1[i + 1]) / 2
+                                                       for i, _ in missed})
+            return
+        table = self.table(values)
+        splits = [(i, j, *grid.split_axes(self.index_1, self.index_2, table, i, j)) for i, j in missed]
+        self.index_1, self.index_2 = grid.insert_axes(self.index_1, self.index_2, splits)
+
+
 def characterise_constraints(conditions, spec, counter=None):
-    """Every constraint table of a flop by bisection; returns the groups and the points left unresolved."""
+    """Every constraint table of a flop by bisection, refined through every cell centre that lookup misses.
+
+    Returns the groups and the tables left out with their errors.
+    """
     counter = counter or Counter()
     folder = conditions.run_dir / conditions.corner.name / conditions.kit.cell_name(spec.twin) / "constraints"
     slews = grid.log_axis(grid.FIRST_SLEW, conditions.header.default_max_transition_s, POINTS)
     table_kinds = kinds(spec)
-    lanes = []      # (kind, state position, state)
-    for kind in table_kinds:
-        for position, state in enumerate(states(kind, spec)):
-            lanes.append((kind, position, state))
+    lanes = {kind.label: list(enumerate(states(kind, spec))) for kind in table_kinds}
+    grids = {kind.label: Grid(kind, list(slews), None if kind.pulse else list(slews)) for kind in table_kinds}
+    references, found, stages = {}, {}, [0]     # found: (label, position, point) -> finished Search
 
+    def stage(name):
+        stages[0] += 1
+        return f"{name}{stages[0]}"
+
+    def label_of(kind, position, point):
+        where = f"{point[0] * 1e12:.4g}" if kind.pulse else f"{point[0] * 1e12:.4g}/{point[1] * 1e12:.4g}"
+        return (f"{conditions.kit.cell_name(spec.twin)} {kind.label} state {position} slews {where} ps "
+                f"corner {conditions.corner.name}")
+
+    # REFERENCE CAPTURES
+    # The capture after a long setup, recovery or pulse depends on the related slew alone, because
+    # the constrained edge settles 1 ns before the related ramp begins, so one capture serves a row.
+    def ensure_references(wanted):
+        placed_by_lane = {}
+        for kind, position, related in wanted:
+            key = (kind.label, position, related)
+            if key in references or key in placed_by_lane:
+                continue
+            state = dict(lanes[kind.label])[position]
+            constrained = related if kind.pulse else slews[0]
+            made = trial(kind, spec, conditions, state, None, related, constrained)
+            placed_by_lane[key] = [time_window(conditions, place(conditions, spec, made), None, None)]
+        if placed_by_lane:
+            results = _simulate(conditions, spec, folder, placed_by_lane, True, stage("reference"), counter)
+            for key, [values] in results.items():
+                references[key] = (values["delay"], values["slew"])
+
+    def placed_trial(kind, position, point, value):
+        state = dict(lanes[kind.label])[position]
+        delay, slew = references[kind.label, position, point[0]]
+        made = trial(kind, spec, conditions, state, value, *point)
+        return time_window(conditions, place(conditions, spec, made), delay, slew)
+
+    def run_placed(asks, name, kind_name=None):
+        """Verdict and lateness of each (kind, position, point, value) in asks."""
+        by_lane, owners = {}, []
+        for kind, position, point, value in asks:
+            placed = placed_trial(kind, position, point, value)
+            lane = (kind.label, position)
+            by_lane.setdefault(lane, []).append(placed)
+            owners.append((lane, len(by_lane[lane]) - 1, placed))
+        values = _simulate(conditions, spec, folder, by_lane, False, stage(name), counter, kind_name)
+        return [(judge(conditions, placed, values[lane][index]), figure(conditions, placed, values[lane][index]))
+                for lane, index, placed in owners]
+
+    def simulate(asks):
+        return run_placed([(*search.lane, value) for search, value in asks], "step")
+
+    def search_for(kind, position, point, low, high, growth=None, least_growth=FIRST_GROWTH):
+        delay = references[kind.label, position, point[0]][0]
+        search = Search(low, high, label_of(kind, position, point), floor=kind.floor, growth=growth,
+                        margin=(DEGRADE - 1) * delay, least_growth=least_growth)
+        search.lane = (kind, position, point)
+        return search
+
+    # FIRST GRID
+    # Each point starts from the bracket of a finished neighbour, or from an extrapolation of three.
     def shape(kind):
         return (POINTS, 1) if kind.pulse else (POINTS, POINTS)
 
-    def slews_of(kind, point):
-        i, j = point
-        return slews[i], (slews[i] if kind.pulse else slews[j])
+    def point_at(kind, position):
+        i, j = position
+        return (slews[i], slews[i] if kind.pulse else slews[j])
 
-    def lane_name(kind, position):
-        return f"{kind.label}_state{position}"
-
-    # REFERENCE CAPTURES
-    placed_by_lane = {}
-    for kind, position, state in lanes:
-        placed_by_lane[lane_name(kind, position)] = [
-            time_window(conditions, place(conditions, spec, trial(kind, spec, conditions, state, None,
-                                                                  *slews_of(kind, point))), None, None)
-            for wave in waves(shape(kind)) for point, _ in wave]
-    results = _simulate(conditions, spec, folder, placed_by_lane, True, "reference", counter)
-    references = {}
-    for kind, position, state in lanes:
-        points = [point for wave in waves(shape(kind)) for point, _ in wave]
-        for point, values in zip(points, results[lane_name(kind, position)]):
-            references[kind.label, position, point] = (values["delay"], values["slew"])
-
-    # BISECTION
-    def starter(kind, position, state, point, neighbour):
+    def starter(kind, position, point, neighbour):
         def start(finished):
             growth, least = None, FIRST_GROWTH
             guess = prediction(finished, (kind.label, position), point)
@@ -755,74 +860,159 @@ def characterise_constraints(conditions, spec, counter=None):
                 previous = finished[kind.label, position, neighbour]
                 low, high = previous.failing, previous.passing
                 growth = expected_move(finished, (kind.label, position), point, neighbour)
-            label = (f"{conditions.kit.cell_name(spec.twin)} {kind.label} state {position} "
-                     f"slews {slews_of(kind, point)[0] * 1e12:.4g}/{slews_of(kind, point)[1] * 1e12:.4g} ps "
-                     f"corner {conditions.corner.name}")
-            delay = references[kind.label, position, point][0]
-            search = Search(low, high, label, floor=kind.floor, growth=growth, margin=(DEGRADE - 1) * delay,
-                            least_growth=least)
-            search.lane = (kind, position, state, point)
-            return search
+            return search_for(kind, position, point_at(kind, point), low, high, growth, least)
         return start
 
-    points = [((kind.label, position, point),
-               tuple((kind.label, position, before) for before in prerequisites(shape(kind), point, neighbour)),
-               starter(kind, position, state, point, neighbour))
-              for kind, position, state in lanes for wave in waves(shape(kind)) for point, neighbour in wave]
-    round_number = [0]
+    ensure_references([(kind, position, related) for kind in table_kinds for position, _ in lanes[kind.label]
+                       for related in slews])
+    first = [((kind.label, position, point),
+              tuple((kind.label, position, before) for before in prerequisites(shape(kind), point, neighbour)),
+              starter(kind, position, point, neighbour))
+             for kind in table_kinds for position, _ in lanes[kind.label]
+             for wave in waves(shape(kind)) for point, neighbour in wave]
+    for (label, position, point), search in run_points(first, simulate).items():
+        found[label, position, point_at(grids[label].kind, point)] = search
 
-    def simulate(asks):
-        by_lane, owners = {}, []
-        for search, value in asks:
-            kind, position, state, point = search.lane
-            delay, slew = references[kind.label, position, point]
-            placed = time_window(conditions, place(conditions, spec, trial(kind, spec, conditions, state, value,
-                                                                          *slews_of(kind, point))),
-                                 delay, slew)
-            name = lane_name(kind, position)
-            by_lane.setdefault(name, []).append(placed)
-            owners.append((name, len(by_lane[name]) - 1, placed))
-        stage = f"step{round_number[0]}"
-        round_number[0] += 1
-        values = _simulate(conditions, spec, folder, by_lane, False, stage, counter)
-        return [(judge(conditions, placed, values[name][index]), figure(conditions, placed, values[name][index]))
-                for name, index, placed in owners]
+    def finished_values(kind, position):
+        return {point: search.passing for (label, lane, point), search in found.items()
+                if label == kind.label and lane == position and search.error is None}
 
-    searches = run_points(points, simulate)
+    def slowest_values(kind):
+        """The largest value over the states at every point where every state has one."""
+        per_state = [finished_values(kind, position) for position, _ in lanes[kind.label]]
+        return {point: max(values[point] for values in per_state) for point in grids[kind.label].points()
+                if all(point in values for values in per_state)}
+
+    def failed(kind):
+        return [search.error for (label, _, _), search in found.items()
+                if label == kind.label and search.error is not None]
+
+    def complete(kind):
+        return not failed(kind) and len(slowest_values(kind)) == len(grids[kind.label].points())
+
+    # CENTRE CHECKS AND INSERTION
+    # A centre is tried at the two ends of the values from which lookup lies within the bound: the
+    # lower end must fail in some state and the upper end pass in every state.
+    misses = {}
+    for round_number in range(REFINE_ROUNDS + 1):
+        pending = [kind for kind in table_kinds if complete(kind) and kind.label not in misses]
+        checks = []
+        for kind in pending:
+            values = slowest_values(kind)
+            for corners, i, j, centre in grids[kind.label].cells():
+                if corners not in grids[kind.label].checked:
+                    least, greatest = grid.centre_interval(grids[kind.label].lookup(values, centre))
+                    checks.append((kind, corners, i, j, centre, least, greatest))
+        ensure_references([(kind, position, centre[0]) for kind, _, _, _, centre, _, _ in checks
+                           for position, _ in lanes[kind.label]])
+        asks = [(kind, position, centre, value) for kind, _, _, _, centre, least, greatest in checks
+                for position, _ in lanes[kind.label] for value in (least, greatest)]
+        verdicts = run_placed(asks, "centre", "constraint centres") if asks else []
+        counter.centre_trials += len(asks)
+        outcome = iter(passed for passed, _ in verdicts)
+        for kind, corners, _, _, _, _, _ in checks:
+            low_passes, high_passes = [], []
+            for _ in lanes[kind.label]:
+                low_passes.append(next(outcome))
+                high_passes.append(next(outcome))
+            grids[kind.label].checked[corners] = not all(low_passes) and all(high_passes)
+
+        growing = []
+        for kind in pending:
+            table = grids[kind.label]
+            missed = [(i, j) for corners, i, j, _ in table.cells() if not table.checked[corners]]
+            if round_number == 0:
+                table.first_round = {"missed": len(missed), "cells": len(table.cells())}
+            if not missed:
+                continue
+            if round_number == REFINE_ROUNDS:
+                misses[kind.label] = [(corners, centre) for corners, i, j, centre in table.cells()
+                                      if not table.checked[corners]]
+                continue
+            table.rounds += 1
+            old = {position: finished_values(kind, position) for position, _ in lanes[kind.label]}
+            index = (list(table.index_1), None if kind.pulse else list(table.index_2))
+            table.insert(slowest_values(kind), missed)
+            growing.append((kind, old, index))
+        if not growing:
+            break
+
+        # NEW POINTS
+        # Each starts from a narrow bracket around the parabolas through the points before it.
+        ensure_references([(kind, position, related) for kind, _, _ in growing for position, _ in lanes[kind.label]
+                           for related in grids[kind.label].index_1])
+        points = []
+        for kind, old, index in growing:
+            before = Grid(kind, *index)
+            for position, _ in lanes[kind.label]:
+                for point in grids[kind.label].points():
+                    if (kind.label, position, point) in found:
+                        continue
+                    guess = before.predict(old[position], point)
+                    half = max(START_FRACTION * closing_width(guess, guess), LEAST_HALF)
+                    points.append(((kind.label, position, point), (),
+                                   lambda finished, kind=kind, position=position, point=point, guess=guess,
+                                   half=half: search_for(kind, position, point, guess - half, guess + half,
+                                                         least_growth=0.0)))
+        found.update(run_points(points, simulate))
+
+    # CENTRES THAT STILL MISS
+    # Their simulated value gives the error that the table is left out with.
+    measured = []
+    for label, cells in misses.items():
+        kind = grids[label].kind
+        values = slowest_values(kind)
+        for corners, centre in cells:
+            guess = grids[label].lookup(values, centre)
+            for position, _ in lanes[label]:
+                measured.append(((label, position, corners), (),
+                                 lambda finished, kind=kind, position=position, centre=centre, guess=guess:
+                                 search_for(kind, position, centre, guess - BRACKET_SECONDS,
+                                            guess + BRACKET_SECONDS)))
+    centre_searches = run_points(measured, simulate) if measured else {}
 
     # TABLES
-    groups, misses = {}, []
+    groups, left_out = {}, []
     for kind in table_kinds:
-        count = len(states(kind, spec))
-        rows, owners, brackets, steps, failed = [], [], [], [], []
-        for i in range(POINTS):
-            row, row_owner, row_bracket, row_steps = [], [], [], []
-            for j in range(shape(kind)[1]):
-                found = [searches[kind.label, position, (i, j)] for position in range(count)]
-                errors = [search.error for search in found if search.error is not None]
-                if errors:
-                    failed += errors
+        table = grids[kind.label]
+        errors = failed(kind)
+        if kind.label in misses:
+            values = slowest_values(kind)
+            for corners, centre in misses[kind.label]:
+                searches = [centre_searches[kind.label, position, corners] for position, _ in lanes[kind.label]]
+                where = f"{centre[0] * 1e12:.4g}" if kind.pulse else f"{centre[0] * 1e12:.4g}/{centre[1] * 1e12:.4g}"
+                broken = [search.error for search in searches if search.error is not None]
+                if broken:
+                    errors += broken
                     continue
-                value, owner = grid.slowest([search.value for search in found])
-                row.append(value)
-                row_owner.append(owner)
-                row_bracket.append(list(found[owner].bracket))
-                row_steps.append(sum(search.steps for search in found))
-            rows.append(row)
-            owners.append(row_owner)
-            brackets.append(row_bracket)
-            steps.append(row_steps)
-        if failed:
-            misses.append({"group": kind.label, "errors": failed})
+                simulated = max(search.passing for search in searches)
+                error = grids[kind.label].lookup(values, centre) - simulated
+                errors.append(f"centre {where} ps still misses after {REFINE_ROUNDS} rounds: table "
+                              f"{(error + simulated) * 1e12:.4g} ps, ngspice {simulated * 1e12:.4g} ps, "
+                              f"{error * 1e12:+.2f} ps ({100 * error / abs(simulated) if simulated else math.inf:+.1f}%)")
+        if errors:
+            left_out.append({"group": kind.label, "errors": errors})
             continue
+        rows, owners, brackets, steps = [], [], [], []
+        for related in table.index_1:
+            row = [(related, related)] if kind.pulse else [(related, constrained) for constrained in table.index_2]
+            cells = []
+            for point in row:
+                searches = [found[kind.label, position, point] for position, _ in lanes[kind.label]]
+                value, owner = grid.slowest([search.passing for search in searches])
+                cells.append((value, owner, list(searches[owner].bracket), sum(search.steps for search in searches)))
+            rows.append([cell[0] for cell in cells])
+            owners.append([cell[1] for cell in cells])
+            brackets.append([cell[2] for cell in cells])
+            steps.append([cell[3] for cell in cells])
         key = (kind.pin, kind.related, kind.timing_type)
-        if key not in groups:
-            groups[key] = Constraint(kind.pin, kind.related, kind.timing_type, list(slews),
-                                     None if kind.pulse else list(slews))
-        group = groups[key]
+        group = groups.setdefault(key, Constraint(kind.pin, kind.related, kind.timing_type))
         group.tables[kind.table] = [row[0] for row in rows] if kind.pulse else rows
+        group.indices[kind.table] = (list(table.index_1), None if kind.pulse else list(table.index_2))
         group.states[kind.table] = owners
         group.brackets[kind.table] = brackets
         group.steps[kind.table] = steps
-    return list(groups.values()), misses, counter
-
+        group.refinement[kind.table] = {"rounds": table.rounds, "size": [len(table.index_1),
+                                                                         1 if kind.pulse else len(table.index_2)],
+                                        "centres": len(table.checked), "first_round": table.first_round}
+    return list(groups.values()), left_out, counter

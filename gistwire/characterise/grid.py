@@ -1,4 +1,5 @@
 import bisect
+import math
 
 import numpy as np
 
@@ -63,3 +64,79 @@ def slowest(candidates):
         if value > candidates[best]:
             best = position
     return candidates[best], best
+
+
+def centre_interval(value, percent=CENTRE_PERCENT, seconds=CENTRE_SECONDS):
+    """Least and greatest simulated value from which a table value lies within the centre bound, for either sign."""
+    share = percent / 100
+    if value >= 0:
+        least, greatest = value / (1 + share), value / (1 - share)
+    else:
+        least, greatest = value / (1 - share), value / (1 + share)
+    return min(value - seconds, least), max(value + seconds, greatest)
+
+
+def _lagrange(index, values, x):
+    """Value at x of the parabola through the three index points nearest x, or the line through two."""
+    index = list(index)
+    if len(index) < 3:
+        return float(np.interp(x, index, values))
+    nearest = sorted(range(len(index)), key=lambda position: (abs(index[position] - x), position))[:3]
+    total = 0.0
+    for position in nearest:
+        weight = 1.0
+        for other in nearest:
+            if other != position:
+                weight *= (x - index[other]) / (index[position] - index[other])
+        total += weight * values[position]
+    return total
+
+
+def quadratic(index_1, index_2, values, x, y):
+    """Value at (x, y) of the parabolas through the three nearest index points along each axis in turn."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(index_1), len(index_2)):
+        raise ValueError(f"table of shape {values.shape} does not fit indices {len(index_1)} x {len(index_2)}")
+    column = [_lagrange(index_2, row, y) for row in values]
+    return _lagrange(index_1, column, x)
+
+
+def _bend(index, values, low, spread):
+    """Midpoint error of a straight line over the interval from index[low], from the bend of its neighbours.
+
+    Each value may lie up to spread above the truth, and the second difference of three
+    unevenly spaced points magnifies that, so the bend counts only beyond what spread alone
+    can give.
+    """
+    errors = []
+    width = index[low + 1] - index[low]
+    for first in (low - 1, low):
+        if first < 0 or first + 2 >= len(index):
+            continue
+        x0, x1, x2 = index[first:first + 3]
+        y0, y1, y2 = values[first:first + 3]
+        second = 2 * ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+        noise = 2 * spread * (1 / (x2 - x1) + 1 / (x1 - x0)) / (x2 - x0)
+        errors.append(max(abs(second) - noise, 0.0) * width ** 2 / 8)
+    return max(errors, default=math.inf)
+
+
+def split_axes(index_1, index_2, values, i, j, spread=CENTRE_SECONDS):
+    """Axes through which a missed cell is split: each whose bend explains at least half the other's.
+
+    spread is how far a value may lie from the truth. A cell whose bend shows along neither
+    axis is split through both.
+    """
+    values = np.asarray(values, dtype=float)
+    along_1 = max(_bend(index_1, values[:, column], i, spread) for column in (j, j + 1))
+    along_2 = max(_bend(index_2, values[row], j, spread) for row in (i, i + 1))
+    if along_1 == along_2 == 0:
+        return True, True
+    return along_1 >= along_2 / 2, along_2 >= along_1 / 2
+
+
+def insert_axes(index_1, index_2, splits):
+    """New indices with a midpoint through every cell and axis asked for; splits holds (i, j, along_1, along_2)."""
+    new_1 = sorted(set(index_1) | {(index_1[i] + index_1[i + 1]) / 2 for i, _, along_1, _ in splits if along_1})
+    new_2 = sorted(set(index_2) | {(index_2[j] + index_2[j + 1]) / 2 for _, j, _, along_2 in splits if along_2})
+    return new_1, new_2

@@ -122,9 +122,10 @@ def _constraint(lines, constraint, header, templates):
         f'        related_pin : "{constraint.related_pin}";',
         f"        timing_type : {constraint.timing_type};",
     ]
-    index_1 = _quoted_list(constraint.index_1, time_scale)
     for table, values in constraint.tables.items():
-        if constraint.index_2 is None:
+        index_1, index_2 = constraint.indices[table]
+        index_1 = _quoted_list(index_1, time_scale)
+        if index_2 is None:
             lines += [
                 f'        {table} ("{templates.name("pulse", index_1)}") {{',
                 f"          index_1 ({index_1});",
@@ -132,7 +133,7 @@ def _constraint(lines, constraint, header, templates):
                 "        }",
             ]
             continue
-        index_2 = _quoted_list(constraint.index_2, time_scale)
+        index_2 = _quoted_list(index_2, time_scale)
         rows = [_quoted_list(row, time_scale) for row in values]
         separator = ", \\\n" + " " * 18
         lines += [
