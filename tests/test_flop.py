@@ -102,13 +102,11 @@ def test_doubling_the_window_keeps_every_constraint_passing_at_its_middle_point(
             slews, value = (index_1[1], index_1[1]), values[0][1]
         else:
             slews, value = (index_1[1], index_2[1]), values[1][1]
-        # the characteriser takes each reference with the first constrained slew, as it serves a whole row
-        reference_slews = slews if index_2 is None else (slews[0], index_2[0])
         for position, state in enumerate(constraints.states(kind, spec)):
             references = []
             for conditions in (normal, doubled):
                 placed = constraints.place(conditions, spec, constraints.trial(kind, spec, conditions, state, None,
-                                                                               *reference_slews))
+                                                                               *slews))
                 references.append(constraints.time_window(conditions, placed, None, None))
             lanes[kind.label, position, "reference"] = references
             checks.append((kind, position, state, slews, value))

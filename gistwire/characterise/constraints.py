@@ -27,7 +27,7 @@ REACH_FRACTION = 0.9            # of the closing width, from an end the estimate
 MARGIN_FRACTION = 0.1           # of the closing width, least distance of a trial from either end
 NO_CROSSING = -1                # s, printed when Q never reaches the output threshold
 NEAR_FRACTION = 0.25            # of the margin: least delay Q adds to the reference for a usable figure
-REFINE_ROUNDS = 6               # rounds of centre checks and insertion on a constraint table
+REFINE_ROUNDS = 8               # rounds of centre checks and insertion on a constraint table
 START_FRACTION = 0.45           # of the closing width, each side of a predicted value
 LEAST_HALF = 0.05e-12           # s, least half-width of a bracket around a predicted value
 
@@ -793,17 +793,16 @@ def characterise_constraints(conditions, spec, counter=None):
                 f"corner {conditions.corner.name}")
 
     # REFERENCE CAPTURES
-    # The capture after a long setup, recovery or pulse depends on the related slew alone, because
-    # the constrained edge settles 1 ns before the related ramp begins, so one capture serves a row.
+    # Each point has its own, because a fast constrained edge leaves a tail: at hdll's recovery with a
+    # 307 ps clock, the capture 1 ns after a 5 ps RESET_B edge was 0.14 ps slower than after a 440 ps one.
     def ensure_references(wanted):
         placed_by_lane = {}
-        for kind, position, related in wanted:
-            key = (kind.label, position, related)
+        for kind, position, point in wanted:
+            key = (kind.label, position, point)
             if key in references or key in placed_by_lane:
                 continue
             state = dict(lanes[kind.label])[position]
-            constrained = related if kind.pulse else slews[0]
-            made = trial(kind, spec, conditions, state, None, related, constrained)
+            made = trial(kind, spec, conditions, state, None, *point)
             placed_by_lane[key] = [time_window(conditions, place(conditions, spec, made), None, None)]
         if placed_by_lane:
             results = _simulate(conditions, spec, folder, placed_by_lane, True, stage("reference"), counter)
@@ -812,7 +811,7 @@ def characterise_constraints(conditions, spec, counter=None):
 
     def placed_trial(kind, position, point, value):
         state = dict(lanes[kind.label])[position]
-        delay, slew = references[kind.label, position, point[0]]
+        delay, slew = references[kind.label, position, point]
         made = trial(kind, spec, conditions, state, value, *point)
         return time_window(conditions, place(conditions, spec, made), delay, slew)
 
@@ -832,7 +831,7 @@ def characterise_constraints(conditions, spec, counter=None):
         return run_placed([(*search.lane, value) for search, value in asks], "step")
 
     def search_for(kind, position, point, low, high, growth=None, least_growth=FIRST_GROWTH):
-        delay = references[kind.label, position, point[0]][0]
+        delay = references[kind.label, position, point][0]
         search = Search(low, high, label_of(kind, position, point), floor=kind.floor, growth=growth,
                         margin=(DEGRADE - 1) * delay, least_growth=least_growth)
         search.lane = (kind, position, point)
@@ -863,8 +862,8 @@ def characterise_constraints(conditions, spec, counter=None):
             return search_for(kind, position, point_at(kind, point), low, high, growth, least)
         return start
 
-    ensure_references([(kind, position, related) for kind in table_kinds for position, _ in lanes[kind.label]
-                       for related in slews])
+    ensure_references([(kind, position, point) for kind in table_kinds for position, _ in lanes[kind.label]
+                       for point in Grid(kind, list(slews), None if kind.pulse else list(slews)).points()])
     first = [((kind.label, position, point),
               tuple((kind.label, position, before) for before in prerequisites(shape(kind), point, neighbour)),
               starter(kind, position, point, neighbour))
@@ -903,7 +902,7 @@ def characterise_constraints(conditions, spec, counter=None):
                 if corners not in grids[kind.label].checked:
                     least, greatest = grid.centre_interval(grids[kind.label].lookup(values, centre))
                     checks.append((kind, corners, i, j, centre, least, greatest))
-        ensure_references([(kind, position, centre[0]) for kind, _, _, _, centre, _, _ in checks
+        ensure_references([(kind, position, centre) for kind, _, _, _, centre, _, _ in checks
                            for position, _ in lanes[kind.label]])
         asks = [(kind, position, centre, value) for kind, _, _, _, centre, least, greatest in checks
                 for position, _ in lanes[kind.label] for value in (least, greatest)]
@@ -939,8 +938,8 @@ def characterise_constraints(conditions, spec, counter=None):
 
         # NEW POINTS
         # Each starts from a narrow bracket around the parabolas through the points before it.
-        ensure_references([(kind, position, related) for kind, _, _ in growing for position, _ in lanes[kind.label]
-                           for related in grids[kind.label].index_1])
+        ensure_references([(kind, position, point) for kind, _, _ in growing for position, _ in lanes[kind.label]
+                           for point in grids[kind.label].points()])
         points = []
         for kind, old, index in growing:
             before = Grid(kind, *index)
