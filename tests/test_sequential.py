@@ -457,16 +457,24 @@ def asked(kind, placed):
     return value, related.slew, moved.slew
 
 
+class Trials(list):
+    references = None
+
+
 def synthetic(monkeypatch, labels, thresholds):
-    """Only the kinds named, each passing at and above its threshold(related, constrained, state position)."""
+    """Only the kinds named, each passing at and above its threshold(related, constrained, state position).
+
+    Returns the trials asked, with the (lane, step) of every reference capture.
+    """
     spec = cell_spec("dfrtp_1")
     kinds = [kind for kind in constraints.kinds(spec) if kind.label in labels]
-    trials = []
+    trials, references = Trials(), []
 
     def simulate(conditions, spec, folder, placed_by_lane, reference, stage, counter, kind_name=None):
         results = {}
         for lane, placed_list in placed_by_lane.items():
             if reference:
+                references.extend((lane, placed.step) for placed in placed_list)
                 results[lane] = [{"delay": 150 * PS, "slew": 20 * PS} for _ in placed_list]
                 continue
             kind = next(kind for kind in kinds if kind.label == lane[0])
@@ -482,6 +490,7 @@ def synthetic(monkeypatch, labels, thresholds):
     monkeypatch.setattr(constraints, "_simulate", simulate)
     monkeypatch.setattr(constraints, "judge", lambda conditions, placed, values: values["passed"])
     monkeypatch.setattr(constraints, "figure", lambda conditions, placed, values: None)
+    trials.references = references
     return trials
 
 
@@ -565,3 +574,13 @@ def test_new_points_start_near_the_parabola_through_their_neighbours(monkeypatch
     searched = len(index_1) * len(index_2)
     # the first grid takes its own searches; an inserted point closes in a handful of trials
     assert counter.bisection_steps - counter.centre_trials < 9 * 12 + (searched - 9) * 6
+
+
+def test_every_reference_but_the_first_of_a_lane_steps_by_a_fiftieth_of_its_output_edge(monkeypatch, tmp_path):
+    trials = synthetic(monkeypatch, {SETUP}, {SETUP: lambda related, constrained, _: 40 * PS})
+    built(tmp_path, SETUP)
+    first, *others = trials.references
+    assert first[0] == (SETUP, 0, (5 * PS, 5 * PS))
+    # the 20 ps output edge of the first bounds the step where the ramps alone would allow 10 ps
+    assert others and all(step <= 20 * PS / 50 * (1 + 1e-9) for _, step in others)
+    assert any(lane[2] == (1.5e-9, 1.5e-9) for lane, _ in others)

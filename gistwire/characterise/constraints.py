@@ -490,13 +490,15 @@ def time_window(conditions, placed, delay, output_slew):
     A trial's window spans its slowest ramp, up to 2.5 ns, while a fiftieth of its fastest
     ramp is 0.17 ps, which made the constraints cost twice the tables. A trial therefore
     takes a tenth of its ramps and keeps a fiftieth of the output edge, whose timing it
-    judges. A reference capture keeps the tables' rule.
+    judges. A reference capture keeps the tables' rule, a fiftieth of its ramps or of the
+    output edge expected (output_slew, where known).
     """
-    step = min(min(placed.ramps) / RAMP_FRACTION, MAX_STEP)
+    if delay is None:
+        step = min(min(placed.ramps) / STEP_FRACTION, MAX_STEP)
+    else:
+        step = min(min(placed.ramps) / RAMP_FRACTION, MAX_STEP)
     if output_slew is not None:
         step = min(step, output_slew / STEP_FRACTION)
-    else:
-        step = min(min(placed.ramps) / STEP_FRACTION, MAX_STEP)
     settle = SETTLE_FLOOR * conditions.settle_factor
     if delay is None:
         placed.deadline = placed.reference_end + REFERENCE_TAIL * conditions.settle_factor
@@ -795,19 +797,32 @@ def characterise_constraints(conditions, spec, counter=None):
     # REFERENCE CAPTURES
     # Each point has its own, because a fast constrained edge leaves a tail: at hdll's recovery with a
     # 307 ps clock, the capture 1 ns after a 5 ps RESET_B edge was 0.14 ps slower than after a 440 ps one.
+    # Q's edge hardly changes with the input slews, so the capture at the fastest slews, whose ramps
+    # alone set a fine step, gives the output edge that bounds the step of every other capture.
+    edges = {}
+
     def ensure_references(wanted):
-        placed_by_lane = {}
-        for kind, position, point in wanted:
-            key = (kind.label, position, point)
-            if key in references or key in placed_by_lane:
-                continue
-            state = dict(lanes[kind.label])[position]
-            made = trial(kind, spec, conditions, state, None, *point)
-            placed_by_lane[key] = [time_window(conditions, place(conditions, spec, made), None, None)]
-        if placed_by_lane:
-            results = _simulate(conditions, spec, folder, placed_by_lane, True, stage("reference"), counter)
-            for key, [values] in results.items():
-                references[key] = (values["delay"], values["slew"])
+        wanted = list(wanted)
+        first = (slews[0], slews[0])
+        for edge_only in (True, False):
+            placed_by_lane = {}
+            for kind, position, point in wanted:
+                key = (kind.label, position, point)
+                lane = (kind.label, position)
+                if key in references or key in placed_by_lane or edge_only == (lane in edges):
+                    continue
+                if edge_only:
+                    point, key = first, (kind.label, position, first)
+                state = dict(lanes[kind.label])[position]
+                made = trial(kind, spec, conditions, state, None, *point)
+                placed_by_lane[key] = [time_window(conditions, place(conditions, spec, made), None,
+                                                   edges.get(lane))]
+            if placed_by_lane:
+                results = _simulate(conditions, spec, folder, placed_by_lane, True, stage("reference"), counter)
+                for key, [values] in results.items():
+                    references[key] = (values["delay"], values["slew"])
+                    if key[2] == first:
+                        edges[key[:2]] = values["slew"]
 
     def placed_trial(kind, position, point, value):
         state = dict(lanes[kind.label])[position]
