@@ -661,3 +661,22 @@ chain, and found R28 to R32. R29 and R32 belong to the path check.
        ``crc_alu`` 16 misses, because our mapping of it stays inside both
        limits (worst 0.0763 of 0.1001 pF on hdll), and stands in
        ``gistwire:path_unrepaired_crc_alu``.
+
+Findings after the path check
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - ``dfrtp_1`` constraint tables had 3 by 3 points, and 27 of 30 points
+       between them missed 5% or 2 ps on hd (24 on hdll).
+     - high
+     - Centre checks and insertion, as the delay tables have.
+     - ``make constraint-lookup``, ``tests/test_constraint_lookup.py``.

@@ -119,6 +119,40 @@ def test_a_point_outside_the_table_is_refused(tmp_path, monkeypatch):
     assert outside.problems[0].endswith("2000 ps lies outside index_1")
 
 
+def opensta_checks(folder, liberty, clock_slew, data_slew):
+    """Library setup time of a rising D and hold time of a falling D at ff/D, ns, as OpenSTA reads them."""
+    script = folder / "checks.tcl"
+    script.write_text("\n".join([
+        f"read_liberty {liberty}", f"read_verilog {CASES / 'constraint_lookup_one_flop.v'}", "link_design one_flop",
+        "create_clock -name clk -period 10 [get_ports clk]",
+        f"set_clock_transition {clock_slew / 1e-9:.6g} [get_clocks clk]",
+        f"set_input_transition {data_slew / 1e-9:.6g} [get_ports d]",
+        "set_input_delay 0 -clock clk [get_ports d]",
+        "report_checks -rise_to ff/D -path_delay max -format full -digits 6",
+        "report_checks -fall_to ff/D -path_delay min -format full -digits 6"]) + "\n")
+    completed = subprocess.run(["sta", "-no_splash", "-exit", str(script)], cwd=folder, capture_output=True,
+                               text=True, timeout=300)
+    output = completed.stdout + completed.stderr
+    assert completed.returncode == 0 and not re.search(r"^(Warning|Error)\b", output, re.M), output[-1000:]
+    setup = re.search(r"(-?[0-9.]+)\s+[-0-9.]+\s+library setup time", output)
+    hold = re.search(r"(-?[0-9.]+)\s+[-0-9.]+\s+library hold time", output)
+    assert setup and hold, output[-1000:]
+    return -float(setup.group(1)), float(hold.group(1))
+
+
+@pytest.mark.skipif(shutil.which("sta") is None, reason="needs OpenSTA")
+def test_the_lookup_agrees_with_opensta_on_the_order_of_the_two_slews(tmp_path):
+    liberty = FIXTURES / "constraint_lookup_ab91908_hd.lib"
+    found = probes_by_table(liberty, {SETUP_RISE, ("hold_rising", "D", "fall_constraint")})
+    values = {(key[0], probe.row.point.related_slew, probe.row.point.constrained_slew): probe.value
+              for key, probes in found.items() for probe in probes}
+    setup, hold = opensta_checks(tmp_path, liberty, 25 * PS, 400 * PS)
+    assert setup * 1e-9 == pytest.approx(values["setup_rising", 25 * PS, 400 * PS], abs=0.001 * PS)
+    assert hold * 1e-9 == pytest.approx(values["hold_rising", 25 * PS, 400 * PS], abs=0.001 * PS)
+    # the other order of the slews reads another value, so a swap would show
+    assert setup * 1e-9 != pytest.approx(values["setup_rising", 400 * PS, 25 * PS], abs=1 * PS)
+
+
 # MISSING OR GARBLED INPUT
 def test_a_missing_table_fails_at_every_point(tmp_path):
     def without_setup_rise(text):
@@ -266,35 +300,46 @@ def test_an_unknown_resolve_mode_is_refused():
 
 
 # IN NGSPICE
-def ab91908(folder, twin):
-    """dfrtp_1 as lib/ held it at ab91908, with the header of the kit's corner."""
+def ab91908(twin):
+    """dfrtp_1 and the header of lib/ as committed at ab91908."""
     return FIXTURES / f"constraint_lookup_ab91908_{twin}.lib"
 
 
 @pytest.mark.spice
 @needs_spice
-def test_the_tables_of_ab91908_miss_between_their_grid_points(tmp_path):
+def test_the_tables_of_ab91908_miss_between_their_grid_points(tmp_path, monkeypatch):
+    monkeypatch.setattr(constraint_lookup, "SLEW_POINTS", ((25 * PS, 400 * PS), (400 * PS, 25 * PS),
+                                                           (300 * PS, 300 * PS), (800 * PS, 800 * PS)))
+    monkeypatch.setattr(constraint_lookup, "PULSE_POINTS", (30 * PS, 600 * PS))
     tables = {SETUP_RISE, ("min_pulse_width", "CLK", "rise_constraint")}
-    report, failures, record = check([ab91908(tmp_path, "hd"), ab91908(tmp_path, "hdll")], tmp_path, tables)
+    report, failures, record = check([ab91908("hd"), ab91908("hdll")], tmp_path, tables)
     by_point = {(entry["library"].split("_sc_")[1].split("__")[0], entry["group"], entry["pin"],
                  round(entry["related_ps"]), round(entry["constrained_ps"])): entry for entry in record}
-    # the issue's first row: 83.5 ps in the table where D needs 113 ps
+    # ab91908 wrote 83.5 ps where D needs 113 ps
     missed = by_point["hd", "setup_rising", "D", 25, 400]
     assert not missed["passed"] and 112 < missed["passing_ps"] < 114.5 and missed["error_pct"] < -20
     assert not by_point["hd", "min_pulse_width", "CLK", 600, 600]["passed"]
     assert not by_point["hdll", "setup_rising", "D", 25, 400]["passed"]
     assert not by_point["hdll", "min_pulse_width", "CLK", 600, 600]["passed"]
-    assert len(failures) >= 8 and "FAIL" in report
+    assert len(failures) >= 6 and "FAIL" in report
 
 
 # AGAINST A HAND-WRITTEN DECK
-def hold_hand_passes(folder, hold):
-    """Whether the hand deck's flop keeps the 1 on D when D falls this long after the clock crossing."""
+def falling_d_passes(folder, offset, clk_slew, d_slew, hold):
+    """Whether the hand deck's flop, with D falling offset after the clock crossing, captures in time.
+
+    A hold keeps the 1 that D held, so Q rises from 0; a setup captures the 0, so Q falls from 1.
+    """
     params, includes = kits.model_section("tt_025C_1v80")
-    text = (CASES / "dfrtp_1_hold_hand.sp").read_text()
+    text = (CASES / "dfrtp_1_falling_d_hand.sp").read_text()
     text = text.replace("@PDK_ROOT@", os.environ["PDK_ROOT"]).replace("@MODEL_PARAMS@", " ".join(params))
     text = text.replace("@MODEL_INCLUDES@", "\n".join(f'.include "{path}"' for path in includes))
-    text = re.sub(r"^\.param hold=\S+", f".param hold={hold:.6e}", text, flags=re.M)
+    start, edge = (0.0, "rise") if hold else (1.8, "fall")
+    text = text.replace("@Q_EDGE@", edge).replace("@SLAVES@", " ".join(
+        f"v({flop}.a_1108_47#)={start} v({flop}.a_1283_21#)={1.8 - start}" for flop in ("x1", "x2")))
+    text = re.sub(r"^\.param offset=\S+ clk_slew=\S+ d_slew=\S+ away=\S+",
+                  f".param offset={offset:.6e} clk_slew={clk_slew:.6e} d_slew={d_slew:.6e} away={1 if hold else -1}",
+                  text, flags=re.M)
     folder.mkdir(parents=True)
     (folder / "hand.sp").write_text(text)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
@@ -303,9 +348,10 @@ def hold_hand_passes(folder, hold):
     figures = dict(re.findall(r"^(\w+)\s*=\s*([-0-9.eE+]+)", completed.stdout, flags=re.M))
     assert {"before", "before_long", "edge", "delay", "final"} <= figures.keys(), completed.stdout[-2000:]
     figures = {key: float(value) for key, value in figures.items()}
-    assert abs(figures["before"]) < 0.018 and abs(figures["before_long"]) < 0.018
+    assert abs(figures["before"] - start) < 0.018 and abs(figures["before_long"] - start) < 0.018
+    target = 1.8 - start
     return ("crossing" in figures and figures["crossing"] <= figures["edge"] + 1.1 * figures["delay"]
-            and abs(figures["final"] - 1.8) <= 0.18)
+            and abs(figures["final"] - target) <= 0.18)
 
 
 @pytest.mark.spice
@@ -313,8 +359,27 @@ def hold_hand_passes(folder, hold):
 def test_the_direct_hold_between_grid_points_agrees_with_a_hand_written_deck(tmp_path, monkeypatch):
     # hd hold of a falling D at a 400 ps clock and a 25 ps D, where ab91908's table was 25 ps short
     monkeypatch.setattr(constraint_lookup, "SLEW_POINTS", ((400 * PS, 25 * PS),))
-    _, _, [entry] = check([ab91908(tmp_path, "hd")], tmp_path, {("hold_rising", "D", "fall_constraint")}, "all")
+    _, _, [entry] = check([ab91908("hd")], tmp_path, {("hold_rising", "D", "fall_constraint")}, "all")
     failing, passing = entry["failing_ps"] * PS, entry["passing_ps"] * PS
     assert 5 * PS < passing < 20 * PS
-    assert hold_hand_passes(tmp_path / "passing", passing + RESOLUTION)
-    assert not hold_hand_passes(tmp_path / "failing", failing - RESOLUTION)
+    assert falling_d_passes(tmp_path / "passing", passing + RESOLUTION, 400 * PS, 25 * PS, hold=True)
+    assert not falling_d_passes(tmp_path / "failing", failing - RESOLUTION, 400 * PS, 25 * PS, hold=True)
+
+
+@pytest.mark.spice
+@needs_spice
+@pytest.mark.parametrize("group, related, constrained", [("hold_rising", 5 * PS, 5 * PS),
+                                                         ("setup_rising", 1500 * PS, 5 * PS)])
+def test_the_written_grid_points_of_a_falling_d_sit_on_the_hand_decks_boundary(tmp_path, group, related, constrained):
+    # each written entry passes, and 1.5 ps less setup or hold fails
+    library = read_library(Path(__file__).parents[1] / "lib" / "gistwire_sky130_fd_sc_hd__tt_025C_1v80.lib")
+    written = library.cells["sky130_fd_sc_hd__dfrtp_1"]["D"][group, "CLK"]["fall_constraint"]
+    row = min(range(len(written.index_1)), key=lambda position: abs(written.index_1[position] - related))
+    column = min(range(len(written.index_2)), key=lambda position: abs(written.index_2[position] - constrained))
+    assert written.index_1[row] == pytest.approx(related) and written.index_2[column] == pytest.approx(constrained)
+    value = written.values[row][column]
+    offset = value if group == "hold_rising" else -value
+    unsafe = 1.5 * PS if group == "hold_rising" else -1.5 * PS
+    hold = group == "hold_rising"
+    assert falling_d_passes(tmp_path / "written", offset, related, constrained, hold)
+    assert not falling_d_passes(tmp_path / "unsafe", offset - unsafe, related, constrained, hold)

@@ -10,7 +10,7 @@ A fresh machine is set up and checked with two commands:
 
 ```
 make lib      # characterise both twins at tt_025C_1v80 into lib/ and lib/sample/, fit the layer RC into rc/, place and route the net-statistics designs, fit, gate and write the wire loads, detail-route four blocks and compare them with Magic, then replay the worst paths of four blocks per twin
-make check    # unit and ngspice tests, the layer RC sample, every net-statistics block, the CI sample rebuild with its wire loads, our own checks on it, the ABC mapping, the path check of two blocks per twin, and both signoff runs
+make check    # unit and ngspice tests, the layer RC sample, every net-statistics block, the CI sample rebuild with its wire loads, our own checks on it and on the flop constraints of lib/, the ABC mapping, the path check of two blocks per twin, and both signoff runs
 ```
 
 Every target that runs Python first imports numpy, pytest, klayout and matplotlib, and installs them with pip only when that import fails, so nothing has to be run before `make lib`. The kits and the flow scripts are read where they are installed, from two environment variables:
@@ -24,7 +24,7 @@ The layer RC step also reads, under `PDK_ROOT`, the kit's Magic start-up file an
 
 Before the first deck runs, the build checks both variables and that ngspice is on the path, reads the kit header, model section, netlist and cell LEF areas of every library, corner and cell asked for, and writes a probe file into each output folder. The kit header must agree with its corner, as set out under Kits and cells. Any failure stops the command with one line naming the file and the problem.
 
-`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). For the build behind `lib/` and `reports/characterisation.md` (source 4860ff7 with the constraint search of 818c842 not yet committed, all seven cells) it took 1524 s on 4 cores of the development machine (`taskset -c 0-3`, while other runs used the remaining cores).
+`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). For the build behind `lib/` and `reports/characterisation.md` (source e3ad1cb, all seven cells) its characterisation took 1215 s on the 8 cores of the development machine, with nothing else running.
 
 CI must finish within 60 minutes on 2 cores, and each stage has a budget row on 2 idle cores that adds up to 47 minutes. The sample, the ngspice tests and the unit tests are over their rows, and the earlier goal of 25 minutes is not met, so the budget stands in `signoff/pending` as `gistwire:ci_budget`. Every run below is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1` (or `2,3`), on the 8-core development machine.
 
@@ -138,46 +138,38 @@ Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`,
 | RESET_B fall | Q=1 with CLK and D at each level | the clear arc (`cell_fall`, `fall_transition`) and RESET_B `fall_capacitance` |
 | CLK fall, D rise and fall, RESET_B rise | Q held, CLK and the stored value at each level | the other pin capacitances |
 
-Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection on 3 by 3 tables, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is two single-edge sources in series. A pulse too short to reach the other rail is a triangle whose two edges keep the slopes of their slews, as the hand-written deck `tests/cases/dfrtp_1_pulse_hand.sp` draws it. Two full ramps in series would give it a flat top instead, which wrote the hd CLK high pulse width at the middle slew as 104.8 ps where the triangle gives 95.8 ps (builds during this change).
+Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is two single-edge sources in series. A pulse too short to reach the other rail is a triangle whose two edges keep the slopes of their slews, as the hand-written deck `tests/cases/dfrtp_1_pulse_hand.sp` draws it. Two full ramps in series would give it a flat top instead, which wrote the hd CLK high pulse width at the middle slew as 104.8 ps where the triangle gives 95.8 ps (builds during this change).
 
-- A trial passes when Q reaches its new value within 110% of the clock-to-Q delay measured with a 1 ns setup (or recovery, or pulse) at the same slews, and is within 10% of the supply of that value at the end. A removal passes only while Q stays within 10% of its reset value throughout, because the 110% rule would find the recovery boundary with its safe side reversed.
+- A trial passes when Q reaches its new value within 110% of the clock-to-Q delay of a reference capture at the same slews, and is within 10% of the supply of that value at the end. In the reference capture the constrained edge ends 1 ns before the related ramp begins, so the two crossings lie 1 ns plus half of both ramps apart. A removal passes only while Q stays within 10% of its reset value throughout, because the 110% rule would find the recovery boundary with its safe side reversed.
+- Every point has a reference capture of its own. A fast constrained edge leaves a slow tail in the flop: at the hdll recovery with a 307 ps clock, the capture 1 ns after a 5 ps RESET_B edge was 0.14 ps slower than after a 440 ps edge, and still 0.10 ps slower 4 ns after it (the constraint check's decks), which is enough to move a written value across the boundary of another deck.
 - The search probes its starting bracket, widens whichever end is wrong by a doubling step, then narrows the bracket until it is below both 1 ps and 5% of its larger end. A search may take 24 simulations. The written value is the passing end, a value that was simulated and passed.
-- The first point of a table starts from a fixed bracket. An inner point, whose neighbours before it in both axes have finished, starts from a 2 ps bracket around their bilinear extrapolation (the neighbour along the slew axis plus the move that the other neighbour made along it), and both ends of that bracket are probed before any widening. Every other point starts from the bracket of a finished neighbour, and its first widening is the move between the last two finished points in the same direction.
+- Each table starts on 3 by 3 points (5, 86.6 and 1500 ps on both axes). Its first point starts from a fixed bracket. An inner point, whose neighbours before it in both axes have finished, starts from a 2 ps bracket around their bilinear extrapolation (the neighbour along the slew axis plus the move that the other neighbour made along it), and both ends of that bracket are probed before any widening. Every other point starts from the bracket of a finished neighbour, and its first widening is the move between the last two finished points in the same direction.
+- The centre of every grid cell is then tried, like the delay tables' centres, against the bound of 3% or 1 ps. A centre's two trials lie at the ends of the range of values from which bilinear lookup of the table stays within that bound, and the lower one must fail in some state while the upper one passes in every state. A cell that misses gains an index point through its centre along each axis whose bend explains at least half the other's, and along both where neither shows. The bend of an axis comes from the second difference of the neighbouring entries, less what a 1 ps bracket alone can give, because three unevenly spaced points magnify it (a 0.9 ps error on the middle of 5, 86.6 and 1500 ps reads as a bend of 3.9 ps over the long interval). A pulse width splits its missed interval. A new point starts from a bracket of 0.45 closing widths each side of the parabolas through the nearest three entries of each axis before it. At most 8 rounds run, and a table whose centres still miss is left out of the library and listed with the error of a search at each such centre.
 - Each trial of a capture also measures its lateness, the time Q last crosses its output threshold less the deadline. A search places its trials by a secant on the inverse of the delay that Q adds to its reference capture, which is closer to a straight line near the boundary than the lateness itself. With a figure at both ends of the bracket it takes the regula falsi step with the Illinois change, and with two figures on one side it extrapolates from them, in the widening phase too. The trial goes a little past the estimate, or to just within closing reach of an end that the estimate lies close to. A halving step is taken where no two figures serve, and after any secant step that did not halve the bracket. No figure comes from a trial whose Q never reached the threshold or did not stay there, from a removal, or from a passing trial whose Q arrived less than a quarter of the 10% margin after its reference delay, where the delay is within the simulator's noise of the reference. On synthetic thresholds whose lateness grows without bound near the boundary, this takes fewer trials than halving (`tests/test_sequential.py`), except where halving probes the threshold itself, which stands in `signoff/pending`.
 - Every point starts as soon as the points it takes its bracket and its prediction from have finished, so one lane's points do not wait for another lane's, and a trial that two lanes share (removal takes the long recovery as its reference) is simulated once.
 - A point that does not close in 24 steps, never passes or always passes leaves its table out of the library and is printed and recorded with the point.
-- A reference capture keeps the tables' step rule. A trial's maximum step is a tenth of its shortest ramp or a fiftieth of the reference output edge, whichever is shorter, and never above 10 ps, because a trial spans its slowest ramp (up to 2.5 ns) and a fiftieth of a 5 ps slew is 0.17 ps. A run of the hd `dfrtp_1` searches with a fiftieth of the ramps as well took 1850 s of deck time for 780 transients (this machine, on the tree before commit ec4a6aa, whose searches still widened every bracket from 4 ps and whose reference captures ran longer), and each of the 63 constraint entries that the build at ec4a6aa wrote lies within 0.88 ps of it.
+- A reference capture keeps the tables' step rule. A trial's maximum step is a tenth of its shortest ramp or a fiftieth of the reference output edge, whichever is shorter, and never above 10 ps, because a trial spans its slowest ramp (up to 2.5 ns) and a fiftieth of a 5 ps slew is 0.17 ps. With a hundredth in place of each fiftieth, no entry of the hd 3 by 3 tables moved by more than 0.63 ps, within their brackets, while a tenth moved the recovery at 86.6/1500 ps by 6.3 ps (runs of the 3 by 3 search of ab91908 on the development machine during this change).
 - A trial close to the flop's decision point can fail ngspice's timestep control, so a constraint deck that fails that way runs again with half the step, at most twice, and any other failure stops the build. One hdll setup trial that failed at a 0.125 ps step passed at 0.0625 ps and at 0.25 ps with the same deadline level (1.7675 V) and the same final level.
 - The `min_pulse_width` of RESET_B is the larger over CLK low and CLK high, because with CLK high the pulse must also clear the master.
 
-The build at 4860ff7 with this search (`python3 -m gistwire lib` on 4 cores, the run behind the committed `lib/`) took 532 simulations for the hd constraints and 523 for hdll, where the halving search at 45e975f took 658 and 666 (runs of the old code on 2 cores during this change). Every delay, slew and capacitance table of both libraries is byte-identical to 45e975f. Each constraint entry's new bracket overlaps the bracket that the halving search found for it, so both hold the same boundary, and the written values moved by less than a bracket.
-
-| Table kind | Entries per library | Largest move, hd | Largest move, hdll | Simulations, hd | Simulations, hdll |
-| --- | --- | --- | --- | --- | --- |
-| setup_rising rise_constraint | 9 | 0.66 ps | 0.62 ps | 66 | 64 |
-| setup_rising fall_constraint | 9 | 0.45 ps | 0.51 ps | 62 | 63 |
-| hold_rising rise_constraint | 9 | 0.61 ps | 0.70 ps | 63 | 66 |
-| hold_rising fall_constraint | 9 | 0.52 ps | 0.63 ps | 64 | 62 |
-| recovery_rising rise_constraint | 9 | 0.48 ps | 0.55 ps | 71 | 67 |
-| removal_rising rise_constraint | 9 | 0.38 ps | 0.69 ps | 74 | 71 |
-| min_pulse_width rise_constraint (CLK high) | 3 | 0.38 ps | 0.59 ps | 28 | 28 |
-| min_pulse_width fall_constraint (CLK low, and RESET_B over two states) | 6 | 0.12 ps | 0.19 ps | 104 | 102 |
+In the build behind `lib/` (source e3ad1cb), every table met all its centres within 6 of the 8 rounds. The two-slew tables grew to 5 to 21 points along the related slew and 5 to 11 along the constrained slew, and the pulse widths to 5 to 8 points. The searches, centre trials and reference captures of the constraints took 6145 transients for hd and 5181 for hdll, against 589 and 580 for the 3 by 3 tables before. `reports/characterisation.md` gives the size and rounds of every table and the worst point of each in the constraint lookup check.
 
 ### Own checks and planted fault
 
-`make check` runs three checks of our own on the written Liberty.
+`make check` runs four checks of our own on the written Liberty.
 
 | Target | Checks | Fails when |
 | --- | --- | --- |
 | `abc-check` | Yosys's `dfflibmap` and `abc -liberty` map `rtl/mac.v` at 8 bits with each Liberty of `lib/`, `lib/sample/`, the rebuilt sample and the wire-load candidates alone (`python3 -m gistwire.checks.abc_mapping`) | ABC or Yosys reports an error or aborts, a `$_` cell or a cell from outside the file is left, or the design maps to no cell. A file with no two-input gate cannot be mapped, so only ABC's Liberty reader runs on it, and the target passes only while `signoff/pending` lists that as `gistwire:abc_mapping_sample` |
 | `pin-check` | every `rise_capacitance` and `fall_capacitance` against a deck of its own, which integrates the current of a 0 V source in series with the pin over the same ramp, with the same slew, load and states | any pin misses by more than 1%, or a deck, pin or attribute is missing |
-| `constraint-check` | each constraint table of `dfrtp_1` at its middle point, by a deck of its own with PWL inputs: the flop must capture at the written value and fail 30% short of it | either trial goes the wrong way, or a deck or table is missing |
+| `constraint-check` | each constraint table of `dfrtp_1` in `lib/` at its middle point, by a deck of its own with PWL inputs: the flop must capture at the written value and fail 30% short of it | either trial goes the wrong way, or a deck or table is missing |
+| `constraint-lookup` | each constraint table of `dfrtp_1` in `lib/` at eight points between its grid points (25/400, 400/25, 300/300, 800/800, 12/60, 60/12, 150/1200 and 1200/150 ps, related/constrained) or five pulse slews (12, 30, 150, 600 and 1200 ps), read by bilinear lookup as OpenSTA reads it, in the decks of `constraint-check` (`python3 -m gistwire.checks.constraint_lookup`). Two trials lie at the ends of the range of direct values within 5% or 2 ps of the table's value, and a miss is narrowed to a 0.5 ps bracket to give its error | the lower trial passes in every state or the upper one fails in any, a point lies on the grid or outside it, or a deck or table is missing |
 
 `tests/faults/swap_rise_fall_capacitance.patch` swaps the written rise and fall capacitance of `inv_2` A. It is a `[[fault]]` of both signoff configurations. Its build writes the sample Liberty again from the results saved by the last sample build (`python3 -m gistwire rewrite`, which simulates nothing), and its command runs the pin-capacitance check, which must fail on inv_2 A.
 
-The CI sample (`inv_2`, `a21oi_2` and `dfrtp_1` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. Figures and times of the last full build are in `reports/characterisation.md`, with a profile of a CI run's sample by cell and kind of deck.
+The CI sample (`inv_2`, `a21oi_2` and `dfrtp_1` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. The sample's `dfrtp_1` carries no constraint groups. Their refined tables took 6145 transients for hd and 5181 for hdll in the build behind `lib/`, against 589 and 580 for the 3 by 3 tables, whose searches and references alone took 1224 of the 3565 core-seconds of the CI sample in the run of 01dc1b8, so rebuilding them would take CI past its hour. Only `make lib` characterises them. CI judges the committed tables of `lib/` with `constraint-check`, `constraint-lookup` and signoff's arcs items, and signoff's `rebuilt` item does not compare them, which stands in `signoff/pending` as `gistwire:sample_constraints`. Figures and times of the last full build are in `reports/characterisation.md`, with a profile of a CI run's sample by cell and kind of deck.
 
-`make check` runs the ngspice tests after the sample. The step-halving and window-doubling tests of `inv_2`, `a21oi_2` and `dfrtp_1` take the settle models that the sample build saved in `build/results/sample/` rather than repeating its `max_capacitance` search, and print which they used. For the other cells, or where no sample has been built, a test runs its own search. A results file that is there but cannot be read, or lacks the cell or state, fails the test. The sample keeps `a21oi_2` as its gate with several side states. The profile of the baseline CI run put it at 28% of the sample's deck time, against 24% for the tables of `dfrtp_1` and 39% for the flop's constraint searches, and `mux2_1`, the other built cell with several side states, took 86% of its analysis time in the build at 684ac85, which would not save enough to be worth losing the three-state arc of `B1`.
+`make check` runs the ngspice tests after the sample. The step-halving and window-doubling tests of `inv_2`, `a21oi_2` and `dfrtp_1` take the settle models that the sample build saved in `build/results/sample/` rather than repeating its `max_capacitance` search, and print which they used. For the other cells, or where no sample has been built, a test runs its own search. A results file that is there but cannot be read, or lacks the cell or state, fails the test. The sample keeps `a21oi_2` as its gate with several side states. The profile of the baseline CI run put it at 28% of the sample's deck time, against 24% for the tables of `dfrtp_1` and 39% for the flop's constraint searches, which the sample has left out since, and `mux2_1`, the other built cell with several side states, took 86% of its analysis time in the build at 684ac85, which would not save enough to be worth losing the three-state arc of `B1`.
 
 ## Layer RC
 
