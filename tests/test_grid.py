@@ -101,8 +101,8 @@ def test_insert_through_adds_the_missed_midpoints():
     (-50e-12, -50e-12 / 1.03 - 0.001e-12, True), (-50e-12, -50e-12 / 1.03 + 0.01e-12, False),
     (20e-12, 19.001e-12, True), (20e-12, 18.99e-12, False), (20e-12, 20.999e-12, True), (20e-12, 21.01e-12, False),
 ])
-def test_centre_interval_holds_the_simulated_values_that_meet_the_bound(table, simulated, inside):
-    least, greatest = grid.centre_interval(table)
+def test_bound_interval_holds_the_simulated_values_that_meet_the_bound(table, simulated, inside):
+    least, greatest = grid.bound_interval(table)
     assert (least <= simulated <= greatest) is inside
     assert (grid.centre_miss(table, simulated) is None) is inside
 

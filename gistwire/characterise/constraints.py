@@ -915,7 +915,7 @@ def characterise_constraints(conditions, spec, counter=None):
             values = slowest_values(kind)
             for corners, i, j, centre in grids[kind.label].cells():
                 if corners not in grids[kind.label].checked:
-                    least, greatest = grid.centre_interval(grids[kind.label].lookup(values, centre))
+                    least, greatest = grid.bound_interval(grids[kind.label].lookup(values, centre))
                     checks.append((kind, corners, i, j, centre, least, greatest))
         ensure_references([(kind, position, centre) for kind, _, _, _, centre, _, _ in checks
                            for position, _ in lanes[kind.label]])

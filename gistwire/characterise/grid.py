@@ -66,8 +66,9 @@ def slowest(candidates):
     return candidates[best], best
 
 
-def centre_interval(value, percent=CENTRE_PERCENT, seconds=CENTRE_SECONDS):
-    """Least and greatest simulated value from which a table value lies within the centre bound, for either sign."""
+def bound_interval(value, percent=CENTRE_PERCENT, seconds=CENTRE_SECONDS):
+    """Least and greatest simulated value from which a table value lies within percent or seconds, for either
+    sign; by default the centre bound."""
     share = percent / 100
     if value >= 0:
         least, greatest = value / (1 + share), value / (1 - share)

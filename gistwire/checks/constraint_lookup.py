@@ -9,7 +9,7 @@ import numpy as np
 from .. import kits
 from ..build import models_for, netlist_for
 from ..cells import SEQUENTIAL
-from ..characterise.grid import bilinear
+from ..characterise.grid import bilinear, bound_interval
 from ..errors import GistwireError
 from ..spice.runner import ngspice_binary
 from . import common, constraints
@@ -32,12 +32,7 @@ RUN_FOLDER = Path("checks/constraint_lookup")
 # BOUND
 def allowed(value):
     """Least and greatest direct value from which a table value lies within 5% or 2 ps, for either sign."""
-    share = BOUND_PERCENT / 100
-    if value >= 0:
-        least, greatest = value / (1 + share), value / (1 - share)
-    else:
-        least, greatest = value / (1 - share), value / (1 + share)
-    return min(value - BOUND_SECONDS, least), max(value + BOUND_SECONDS, greatest)
+    return bound_interval(value, BOUND_PERCENT, BOUND_SECONDS)
 
 
 def error_of(table_value, direct):
@@ -49,29 +44,15 @@ def error_of(table_value, direct):
 # LOOKUP
 def lookup(table, written, templates, related, constrained):
     """Value of one written table at two slews, interpolated linearly along each index as OpenSTA reads it."""
-    if written.template not in templates:
-        raise CheckError(f"template {written.template!r} is not defined in the library")
-    variables = templates[written.template]
+    first_is_related = constraints.related_first(table, written, templates)
     if table.pulse:
-        if variables[0] not in (constraints.RELATED, constraints.CONSTRAINED) or variables[1] is not None:
-            raise CheckError(f"template {written.template!r} has variables {variables}, not one slew")
         index = written.index_1
-        if written.index_2 is not None or len(written.values) != 1 or len(written.values[0]) != len(index):
-            raise CheckError(f"values do not fit index_1 of {len(index)} points")
         if not index[0] <= related <= index[-1]:
             raise CheckError(f"{related * 1e12:.4g} ps lies outside index_1")
         if any(abs(related - value) < 1e-15 for value in index):
             raise CheckError(f"{related * 1e12:.4g} ps is a grid point of the table")
         return float(np.interp(related, index, written.values[0]))
-    if set(variables) != {constraints.RELATED, constraints.CONSTRAINED}:
-        raise CheckError(f"template {written.template!r} has variables {variables}, not the two slews")
-    if written.index_2 is None:
-        raise CheckError("has no index_2")
-    if len(written.values) != len(written.index_1) or any(len(row) != len(written.index_2)
-                                                          for row in written.values):
-        raise CheckError(f"values do not fit index_1 of {len(written.index_1)} and index_2 of "
-                         f"{len(written.index_2)} points")
-    first, second = (related, constrained) if variables[0] == constraints.RELATED else (constrained, related)
+    first, second = (related, constrained) if first_is_related else (constrained, related)
     on_grid = [any(abs(slew - value) < 1e-15 for value in index)
                for slew, index in ((first, written.index_1), (second, written.index_2))]
     if all(on_grid):

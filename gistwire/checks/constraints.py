@@ -219,8 +219,8 @@ def read_library(path):
     return WrittenLibrary(Path(path), header.library, header, kit, corner, templates, cells)
 
 
-def middle_point(table, written, templates):
-    """Slews and value of the middle of one written table, read through its template's variables."""
+def related_first(table, written, templates):
+    """Whether index_1 holds the related slew, once the template and the table's shape are checked."""
     if written.template not in templates:
         raise CheckError(f"template {written.template!r} is not defined in the library")
     variables = templates[written.template]
@@ -229,8 +229,7 @@ def middle_point(table, written, templates):
             raise CheckError(f"template {written.template!r} has variables {variables}, not one slew")
         if written.index_2 is not None or len(written.values) != 1 or len(written.values[0]) != len(written.index_1):
             raise CheckError(f"values do not fit index_1 of {len(written.index_1)} points")
-        i = middle(len(written.index_1))
-        return Point(written.index_1[i], written.index_1[i], written.values[0][i])
+        return True
     if set(variables) != {RELATED, CONSTRAINED}:
         raise CheckError(f"template {written.template!r} has variables {variables}, not the two slews")
     if written.index_2 is None:
@@ -239,9 +238,18 @@ def middle_point(table, written, templates):
                                                           for row in written.values):
         raise CheckError(f"values do not fit index_1 of {len(written.index_1)} and index_2 of "
                          f"{len(written.index_2)} points")
+    return variables[0] == RELATED
+
+
+def middle_point(table, written, templates):
+    """Slews and value of the middle of one written table, read through its template's variables."""
+    first_is_related = related_first(table, written, templates)
+    if table.pulse:
+        i = middle(len(written.index_1))
+        return Point(written.index_1[i], written.index_1[i], written.values[0][i])
     i, j = middle(len(written.index_1)), middle(len(written.index_2))
     first, second = written.index_1[i], written.index_2[j]
-    if variables[0] == RELATED:
+    if first_is_related:
         return Point(first, second, written.values[i][j])
     return Point(second, first, written.values[i][j])
 
