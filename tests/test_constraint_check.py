@@ -1,7 +1,6 @@
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -16,6 +15,7 @@ from gistwire.checks.constraints import (CheckError, Table, check, judge, main, 
                                          short_of, stimulus, table_states, written_rows)
 from gistwire.liberty.header import read_header
 from gistwire.spice.runner import DeckJob, run_job
+from hand_decks import captures_in_time, hand_figures
 
 CASES = Path(__file__).parent / "cases"
 TT = "tt_025C_1v80"
@@ -300,23 +300,10 @@ def test_the_found_pulse_width_passes_and_a_width_forty_percent_smaller_fails(tm
 # AGAINST A HAND-WRITTEN DECK
 def hand_passes(folder, width):
     """Whether the hand deck's pulse of this width captures within 110% of its twin's long-pulse delay."""
-    params, includes = kits.model_section(TT)
-    text = (CASES / "dfrtp_1_pulse_hand.sp").read_text()
-    text = text.replace("@PDK_ROOT@", os.environ["PDK_ROOT"]).replace("@MODEL_PARAMS@", " ".join(params))
-    text = text.replace("@MODEL_INCLUDES@", "\n".join(f'.include "{path}"' for path in includes))
-    text = re.sub(r"^\.param width=\S+", f".param width={width:.6e}", text, flags=re.M)
-    folder.mkdir(parents=True)
-    (folder / "hand.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    completed = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-0-9.eE+]+)", completed.stdout, flags=re.M))
-    assert {"before", "before_long", "edge", "delay", "final"} <= figures.keys(), completed.stdout[-2000:]
-    figures = {key: float(value) for key, value in figures.items()}
+    figures = hand_figures(folder, "dfrtp_1_pulse_hand.sp",
+                           lambda text: re.sub(r"^\.param width=\S+", f".param width={width:.6e}", text, flags=re.M))
     assert abs(figures["before"]) < 0.01 * VDD and abs(figures["before_long"]) < 0.01 * VDD
-    # no crossing line means the measure found none: the pulse did not capture
-    return ("crossing" in figures and figures["crossing"] <= figures["edge"] + 1.1 * figures["delay"]
-            and abs(figures["final"] - VDD) <= 0.1 * VDD)
+    return captures_in_time(figures, VDD)
 
 
 def clk_high_kind():

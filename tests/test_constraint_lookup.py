@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import shutil
@@ -7,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from gistwire import kits
-from gistwire.checks import constraint_lookup, constraints
+from gistwire.checks import common, constraint_lookup, constraints
 from gistwire.checks.constraint_lookup import (BOUND_SECONDS, RESOLUTION, Probe, allowed, check, decide, error_of,
                                                lookup, main, probes_of)
 from gistwire.checks.constraints import Point, Row, Verdict, read_library
+from hand_decks import captures_in_time, hand_figures
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
@@ -170,14 +169,14 @@ def test_a_garbled_table_fails(tmp_path, capsys, monkeypatch):
     path = case_liberty(tmp_path, lambda text: text.replace('values ("0.91, 0.92, 0.93")', 'values ("0.91, x, 0.93")'))
     found = probes_by_table(path, {RESET_PULSE})
     assert all("holds a value that is not a number" in probe.problems[0] for probe in found[RESET_PULSE])
-    monkeypatch.setattr(constraint_lookup.kits, "check_environment", lambda: None)
+    monkeypatch.setattr(common.kits, "check_environment", lambda: None)
     assert main([str(path), "--build", str(tmp_path), "--table", "min_pulse_width/RESET_B/fall_constraint"]) == 1
     output = capsys.readouterr().out
     assert "holds a value that is not a number" in output and output.rstrip().endswith("constraint lookup: FAIL")
 
 
 def test_a_missing_file_or_a_library_without_a_flop_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(constraint_lookup.kits, "check_environment", lambda: None)
+    monkeypatch.setattr(common.kits, "check_environment", lambda: None)
     assert main([str(tmp_path / "none.lib"), "--build", str(tmp_path)]) == 1
     assert f"FAIL {tmp_path / 'none.lib'}: Liberty file is missing" in capsys.readouterr().out
     text = (CASES / "pin_capacitance_inv_2.lib").read_text()
@@ -330,28 +329,18 @@ def falling_d_passes(folder, offset, clk_slew, d_slew, hold):
 
     A hold keeps the 1 that D held, so Q rises from 0; a setup captures the 0, so Q falls from 1.
     """
-    params, includes = kits.model_section("tt_025C_1v80")
-    text = (CASES / "dfrtp_1_falling_d_hand.sp").read_text()
-    text = text.replace("@PDK_ROOT@", os.environ["PDK_ROOT"]).replace("@MODEL_PARAMS@", " ".join(params))
-    text = text.replace("@MODEL_INCLUDES@", "\n".join(f'.include "{path}"' for path in includes))
     start, edge = (0.0, "rise") if hold else (1.8, "fall")
-    text = text.replace("@Q_EDGE@", edge).replace("@SLAVES@", " ".join(
-        f"v({flop}.a_1108_47#)={start} v({flop}.a_1283_21#)={1.8 - start}" for flop in ("x1", "x2")))
-    text = re.sub(r"^\.param offset=\S+ clk_slew=\S+ d_slew=\S+ away=\S+",
-                  f".param offset={offset:.6e} clk_slew={clk_slew:.6e} d_slew={d_slew:.6e} away={1 if hold else -1}",
-                  text, flags=re.M)
-    folder.mkdir(parents=True)
-    (folder / "hand.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    completed = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=folder, capture_output=True, text=True,
-                               env=dict(os.environ, OMP_NUM_THREADS="1"))
-    figures = dict(re.findall(r"^(\w+)\s*=\s*([-0-9.eE+]+)", completed.stdout, flags=re.M))
-    assert {"before", "before_long", "edge", "delay", "final"} <= figures.keys(), completed.stdout[-2000:]
-    figures = {key: float(value) for key, value in figures.items()}
+
+    def edit(text):
+        text = text.replace("@Q_EDGE@", edge).replace("@SLAVES@", " ".join(
+            f"v({flop}.a_1108_47#)={start} v({flop}.a_1283_21#)={1.8 - start}" for flop in ("x1", "x2")))
+        return re.sub(r"^\.param offset=\S+ clk_slew=\S+ d_slew=\S+ away=\S+",
+                      f".param offset={offset:.6e} clk_slew={clk_slew:.6e} d_slew={d_slew:.6e} "
+                      f"away={1 if hold else -1}", text, flags=re.M)
+
+    figures = hand_figures(folder, "dfrtp_1_falling_d_hand.sp", edit)
     assert abs(figures["before"] - start) < 0.018 and abs(figures["before_long"] - start) < 0.018
-    target = 1.8 - start
-    return ("crossing" in figures and figures["crossing"] <= figures["edge"] + 1.1 * figures["delay"]
-            and abs(figures["final"] - target) <= 0.18)
+    return captures_in_time(figures, 1.8 - start)
 
 
 @pytest.mark.spice

@@ -77,19 +77,21 @@ def run_each(items, work):
 
 
 # COMMAND LINE
-def main(name, description, run_folder, check, argv=None):
-    """Parse the files and the build folder, run the check, print its report and every failure."""
+def parser_for(name, description, run_folder):
+    """The command line every check takes: written Liberty files and the build folder."""
     parser = argparse.ArgumentParser(prog=f"python3 -m gistwire.checks.{name}", description=description)
     parser.add_argument("liberty", nargs="+", type=Path, metavar="LIBERTY", help="written Liberty files")
     parser.add_argument("--build", type=Path, default=Path("build"), metavar="BUILD",
                         help=f"folder for converted netlists and, under {run_folder}/, the run folders; "
                              "default build")
-    arguments = parser.parse_args(argv)
-    label = name.replace("_", " ")
+    return parser
 
+
+def finish(label, run):
+    """Run a check, print its report and every failure, and return the exit status."""
     try:
         kits.check_environment()
-        report, failures = check(arguments.liberty, arguments.build)
+        report, failures = run()
     except GistwireError as error:
         print(f"{label}: cannot run: {error}", file=sys.stderr)
         return 1
@@ -99,3 +101,9 @@ def main(name, description, run_folder, check, argv=None):
         print(f"FAIL {failure}")
     print(f"{label}: " + ("FAIL" if failures else "PASS"))
     return 1 if failures else 0
+
+
+def main(name, description, run_folder, check, argv=None):
+    """Parse the files and the build folder, run the check, print its report and every failure."""
+    arguments = parser_for(name, description, run_folder).parse_args(argv)
+    return finish(name.replace("_", " "), lambda: check(arguments.liberty, arguments.build))

@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kits
 from ..build import models_for, netlist_for
 from ..cells import SEQUENTIAL
 from ..characterise.grid import bilinear, bound_interval
@@ -364,15 +363,12 @@ def _table_key(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m gistwire.checks.constraint_lookup",
-        description="Simulate every setup, hold, recovery, removal and min_pulse_width table of each flop in "
-                    "written Liberty files at points between its grid points, in decks of the check's own, and "
-                    f"fail any point where the table's bilinear value lies more than {BOUND_PERCENT:g}% or "
-                    f"{BOUND_SECONDS * 1e12:g} ps from ngspice.")
-    parser.add_argument("liberty", nargs="+", type=Path, metavar="LIBERTY", help="written Liberty files")
-    parser.add_argument("--build", type=Path, default=Path("build"), metavar="BUILD",
-                        help=f"folder for converted netlists and, under {RUN_FOLDER}/, the run folders; default build")
+    parser = common.parser_for(
+        "constraint_lookup",
+        "Simulate every setup, hold, recovery, removal and min_pulse_width table of each flop in written Liberty "
+        "files at points between its grid points, in decks of the check's own, and fail any point where the "
+        f"table's bilinear value lies more than {BOUND_PERCENT:g}% or {BOUND_SECONDS * 1e12:g} ps from ngspice.",
+        RUN_FOLDER)
     parser.add_argument("--resolve", choices=RESOLVE, default="misses",
                         help=f"points whose direct value is narrowed to {RESOLUTION * 1e12:g} ps after the first "
                              "deck has judged them; default misses")
@@ -380,23 +376,17 @@ def main(argv=None):
                         help="check only these tables; default every table")
     parser.add_argument("--record", type=Path, metavar="JSON", help="write every point's figures here")
     arguments = parser.parse_args(argv)
-    label = "constraint lookup"
-    try:
-        kits.check_environment()
+
+    def run():
         report, failures, record = check(arguments.liberty, arguments.build,
-                                         None if arguments.table is None else set(arguments.table), arguments.resolve)
-    except GistwireError as error:
-        print(f"{label}: cannot run: {error}", file=sys.stderr)
-        return 1
-    if arguments.record is not None:
-        arguments.record.parent.mkdir(parents=True, exist_ok=True)
-        arguments.record.write_text(json.dumps(record, indent=1))
-    if report:
-        print(report)
-    for failure in failures:
-        print(f"FAIL {failure}")
-    print(f"{label}: " + ("FAIL" if failures else "PASS"))
-    return 1 if failures else 0
+                                         None if arguments.table is None else set(arguments.table),
+                                         arguments.resolve)
+        if arguments.record is not None:
+            arguments.record.parent.mkdir(parents=True, exist_ok=True)
+            arguments.record.write_text(json.dumps(record, indent=1))
+        return report, failures
+
+    return common.finish("constraint lookup", run)
 
 
 if __name__ == "__main__":

@@ -144,7 +144,7 @@ Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`,
 Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is two single-edge sources in series. A pulse too short to reach the other rail is a triangle whose two edges keep the slopes of their slews, as the hand-written deck `tests/cases/dfrtp_1_pulse_hand.sp` draws it. Two full ramps in series would give it a flat top instead, which wrote the hd CLK high pulse width at the middle slew as 104.8 ps where the triangle gives 95.8 ps (builds during this change).
 
 - A trial passes when Q reaches its new value within 110% of the clock-to-Q delay of a reference capture at the same slews, and is within 10% of the supply of that value at the end. In the reference capture the constrained edge ends 1 ns before the related ramp begins, so the two crossings lie 1 ns plus half of both ramps apart. A removal passes only while Q stays within 10% of its reset value throughout, because the 110% rule would find the recovery boundary with its safe side reversed.
-- Every point has a reference capture of its own. A fast constrained edge leaves a slow tail in the flop: at the hdll recovery with a 307 ps clock, the capture 1 ns after a 5 ps RESET_B edge was 0.14 ps slower than after a 440 ps edge, and still 0.10 ps slower 4 ns after it (the constraint check's decks), which is enough to move a written value across the boundary of another deck.
+- Every point has a reference capture of its own. A fast constrained edge leaves a slow tail in the flop: at the hdll recovery with a 307 ps clock, the capture 1 ns after a 5 ps RESET_B edge was 0.14 ps slower than after a 440 ps edge, and still 0.10 ps slower 4 ns after it (runs of the constraint check's decks during this change), which is enough to move a written value across the boundary of another deck.
 - The search probes its starting bracket, widens whichever end is wrong by a doubling step, then narrows the bracket until it is below both 1 ps and 5% of its larger end. A search may take 24 simulations. The written value is the passing end, a value that was simulated and passed.
 - Each table starts on 3 by 3 points (5, 86.6 and 1500 ps on both axes). Its first point starts from a fixed bracket. An inner point, whose neighbours before it in both axes have finished, starts from a 2 ps bracket around their bilinear extrapolation (the neighbour along the slew axis plus the move that the other neighbour made along it), and both ends of that bracket are probed before any widening. Every other point starts from the bracket of a finished neighbour, and its first widening is the move between the last two finished points in the same direction.
 - The centre of every grid cell is then tried, like the delay tables' centres, against the bound of 3% or 1 ps. A centre's two trials lie at the ends of the range of values from which bilinear lookup of the table stays within that bound, and the lower one must fail in some state while the upper one passes in every state. A cell that misses gains an index point through its centre along each axis whose bend explains at least half the other's, and along both where neither shows. The bend of an axis comes from the second difference of the neighbouring entries, less what a 1 ps bracket alone can give, because three unevenly spaced points magnify it (a 0.9 ps error on the middle of 5, 86.6 and 1500 ps reads as a bend of 3.9 ps over the long interval). A pulse width splits its missed interval. A new point starts from a bracket of 0.45 closing widths each side of the parabolas through the nearest three entries of each axis before it. At most 8 rounds run, and a table whose centres still miss is left out of the library and listed with the error of a search at each such centre.
