@@ -105,9 +105,10 @@ def test_a_pulse_narrower_than_its_ramps_is_a_triangle_one_width_wide(case_heade
     placed = place(stimulus(table, spec, case_header, state, width, MIDDLE_SLEW, MIDDLE_SLEW), spec, case_header,
                    VDD, state)
     clock = placed.waveforms["CLK"]
-    rising, falling = crossings(clock, VDD / 2)
+    # the first two crossings are the capture of the stored value
+    rising, falling = crossings(clock, VDD / 2)[2:]
     assert falling - rising == pytest.approx(width)
-    assert max(level for _, level in clock) == pytest.approx(peak, rel=1e-6)
+    assert max(level for time, level in clock if time >= placed.timed_start) == pytest.approx(peak, rel=1e-6)
     assert rising == pytest.approx(placed.reference_time)
 
 
@@ -123,10 +124,73 @@ def test_the_constrained_edge_leads_the_clock_by_the_value(case_header, group, t
     # a slower constrained ramp shows whether times are taken between the 50% crossings
     placed = place(stimulus(table, spec, case_header, state, value, MIDDLE_SLEW, 300 * PS), spec, case_header,
                    VDD, state)
-    [clock] = crossings(placed.waveforms["CLK"], VDD / 2)
-    [constrained] = crossings(placed.waveforms[pin], VDD / 2)
+    clock = crossings(placed.waveforms["CLK"], VDD / 2)[-1]
+    constrained = crossings(placed.waveforms[pin], VDD / 2)[-1]
     assert clock - constrained == pytest.approx(lead)
     assert min(points[1][0] for points in placed.waveforms.values()) == pytest.approx(constraints.START)
+
+
+def level_at(points, time):
+    if time <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0) if t1 > t0 else v1
+    return points[-1][1]
+
+
+def every_state():
+    spec = cell_spec("dfrtp_1")
+    return [(table, state) for table in constraints.tables(spec) for state in table_states(table, spec)]
+
+
+@pytest.mark.parametrize("table, state", every_state(), ids=lambda item: getattr(item, "folder", None))
+def test_every_trial_clocks_its_stored_value_in_before_the_timed_edges(case_header, table, state):
+    spec = cell_spec("dfrtp_1")
+    value = 40 * PS if table.pulse else 20 * PS
+    placed = place(stimulus(table, spec, case_header, state, value, MIDDLE_SLEW, MIDDLE_SLEW), spec, case_header,
+                   VDD, state)
+    waves = placed.waveforms
+    held = state.held
+
+    # every input at its held level where the timed edges begin
+    for pin, level in held.items():
+        assert level_at(waves[pin], placed.timed_start) == pytest.approx(VDD * level)
+    if not held["RESET_B"]:
+        # held in reset: RESET_B fell from high 1.5 ns before, and CLK and D never moved
+        [clear] = crossings(waves["RESET_B"], VDD / 2)[:1]
+        assert level_at(waves["RESET_B"], 0.0) == VDD
+        assert placed.timed_start - clear == pytest.approx(constraints.CLOCKING_LEAD)
+        for pin in ("CLK", "D"):
+            assert level_at(waves[pin], 0.0) == level_at(waves[pin], placed.timed_start)
+        return
+
+    # a clock edge captured the stored value with RESET_B high, 1.5 ns before the timed edges
+    capture = crossings(waves["CLK"], VDD / 2)[0]
+    assert level_at(waves["CLK"], 0.0) == 0.0
+    assert placed.timed_start - capture == pytest.approx(constraints.CLOCKING_LEAD)
+    around = [0.0, capture, capture + constraints.CLOCKING_WIDTH]
+    assert [level_at(waves["D"], time) for time in around] == [VDD * state.stored] * 3
+    assert all(level_at(waves["RESET_B"], time) == VDD for time in around)
+    # and D moved to its held level 1 ns before the timed edges
+    moves = [time for time in crossings(waves["D"], VDD / 2) if time < placed.timed_start]
+    assert len(moves) == (held["D"] != state.stored)
+    assert all(placed.timed_start - time == pytest.approx(1e-9) for time in moves)
+
+
+def test_the_deck_presets_the_stored_value_at_time_zero_and_checks_it_where_the_timed_edges_begin(tmp_path):
+    spec = cell_spec("dfrtp_1")
+    table = Table("hold_rising", "D", "CLK", "fall_constraint")
+    [state] = table_states(table, spec)
+    library = read_library(flop_liberty(tmp_path))
+    [row] = written_rows(library, {("hold_rising", "D", "fall_constraint")})
+    ports = ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    plan = constraints.build_plan(library, row, state, "cells.spice", ([], []), ports, tmp_path, {"value": 0.0})
+    # Q=0 in the slave while CLK is low, both before the capture of that 0 and after it
+    assert re.findall(r"^\.nodeset (.*)$", plan.text, flags=re.M) == ["v(xdut.a_1108_47#)=0", "v(xdut.a_1283_21#)=1.8"]
+    starts = set(re.findall(r"meas tran state_\w+ find \S+ at=(\S+)", plan.text))
+    assert [float(time) for time in starts] == [pytest.approx(plan.reference.timed_start)]
+    assert plan.reference.timed_start > constraints.CLOCKING_LEAD
 
 
 # SIMULATION LOG

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
+from gistwire.characterise.grid import bilinear
 from gistwire.checks import common, constraint_lookup, constraints
 from gistwire.checks.constraint_lookup import (BOUND_SECONDS, RESOLUTION, Probe, allowed, check, decide, error_of,
-                                               lookup, main, probes_of)
-from gistwire.checks.constraints import Point, Row, Verdict, read_library
+                                               lookup, main, probes_of, run_probes)
+from gistwire.checks.constraints import Point, Row, Verdict, read_library, related_first, written_rows
 from hand_decks import captures_in_time, hand_figures
 
 CASES = Path(__file__).parent / "cases"
@@ -323,20 +324,64 @@ def test_the_tables_of_ab91908_miss_between_their_grid_points(tmp_path, monkeypa
     assert len(failures) >= 6 and "FAIL" in report
 
 
+def e5247d8(twin):
+    """dfrtp_1 and the header of lib/ as committed at e5247d8, whose decks started from the DC operating point."""
+    return FIXTURES / f"constraint_lookup_e5247d8_{twin}.lib"
+
+
+def written_value(library, group, table, related, constrained):
+    """A table's bilinear value at any point, on its grid too, which the check's own probes refuse."""
+    [row] = written_rows(library, {(group, "D", table)})
+    written = library.cells[row.cell]["D"][group, "CLK"][table]
+    first, second = ((related, constrained) if related_first(row.table, written, library.templates)
+                     else (constrained, related))
+    # a grid point read back from the file can lie one rounding past the index
+    first, second = (min(index, key=lambda grid: abs(grid - slew)) if min(abs(grid - slew) for grid in index) < 1e-15
+                     else slew for slew, index in ((first, written.index_1), (second, written.index_2)))
+    return row, bilinear(written.index_1, written.index_2, written.values, first, second)
+
+
+def probe_at(library, group, table, related, constrained):
+    row, value = written_value(library, group, table, related, constrained)
+    probe = Probe(library.name, Row(row.cell, row.twin, row.table, states=row.states))
+    probe.row.point = Point(related, constrained, value)
+    probe.low, probe.high = allowed(value)
+    return probe
+
+
+FALLING_D_POINTS = [("hold_rising", 400 * PS, 25 * PS), ("setup_rising", 1500 * PS, 5 * PS)]
+
+
+@pytest.mark.spice
+@needs_spice
+def test_the_tables_of_e5247d8_ask_too_little_of_a_falling_d_after_a_clocked_start(tmp_path):
+    libraries = [(library, [probe_at(library, group, "fall_constraint", related, constrained)
+                            for group, related, constrained in FALLING_D_POINTS])
+                 for library in (read_library(e5247d8(twin)) for twin in ("hd", "hdll"))]
+    run_probes(libraries, tmp_path, "misses")
+    for _, probes in libraries:
+        for probe in probes:
+            # the direct value lies more than 2 ps above the table, on the unsafe side
+            failing, passing = probe.bracket
+            assert not probe.passed and probe.passes(probe.high) is False, probe.context
+            assert probe.resolved and passing - probe.value > BOUND_SECONDS, (probe.context, failing, passing)
+
+
 # AGAINST A HAND-WRITTEN DECK
 def falling_d_passes(folder, offset, clk_slew, d_slew, hold):
     """Whether the hand deck's flop, with D falling offset after the clock crossing, captures in time.
 
-    A hold keeps the 1 that D held, so Q rises from 0; a setup captures the 0, so Q falls from 1.
+    A hold keeps the 1 that D held, so Q rises from the 0 it was clocked to; a setup captures
+    the 0, so Q falls from 1.
     """
     start, edge = (0.0, "rise") if hold else (1.8, "fall")
 
     def edit(text):
         text = text.replace("@Q_EDGE@", edge).replace("@SLAVES@", " ".join(
             f"v({flop}.a_1108_47#)={start} v({flop}.a_1283_21#)={1.8 - start}" for flop in ("x1", "x2")))
-        return re.sub(r"^\.param offset=\S+ clk_slew=\S+ d_slew=\S+ away=\S+",
+        return re.sub(r"^\.param offset=\S+ clk_slew=\S+ d_slew=\S+ away=\S+ stored=\S+",
                       f".param offset={offset:.6e} clk_slew={clk_slew:.6e} d_slew={d_slew:.6e} "
-                      f"away={1 if hold else -1}", text, flags=re.M)
+                      f"away={1 if hold else -1} stored={0 if hold else 1}", text, flags=re.M)
 
     figures = hand_figures(folder, "dfrtp_1_falling_d_hand.sp", edit)
     assert abs(figures["before"] - start) < 0.018 and abs(figures["before_long"] - start) < 0.018
@@ -355,20 +400,13 @@ def test_the_direct_hold_between_grid_points_agrees_with_a_hand_written_deck(tmp
     assert not falling_d_passes(tmp_path / "failing", failing - RESOLUTION, 400 * PS, 25 * PS, hold=True)
 
 
+GRID_POINTS = [("hold_rising", 5 * PS, 5 * PS), ("setup_rising", 1500 * PS, 5 * PS)]
+
+
 @pytest.mark.spice
 @needs_spice
-@pytest.mark.parametrize("group, related, constrained", [("hold_rising", 5 * PS, 5 * PS),
-                                                         ("setup_rising", 1500 * PS, 5 * PS)])
-def test_the_written_grid_points_of_a_falling_d_sit_on_the_hand_decks_boundary(tmp_path, group, related, constrained):
-    # each written entry passes, and 1.5 ps less setup or hold fails
-    library = read_library(Path(__file__).parents[1] / "lib" / "gistwire_sky130_fd_sc_hd__tt_025C_1v80.lib")
-    written = library.cells["sky130_fd_sc_hd__dfrtp_1"]["D"][group, "CLK"]["fall_constraint"]
-    row = min(range(len(written.index_1)), key=lambda position: abs(written.index_1[position] - related))
-    column = min(range(len(written.index_2)), key=lambda position: abs(written.index_2[position] - constrained))
-    assert written.index_1[row] == pytest.approx(related) and written.index_2[column] == pytest.approx(constrained)
-    value = written.values[row][column]
-    offset = value if group == "hold_rising" else -value
-    unsafe = 1.5 * PS if group == "hold_rising" else -1.5 * PS
+@pytest.mark.parametrize("group, related, constrained", GRID_POINTS)
+def test_the_hand_deck_fails_the_grid_points_of_e5247d8_for_a_falling_d(tmp_path, group, related, constrained):
+    _, value = written_value(read_library(e5247d8("hd")), group, "fall_constraint", related, constrained)
     hold = group == "hold_rising"
-    assert falling_d_passes(tmp_path / "written", offset, related, constrained, hold)
-    assert not falling_d_passes(tmp_path / "unsafe", offset - unsafe, related, constrained, hold)
+    assert not falling_d_passes(tmp_path / "written", value if hold else -value, related, constrained, hold)

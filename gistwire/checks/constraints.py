@@ -17,7 +17,7 @@ from .common import subcircuit_ports as netlist_ports
 SHORT_FRACTION = 0.30       # of the written value's size, taken off it
 DEGRADE = 1.10              # a capture may take this share of the reference clock-to-output delay
 HOLD_FRACTION = 0.10        # of the supply: level the output must end within, or keep
-STATE_FRACTION = 0.01       # of the supply, before the first edge
+STATE_FRACTION = 0.01       # of the supply, where the timed edges begin
 LONG = 1e-9                 # s, setup, recovery or pulse of the reference capture, before both ramps
 PILOT_TAIL = 1e-9           # s, simulated after the last edge of the pilot reference
 TAIL = 50e-12               # s, added to every window
@@ -29,6 +29,10 @@ TRIALS = ("value", "short")
 RUN_FOLDER = Path("checks/constraints")
 RELATED = "related_pin_transition"
 CONSTRAINED = "constrained_pin_transition"
+CLOCKING_SLEW = 100e-12     # s, Liberty transition of the edges that put the stored value in
+CLOCKING_LEAD = 1.5e-9      # s, from the capturing crossing to the start of the first timed ramp
+CLOCKING_WIDTH = 0.3e-9     # s, of the capturing clock pulse
+DATA_AFTER = 0.5e-9         # s, from the capturing crossing to D's move to its held level
 
 
 # TABLES AND STATES
@@ -70,7 +74,7 @@ def tables(spec):
 @dataclass(frozen=True)
 class State:
     levels: tuple       # (pin, 0 or 1) of every input at the start
-    stored: int         # Q before the first edge
+    stored: int         # Q before the timed edges
 
     @property
     def held(self):
@@ -394,6 +398,26 @@ class Stimulus:
     quiet: bool = False     # Q must keep its value from start to end
 
 
+def clocking(spec, state):
+    """Levels at time zero and the edges, timed from the capture, that put the state's stored value in.
+
+    A flop that has never been clocked starts from the DC operating point, which leaves the
+    floating node of the master's feedback 0.4 V lower than any clock or reset does, and a
+    falling D then needs 2.5 to 5.6 ps less setup or hold. A clock pulse with D at the stored
+    value captures it; where RESET_B is held low, its falling edge clears Q instead.
+    """
+    clock, data, clear = spec.clock, spec.data, spec.clear
+    levels = state.held
+    if not levels[clear]:
+        return {**levels, clear: 1}, [Edge(clear, 0.0, "fall", CLOCKING_SLEW)]
+    edges = [Edge(clock, 0.0, "rise", CLOCKING_SLEW)]
+    if not levels[clock]:
+        edges.append(Edge(clock, CLOCKING_WIDTH, "fall", CLOCKING_SLEW))
+    if levels[data] != state.stored:
+        edges.append(Edge(data, DATA_AFTER, "rise" if levels[data] else "fall", CLOCKING_SLEW))
+    return {clock: 0, data: state.stored, clear: 1}, edges
+
+
 def ramp(header, slew, direction):
     """0-100% time of a straight ramp whose lower-to-upper threshold time is the slew times the derate."""
     lower = getattr(header, f"slew_lower_threshold_pct_{direction}")
@@ -439,7 +463,8 @@ class Placed:
     waveforms: dict         # pin -> [(s, V), ...]
     reference_time: float   # s, threshold crossing of the reference edge
     last_end: float         # s, where the last ramp ends
-    shortest_ramp: float
+    shortest_ramp: float    # s, of the timed edges
+    timed_start: float      # s, where the first timed ramp begins, once the stored value is in
 
 
 def _threshold_lead(header, direction):
@@ -454,7 +479,7 @@ def _on_ramp(direction, begin, length, vdd, time):
 
 
 def place(stimulus_, spec, header, vdd, state):
-    """Absolute times, so that the first ramp begins at START, and one PWL waveform per input.
+    """Absolute times, so that the first clocking ramp begins at START, and one PWL waveform per input.
 
     Two ramps of one pin that overlap meet at the crossing of their lines, so that a pulse
     narrower than its ramps becomes a triangle that stops short of the rail.
@@ -462,14 +487,20 @@ def place(stimulus_, spec, header, vdd, state):
     ramps = [ramp(header, edge.slew, edge.direction) for edge in stimulus_.edges]
     begins = [edge.time - length * _threshold_lead(header, edge.direction)
               for edge, length in zip(stimulus_.edges, ramps)]
+    initial, clocking_edges = clocking(spec, state)
+    capture = min(begins) - CLOCKING_LEAD
+    clocking_edges = [Edge(edge.pin, capture + edge.time, edge.direction, edge.slew) for edge in clocking_edges]
+    edges = clocking_edges + stimulus_.edges
+    ramps = [ramp(header, edge.slew, edge.direction) for edge in clocking_edges] + ramps
+    begins = [edge.time - length * _threshold_lead(header, edge.direction) for edge, length in zip(edges, ramps)]
     shift = START - min(begins)
     waveforms = {}
     for pin in spec.inputs:
-        level = vdd * state.held[pin]
+        level = vdd * initial[pin]
         points = [(0.0, level)]
         previous = None
         mine = sorted((begin + shift, length, edge.direction)
-                      for edge, length, begin in zip(stimulus_.edges, ramps, begins) if edge.pin == pin)
+                      for edge, length, begin in zip(edges, ramps, begins) if edge.pin == pin)
         for begin, length, direction in mine:
             end_level = vdd if direction == "rise" else 0.0
             if previous is not None and begin < points[-1][0]:
@@ -487,8 +518,10 @@ def place(stimulus_, spec, header, vdd, state):
         waveforms[pin] = points
     reference = stimulus_.reference
     reference_time = reference.time + shift
+    timed = len(clocking_edges)
     last_end = max(begin + length for begin, length in zip(begins, ramps)) + shift
-    return Placed(stimulus_, waveforms, reference_time, last_end, min(ramps))
+    return Placed(stimulus_, waveforms, reference_time, last_end, min(ramps[timed:]),
+                  timed_start=min(begins[timed:]) + shift)
 
 
 # DECKS
@@ -543,7 +576,7 @@ class Plan:
     folder: Path
     reference: Placed
     trials: dict            # name -> (value, Placed)
-    checks: dict            # key -> (node, V) before the first edge
+    checks: dict            # key -> (node, V) where the timed edges begin
     vdd: float
     text: str = ""
     measured: dict = None   # step and delay of a reference already simulated, which this deck then skips
@@ -566,8 +599,8 @@ def _output_levels(header, vdd, expect):
     return edge, threshold, lower, upper
 
 
-def _state_lines(name, checks):
-    lines = [f"meas tran state_{key} find {node} at={_number(START)}" for key, (node, _) in checks.items()]
+def _state_lines(name, checks, placed):
+    lines = [f"meas tran state_{key} find {node} at={_number(placed.timed_start)}" for key, (node, _) in checks.items()]
     lines.append(f'echo "GW state trial={name} ' + " ".join(f"{key}=$&state_{key}" for key in checks) + '"')
     return lines
 
@@ -578,7 +611,7 @@ def _reference_lines(name, placed, header, vdd, output, checks, window):
     return [
         f'echo "GW start trial={name}"',
         *window,
-        *_state_lines(name, checks),
+        *_state_lines(name, checks, placed),
         f"meas tran crossing when v({output})={threshold:.6g} {edge}=1 from={at}",
         f"meas tran lower when v({output})={lower:.6g} {edge}=1 from={at}",
         f"meas tran upper when v({output})={upper:.6g} {edge}=1 from={at}",
@@ -651,10 +684,10 @@ def trial_lines(plan, header, output):
             'set gw_stop = "$&window"',
             'set gw_last = "$&last"',
             "tran $gw_step $gw_stop 0 $gw_step",
-            *_state_lines(name, plan.checks),
+            *_state_lines(name, plan.checks, placed),
             f"meas tran q_final find v({output}) at=$gw_last",
-            f"meas tran highest max v({output}) from=0 to=$gw_last",
-            f"meas tran lowest min v({output}) from=0 to=$gw_last",
+            f"meas tran highest max v({output}) from={_number(placed.timed_start)} to=$gw_last",
+            f"meas tran lowest min v({output}) from={_number(placed.timed_start)} to=$gw_last",
             f"meas tran extreme {extreme} v({output}) from={at} to=$gw_last",
             f"if extreme {beyond} {threshold:.6g}",
             f"  meas tran crossing when v({output})={threshold:.6g} {edge}=1 from={at}",
@@ -685,12 +718,17 @@ def build_plan(library, row, state, netlist, models, ports, folder, trials, meas
         return place(made, spec, header, vdd, state)
 
     reference = placed(None)
-    first = min(reference.stimulus.edges, key=lambda edge: edge.time)
-    others = tuple((pin, level) for pin, level in state.levels if pin != first.pin)
-    presets = latch_levels(spec, library.kit.key, FlopState(first.pin, first.direction, others, state.stored, False),
-                           vdd)
+
+    # latch nodes at time zero, and once the clocking edges have put the stored value in
+    def latched(levels, edges):
+        first = min(edges, key=lambda edge: edge.time)
+        others = tuple(sorted((pin, level) for pin, level in levels.items() if pin != first.pin))
+        return latch_levels(spec, library.kit.key, FlopState(first.pin, first.direction, others, state.stored, False),
+                            vdd)
+
+    presets = latched(*clocking(spec, state))
     checks = {"q": (f"v({spec.output.lower()})", vdd * state.stored)}
-    for position, (node, level) in enumerate(sorted(presets.items())):
+    for position, (node, level) in enumerate(sorted(latched(state.held, reference.stimulus.edges).items())):
         checks[f"node{position}"] = (f"v(xdut.{node.lower()})", level)
 
     plan = Plan(row, state, folder, reference, {name: (value, placed(value)) for name, value in trials.items()},
@@ -754,7 +792,7 @@ def parse_log(text, context, trials, checks, tolerance, log):
                 value = _figure(context, trial, key, fields.get(key, ""), log)
                 if abs(value - expected) > tolerance:
                     raise CheckError(f"{context} trial {trial}: state check failed, {node} is at {value:.4g} V "
-                                     f"before the first edge where {expected:.4g} V is intended "
+                                     f"where the timed edges begin and {expected:.4g} V is intended "
                                      f"(tolerance {tolerance:.3g} V) in {log}")
             checked.add(trial)
             continue
