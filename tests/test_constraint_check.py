@@ -23,8 +23,8 @@ PS = 1e-12
 VDD = 1.8
 MIDDLE_SLEW = 86.6025 * PS
 # hd CLK high pulse width at the middle slew, from a bisection of the check's own deck that closed
-# between 95.2883 ps (fails) and 95.3133 ps (passes)
-CLK_HIGH = 95.3133 * PS
+# between 95.1906 ps (fails) and 95.2062 ps (passes)
+CLK_HIGH = 95.2062 * PS
 CLK_HIGH_TABLE = {("min_pulse_width", "CLK", "rise_constraint")}
 
 needs_spice = pytest.mark.skipif(not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None,
@@ -351,14 +351,14 @@ def test_a_check_that_cannot_run_fails(tmp_path, monkeypatch, capsys):
 def test_the_found_pulse_width_passes_and_a_width_forty_percent_smaller_fails(tmp_path):
     report, failures = check([flop_liberty(tmp_path, CLK_HIGH, "found.lib")], tmp_path / "found", CLK_HIGH_TABLE)
     assert failures == []
-    assert re.search(r"min_pulse_width on CLK\s+rise_constraint\s+86.6\s+95.3133\s+66.7193\s+yes\s+yes\n", report)
+    assert re.search(r"min_pulse_width on CLK\s+rise_constraint\s+86.6\s+95.2062\s+66.6443\s+yes\s+yes\n", report)
 
     small = 0.6 * CLK_HIGH
     report, failures = check([flop_liberty(tmp_path, small, "small.lib")], tmp_path / "small", CLK_HIGH_TABLE)
-    assert re.search(r"min_pulse_width on CLK\s+rise_constraint\s+86.6\s+57.1880\s+40.0316\s+no\s+yes\s+FAIL", report)
+    assert re.search(r"min_pulse_width on CLK\s+rise_constraint\s+86.6\s+57.1237\s+39.9866\s+no\s+yes\s+FAIL", report)
     [failure] = failures
     assert failure.startswith("sky130_fd_sc_hd__dfrtp_1 min_pulse_width on CLK rise_constraint point 86.6 ps "
-                              "state CLK=0 D=1 RESET_B=1 Q=0: does not pass at the written value 57.188 ps")
+                              "state CLK=0 D=1 RESET_B=1 Q=0: does not pass at the written value 57.1237 ps")
 
 
 # AGAINST A HAND-WRITTEN DECK

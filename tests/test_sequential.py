@@ -1,4 +1,5 @@
 import math
+import re
 from types import SimpleNamespace
 
 import pytest
@@ -306,6 +307,8 @@ def test_a_setup_puts_the_data_crossing_its_value_before_the_clock_crossing(thre
     assert clock - data == pytest.approx(70 * PS, abs=1e-18)
     assert clock == pytest.approx(placed.reference_time, abs=1e-18)
     assert min(source[0][2] for source in placed.sources.values() if source[0][0] != source[0][1]) == \
+        pytest.approx(placed.timed_start)
+    assert min(pulse[2] for pulses in placed.sources.values() for pulse in pulses if pulse[0] != pulse[1]) == \
         pytest.approx(constraints.START)
 
 
@@ -333,13 +336,74 @@ def test_a_pulse_keeps_its_width_at_the_threshold_and_narrow_ones_are_triangles(
     state = constraints.states(kind, spec)[0]
     placed = constraints.place(conditions, spec, constraints.trial(kind, spec, conditions, state, width,
                                                                    100 * PS, 100 * PS))
-    times = [(index + 0.5) * 0.01 * PS for index in range(100000)]
+    times = [placed.timed_start + (index + 0.5) * 0.01 * PS for index in range(100000)]
     found, highest = crossings(placed.sources["CLK"], 0.9, times)
     assert len(found) == 2 and found[1] - found[0] == pytest.approx(width, abs=0.02 * PS)
     assert highest == pytest.approx(peak * 1.8, abs=1e-3)
     assert placed.last_edge_end == pytest.approx(max(times[index] for index in range(len(times))
                                                      if sum(source_level(pulse, times[index])
                                                             for pulse in placed.sources["CLK"]) > 1e-9), abs=0.02 * PS)
+
+
+def level(pulses, time):
+    return sum(source_level(pulse, time) for pulse in pulses)
+
+
+def every_trial():
+    spec = cell_spec("dfrtp_1")
+    return [(kind, state) for kind in constraints.kinds(spec) for state in constraints.states(kind, spec)]
+
+
+@pytest.mark.parametrize("kind, state", every_trial(),
+                         ids=lambda item: getattr(item, "label", None) or f"CLK{item[0]['CLK']}_Q{item[1]}")
+def test_every_trial_clocks_its_stored_value_in_before_its_timed_edges(kind, state):
+    spec = cell_spec("dfrtp_1")
+    conditions = place_conditions()
+    value = 40 * PS if kind.pulse else 20 * PS
+    placed = constraints.place(conditions, spec, constraints.trial(kind, spec, conditions, state, value,
+                                                                   100 * PS, 100 * PS))
+    sources = placed.sources
+    held, stored = state
+    times = [index * 1 * PS for index in range(round(placed.timed_start / PS) + 1)]
+
+    def crossings_of(pin):
+        return crossings(sources[pin], 0.9, times)[0]
+
+    for pin, held_level in held.items():
+        assert level(sources[pin], placed.timed_start) == pytest.approx(1.8 * held_level)
+    if not held["RESET_B"]:
+        # held in reset: RESET_B fell 1.5 ns before the timed edges, and CLK and D never moved
+        [clear] = crossings_of("RESET_B")
+        assert level(sources["RESET_B"], 0.0) == pytest.approx(1.8)
+        assert placed.timed_start - clear == pytest.approx(constraints.CLOCKING_LEAD)
+        assert crossings_of("CLK") == [] and crossings_of("D") == []
+        return
+
+    # a clock edge captured the stored value with RESET_B high, then D moved to its held level 1 ns before
+    capture = crossings_of("CLK")[0]
+    assert level(sources["CLK"], 0.0) == 0.0
+    assert placed.timed_start - capture == pytest.approx(constraints.CLOCKING_LEAD)
+    for time in (0.0, capture, capture + constraints.CLOCKING_WIDTH):
+        assert level(sources["D"], time) == pytest.approx(1.8 * stored)
+        assert level(sources["RESET_B"], time) == pytest.approx(1.8)
+    moves = crossings_of("D")
+    assert len(moves) == (held["D"] != stored)
+    assert all(placed.timed_start - time == pytest.approx(1e-9, abs=1 * PS) for time in moves)
+
+
+def test_the_deck_presets_the_stored_value_at_time_zero_and_checks_it_where_the_timed_edges_begin():
+    spec = cell_spec("dfrtp_1")
+    conditions = round_conditions()
+    kind = next(kind for kind in constraints.kinds(spec) if kind.label == "hold_rising_D_fall_constraint")
+    [state] = constraints.states(kind, spec)
+    made = constraints.trial(kind, spec, conditions, state, 20 * PS, 20 * PS, 20 * PS)
+    placed = constraints.time_window(conditions, constraints.place(conditions, spec, made), 100 * PS, 20 * PS)
+    conditions.netlist, conditions.models = "cells.spice", ([], [])
+    text, _ = constraints.build_deck(conditions, spec, [placed], False, "hold")
+    # Q=0 in the slave while CLK is low, both before the capture of that 0 and after it
+    assert re.findall(r"^\.nodeset (.*)$", text, flags=re.M) == ["v(xdut.a_1108_47#)=0", "v(xdut.a_1283_21#)=1.8"]
+    times = set(re.findall(r"^meas tran (?:before|check\d) find \S+ at=(\S+)$", text, flags=re.M))
+    assert [float(time) for time in times] == [pytest.approx(placed.timed_start)]
 
 
 # DECKS OF A ROUND

@@ -30,6 +30,11 @@ NEAR_FRACTION = 0.25            # of the margin: least delay Q adds to the refer
 REFINE_ROUNDS = 8               # rounds of centre checks and insertion on a constraint table
 START_FRACTION = 0.45           # of the closing width, each side of a predicted value
 LEAST_HALF = 0.05e-12           # s, least half-width of a bracket around a predicted value
+CLOCKING_SLEW = 100e-12         # s, of the edges that clock the stored value in
+CLOCKING_LEAD = 1.5e-9          # s, from the capturing edge to the start of the first timed ramp
+CLOCKING_WIDTH = 0.3e-9         # s, of the capturing clock pulse
+DATA_AFTER = 0.5e-9             # s, from the capturing edge to D's move to its held level
+SOURCES = ("a", "b", "c", "d")  # series sources of each input: two timed edges, two clocking edges
 
 
 class BisectionError(GistwireError):
@@ -360,6 +365,26 @@ class Trial:
     early: bool = False     # a setup: D cannot move Q once the clock edge has closed the master
 
 
+def clocking(spec, trial_):
+    """Levels at time zero and the edges, timed from the capture, that put the stored value in.
+
+    The DC operating point leaves a floating node of the master's feedback at the supply, while
+    any clock or reset couples it about 0.4 V above, where it stays for tens of nanoseconds and
+    moves the boundary of a falling D by up to 5.6 ps. Every trial therefore first captures its
+    stored value with a clock pulse, or clears it with RESET_B where that is held low.
+    """
+    clock, data, clear = spec.clock, spec.data, spec.clear
+    levels = trial_.levels
+    if not levels[clear]:
+        return {**levels, clear: 1}, [Edge(clear, 0.0, "fall", CLOCKING_SLEW)]
+    edges = [Edge(clock, 0.0, "rise", CLOCKING_SLEW)]
+    if not levels[clock]:
+        edges.append(Edge(clock, CLOCKING_WIDTH, "fall", CLOCKING_SLEW))
+    if levels[data] != trial_.stored:
+        edges.append(Edge(data, DATA_AFTER, "rise" if levels[data] else "fall", CLOCKING_SLEW))
+    return {clock: 0, data: trial_.stored, clear: 1}, edges
+
+
 def states(kind, spec):
     """Side states a kind is simulated in, as (held levels, stored value); the largest value wins."""
     clock, data, clear = spec.clock, spec.data, spec.clear
@@ -412,11 +437,12 @@ def trial(kind, spec, conditions, state, value, related_slew, constrained_slew):
 class Placed:
     """A trial with absolute times."""
     trial: Trial
-    sources: dict           # pin -> (first pulse, second pulse), each a 7-value pulse list
+    sources: dict           # pin -> 7-value pulse lists of its series sources, two timed and two clocking
     reference_time: float   # s, middle of the reference edge
     last_edge_end: float
     reference_end: float
     ramps: list
+    timed_start: float      # s, where the first timed ramp begins, once the stored value is in
     stop: float = 0.0
     step: float = 0.0
     deadline: float = 0.0
@@ -454,19 +480,25 @@ def _pulse_sources(conditions, first, second, level):
 
 
 def place(conditions, spec, trial_):
+    """Absolute times of a trial, whose clocking edges begin at START and whose timed edges follow them."""
     ramps = [conditions.ramp(edge.slew, edge.direction) for edge in trial_.edges]
     starts = [edge.middle - _before_crossing(conditions, edge, ramp) for edge, ramp in zip(trial_.edges, ramps)]
-    shift = START - min(starts)
+    initial, clocking_edges = clocking(spec, trial_)
+    capture = min(starts) - CLOCKING_LEAD
+    clocking_edges = [Edge(edge.pin, capture + edge.middle, edge.direction, edge.slew) for edge in clocking_edges]
+    clocking_starts = [edge.middle - _before_crossing(conditions, edge, conditions.ramp(edge.slew, edge.direction))
+                       for edge in clocking_edges]
+    shift = START - min(clocking_starts + starts)
     vdd = conditions.vdd
     sources, ends = {}, []
     for pin in spec.inputs:
-        level = trial_.levels[pin] * vdd
-        pulses = [[level, level, 0.0, 1e-12, 1e-12, 1.0, 2.0], [0.0, 0.0, 0.0, 1e-12, 1e-12, 1.0, 2.0]]
+        level = initial[pin] * vdd
+        pulses = [[level, level, 0.0, 1e-12, 1e-12, 1.0, 2.0]] + [[0.0, 0.0, 0.0, 1e-12, 1e-12, 1.0, 2.0]] * 3
         mine = [Edge(edge.pin, edge.middle + shift, edge.direction, edge.slew)
                 for edge in trial_.edges if edge.pin == pin]
         if len(mine) == 2:
-            pulses, _, end = _pulse_sources(conditions, mine[0], mine[1], level)
-            pulses = [list(pulse) for pulse in pulses]
+            pair, _, end = _pulse_sources(conditions, mine[0], mine[1], level)
+            pulses[:2] = [list(pulse) for pulse in pair]
             ends.append(end)
         elif mine:
             edge = mine[0]
@@ -475,13 +507,20 @@ def place(conditions, spec, trial_):
             swing = vdd if edge.direction == "rise" else -vdd
             pulses[0] = [level, level + swing, begin, ramp, ramp, 1.0, 2.0]
             ends.append(begin + ramp)
+
+        # the clocking edges are steps of their own sources, after the two of the timed edges
+        for position, edge in enumerate(edge for edge in clocking_edges if edge.pin == pin):
+            ramp = conditions.ramp(edge.slew, edge.direction)
+            begin = edge.middle + shift - _before_crossing(conditions, edge, ramp)
+            swing = vdd if edge.direction == "rise" else -vdd
+            pulses[2 + position] = [0.0, swing, begin, ramp, ramp, 1.0, 2.0]
         sources[pin] = pulses
     reference = trial_.reference
     reference_ramp = conditions.ramp(reference.slew, reference.direction)
     reference_time = reference.middle + shift
     reference_end = reference_time + reference_ramp - _before_crossing(conditions, reference, reference_ramp)
     return Placed(trial_, sources, reference_time, last_edge_end=max(ends), reference_end=reference_end,
-                  ramps=ramps)
+                  ramps=ramps, timed_start=min(starts) + shift)
 
 
 def time_window(conditions, placed, delay, output_slew):
@@ -521,14 +560,14 @@ def point_lines(conditions, spec, placed, index, reference, divisor=1):
     """Control lines of one transient: alter the sources and the window, run, measure, report."""
     lines = [f'echo "GW start p={index}"']
     for pin, pulses in placed.sources.items():
-        for name, pulse in zip(("a", "b"), pulses):
+        for name, pulse in zip(SOURCES, pulses):
             lines.append(f"alter @v{pin.lower()}_{name}[pulse] = [ {' '.join(_number(v) for v in pulse)} ]")
     step = placed.step / divisor
     lines.append(f"tran {_number(step)} {_number(placed.stop)} 0 {_number(step)}")
     out = spec.output.lower()
     checks = _checks(conditions, spec, placed.trial)
     for key, (node, _) in checks.items():
-        lines.append(f"meas tran {key} find {node} at={_number(START)}")
+        lines.append(f"meas tran {key} find {node} at={_number(placed.timed_start)}")
     lines.append(f'echo "GW state p={index} ' + " ".join(f"{key}=$&{key}" for key in checks) + '"')
     last = placed.stop - step
     if reference:
@@ -537,11 +576,14 @@ def point_lines(conditions, spec, placed, index, reference, divisor=1):
         lower = _threshold(conditions, "slew_lower", out_edge)
         upper = _threshold(conditions, "slew_upper", out_edge)
         first, second = (lower, upper) if out_edge == "rise" else (upper, lower)
+        # the clocking edges come first, so every crossing is looked for after them
+        after = f"td={_number(placed.timed_start)}"
         lines += [
             f"meas tran delay trig v({edge.pin.lower()}) val={_threshold(conditions, 'input', edge.direction):.6g} "
-            f"{edge.direction}=1 targ v({out}) val={_threshold(conditions, 'output', out_edge):.6g} {out_edge}=1",
-            f"meas tran slew trig v({out}) val={first:.6g} {out_edge}=1 targ v({out}) val={second:.6g} "
+            f"{after} {edge.direction}=1 targ v({out}) val={_threshold(conditions, 'output', out_edge):.6g} {after} "
             f"{out_edge}=1",
+            f"meas tran slew trig v({out}) val={first:.6g} {after} {out_edge}=1 targ v({out}) val={second:.6g} "
+            f"{after} {out_edge}=1",
             f"meas tran settled find v({out}) at={_number(last)}",
         ]
         keys = ("delay", "slew", "settled")
@@ -553,8 +595,8 @@ def point_lines(conditions, spec, placed, index, reference, divisor=1):
         lines += [
             f"meas tran deadline find v({out}) at={_number(placed.deadline)}",
             f"meas tran settled find v({out}) at={_number(last)}",
-            f"meas tran highest max v({out}) from={_number(START)} to={_number(last)}",
-            f"meas tran lowest min v({out}) from={_number(START)} to={_number(last)}",
+            f"meas tran highest max v({out}) from={_number(placed.timed_start)} to={_number(last)}",
+            f"meas tran lowest min v({out}) from={_number(placed.timed_start)} to={_number(last)}",
             f"if {reached}",
             f"  meas tran crossing when v({out})={threshold:.6g} cross=last",
             "else",
@@ -576,9 +618,19 @@ def _checks(conditions, spec, trial_):
 
 
 def _presets(conditions, spec, trial_):
+    """Latch nodes that hold the stored value when the timed edges begin."""
     first = min(trial_.edges, key=lambda edge: edge.middle)
     held = tuple(sorted((pin, level) for pin, level in trial_.levels.items() if pin != first.pin))
     state = FlopState(first.pin, first.direction, held, trial_.stored, False)
+    return latch_levels(spec, conditions.kit.key, state, conditions.vdd)
+
+
+def _nodesets(conditions, spec, placed):
+    """Latch nodes that hold the stored value at time zero, before the clocking edges."""
+    initial, edges = clocking(spec, placed.trial)
+    first = min(edges, key=lambda edge: edge.middle)
+    held = tuple(sorted((pin, level) for pin, level in initial.items() if pin != first.pin))
+    state = FlopState(first.pin, first.direction, held, placed.trial.stored, False)
     return latch_levels(spec, conditions.kit.key, state, conditions.vdd)
 
 
@@ -586,9 +638,10 @@ def build_deck(conditions, spec, placed_list, reference, title, divisor=1):
     sources = []
     for pin, pulses in placed_list[0].sources.items():
         name = pin.lower()
-        sources.append(f"v{name}_a {name}_m 0 pulse({' '.join(_number(v) for v in pulses[0])})")
-        sources.append(f"v{name}_b {name} {name}_m pulse({' '.join(_number(v) for v in pulses[1])})")
-    presets = _presets(conditions, spec, placed_list[0].trial)
+        nodes = ["0", *(f"{name}_{source}" for source in SOURCES[:-1]), name]
+        for source, pulse, low, high in zip(SOURCES, pulses, nodes, nodes[1:]):
+            sources.append(f"v{name}_{source} {high} {low} pulse({' '.join(_number(v) for v in pulse)})")
+    presets = _nodesets(conditions, spec, placed_list[0])
     body, keys = [], None
     for index, placed in enumerate(placed_list):
         lines, keys = point_lines(conditions, spec, placed, index, reference, divisor)
@@ -668,7 +721,7 @@ class Counter:
 def _simulate(conditions, spec, folder, placed_by_lane, reference, stage, counter, kind=None):
     """Run every placed trial, in one deck per stored state; returns each lane's values in order.
 
-    Trials that preset the same nodes to the same levels share a deck, because the
+    Trials that preset and check the same nodes at the same levels share a deck, because the
     .nodeset lines hold for the whole deck, while the sources are altered per trial.
     """
     # a round waits for its slowest deck, so its trials are spread over the cores
@@ -677,7 +730,8 @@ def _simulate(conditions, spec, folder, placed_by_lane, reference, stage, counte
     for lane, placed_list in placed_by_lane.items():
         for position, placed in enumerate(placed_list):
             checks = _checks(conditions, spec, placed.trial)
-            key = tuple(sorted((key, node, level) for key, (node, level) in checks.items()))
+            key = (tuple(sorted((key, node, level) for key, (node, level) in checks.items())),
+                   tuple(sorted(_nodesets(conditions, spec, placed).items())))
 
             # a trial already placed in this call, such as the long recovery that removal and
             # recovery both take as their reference, is simulated once

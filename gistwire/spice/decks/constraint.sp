@@ -12,8 +12,9 @@ vvpb vpb 0 {vdd}
 vvnb vnb 0 0
 
 * INPUTS
-* Each input is two single-edge sources in series. A pulse too short to reach the
-* other rail is a triangle, whose two edges keep the slopes of their slews.
+* Each input is four single-edge sources in series, two for the timed edges and two
+* for the edges that clock the stored value in. A pulse too short to reach the other
+* rail is a triangle, whose two edges keep the slopes of their slews.
 {sources}
 
 * CELL AND LOAD
