@@ -680,3 +680,9 @@ Findings after the path check
      - high
      - Centre checks and insertion, as the delay tables have.
      - ``make constraint-lookup``, ``tests/test_constraint_lookup.py``.
+   * - R34
+     - Constraint decks started from the DC operating point, so a falling D
+       got 2 to 5 ps less setup and hold than after a capture.
+     - high
+     - Every trial clocks or resets its stored value in first.
+     - ``tests/test_constraint_lookup.py``, the hand-written decks.

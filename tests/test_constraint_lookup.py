@@ -15,6 +15,7 @@ from hand_decks import captures_in_time, hand_figures
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
+LIB = Path(__file__).parents[1] / "lib"
 PS = 1e-12
 SETUP_RISE = ("setup_rising", "D", "rise_constraint")
 RESET_PULSE = ("min_pulse_width", "RESET_B", "fall_constraint")
@@ -352,19 +353,34 @@ def probe_at(library, group, table, related, constrained):
 FALLING_D_POINTS = [("hold_rising", 400 * PS, 25 * PS), ("setup_rising", 1500 * PS, 5 * PS)]
 
 
+def falling_d_probes(paths, folder):
+    libraries = [(library, [probe_at(library, group, "fall_constraint", related, constrained)
+                            for group, related, constrained in FALLING_D_POINTS])
+                 for library in map(read_library, paths)]
+    run_probes(libraries, folder, "misses")
+    return libraries
+
+
 @pytest.mark.spice
 @needs_spice
 def test_the_tables_of_e5247d8_ask_too_little_of_a_falling_d_after_a_clocked_start(tmp_path):
-    libraries = [(library, [probe_at(library, group, "fall_constraint", related, constrained)
-                            for group, related, constrained in FALLING_D_POINTS])
-                 for library in (read_library(e5247d8(twin)) for twin in ("hd", "hdll"))]
-    run_probes(libraries, tmp_path, "misses")
+    libraries = falling_d_probes([e5247d8("hd"), e5247d8("hdll")], tmp_path)
     for _, probes in libraries:
         for probe in probes:
             # the direct value lies more than 2 ps above the table, on the unsafe side
             failing, passing = probe.bracket
             assert not probe.passed and probe.passes(probe.high) is False, probe.context
             assert probe.resolved and passing - probe.value > BOUND_SECONDS, (probe.context, failing, passing)
+
+
+@pytest.mark.spice
+@needs_spice
+def test_the_tables_of_lib_meet_a_falling_d_after_a_clocked_start(tmp_path):
+    libraries = falling_d_probes(sorted(LIB.glob("gistwire_*.lib")), tmp_path)
+    assert len(libraries) == 2
+    for _, probes in libraries:
+        for probe in probes:
+            assert probe.passed, probe.problems or probe.context
 
 
 # AGAINST A HAND-WRITTEN DECK
@@ -410,3 +426,17 @@ def test_the_hand_deck_fails_the_grid_points_of_e5247d8_for_a_falling_d(tmp_path
     _, value = written_value(read_library(e5247d8("hd")), group, "fall_constraint", related, constrained)
     hold = group == "hold_rising"
     assert not falling_d_passes(tmp_path / "written", value if hold else -value, related, constrained, hold)
+
+
+@pytest.mark.spice
+@needs_spice
+@pytest.mark.parametrize("group, related, constrained", GRID_POINTS)
+def test_the_written_grid_points_of_a_falling_d_sit_on_the_hand_decks_boundary(tmp_path, group, related, constrained):
+    # each written entry passes, and 1.5 ps less setup or hold fails
+    _, value = written_value(read_library(LIB / "gistwire_sky130_fd_sc_hd__tt_025C_1v80.lib"), group, "fall_constraint",
+                             related, constrained)
+    hold = group == "hold_rising"
+    offset = value if hold else -value
+    unsafe = 1.5 * PS if hold else -1.5 * PS
+    assert falling_d_passes(tmp_path / "written", offset, related, constrained, hold)
+    assert not falling_d_passes(tmp_path / "unsafe", offset - unsafe, related, constrained, hold)

@@ -24,7 +24,7 @@ The layer RC step also reads, under `PDK_ROOT`, the kit's Magic start-up file an
 
 Before the first deck runs, the build checks both variables and that ngspice is on the path, reads the kit header, model section, netlist and cell LEF areas of every library, corner and cell asked for, and writes a probe file into each output folder. The kit header must agree with its corner, as set out under Kits and cells. Any failure stops the command with one line naming the file and the problem.
 
-`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). For the build behind `lib/` and `reports/characterisation.md` (source e3ad1cb, all seven cells) its characterisation took 1215 s on the 8 cores of the development machine, with nothing else running.
+`make lib` uses every core the process may run on (set `GISTWIRE_JOBS` to use fewer). For the build behind `lib/` and `reports/characterisation.md` (source eac7cd9, all seven cells) its characterisation took 1355 s on the 8 cores of the development machine, while the unit tests ran at low priority for 4 minutes of it.
 
 CI must finish within 60 minutes on 2 cores, and each stage has a budget row on 2 idle cores that adds up to 47 minutes. The ngspice tests and our own cell checks are over their rows, so the budget stands in `signoff/pending` as `gistwire:ci_budget`. Every run below is `.ci/run` on a clean clone with an empty HOME under `taskset -c 0,1` (or `2,3`), on the 8-core development machine.
 
@@ -128,7 +128,7 @@ Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`,
 
 `mux2_1` is characterised like the gates. Its S to X arc is `non_unate`. S rising makes X rise with A0=0 and A1=1 and fall with A0=1 and A1=0, and S falling does the reverse, so each of the four tables holds the slower of the two states at every point.
 
-`dfrtp_1` has a `rising_edge` arc from CLK to Q and a `clear` arc from RESET_B to Q, written with the kit's `ff` function (`clocked_on` CLK, `next_state` D, `clear` !RESET_B). The DC operating point does not define what the flop stores, so every deck presets the stored value with `.nodeset` on the latch that holds it and checks those nodes, and Q, just before the edge. The slave holds Q while CLK is low and the master while CLK is high.
+`dfrtp_1` has a `rising_edge` arc from CLK to Q and a `clear` arc from RESET_B to Q, written with the kit's `ff` function (`clocked_on` CLK, `next_state` D, `clear` !RESET_B). The DC operating point does not define what the flop stores, so every arc deck presets the stored value with `.nodeset` on the latch that holds it and checks those nodes, and Q, just before the edge. The slave holds Q while CLK is low and the master while CLK is high. The constraint trials below start from such a preset too, and then clock the stored value in.
 
 | Latch | hd nodes | hdll nodes |
 | --- | --- | --- |
@@ -141,8 +141,9 @@ Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`,
 | RESET_B fall | Q=1 with CLK and D at each level | the clear arc (`cell_fall`, `fall_transition`) and RESET_B `fall_capacitance` |
 | CLK fall, D rise and fall, RESET_B rise | Q held, CLK and the stored value at each level | the other pin capacitances |
 
-Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is two single-edge sources in series. A pulse too short to reach the other rail is a triangle whose two edges keep the slopes of their slews, as the hand-written deck `tests/cases/dfrtp_1_pulse_hand.sp` draws it. Two full ramps in series would give it a flat top instead, which wrote the hd CLK high pulse width at the middle slew as 104.8 ps where the triangle gives 95.8 ps (builds during this change).
+Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two timed edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is four single-edge sources in series, two for the timed edges and two for the edges that clock the stored value in. A pulse too short to reach the other rail is a triangle whose two edges keep the slopes of their slews, as the hand-written deck `tests/cases/dfrtp_1_pulse_hand.sp` draws it. Two full ramps in series would give it a flat top instead, which wrote the hd CLK high pulse width at the middle slew as 104.8 ps where the triangle gives 95.8 ps (builds during this change).
 
+- Every trial and reference capture first clocks its stored value in. It starts with D at the stored value, CLK low and RESET_B high, the slave preset to that value, and a 0.3 ns clock pulse with 100 ps edges captures it 1.5 ns before the first timed ramp begins. D moves to its held level 0.5 ns after the capture. Where RESET_B is held low (recovery and removal), RESET_B falls at the capture instead. The DC operating point leaves the floating node between the master feedback's clocked pFET and its pull-ups (hd `a_651_413#`, hdll `net144`) at 1.80 V, where any clock or reset leaves it near 2.19 V for tens of nanoseconds, and from the DC state a falling D needs less setup or hold. In hand-written decks the hd hold at 400/25 ps lies between 11.25 and 11.48 ps from the DC state and between 15.0 and 15.23 ps after one capture, and moves by less than 0.25 ps with 25 ps or 400 ps clocking edges or with the capture 1 ns or 3 ns before the timed edges. A flop held in reset since its DC state needs more recovery than one reset 1.5 ns or 5 ns before the release, which the tables take (hd at 5/5 ps: -94.60 against -97.39 ps). These are single searches at eac7cd9's definition on the development machine.
 - A trial passes when Q reaches its new value within 110% of the clock-to-Q delay of a reference capture at the same slews, and is within 10% of the supply of that value at the end. In the reference capture the constrained edge ends 1 ns before the related ramp begins, so the two crossings lie 1 ns plus half of both ramps apart. A removal passes only while Q stays within 10% of its reset value throughout, because the 110% rule would find the recovery boundary with its safe side reversed.
 - Every point has a reference capture of its own. A fast constrained edge leaves a slow tail in the flop: at the hdll recovery with a 307 ps clock, the capture 1 ns after a 5 ps RESET_B edge was 0.14 ps slower than after a 440 ps edge, and still 0.10 ps slower 4 ns after it (runs of the constraint check's decks during this change), which is enough to move a written value across the boundary of another deck.
 - The search probes its starting bracket, widens whichever end is wrong by a doubling step, then narrows the bracket until it is below both 1 ps and 5% of its larger end. A search may take 24 simulations. The written value is the passing end, a value that was simulated and passed.
@@ -155,7 +156,7 @@ Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of C
 - A trial close to the flop's decision point can fail ngspice's timestep control, so a constraint deck that fails that way runs again with half the step, at most twice, and any other failure stops the build. One hdll setup trial that failed at a 0.125 ps step passed at 0.0625 ps and at 0.25 ps with the same deadline level (1.7675 V) and the same final level.
 - The `min_pulse_width` of RESET_B is the larger over CLK low and CLK high, because with CLK high the pulse must also clear the master.
 
-In the build behind `lib/` (source e3ad1cb), every table met all its centres within 6 of the 8 rounds. The two-slew tables grew to 5 to 21 points along the related slew and 5 to 11 along the constrained slew, and the pulse widths to 5 to 8 points. The searches, centre trials and reference captures of the constraints took 6145 transients for hd and 5181 for hdll, against 589 and 580 for the 3 by 3 tables before. `reports/characterisation.md` gives the size and rounds of every table and the worst point of each in the constraint lookup check.
+In the build behind `lib/` (source eac7cd9), every table met all its centres within 6 of the 8 rounds. The two-slew tables grew to 5 to 19 points along the related slew and 5 to 10 along the constrained slew, and the pulse widths to 5 to 8 points. The searches, centre trials and reference captures of the constraints took 5680 transients for hd and 4655 for hdll. `reports/characterisation.md` gives the size and rounds of every table and the worst point of each in the constraint lookup check.
 
 ### Own checks and planted faults
 
@@ -170,11 +171,11 @@ In the build behind `lib/` (source e3ad1cb), every table met all its centres wit
 
 `tests/faults/swap_rise_fall_capacitance.patch` swaps the written rise and fall capacitance of `inv_2` A. It is a `[[fault]]` of both signoff configurations. Its build writes the sample Liberty again from the results saved by the last sample build (`python3 -m gistwire rewrite`, which simulates nothing), and its command runs the pin-capacitance check, which must fail on inv_2 A.
 
-The tests of the lookup check (`tests/test_constraint_lookup.py`) hold its bound just past 5% and just past 2 ps on both sides and for either sign, its lookup to a bilinear reading by hand in the last interval of both axes and to OpenSTA's library setup and hold times at 25/400 ps, its two trials and its narrowing to synthetic thresholds, with the larger of two states in either order, and a missing or garbled table, which must fail. In ngspice it must fail on the tables of `lib/` at ab91908 (`tests/fixtures/`), where it finds the hd setup of a rising D at 25/400 ps at 113 ps against 83.45 ps in the table, and its direct hold of a falling D at 400/25 ps must agree with the hand-written deck `tests/cases/dfrtp_1_falling_d_hand.sp`, which holds two flops, one of them the reference. The same deck holds the written hd hold of a falling D at 5/5 ps and its setup at 1500/5 ps: each passes, and 1.5 ps less fails.
+The tests of the lookup check (`tests/test_constraint_lookup.py`) hold its bound just past 5% and just past 2 ps on both sides and for either sign, its lookup to a bilinear reading by hand in the last interval of both axes and to OpenSTA's library setup and hold times at 25/400 ps, its two trials and its narrowing to synthetic thresholds, with the larger of two states in either order, and a missing or garbled table, which must fail. In ngspice it must fail on the tables of `lib/` at ab91908 (`tests/fixtures/`), where it finds the hd setup of a rising D at 25/400 ps at 113 ps against 83.45 ps in the table, and its direct hold of a falling D at 400/25 ps must agree with the hand-written deck `tests/cases/dfrtp_1_falling_d_hand.sp`, which holds two flops, one of them the reference. The same deck holds the written hd hold of a falling D at 5/5 ps and its setup at 1500/5 ps: each passes, and 1.5 ps less fails. The hold of a falling D at 400/25 ps and its setup at 1500/5 ps, read on the grid as well as between it, must fail in both twins on the tables of `lib/` at e5247d8, whose decks started from the DC operating point (`tests/fixtures/`), and pass on those of `lib/`, and the hand deck must fail the hd written values of e5247d8 at 5/5 and 1500/5 ps.
 
 `tests/faults/split_smaller_bend.patch` splits a missed cell of a constraint table along the axis whose bend explains less of the miss. It is a `[[fault]]` of both signoff configurations, and its command runs the synthetic refinement test of a table that bends along the constrained slew alone, which must fail.
 
-The CI sample (`inv_2`, `a21oi_2` and `dfrtp_1` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. The sample's `dfrtp_1` carries no constraint groups. Their refined tables took 6145 transients for hd and 5181 for hdll in the build behind `lib/`, against 589 and 580 for the 3 by 3 tables, whose searches and references alone took 1224 of the 3565 core-seconds of the CI sample in the run of 01dc1b8, so rebuilding them would take CI past its hour. Only `make lib` characterises them. CI judges the committed tables of `lib/` with `constraint-check`, `constraint-lookup` and signoff's arcs items, and signoff's `rebuilt` item does not compare them, which stands in `signoff/pending` as `gistwire:sample_constraints`. Figures and times of the last full build are in `reports/characterisation.md`, with a profile of a CI run's sample by cell and kind of deck.
+The CI sample (`inv_2`, `a21oi_2` and `dfrtp_1` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. The sample's `dfrtp_1` carries no constraint groups. Their refined tables took 5680 transients for hd and 4655 for hdll in the build behind `lib/`, against 589 and 580 for the 3 by 3 tables, whose searches and references alone took 1224 of the 3565 core-seconds of the CI sample in the run of 01dc1b8, so rebuilding them would take CI past its hour. Only `make lib` characterises them. CI judges the committed tables of `lib/` with `constraint-check`, `constraint-lookup` and signoff's arcs items, and signoff's `rebuilt` item does not compare them, which stands in `signoff/pending` as `gistwire:sample_constraints`. Figures and times of the last full build are in `reports/characterisation.md`, with a profile of a CI run's sample by cell and kind of deck.
 
 `make check` runs the ngspice tests after the sample. The step-halving and window-doubling tests of `inv_2`, `a21oi_2` and `dfrtp_1` take the settle models that the sample build saved in `build/results/sample/` rather than repeating its `max_capacitance` search, and print which they used. For the other cells, or where no sample has been built, a test runs its own search. A results file that is there but cannot be read, or lacks the cell or state, fails the test. The sample keeps `a21oi_2` as its gate with several side states. The profile of the baseline CI run put it at 28% of the sample's deck time, against 24% for the tables of `dfrtp_1` and 39% for the flop's constraint searches, which the sample has left out since, and `mux2_1`, the other built cell with several side states, took 86% of its analysis time in the build at 684ac85, which would not save enough to be worth losing the three-state arc of `B1`.
 
