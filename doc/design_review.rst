@@ -684,5 +684,6 @@ Findings after the path check
      - Constraint decks started from the DC operating point, so a falling D
        got 2 to 5 ps less setup and hold than after a capture.
      - high
-     - Every trial clocks or resets its stored value in first.
-     - ``tests/test_constraint_lookup.py``, the hand-written decks.
+     - Every trial clocks or resets its stored value in.
+     - ``tests/test_constraint_lookup.py``, hand-written decks,
+       ``data_before_capture.patch``.

@@ -41,12 +41,13 @@ CI must finish within 60 minutes on 2 cores, and each stage has a budget row on 
 | 33bd1da, cores 0,1, with the path check | this one | the path check's `make lib` part on cores 2 to 7 | 3027 s | 1796 s | 330 s | 41 s | 89 s |
 | b15c5bc, cores 0,1, the same stages | this one | none | 2943 s | 1800 s | 329 s | 46 s | 90 s |
 | 62c5b61, cores 0,1, with the flop's constraints out of the sample and the constraint lookup check | this one | `make paths` on cores 2 to 7 | 1473 s | 617 s | 292 s | 181 s | 59 s |
+| c91eb9e, cores 0,1, with constraint trials that clock their stored value in | this one | `make paths` on cores 2 to 7 | 1271 s | 458 s | 287 s | 232 s | 36 s |
 
-Commit 4860ff7 is 45e975f with the deck timing record. Side by side on the same machine, the sample took 14% less deck time (4398 against 3782 core-seconds), of which the constraint searches 25% less (1731 against 1290), the references 22% less and the deck loads 48% less (522 against 269 s beyond ngspice's own analysis time), while the tables stayed within the runs' noise. The profile in `reports/characterisation.md` gives the run of 62c5b61 by cell and kind of deck: the sample is work-bound (6.3 s of its 616 s had a core idle), and with the flop's constraints out of it, its tables, whose points, states, windows and steps no rule lets us drop, take all of its deck time (`a21oi_2` 56%, `dfrtp_1` 39%, `inv_2` 5%). In the quiet run of 01dc1b8 the tables took 63% of the sample's deck time and the flop's constraint searches and references 34%. The run of 45e975f reported with the CI issue took 1735 s on idle cores (sample 1367 s); no quiet run of the halving search was made here to compare with it.
+Commit 4860ff7 is 45e975f with the deck timing record. Side by side on the same machine, the sample took 14% less deck time (4398 against 3782 core-seconds), of which the constraint searches 25% less (1731 against 1290), the references 22% less and the deck loads 48% less (522 against 269 s beyond ngspice's own analysis time), while the tables stayed within the runs' noise. The profile in `reports/characterisation.md` gives the run of c91eb9e by cell and kind of deck: the sample is work-bound (1.1 s of its 458 s had a core idle), and with the flop's constraints out of it, its tables, whose points, states, windows and steps no rule lets us drop, take all of its deck time (`a21oi_2` 55%, `dfrtp_1` 40%, `inv_2` 5%). In the quiet run of 01dc1b8 the tables took 63% of the sample's deck time and the flop's constraint searches and references 34%. The run of 45e975f reported with the CI issue took 1735 s on idle cores (sample 1367 s); no quiet run of the halving search was made here to compare with it.
 
 Net statistics add two costs to CI. In the run of 6a355b3 the `nets-sample` stage (six blocks, two at a time) took 28 s, and the unit tests took 45 s where they took 13 s at 1695688, because the flow tests synthesise, place and route `mac` 8 on hd and run the testbenches in Icarus. The wire loads need every block, so in the run of 5d76094 the `nets` stage (18 blocks, two at a time) took 155 s. The `wire-load` stage took 9 s and its two check runs 3 s, each signoff run 38 s with its three new faults (35 s at 77e488b), and the unit tests 48 s. The wire loads thus cost about 2.5 minutes of CI, most of it the twelve extra blocks of net statistics. In the run of 530aea1 the four new designs raised the `nets` stage to 275 s for 42 blocks and the unit tests to 75 s, because the testbenches of the new designs run on their RTL at every size and on a mapped netlist with one output left floating. The `wire-load` stage took 26 s with the cross-validation of five forms on both twins, its two check runs 4 s, and the new `abc-mapping` stage 3 s. The run of 623ff43, whose code is that of 530aea1, took 14% longer on the same idle cores (nets 351 s, unit tests 97 s), so the 47 minutes are not met in every run. The path check adds a `path-check` stage, which took 200 s in the run of b15c5bc (234 s at 33bd1da beside the `make lib` part), within its 6-minute row, of which its 20 replays took 184 s. Its tests raised the unit-test stage to 121 s (144 s at 33bd1da) and the ngspice tests by about 30 s. The run of 9ea9123 before them, whose ngspice tests still read the old template name and failed, and during which other tests ran on cores 2 to 5 for some minutes, took 354 s for the nets, 115 s for the unit tests and 2354 s for the sample.
 
-The sample left out the flop's constraint tables when they were refined, and in the run of 62c5b61 it took 617 s, where it took 1800 s at b15c5bc. The new `constraint-lookup` stage took 155 s, over the 1-minute row of our own cell checks together with `pin-check` (6 s) and `constraint-check` (20 s), and the tests of the lookup check added 91 s to the ngspice tests (292 s in all). The stages that this change did not touch also ran faster in that run than at b15c5bc (nets 153 s against 302 s, unit tests 54 s against 121 s, path check 89 s against 200 s), so the machine was quicker that day and the totals of the two runs do not compare as they stand. The total of 1473 s is inside the earlier goal of 25 minutes, in one run with `make paths` on the other cores.
+The sample left out the flop's constraint tables when they were refined, and in the run of 62c5b61 it took 617 s, where it took 1800 s at b15c5bc. The new `constraint-lookup` stage took 155 s, over the 1-minute row of our own cell checks together with `pin-check` (6 s) and `constraint-check` (20 s), and the tests of the lookup check added 91 s to the ngspice tests (292 s in all). The stages that this change did not touch also ran faster in that run than at b15c5bc (nets 153 s against 302 s, unit tests 54 s against 121 s, path check 89 s against 200 s), so the machine was quicker that day and the totals of the two runs do not compare as they stand. The total of 1473 s is inside the earlier goal of 25 minutes, in one run with `make paths` on the other cores. Every constraint transient of the checks runs about 1.6 ns longer since its trials clock the stored value in, and in the run of c91eb9e `constraint-lookup` took 202 s and `constraint-check` 26 s. The four ngspice tests of that clocked start took 72 s of the ngspice tests (287 s in all).
 
 `make report` rewrites `reports/characterisation.md` after `make lib` and `make signoff`. `python3 -m gistwire report --profile RECORD --tests XML --run TEXT` also adds the CI time section, from the build record that a CI run's sample wrote (`build/lib/sample/characterisation.json`, which holds every deck's kind and wall interval) and the ngspice test times of the same run (`build/spice-tests.xml`).
 
@@ -166,7 +167,7 @@ In the build behind `lib/` (source eac7cd9), every table met all its centres wit
 | --- | --- | --- |
 | `abc-check` | Yosys's `dfflibmap` and `abc -liberty` map `rtl/mac.v` at 8 bits with each Liberty of `lib/`, `lib/sample/`, the rebuilt sample and the wire-load candidates alone (`python3 -m gistwire.checks.abc_mapping`) | ABC or Yosys reports an error or aborts, a `$_` cell or a cell from outside the file is left, or the design maps to no cell. A file with no two-input gate cannot be mapped, so only ABC's Liberty reader runs on it, and the target passes only while `signoff/pending` lists that as `gistwire:abc_mapping_sample` |
 | `pin-check` | every `rise_capacitance` and `fall_capacitance` against a deck of its own, which integrates the current of a 0 V source in series with the pin over the same ramp, with the same slew, load and states | any pin misses by more than 1%, or a deck, pin or attribute is missing |
-| `constraint-check` | each constraint table of `dfrtp_1` in `lib/` at its middle point, by a deck of its own with PWL inputs: the flop must capture at the written value and fail 30% short of it | either trial goes the wrong way, or a deck or table is missing |
+| `constraint-check` | each constraint table of `dfrtp_1` in `lib/` at its middle point, by a deck of its own with PWL inputs that clocks the stored value in as the characterisation does: the flop must capture at the written value and fail 30% short of it | either trial goes the wrong way, or a deck or table is missing |
 | `constraint-lookup` | each constraint table of `dfrtp_1` in `lib/` at eight points between its grid points (25/400, 400/25, 300/300, 800/800, 12/60, 60/12, 150/1200 and 1200/150 ps, related/constrained) or five pulse slews (12, 30, 150, 600 and 1200 ps), read by bilinear lookup as OpenSTA reads it, in the decks of `constraint-check` (`python3 -m gistwire.checks.constraint_lookup`). Two trials lie at the ends of the range of direct values within 5% or 2 ps of the table's value, and a miss is narrowed to a 0.5 ps bracket to give its error | the lower trial passes in every state or the upper one fails in any, a point lies on the grid or outside it, or a deck or table is missing |
 
 `tests/faults/swap_rise_fall_capacitance.patch` swaps the written rise and fall capacitance of `inv_2` A. It is a `[[fault]]` of both signoff configurations. Its build writes the sample Liberty again from the results saved by the last sample build (`python3 -m gistwire rewrite`, which simulates nothing), and its command runs the pin-capacitance check, which must fail on inv_2 A.
@@ -174,6 +175,8 @@ In the build behind `lib/` (source eac7cd9), every table met all its centres wit
 The tests of the lookup check (`tests/test_constraint_lookup.py`) hold its bound just past 5% and just past 2 ps on both sides and for either sign, its lookup to a bilinear reading by hand in the last interval of both axes and to OpenSTA's library setup and hold times at 25/400 ps, its two trials and its narrowing to synthetic thresholds, with the larger of two states in either order, and a missing or garbled table, which must fail. In ngspice it must fail on the tables of `lib/` at ab91908 (`tests/fixtures/`), where it finds the hd setup of a rising D at 25/400 ps at 113 ps against 83.45 ps in the table, and its direct hold of a falling D at 400/25 ps must agree with the hand-written deck `tests/cases/dfrtp_1_falling_d_hand.sp`, which holds two flops, one of them the reference. The same deck holds the written hd hold of a falling D at 5/5 ps and its setup at 1500/5 ps: each passes, and 1.5 ps less fails. The hold of a falling D at 400/25 ps and its setup at 1500/5 ps, read on the grid as well as between it, must fail in both twins on the tables of `lib/` at e5247d8, whose decks started from the DC operating point (`tests/fixtures/`), and pass on those of `lib/`, and the hand deck must fail the hd written values of e5247d8 at 5/5 and 1500/5 ps.
 
 `tests/faults/split_smaller_bend.patch` splits a missed cell of a constraint table along the axis whose bend explains less of the miss. It is a `[[fault]]` of both signoff configurations, and its command runs the synthetic refinement test of a table that bends along the constrained slew alone, which must fail.
+
+`tests/faults/data_before_capture.patch` moves D to its held level before the clock edge that captures a constraint trial's stored value, in place of after it, so a trial whose held D differs from that value captures the held one. It is a `[[fault]]` of both signoff configurations, and its command runs the placement test of every constraint trial (`tests/test_sequential.py`), which must fail.
 
 The CI sample (`inv_2`, `a21oi_2` and `dfrtp_1` at tt for both twins) is written to `lib/sample/` by `make lib` and rebuilt into `build/lib/sample/` by `make check`. Signoff's `rebuilt` check compares the two. The sample's `dfrtp_1` carries no constraint groups. Their refined tables took 5680 transients for hd and 4655 for hdll in the build behind `lib/`, against 589 and 580 for the 3 by 3 tables, whose searches and references alone took 1224 of the 3565 core-seconds of the CI sample in the run of 01dc1b8, so rebuilding them would take CI past its hour. Only `make lib` characterises them. CI judges the committed tables of `lib/` with `constraint-check`, `constraint-lookup` and signoff's arcs items, and signoff's `rebuilt` item does not compare them, which stands in `signoff/pending` as `gistwire:sample_constraints`. Figures and times of the last full build are in `reports/characterisation.md`, with a profile of a CI run's sample by cell and kind of deck.
 
@@ -366,7 +369,7 @@ The unit tests of the study (`tests/test_routed.py`, `tests/test_routed_magic.py
 - The side states come from `lib/states/`, which `make lib` writes from the full characterisation's run folders (`python3 -m gistwire path-states`), because CI builds only the sample. The check stops when the record's indices differ from the Liberty's. A non-unate arc's table holds the slower of its two senses, and at `mux2_1` S the slower can be the sense that the path does not take. Such a stage is replayed with the one side state that makes the path's edge, and the report counts it as turned.
 - The kit-mapped blocks are timed with the kit's Liberty and the same whole SPEF, and replayed with the side states that `write_path_spice` picks, the launching flop's output preset to the opposite of the launched value. `write_path_spice` ties the other input of an `xor2_1` or `xnor2_1` on the path to the level of the other sense, so such a stage is turned to the one state that makes the path's edge. The net statistics leave these blocks unrepaired, so some of their stages are read past the kit's tables. Their error judges the kit's tables and carries no bound. The kit-mapped `crc_alu` 64, whose worst paths run 27 to 31 ns, is not replayed, because each replay would take hours.
 
-In the run behind the report (commit 62c5b61, `python3 -m gistwire path-check --lib-run` on 6 workers of the development machine under `taskset -c 2-7`, while a CI run held cores 0 and 1, 1457 s of which the replays took 1407 s, the 64-bit ones 10 to 13 minutes each), every path of our library agreed with ngspice within 10%. The worst error was +4.47% (`crc_alu` 64 on hd, path 4). The `pathcheck` paths read +1.86% to +2.61% over 14 and 15 stages, `crc_alu` 16 read -2.01% to +3.31% over 12 to 15 stages, and `crc_alu` 64 read +2.33% to +4.47% over 68 stages (19.1 to 20.5 ns). The flop's refined setup tables changed the order of the hd `crc_alu` 16 endpoints by slack, so its fifth path now ends at `_1817_/D` (+1.53%), and the path that the run at 86d684a replayed fifth, at +5.72% through one turned `mux2_1` stage, is no longer among the five worst. OpenSTA was slower than the replay on 34 of the 40 paths. The kit-mapped `crc_alu` 16 read +18.5% to +28.3% against its replay, where 23 (hd) and 37 (hdll) pins of the unrepaired blocks stand past the kit's limits. `repair_design` added 2 and 5 `buf_8` to `pathcheck`, none to `crc_alu` 16, and 30 and 109 to `crc_alu` 64. In `report_dcalc`, the candidate wire-load group read the arcs of `pathcheck` from -11.9% to +31.7% against the SPEF on both twins. The two differences past 20% are at hd `nand3_1` C, where the wire-load session's input slew differs.
+In the run behind the report (commit c91eb9e, `python3 -m gistwire path-check --lib-run` on 6 workers of the development machine under `taskset -c 2-7`, while a CI run held cores 0 and 1, 1110 s of which the replays took 1070 s, the 64-bit ones 8 to 10 minutes each), every path of our library agreed with ngspice within 10%. The worst error was +5.72% (`crc_alu` 16 on hd, path 5, through one turned `mux2_1` stage). The `pathcheck` paths read +1.86% to +2.61% over 14 and 15 stages, `crc_alu` 16 read -2.01% to +5.72% over 10 to 15 stages, and `crc_alu` 64 read +2.33% to +4.47% over 68 stages (19.1 to 20.5 ns). OpenSTA was slower than the replay on 34 of the 40 paths. The kit-mapped `crc_alu` 16 read +18.5% to +28.3% against its replay, where 23 (hd) and 37 (hdll) pins of the unrepaired blocks stand past the kit's limits. `repair_design` added 2 and 5 `buf_8` to `pathcheck`, none to `crc_alu` 16, and 30 and 109 to `crc_alu` 64. In `report_dcalc`, the candidate wire-load group read the arcs of `pathcheck` from -11.9% to +31.7% against the SPEF on both twins. The two differences past 20% are at hd `nand3_1` C, where the wire-load session's input slew differs.
 
 The held-out `crc_alu` paths were first replayed by uncommitted development runs on top of cd93195 on 2026-12-21, while the replay was written. In one of them, path 4 of `crc_alu` 16 on hd found no edge, which showed the turned `mux2_1` stage. The bound is the specification's 10%, and no setting of the replay was chosen on the held-out errors.
 
