@@ -681,8 +681,8 @@ Findings after the path check
      - Centre checks and insertion, as the delay tables have.
      - ``make constraint-lookup``, ``tests/test_constraint_lookup.py``.
    * - R34
-     - Constraint decks started from the DC operating point, so a falling D
-       got 2 to 5 ps less setup and hold than after a capture.
+     - Constraint decks started from the DC operating point; the check of
+       5a706d7 found a falling D's setup and hold 2 to 5 ps short.
      - high
      - Every trial clocks or resets its stored value in.
      - ``tests/test_constraint_lookup.py``, hand-written decks,

@@ -330,16 +330,20 @@ def e5247d8(twin):
     return FIXTURES / f"constraint_lookup_e5247d8_{twin}.lib"
 
 
+def on_index(slew, index):
+    """The index point a slew stands for, where the file's rounding puts it just past the last one."""
+    nearest = min(index, key=lambda point: abs(point - slew))
+    return nearest if abs(nearest - slew) < 1e-15 else slew
+
+
 def written_value(library, group, table, related, constrained):
     """A table's bilinear value at any point, on its grid too, which the check's own probes refuse."""
     [row] = written_rows(library, {(group, "D", table)})
     written = library.cells[row.cell]["D"][group, "CLK"][table]
     first, second = ((related, constrained) if related_first(row.table, written, library.templates)
                      else (constrained, related))
-    # a grid point read back from the file can lie one rounding past the index
-    first, second = (min(index, key=lambda grid: abs(grid - slew)) if min(abs(grid - slew) for grid in index) < 1e-15
-                     else slew for slew, index in ((first, written.index_1), (second, written.index_2)))
-    return row, bilinear(written.index_1, written.index_2, written.values, first, second)
+    return row, bilinear(written.index_1, written.index_2, written.values, on_index(first, written.index_1),
+                         on_index(second, written.index_2))
 
 
 def probe_at(library, group, table, related, constrained):

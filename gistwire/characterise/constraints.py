@@ -369,8 +369,8 @@ def clocking(spec, trial_):
     """Levels at time zero and the edges, timed from the capture, that put the stored value in.
 
     The DC operating point leaves a floating node of the master's feedback at the supply, while
-    any clock or reset couples it about 0.4 V above, where it stays for tens of nanoseconds and
-    moves the boundary of a falling D by up to 5.6 ps. Every trial therefore first captures its
+    any clock or reset couples it about 0.4 V above, where it stays through a whole trial and
+    asks a falling D for several ps more setup or hold. Every trial therefore first captures its
     stored value with a clock pulse, or clears it with RESET_B where that is held low.
     """
     clock, data, clear = spec.clock, spec.data, spec.clear
@@ -486,8 +486,9 @@ def place(conditions, spec, trial_):
     initial, clocking_edges = clocking(spec, trial_)
     capture = min(starts) - CLOCKING_LEAD
     clocking_edges = [Edge(edge.pin, capture + edge.middle, edge.direction, edge.slew) for edge in clocking_edges]
-    clocking_starts = [edge.middle - _before_crossing(conditions, edge, conditions.ramp(edge.slew, edge.direction))
-                       for edge in clocking_edges]
+    clocking_ramps = [conditions.ramp(edge.slew, edge.direction) for edge in clocking_edges]
+    clocking_starts = [edge.middle - _before_crossing(conditions, edge, ramp)
+                       for edge, ramp in zip(clocking_edges, clocking_ramps)]
     shift = START - min(clocking_starts + starts)
     vdd = conditions.vdd
     sources, ends = {}, []
@@ -509,8 +510,8 @@ def place(conditions, spec, trial_):
             ends.append(begin + ramp)
 
         # the clocking edges are steps of their own sources, after the two of the timed edges
-        for position, edge in enumerate(edge for edge in clocking_edges if edge.pin == pin):
-            ramp = conditions.ramp(edge.slew, edge.direction)
+        clocked = [(edge, ramp) for edge, ramp in zip(clocking_edges, clocking_ramps) if edge.pin == pin]
+        for position, (edge, ramp) in enumerate(clocked):
             begin = edge.middle + shift - _before_crossing(conditions, edge, ramp)
             swing = vdd if edge.direction == "rise" else -vdd
             pulses[2 + position] = [0.0, swing, begin, ramp, ramp, 1.0, 2.0]
@@ -617,21 +618,22 @@ def _checks(conditions, spec, trial_):
     return checks
 
 
+def _latched(conditions, spec, levels, edges, stored):
+    """Latch nodes that hold the stored value with the inputs at these levels, before the first of the edges."""
+    first = min(edges, key=lambda edge: edge.middle)
+    held = tuple(sorted((pin, level) for pin, level in levels.items() if pin != first.pin))
+    state = FlopState(first.pin, first.direction, held, stored, False)
+    return latch_levels(spec, conditions.kit.key, state, conditions.vdd)
+
+
 def _presets(conditions, spec, trial_):
     """Latch nodes that hold the stored value when the timed edges begin."""
-    first = min(trial_.edges, key=lambda edge: edge.middle)
-    held = tuple(sorted((pin, level) for pin, level in trial_.levels.items() if pin != first.pin))
-    state = FlopState(first.pin, first.direction, held, trial_.stored, False)
-    return latch_levels(spec, conditions.kit.key, state, conditions.vdd)
+    return _latched(conditions, spec, trial_.levels, trial_.edges, trial_.stored)
 
 
 def _nodesets(conditions, spec, placed):
     """Latch nodes that hold the stored value at time zero, before the clocking edges."""
-    initial, edges = clocking(spec, placed.trial)
-    first = min(edges, key=lambda edge: edge.middle)
-    held = tuple(sorted((pin, level) for pin, level in initial.items() if pin != first.pin))
-    state = FlopState(first.pin, first.direction, held, placed.trial.stored, False)
-    return latch_levels(spec, conditions.kit.key, state, conditions.vdd)
+    return _latched(conditions, spec, *clocking(spec, placed.trial), placed.trial.stored)
 
 
 def build_deck(conditions, spec, placed_list, reference, title, divisor=1):

@@ -403,7 +403,7 @@ def clocking(spec, state):
 
     A flop that has never been clocked starts from the DC operating point, which leaves the
     floating node of the master's feedback 0.4 V lower than any clock or reset does, and a
-    falling D then needs 2.5 to 5.6 ps less setup or hold. A clock pulse with D at the stored
+    falling D then needs several ps less setup or hold. A clock pulse with D at the stored
     value captures it; where RESET_B is held low, its falling edge clears Q instead.
     """
     clock, data, clear = spec.clock, spec.data, spec.clear
@@ -484,15 +484,18 @@ def place(stimulus_, spec, header, vdd, state):
     Two ramps of one pin that overlap meet at the crossing of their lines, so that a pulse
     narrower than its ramps becomes a triangle that stops short of the rail.
     """
-    ramps = [ramp(header, edge.slew, edge.direction) for edge in stimulus_.edges]
-    begins = [edge.time - length * _threshold_lead(header, edge.direction)
-              for edge, length in zip(stimulus_.edges, ramps)]
+    def begins_of(edges, ramps):
+        return [edge.time - length * _threshold_lead(header, edge.direction) for edge, length in zip(edges, ramps)]
+
+    timed_ramps = [ramp(header, edge.slew, edge.direction) for edge in stimulus_.edges]
+    timed_begins = begins_of(stimulus_.edges, timed_ramps)
     initial, clocking_edges = clocking(spec, state)
-    capture = min(begins) - CLOCKING_LEAD
+    capture = min(timed_begins) - CLOCKING_LEAD
     clocking_edges = [Edge(edge.pin, capture + edge.time, edge.direction, edge.slew) for edge in clocking_edges]
+    clocking_ramps = [ramp(header, edge.slew, edge.direction) for edge in clocking_edges]
     edges = clocking_edges + stimulus_.edges
-    ramps = [ramp(header, edge.slew, edge.direction) for edge in clocking_edges] + ramps
-    begins = [edge.time - length * _threshold_lead(header, edge.direction) for edge, length in zip(edges, ramps)]
+    ramps = clocking_ramps + timed_ramps
+    begins = begins_of(clocking_edges, clocking_ramps) + timed_begins
     shift = START - min(begins)
     waveforms = {}
     for pin in spec.inputs:
@@ -518,10 +521,9 @@ def place(stimulus_, spec, header, vdd, state):
         waveforms[pin] = points
     reference = stimulus_.reference
     reference_time = reference.time + shift
-    timed = len(clocking_edges)
     last_end = max(begin + length for begin, length in zip(begins, ramps)) + shift
-    return Placed(stimulus_, waveforms, reference_time, last_end, min(ramps[timed:]),
-                  timed_start=min(begins[timed:]) + shift)
+    return Placed(stimulus_, waveforms, reference_time, last_end, min(timed_ramps),
+                  timed_start=min(timed_begins) + shift)
 
 
 # DECKS

@@ -144,7 +144,7 @@ Device models are the corner's section of `libs.tech/combined/sky130.lib.spice`,
 
 Setup and hold of D, recovery and removal of RESET_B, and `min_pulse_width` of CLK (high and low) and RESET_B (low) are found by bisection, indexed by `related_pin_transition` and `constrained_pin_transition`, each from 5 ps to `default_max_transition`. Pulse widths are indexed by the pin's own transition. Each trial is one transient with two timed edges, placed by their 50% crossings, and Q loaded by 0.5 fF. Every input is four single-edge sources in series, two for the timed edges and two for the edges that clock the stored value in. A pulse too short to reach the other rail is a triangle whose two edges keep the slopes of their slews, as the hand-written deck `tests/cases/dfrtp_1_pulse_hand.sp` draws it. Two full ramps in series would give it a flat top instead, which wrote the hd CLK high pulse width at the middle slew as 104.8 ps where the triangle gives 95.8 ps (builds during this change).
 
-- Every trial and reference capture first clocks its stored value in. It starts with D at the stored value, CLK low and RESET_B high, the slave preset to that value, and a 0.3 ns clock pulse with 100 ps edges captures it 1.5 ns before the first timed ramp begins. D moves to its held level 0.5 ns after the capture. Where RESET_B is held low (recovery and removal), RESET_B falls at the capture instead. The DC operating point leaves the floating node between the master feedback's clocked pFET and its pull-ups (hd `a_651_413#`, hdll `net144`) at 1.80 V, where any clock or reset leaves it near 2.19 V for tens of nanoseconds, and from the DC state a falling D needs less setup or hold. In hand-written decks the hd hold at 400/25 ps lies between 11.25 and 11.48 ps from the DC state and between 15.0 and 15.23 ps after one capture, and stays in the same or the neighbouring 0.23 ps bracket with 25 ps or 400 ps clocking edges or with the capture 1 ns or 3 ns before the timed edges. A flop held in reset since its DC state needs more recovery than one reset 1.5 ns or 5 ns before the release, which the tables take: at hd 5/5 ps the table of e5247d8 wrote -94.60 ps from the DC state, where the search of eac7cd9 gives -97.39 ps after a reset (runs on the development machine).
+- Every trial and reference capture first clocks its stored value in. It starts with D at the stored value, CLK low and RESET_B high, the slave preset to that value, and a 0.3 ns clock pulse with 100 ps edges captures it 1.5 ns before the first timed ramp begins. D moves to its held level 0.5 ns after the capture. Where RESET_B is held low (recovery and removal), RESET_B falls at the capture instead. The DC operating point leaves the floating node between the master feedback's clocked pFET and its pull-ups (hd `a_651_413#`, hdll `net144`) at 1.80 V, where one capture leaves it at 2.19 V, and from the DC state a falling D needs less setup or hold. In hand-written decks with this clocking (runs on the development machine while eac7cd9 was written), the hd hold at 400/25 ps lies between 11.25 and 11.48 ps from the DC state and between 15.0 and 15.23 ps after one capture, and stays in the same or the neighbouring 0.23 ps bracket with 25 ps or 400 ps clocking edges or with the capture 1 ns or 3 ns before the timed edges. The check of 5a706d7 found the falling-D setup and hold of e5247d8's tables, which started from the DC state, 2 to 5 ps short. A flop held in reset since its DC state needs more recovery than one reset 1.5 ns or 5 ns before the release, which the tables take: at hd 5/5 ps the table of e5247d8 wrote -94.60 ps from the DC state, where a search with eac7cd9's decks gives -97.39 ps after a reset (runs on the development machine).
 - A trial passes when Q reaches its new value within 110% of the clock-to-Q delay of a reference capture at the same slews, and is within 10% of the supply of that value at the end. In the reference capture the constrained edge ends 1 ns before the related ramp begins, so the two crossings lie 1 ns plus half of both ramps apart. A removal passes only while Q stays within 10% of its reset value throughout, because the 110% rule would find the recovery boundary with its safe side reversed.
 - Every point has a reference capture of its own. A fast constrained edge leaves a slow tail in the flop: at the hdll recovery with a 307 ps clock, the capture 1 ns after a 5 ps RESET_B edge was 0.14 ps slower than after a 440 ps edge, and still 0.10 ps slower 4 ns after it (runs of the constraint check's decks during this change), which is enough to move a written value across the boundary of another deck.
 - The search probes its starting bracket, widens whichever end is wrong by a doubling step, then narrows the bracket until it is below both 1 ps and 5% of its larger end. A search may take 24 simulations. The written value is the passing end, a value that was simulated and passed.
